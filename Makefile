@@ -1,0 +1,40 @@
+PYTHON ?= python3
+TABLES := build/tables
+SIZES := build/sizing/sizes.json
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := function supply pd_current wakeup settle thd loop loop_schematic noise offset
+
+.PHONY: all tables size figures test unit signoff clean
+
+all: size figures
+
+tables: $(TABLES)/.done
+
+$(TABLES)/.done: sizing/tables.py
+	$(PYTHON) -m sizing.tables --out $(TABLES)
+	touch $@
+
+size: tables
+	$(PYTHON) -m sizing --tables $(TABLES) --out $(SIZES)
+
+# typical-corner figures of the schematic, one bench at a time
+figures:
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/giant_swing.toml $$bench --corner tt || exit 1; \
+	done
+
+test: unit signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+unit: tables
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* macro fixture
+.include ../cells/giant_swing.spice
+.include sar_input.spice
+.include ibias_source.spice
+
+* supplies
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+VSS vss 0 0
+VCMREF vcm_src 0 0.9
+RCM vcm_src vcm 50
+
+* bias from the microcontroller's mirror
+* The mirror sits on its own supply so that only the pin current counts as the macro's.
+XREF ibias_src vddb vss ibias_source
+VIBIAS ibias_src ibias 0
+
+* source impedances
+RVIN vin_src vin 100
+RPD pd_src pd 1k
+RTRACK track_src track 1k
+RTRACKB trackb_src trackb 1k
+
+* sampling load
+XSAR vout track trackb cap vddb vss sar_input

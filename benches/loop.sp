@@ -1,0 +1,53 @@
+giant_swing loop: return ratio at VOUT by voltage and current injection
+.include fixture.spice
+.include ../cells/gs_bias.spice
+.include ../cells/gs_core.spice
+.include ../cells/gs_feedback.spice
+
+* macro wired as in giant_swing, with VOUT split into the driven side and the loaded side
+XBIAS ibias pd pdb vbn vdd vss gs_bias
+XCORE vcm inn drive vbn pdb vdd vss gs_core
+XFEEDBACK vin inn vout vcm pd pdb vdd vss gs_feedback
+VINJ vout drive dc 0 ac 1
+IINJ 0 drive dc 0 ac 0
+
+* stimulus
+VIN vin_src 0 0.9
+VPD pd_src 0 0
+VTRACK track_src 0 {vdd}
+VTRACKB trackb_src 0 0
+
+.control
+set num_threads=1
+
+* VIN of 1.1, 0.9 and 0.7 V puts VOUT at 0.5, 0.9 and 1.3 V
+foreach level 1.1 0.9 0.7
+  alter VIN dc = $level
+
+  alter @VINJ[acmag] = 1
+  alter @IINJ[acmag] = 0
+  ac dec 40 10 1g
+  let ratio_v = -v(drive) / v(vout)
+  set voltage_plot = $curplot
+
+  alter @VINJ[acmag] = 0
+  alter @IINJ[acmag] = 1
+  ac dec 40 10 1g
+  let ratio_i = -(1 + i(vinj)) / i(vinj)
+
+  * Middlebrook's combination of the two return ratios
+  let ratio_v = {$voltage_plot}.ratio_v
+  let loop_gain = (ratio_v * ratio_i - 1) / (ratio_v + ratio_i + 2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180 / pi * cph(loop_gain)
+  meas ac crossover when gain_db = 0 fall=1
+  meas ac phase_low find phase_deg at=10
+  meas ac phase_cross find phase_deg at=crossover
+  let pm_deg = 180 + phase_cross - phase_low
+  print pm_deg
+  let crossover_mhz = crossover / 1e6
+  print crossover_mhz
+end
+quit
+.endc
+.end

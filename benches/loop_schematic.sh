@@ -1,0 +1,28 @@
+#!/bin/sh
+# The loop deck run on the hand-written cells, whatever netlist the configuration supplies.
+set -eu
+
+root=$(pwd)
+deck=$SIGNOFF_DIR/loop_schematic.sp
+{
+    head -n 1 benches/loop.sp
+    echo ".include $SIGNOFF_HEADER"
+    tail -n +2 benches/loop.sp | sed "s|^\.include \(.*\)|.include $root/benches/\1|"
+} > "$deck"
+
+cd "$SIGNOFF_DIR"
+if ! ngspice -b loop_schematic.sp > loop_schematic.log 2>&1; then
+    cat loop_schematic.log >&2
+    exit 1
+fi
+
+# ngspice exits 0 after a failed measure, so its log is searched
+if grep -i -E '^error|failed|no convergence|timestep too small' loop_schematic.log >&2; then
+    exit 1
+fi
+count=$(grep -c -E '^pm_deg = ' loop_schematic.log || true)
+if [ "$count" -ne 3 ]; then
+    echo "loop_schematic: expected 3 phase margins, found $count" >&2
+    exit 1
+fi
+grep -E '^(pm_deg|crossover_mhz) = ' loop_schematic.log

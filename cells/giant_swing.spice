@@ -1,0 +1,10 @@
+* giant_swing
+.include gs_bias.spice
+.include gs_core.spice
+.include gs_feedback.spice
+
+.subckt giant_swing VIN VCM PD IBIAS VOUT VDD VSS
+XBIAS IBIAS PD PDB VBN VDD VSS gs_bias
+XCORE VCM INN VOUT VBN PDB VDD VSS gs_core
+XFEEDBACK VIN INN VOUT VCM PD PDB VDD VSS gs_feedback
+.ends giant_swing

@@ -1,0 +1,375 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import thd, waveform, worst
+from measure.common import MeasureError, spice_number
+from measure.settle import settling, worst_by_direction
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+FREQUENCY = 10e3
+AMPLITUDE = 0.4
+HD2_DBC = -60.0
+HD3_DBC = -75.0
+TAU = 50e-9
+
+
+def tone(time, amplitude=AMPLITUDE, offset=0.9):
+    phase = 2 * np.pi * FREQUENCY * time
+    second = amplitude * 10 ** (HD2_DBC / 20)
+    third = amplitude * 10 ** (HD3_DBC / 20)
+    return offset + amplitude * np.sin(phase) + second * np.cos(2 * phase + 0.3) - third * np.sin(3 * phase)
+
+
+def expected_thd():
+    return 10 * math.log10(10 ** (HD2_DBC / 10) + 10 ** (HD3_DBC / 10))
+
+
+def write_record(path, time, columns):
+    names = ["time"] + list(columns)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    for row in zip(time, *columns.values()):
+        lines.append(" " + "  ".join(f"{value:.8e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def cli(module, *arguments, folder=None):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", f"measure.{module}", *map(str, arguments)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split("=")
+        result[name.strip()] = float(value)
+    return result
+
+
+# distortion
+
+def test_coherent_tone():
+    points = 2**14
+    time = 2 / FREQUENCY * np.arange(points) / points
+    result = thd.distortion(tone(time), cycles=2)
+    assert result.hd_dbc(2) == pytest.approx(HD2_DBC, abs=0.1)
+    assert result.hd_dbc(3) == pytest.approx(HD3_DBC, abs=0.1)
+    assert result.thd_dbc == pytest.approx(expected_thd(), abs=0.1)
+    assert result.vpp == pytest.approx(2 * AMPLITUDE, rel=1e-4)
+
+
+def test_model_length_record():
+    points = 2**16
+    time = 7 / FREQUENCY * np.arange(points) / points
+    result = thd.distortion(tone(time, amplitude=0.2), cycles=7)
+    assert result.hd_dbc(2) == pytest.approx(HD2_DBC, abs=0.1)
+    assert result.hd_dbc(3) == pytest.approx(HD3_DBC, abs=0.1)
+    assert result.vpp == pytest.approx(0.4, rel=1e-4)
+
+
+def test_non_uniform_record_through_resampling():
+    generator = np.random.default_rng(7)
+    period = 1 / FREQUENCY
+    steps = generator.uniform(0.2, 1.0, 20000) * period / 60
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= 3 * period]
+    time = np.append(time, 3 * period)
+    result = thd.measure(time, tone(time), FREQUENCY, periods=2)
+    assert result.hd_dbc(2) == pytest.approx(HD2_DBC, abs=0.1)
+    assert result.hd_dbc(3) == pytest.approx(HD3_DBC, abs=0.1)
+    assert result.thd_dbc == pytest.approx(expected_thd(), abs=0.1)
+    assert result.vpp == pytest.approx(2 * AMPLITUDE, rel=1e-4)
+
+
+def test_coarse_step_is_refused():
+    period = 1 / FREQUENCY
+    time = np.linspace(0, 3 * period, 120)
+    with pytest.raises(MeasureError, match="period/50"):
+        thd.measure(time, tone(time), FREQUENCY)
+
+
+def test_short_record_is_refused():
+    period = 1 / FREQUENCY
+    time = np.linspace(0, 2.5 * period, 2000)
+    with pytest.raises(MeasureError, match="need"):
+        thd.measure(time, tone(time), FREQUENCY)
+
+
+def test_flat_record_is_refused():
+    with pytest.raises(MeasureError, match="no dominant tone"):
+        thd.distortion(np.full(4096, 0.9) + 1e-6 * np.random.default_rng(3).standard_normal(4096), cycles=2)
+
+
+def test_thd_command_line(tmp_path):
+    period = 1 / FREQUENCY
+    time = np.linspace(0, 3 * period, 15001)
+    write_record(tmp_path / "tone.txt", time, {"v(cap)": tone(time)})
+    result = cli("thd", "tone.txt", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert set(values) == {"thd_dbc", "hd2_dbc", "hd3_dbc", "vout_vpp"}
+    assert values["hd2_dbc"] == pytest.approx(HD2_DBC, abs=0.1)
+    assert values["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.1)
+    assert values["vout_vpp"] == pytest.approx(0.8, rel=1e-4)
+
+
+# settling
+
+def grid(stop, step=1e-9):
+    return np.linspace(0, stop, round(stop / step) + 1)
+
+
+def steps(first_tau, second_tau, rising_first=True, high=1.15, low=0.65):
+    time = grid(6e-6)
+    start, end = (low, high) if rising_first else (high, low)
+    values = np.full_like(time, start)
+    after_first = time >= 1e-6
+    values[after_first] = end + (start - end) * np.exp(-(time[after_first] - 1e-6) / first_tau)
+    after_second = time >= 3.5e-6
+    values[after_second] = start + (end - start) * np.exp(-(time[after_second] - 3.5e-6) / second_tau)
+    return time, values
+
+
+def test_exponential_settling():
+    time, values = steps(TAU, TAU)
+    result = settling(time, values, 1e-6, 3.5e-6)
+    assert result.seconds == pytest.approx(TAU * math.log(500), abs=0.2e-9)
+    assert result.step == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising_first", [True, False])
+@pytest.mark.parametrize("first_tau, second_tau", [(50e-9, 80e-9), (80e-9, 50e-9)])
+def test_worse_edge_is_picked(tmp_path, first_tau, second_tau, rising_first):
+    time, values = steps(first_tau, second_tau, rising_first)
+    write_record(tmp_path / "settle.txt", time, {"v(cap)": values, "v(in)": 1.8 - values})
+    result = cli("settle", "settle.txt", "--column", "v(cap)", "--edges", "1u", "3.5u", "--end", "6u", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    rise_tau, fall_tau = (first_tau, second_tau) if rising_first else (second_tau, first_tau)
+    assert values["settle_rise_us"] == pytest.approx(rise_tau * math.log(500) * 1e6, abs=3e-4)
+    assert values["settle_fall_us"] == pytest.approx(fall_tau * math.log(500) * 1e6, abs=3e-4)
+    assert values["settle_us"] == pytest.approx(80e-9 * math.log(500) * 1e6, abs=3e-4)
+
+
+def test_ringing_is_caught_at_the_last_excursion():
+    time = grid(4e-6)
+    values = np.where(time >= 1e-6, 1.15 - 0.5 * np.exp(-(time - 1e-6) / TAU) * np.cos(2 * np.pi * 5e6 * (time - 1e-6)), 0.65)
+    result = settling(time, values, 1e-6, 4e-6)
+    assert TAU * math.log(500) - 100e-9 < result.seconds <= TAU * math.log(500)
+    band = np.abs(values[time >= 1e-6 + result.seconds + 1e-9] - 1.15)
+    assert band.max() <= 1e-3
+
+
+def test_one_direction_is_refused():
+    with pytest.raises(MeasureError, match="both ways"):
+        worst_by_direction([settling(*steps(TAU, TAU), 1e-6, 3.5e-6)])
+
+
+def test_unsettled_window_is_refused():
+    time, values = steps(1e-6, TAU)
+    with pytest.raises(MeasureError, match="not settled"):
+        settling(time, values, 1e-6, 3.5e-6)
+
+
+def test_missing_step_is_refused():
+    time = grid(3e-6)
+    with pytest.raises(MeasureError, match="under 100 mV"):
+        settling(time, np.full_like(time, 0.9), 1e-6, 3e-6)
+
+
+# wake-up
+
+def wakeup_record(tau, release=2e-6, dip=0.0):
+    time = grid(8e-6)
+    values = np.full_like(time, 0.9)
+    after = time >= release
+    elapsed = time[after] - release
+    values[after] = 1.15 - 0.25 * np.exp(-elapsed / tau) - dip * (elapsed / tau) * np.exp(-elapsed / tau)
+    return time, values
+
+
+@pytest.mark.parametrize("tau", [50e-9, 150e-9])
+def test_wakeup(tmp_path, tau):
+    time, values = wakeup_record(tau)
+    write_record(tmp_path / "wake.txt", time, {"v(cap)": values})
+    result = cli("wakeup", "wake.txt", "--release", "2u", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["wake_us"] == pytest.approx(tau * math.log(250) * 1e6, abs=3e-4)
+
+
+def test_wakeup_dip_counts():
+    plain = settling(*wakeup_record(TAU), 2e-6, 8e-6)
+    dipped = settling(*wakeup_record(TAU, dip=0.6), 2e-6, 8e-6)
+    assert dipped.seconds > plain.seconds + 50e-9
+
+
+def test_parked_output_is_refused(tmp_path):
+    time = grid(8e-6)
+    write_record(tmp_path / "wake.txt", time, {"v(cap)": np.full_like(time, 0.9)})
+    result = cli("wakeup", "wake.txt", "--release", "2u", folder=tmp_path)
+    assert result.returncode != 0
+    assert "under 100 mV" in result.stderr
+    assert result.stdout == ""
+
+
+# worst of several
+
+@pytest.mark.parametrize("pick, values, expected", [
+    ("min", [55.0, 61.0, 70.0], 55.0),
+    ("min", [70.0, 61.0, 55.0], 55.0),
+    ("max", [90.0, 130.0], 130.0),
+    ("max", [130.0, 90.0], 130.0),
+    ("signed", [-3.0, 2.0], -3.0),
+    ("signed", [2.0, -3.0], -3.0),
+    ("signed", [3.0, -2.0], 3.0),
+    ("signed", [-2.0, 3.0], 3.0),
+])
+def test_worst(pick, values, expected):
+    assert worst.worst(values, pick) == expected
+
+
+def test_worst_command_line(tmp_path):
+    (tmp_path / "pm.txt").write_text("pm_deg = 64.5\nother = 1\npm_deg = 58.25\npm_deg = 61\n")
+    result = cli("worst", "pm.txt", "--name", "pm_deg", "--pick", "min", "--count", "3", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "pm_deg = 58.25\n"
+
+    result = cli("worst", "pm.txt", "--name", "pm_deg", "--pick", "min", "--count", "4", folder=tmp_path)
+    assert result.returncode != 0 and "3 values" in result.stderr and result.stdout == ""
+
+    (tmp_path / "pm.txt").write_text("pm_deg = 64.5\npm_deg = nan\npm_deg = 61\n")
+    result = cli("worst", "pm.txt", "--name", "pm_deg", "--pick", "min", "--count", "3", folder=tmp_path)
+    assert result.returncode != 0 and "not finite" in result.stderr and result.stdout == ""
+
+
+# reader
+
+GOOD = " time            v(cap)          v(in)\n 0.00000000e+00  9.00000000e-01  9.00000000e-01\n 1.00000000e-09  9.10000000e-01  8.90000000e-01\n 2.00000000e-09  9.20000000e-01  8.80000000e-01\n"
+
+
+def test_reader_takes_good_file(tmp_path):
+    (tmp_path / "good.txt").write_text(GOOD)
+    record = waveform.read(tmp_path / "good.txt", scale="time")
+    assert record.time == pytest.approx([0, 1e-9, 2e-9])
+    assert record.column("V(CAP)") == pytest.approx([0.9, 0.91, 0.92])
+
+
+def test_repeated_time_keeps_last_row(tmp_path):
+    # ngspice prints 9 digits, so two steps closer than that share a printed time
+    text = GOOD.replace(" 2.00000000e-09  9.20000000e-01", " 1.00000000e-09  9.15000000e-01  8.85000000e-01\n 2.00000000e-09  9.20000000e-01")
+    (tmp_path / "repeat.txt").write_text(text)
+    record = waveform.read(tmp_path / "repeat.txt")
+    assert record.time == pytest.approx([0, 1e-9, 2e-9])
+    assert record.column("v(cap)") == pytest.approx([0.9, 0.915, 0.92])
+
+
+BAD_FILES = {
+    "empty": ("", "empty file"),
+    "truncated": (GOOD[:-9], "truncated"),
+    "short row": (GOOD.replace("  8.80000000e-01\n", "\n"), "2 fields, header has 3"),
+    "garbled": (GOOD.replace("9.10000000e-01", "9.1O000000e-01"), "not a number"),
+    "non-finite": (GOOD.replace("9.10000000e-01", "nan"), "non-finite"),
+    "backwards": (GOOD.replace(" 2.00000000e-09", " 0.50000000e-09"), "goes backwards"),
+    "no header": (GOOD.split("\n", 1)[1], "no header"),
+    "blank header": ("\n" + GOOD.split("\n", 1)[1], "blank header"),
+    "two scales": (" time v(cap) time v(in)\n 0 1 0 2\n 1 1 1 2\n", "wr_singlescale"),
+}
+
+
+@pytest.mark.parametrize("case", list(BAD_FILES))
+def test_reader_refuses(tmp_path, case):
+    text, message = BAD_FILES[case]
+    (tmp_path / "bad.txt").write_text(text)
+    with pytest.raises(waveform.WaveformError, match=message):
+        waveform.read(tmp_path / "bad.txt")
+
+
+def test_missing_column(tmp_path):
+    (tmp_path / "good.txt").write_text(GOOD)
+    record = waveform.read(tmp_path / "good.txt")
+    with pytest.raises(waveform.WaveformError, match="no column 'v\\(out\\)'"):
+        record.column("v(out)")
+    with pytest.raises(waveform.WaveformError, match="several columns"):
+        record.column()
+
+
+COMMANDS = {
+    "thd": ["--column", "v(cap)"],
+    "settle": ["--column", "v(cap)", "--edges", "1n", "--end", "2n"],
+    "wakeup": ["--column", "v(cap)", "--release", "1n"],
+}
+COMMAND_FAILURES = {
+    "missing": (None, "no such file"),
+    "empty": ("", "empty file"),
+    "truncated": (GOOD[:-9], "truncated"),
+    "garbled": (GOOD.replace("9.10000000e-01", "9.1O000000e-01"), "not a number"),
+}
+
+
+@pytest.mark.parametrize("case", list(COMMAND_FAILURES))
+@pytest.mark.parametrize("module", list(COMMANDS))
+def test_command_line_refuses(tmp_path, module, case):
+    text, message = COMMAND_FAILURES[case]
+    if text is not None:
+        (tmp_path / "record.txt").write_text(text)
+    result = cli(module, "record.txt", *COMMANDS[module], folder=tmp_path)
+    assert result.returncode != 0
+    assert f"measure.{module}:" in result.stderr and message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_column_on_command_line(tmp_path):
+    (tmp_path / "record.txt").write_text(GOOD)
+    result = cli("settle", "record.txt", "--column", "v(out)", "--edges", "1n", "--end", "2n", folder=tmp_path)
+    assert result.returncode != 0 and "no column 'v(out)'" in result.stderr and result.stdout == ""
+
+
+def test_spice_numbers():
+    assert spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert spice_number("10MEG") == pytest.approx(1e7)
+    assert spice_number("1e-3") == pytest.approx(1e-3)
+    assert spice_number("3ns") == pytest.approx(3e-9)
+    with pytest.raises(MeasureError):
+        spice_number("2x")
+
+
+# real ngspice output
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_records(tmp_path):
+    shutil.copy(CASES / "measure_ngspice.cir", tmp_path)
+    simulation = subprocess.run(["ngspice", "-b", "measure_ngspice.cir"], cwd=tmp_path,
+                                capture_output=True, text=True, timeout=120)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+
+    # analytic harmonics of the deck's polynomial
+    amplitude, second, third = 0.4, 0.005, 0.0044456
+    fundamental = amplitude + 3 * third * amplitude**3 / 4
+    result = cli("thd", "tone.txt", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hd2_dbc"] == pytest.approx(20 * math.log10(second * amplitude**2 / 2 / fundamental), abs=0.1)
+    assert values["hd3_dbc"] == pytest.approx(20 * math.log10(third * amplitude**3 / 4 / fundamental), abs=0.1)
+    assert values["vout_vpp"] == pytest.approx(fundamental, rel=1e-3)
+
+    # the 1 ns edge delays the response by half its length
+    result = cli("settle", "step.txt", "--column", "v(rc)", "--edges", "10u", "20u", "--end", "30u", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = (TAU * math.log(500) + 0.5e-9) * 1e6
+    for name in ("settle_us", "settle_rise_us", "settle_fall_us"):
+        assert values[name] == pytest.approx(expected, rel=0.02)
