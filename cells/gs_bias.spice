@@ -6,8 +6,9 @@
 * threshold of overdrive. At w=10 the pin climbs to 1.47 V there, at w=40 the drop is under 80 mV.
 XMS IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* bias diode, tail and sink density (10 uA a unit)
-XMB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* bias diode: 10 uA, the mirror unit of the tail and the sink; L = 2.915 past the
+* length where the halo implant flattens gds/ID (sizer, build/sizing/sizes.json)
+XMB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.355 l=2.915 ad=0.683 as=0.683 pd=5.29 ps=5.29
 
 * vbn clamp, long for low leakage
 XMC VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

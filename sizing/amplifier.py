@@ -1,0 +1,465 @@
+import math
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .devices import Tables
+from .gp import Infeasible, Monomial, Problem, Variables
+
+BOLTZMANN = 1.380649e-23
+TYPICAL = "tt"
+HEADROOM = "ss_1v62_m40c"
+
+DEVICES = {
+    "M1": "nfet_01v8_lvt",
+    "M3": "pfet_01v8_lvt",
+    "M5": "nfet_01v8",
+    "M6": "pfet_01v8_lvt",
+    "M7": "nfet_01v8",
+    "MB": "nfet_01v8",
+}
+
+# step limit of each pass (log of the factor a variable may move); it narrows once the
+# sizes are near, so the passes settle instead of hopping between the fits' corners
+TRUST = tuple(math.log(2.0) * factor for factor in (2, 1, 0.5, 0.5, 0.25, 0.125, 0.0625, 0.03125))
+FIT_SPAN = 0.05
+# a pass that moves no size by more than this ends the sizing; the sizing counts as
+# converged when its last pass moved less than CONVERGED
+MOVE_TOLERANCE = 0.005
+CONVERGED = 0.02
+# the last pass's fits are a little off at its own solution; 1% is well inside the margins
+FINAL_TOLERANCE = 0.01
+MAX_PASSES = 8
+GRID = 0.005
+
+
+@dataclass(frozen=True)
+class Spec:
+    gain_db: float = 70.0
+    ugf: float = 10e6
+    slew: float = 8e6
+    phase_margin: float = 65.0
+    beta: float = 1.0 / 3.0
+    load_capacitance: float = 2.3e-12
+    load_resistance: float = 60.1e3
+    source_resistance: float = 20e3 * 40e3 / 60e3
+    inn_wire: float = 20e-15
+    n1_wire: float = 15e-15
+    vbn_wire: float = 20e-15
+    vbn_charge: float = 50e-9
+    second_pole_ratio: float = 2.5
+    rz_gm6: float = 1.6
+    noise_white: float = 20e-9
+    flicker_corner: float = 30e3
+    vdd: float = 1.8
+    vdd_min: float = 1.62
+    vcm: float = 0.9
+    out_low: float = 0.5
+    out_high: float = 1.3
+    margin: float = 0.05
+    bias_current: float = 10e-6
+    tail_floor: float = 20e-6
+    output_floor: float = 100e-6
+    temperature: float = 300.15
+    # 20 um2 of gate or capacitor area weigh as much as 1 uA; at 0.1 the output current
+    # leaves its floor and the mirror length floats in a flat valley (see the design notes)
+    area_weight: float = 0.05
+
+
+# variable, unit, lower, upper (units: um, pF, kohm, uA)
+VARIABLES = (
+    ("W1", 1e-6, 0.42, 400.0),
+    ("L1", 1e-6, 0.35, 4.0),
+    ("W3", 1e-6, 0.42, 400.0),
+    ("L3", 1e-6, 0.35, 4.0),
+    ("W5", 1e-6, 0.42, 400.0),
+    ("L5", 1e-6, 2.0, 4.0),
+    ("W6", 1e-6, 0.42, 1000.0),
+    ("L6", 1e-6, 0.35, 4.0),
+    ("W7", 1e-6, 0.42, 1000.0),
+    ("L7", 1e-6, 2.0, 4.0),
+    ("WB", 1e-6, 0.42, 400.0),
+    ("LB", 1e-6, 2.0, 4.0),
+    ("Cc", 1e-12, 0.05, 50.0),
+    ("Rz", 1e3, 0.05, 100.0),
+    ("I5", 1e-6, 1.0, 2000.0),
+    ("I7", 1e-6, 5.0, 5000.0),
+)
+
+# the hand first cut, and the centre of the small, large and random starts
+NOMINAL = {
+    "W1": 20e-6, "L1": 2.5e-6, "W3": 30e-6, "L3": 3.5e-6, "W5": 5e-6, "L5": 3e-6,
+    "W6": 100e-6, "L6": 1.3e-6, "W7": 25e-6, "L7": 3e-6, "WB": 2.5e-6, "LB": 3e-6,
+    "Cc": 1.2e-12, "Rz": 2e3, "I5": 20e-6, "I7": 100e-6,
+}
+
+
+def make_variables():
+    variables = Variables()
+    for name, unit, lower, upper in VARIABLES:
+        variables.add(name, unit * 1.0, lower * unit, upper * unit)
+    return variables
+
+
+def fitted(fit, current, width, length, centre_current, centre_length):
+    """A table fit as a monomial of the design variables."""
+    density = current / width
+    return (
+        Monomial.constant(fit.value)
+        * (density / centre_current) ** fit.current
+        * (length / centre_length) ** fit.length
+    )
+
+
+@dataclass
+class OperatingPoint:
+    sizes: dict
+    typical: dict = field(default_factory=dict)
+    headroom: dict = field(default_factory=dict)
+    fits: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+
+
+def currents(sizes, spec):
+    return {
+        "M1": sizes["I5"] / 2,
+        "M3": sizes["I5"] / 2,
+        "M5": sizes["I5"],
+        "M6": sizes["I7"],
+        "M7": sizes["I7"],
+        "MB": spec.bias_current,
+    }
+
+
+def widths(sizes):
+    return {name: sizes["W" + name[1:]] for name in DEVICES}
+
+
+def lengths(sizes):
+    return {name: sizes["L" + name[1:]] for name in DEVICES}
+
+
+def operating_point(tables, sizes, spec, span=None):
+    """Node voltages and local fits of every device at the present sizes."""
+    point = OperatingPoint(dict(sizes))
+    current = currents(sizes, spec)
+    width = {name: value * 1e6 for name, value in widths(sizes).items()}
+    length = {name: value * 1e6 for name, value in lengths(sizes).items()}
+    density = {name: current[name] / width[name] for name in DEVICES}
+
+    def table(corner, name):
+        return tables(corner, DEVICES[name])
+
+    for corner, supply, target in ((TYPICAL, spec.vdd, point.typical), (HEADROOM, spec.vdd_min, point.headroom)):
+        bias = table(corner, "MB").diode(density["MB"], length["MB"])
+        mirror = table(corner, "M3").diode(density["M3"], length["M3"])
+        n1 = supply - mirror["vgs"]
+        tail = 0.3
+        for _ in range(6):
+            pair = table(corner, "M1").at_current(density["M1"], length["M1"], n1 - tail, tail)
+            tail = max(spec.vcm - pair["vgs"], 0.0)
+        output = supply - spec.out_high if corner == HEADROOM else supply - spec.vcm
+        sink = spec.out_low if corner == HEADROOM else spec.vcm
+        drains = {
+            "M1": (n1 - tail, tail),
+            "M3": (mirror["vgs"], 0.0),
+            "M5": (max(tail, 0.05), 0.0),
+            "M6": (output, 0.0),
+            "M7": (sink, 0.0),
+            "MB": (bias["vgs"], 0.0),
+        }
+        fits = {}
+        for name, (vds, vsb) in drains.items():
+            fits[name] = table(corner, name).fit(density[name], length[name], vds, vsb, span=span or FIT_SPAN)
+        target.update({"vbn": bias["vgs"], "vsg3": mirror["vgs"], "n1": n1, "tail": tail, "drains": drains})
+        point.fits[corner] = fits
+
+    # mirror and balance factors for the equalities, held for one pass
+    nfet = table(TYPICAL, "MB")
+    vbn = point.typical["vbn"]
+    diode_density = nfet.at_voltage(vbn, length["MB"], vbn)["id_w"]
+    point.nodes["k5"] = nfet.at_voltage(vbn, length["MB"], point.typical["drains"]["M5"][0])["id_w"] / diode_density
+    point.nodes["k7"] = nfet.at_voltage(vbn, length["MB"], point.typical["drains"]["M7"][0])["id_w"] / diode_density
+    pfet = table(TYPICAL, "M3")
+    vsg3 = point.typical["vsg3"]
+    square3 = density["M3"] * length["M3"]
+    square6 = pfet.at_voltage(vsg3, length["M6"], point.typical["drains"]["M6"][0])["id_w"] * length["M6"]
+    point.nodes["balance"] = (point.nodes["k7"] / point.nodes["k5"]) * square3 / square6
+    return point
+
+
+def device_monomials(variables, point, corner, spec):
+    """gm, gds, Vdsat, VGS and Cgg of every device as monomials at one corner."""
+    symbol = {name: variables.monomial(name) for name in variables.names}
+    current = {
+        "M1": symbol["I5"] / 2,
+        "M3": symbol["I5"] / 2,
+        "M5": symbol["I5"],
+        "M6": symbol["I7"],
+        "M7": symbol["I7"],
+        "MB": Monomial.constant(spec.bias_current),
+    }
+    sizes = point.sizes
+    result = {}
+    for name in DEVICES:
+        suffix = name[1:]
+        width = symbol["W" + suffix] * 1e6
+        length = symbol["L" + suffix] * 1e6
+        centre, fits = point.fits[corner][name]
+        centre_length = sizes["L" + suffix] * 1e6
+
+        def monomial(quantity):
+            return fitted(fits[quantity], current[name], width, length, centre["id_w"], centre_length)
+
+        gm = monomial("gm_id") * current[name]
+        result[name] = {
+            "id": current[name],
+            "gm": gm,
+            "gds": monomial("gds_id") * current[name],
+            "vdsat": monomial("vdsat"),
+            "vgs": monomial("vgs"),
+            "cgg": monomial("cgg_w") * width,
+            "width": width,
+            "length": length,
+        }
+    return result
+
+
+def loop_terms(devices, symbol, spec):
+    """Crossover over each of the three poles, as posynomials."""
+    gm1, gm6 = devices["M1"]["gm"], devices["M6"]["gm"]
+    cc, rz = symbol["Cc"], symbol["Rz"]
+    crossover = spec.beta * gm1 / cc
+    c1 = devices["M6"]["cgg"] + spec.n1_wire
+    c2 = spec.load_capacitance
+    second = crossover * (c1 * c2 / cc + c1 + c2) / gm6
+    nulling = crossover * rz * c1
+    inn = crossover * spec.source_resistance * (devices["M1"]["cgg"] + spec.inn_wire)
+    return crossover, second, nulling, inn
+
+
+def build_problem(variables, point, spec, tables):
+    symbol = {name: variables.monomial(name) for name in variables.names}
+    typical = device_monomials(variables, point, TYPICAL, spec)
+    headroom = device_monomials(variables, point, HEADROOM, spec)
+    problem = Problem(variables)
+    kt = BOLTZMANN * spec.temperature
+    noise = tables.extras["noise"]
+
+    # objective: microamps plus weighted gate and capacitor area in um2
+    area = 2 * typical["M1"]["width"] * typical["M1"]["length"] + 2 * typical["M3"]["width"] * typical["M3"]["length"]
+    for name in ("M5", "M6", "M7", "MB"):
+        area = area + typical[name]["width"] * typical[name]["length"]
+    mim = tables.extras["cap_mim_m3_1"]["area"]
+    area = area + symbol["Cc"] * (1e15 / mim)
+    supply = (symbol["I5"] + symbol["I7"] + spec.bias_current) * 1e6
+    problem.minimize(supply + area * spec.area_weight)
+
+    # gain with the feedback network on OUT
+    gm1, gm6 = typical["M1"]["gm"], typical["M6"]["gm"]
+    first = typical["M1"]["gds"] + typical["M3"]["gds"]
+    second = typical["M6"]["gds"] + typical["M7"]["gds"] + 1.0 / spec.load_resistance
+    gain = 10 ** (spec.gain_db / 20)
+    problem.at_most_one("gain", first * second * gain / (gm1 * gm6))
+
+    problem.at_most_one("ugf", 2 * math.pi * spec.ugf * symbol["Cc"] / gm1)
+    problem.at_most_one("slew", spec.slew * symbol["Cc"] / symbol["I5"])
+
+    # swing and saturation margins at the slow cold corner
+    problem.at_most_one("swing_m6", (headroom["M6"]["vdsat"] + spec.margin) / (spec.vdd_min - spec.out_high))
+    problem.at_most_one("swing_m7", (headroom["M7"]["vdsat"] + spec.margin) / spec.out_low)
+    # N1 - tail = (VDD - VSG3) - (VCM - VGS1); the right side is condensed to a monomial
+    room = (headroom["M1"]["vgs"] + (spec.vdd_min - spec.vcm)).condensed(variables.to_log(point.sizes))
+    problem.at_most_one("pair_saturation", (headroom["M1"]["vdsat"] + headroom["M3"]["vgs"] + spec.margin) / room)
+    problem.at_most_one("tail_saturation", (headroom["M5"]["vdsat"] + headroom["M1"]["vgs"] + spec.margin) / spec.vcm)
+
+    # wake-up budget: IBIAS charges the gates on VBN to the diode voltage within 50 ns
+    vbn_load = typical["MB"]["cgg"] + typical["M5"]["cgg"] + typical["M7"]["cgg"] + spec.vbn_wire
+    problem.at_most_one("vbn_charge", vbn_load * typical["MB"]["vgs"] / (spec.bias_current * spec.vbn_charge))
+
+    problem.at_most_one("output_current", spec.output_floor / symbol["I7"])
+    problem.at_most_one("tail_current", spec.tail_floor / symbol["I5"])
+
+    # phase margin, three poles, dropping the cubic term keeps it conservative
+    crossover, second_pole, nulling, inn = loop_terms(typical, symbol, spec)
+    tangent = math.tan(math.radians(90.0 - spec.phase_margin))
+    problem.at_most_one(
+        "phase_margin",
+        (second_pole + nulling + inn) / tangent + second_pole * nulling + nulling * inn + inn * second_pole,
+    )
+    problem.at_most_one("second_pole", spec.second_pole_ratio * crossover * spec.load_capacitance / gm6)
+
+    # white noise of the pair and the mirror, flicker against the pair alone
+    gamma1 = noise["nfet_01v8_lvt"]["gamma"]
+    gamma3 = noise["pfet_01v8_lvt"]["gamma"]
+    gm3 = typical["M3"]["gm"]
+    white = 8 * kt * gamma1 / gm1 + 8 * kt * gamma3 * gm3 / (gm1 * gm1)
+    problem.at_most_one("noise_white", white / spec.noise_white**2)
+    flicker1, flicker3 = noise["nfet_01v8_lvt"], noise["pfet_01v8_lvt"]
+    pair_area = typical["M1"]["width"] * typical["M1"]["length"]
+    mirror_area = typical["M3"]["width"] * typical["M3"]["length"]
+    flicker = (
+        flicker1["flicker"] / spec.flicker_corner ** flicker1["exponent"] / pair_area
+        + flicker3["flicker"] / spec.flicker_corner ** flicker3["exponent"] / mirror_area * gm3 * gm3 / (gm1 * gm1)
+    )
+    problem.at_most_one("flicker_corner", flicker * gm1 / (4 * kt * gamma1))
+
+    # mirrors from the bias diode share its length
+    problem.equal_one("tail_length", symbol["L5"] / symbol["LB"])
+    problem.equal_one("sink_length", symbol["L7"] / symbol["LB"])
+    problem.equal_one(
+        "tail_mirror", symbol["I5"] / (symbol["W5"] / symbol["WB"] * spec.bias_current * point.nodes["k5"])
+    )
+    problem.equal_one(
+        "sink_mirror", symbol["I7"] / (symbol["W7"] / symbol["WB"] * spec.bias_current * point.nodes["k7"])
+    )
+
+    # balance: VSG6 equals VSG3 when M6 carries I7
+    ratio = lambda name: symbol["W" + name] / symbol["L" + name]
+    problem.equal_one("balance", ratio("6") / ratio("3") * ratio("5") / ratio("7") / (2 * point.nodes["balance"]))
+    problem.equal_one("nulling_resistor", symbol["Rz"] * gm6 / spec.rz_gm6)
+    return problem
+
+
+def start_point(kind, seed=None):
+    if kind == "nominal":
+        return dict(NOMINAL)
+    if kind == "small":
+        return {name: value / 4 for name, value in NOMINAL.items()}
+    if kind == "large":
+        return {name: value * 4 for name, value in NOMINAL.items()}
+    if kind == "random":
+        generator = np.random.default_rng(seed)
+        return {name: value * float(np.exp(generator.uniform(-np.log(4), np.log(4)))) for name, value in NOMINAL.items()}
+    raise ValueError(f"unknown start {kind}")
+
+
+@dataclass
+class Result:
+    sizes: dict
+    passes: int
+    converged: bool
+    history: list
+    point: OperatingPoint
+    predicted: dict
+    seconds: float
+
+
+def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
+    """Sequential passes of the convex program, each refit at the last solution."""
+    began = time.monotonic()
+    variables = make_variables()
+    sizes = dict(start or NOMINAL)
+    lower_bound = np.array(variables.lower)
+    upper_bound = np.array(variables.upper)
+    y = np.clip(variables.to_log(sizes), lower_bound, upper_bound)
+    sizes = variables.to_values(y)
+    history = []
+    for count in range(1, max_passes + 1):
+        trust = TRUST[min(count, len(TRUST)) - 1]
+        point = operating_point(tables, sizes, spec, span=min(trust, math.log(2.0)))
+        problem = build_problem(variables, point, spec, tables)
+        scale = problem.objective.value(y)
+        lower = np.maximum(lower_bound, y - trust)
+        upper = np.minimum(upper_bound, y + trust)
+        new, violations, outcome = problem.solve(y, lower, upper, scale=scale)
+        move = float(np.max(np.abs(new - y)))
+        history.append(
+            {
+                "pass": count,
+                "move": move,
+                "moved": variables.names[int(np.argmax(np.abs(new - y)))],
+                "violation": float(max(violations.values())),
+                "solver": outcome.message,
+                "iterations": int(outcome.nit),
+            }
+        )
+        y = new
+        sizes = variables.to_values(y)
+        if move < MOVE_TOLERANCE:
+            break
+    converged = history[-1]["move"] < CONVERGED
+
+    # judge the constraints with the tables at the final sizes, not with the last pass's fits
+    point = operating_point(tables, sizes, spec)
+    final = build_problem(variables, point, spec, tables)
+    inequalities, equalities = final.evaluate(y)
+    violations = {name: max(value, 0.0) for name, value in inequalities.items()}
+    violations.update({name: abs(value) for name, value in equalities.items()})
+    final.check_feasible(violations, FINAL_TOLERANCE)
+    return Result(
+        sizes=sizes,
+        passes=count,
+        converged=converged,
+        history=history,
+        point=point,
+        predicted=predict(tables, point, spec),
+        seconds=time.monotonic() - began,
+    )
+
+
+def predict(tables, point, spec):
+    """Figures from the table values at the final sizes."""
+    sizes = point.sizes
+    current = currents(sizes, spec)
+    centre = {name: point.fits[TYPICAL][name][0] for name in DEVICES}
+    gm = {name: centre[name]["gm_id"] * current[name] for name in DEVICES}
+    gds = {name: centre[name]["gds_id"] * current[name] for name in DEVICES}
+    cgg = {name: centre[name]["cgg_w"] * widths(sizes)[name] * 1e6 for name in DEVICES}
+
+    first = gm["M1"] / (gds["M1"] + gds["M3"])
+    second = gm["M6"] / (gds["M6"] + gds["M7"] + 1 / spec.load_resistance)
+    cc, rz = sizes["Cc"], sizes["Rz"]
+    crossover = spec.beta * gm["M1"] / cc
+    c1 = cgg["M6"] + spec.n1_wire
+    c2 = spec.load_capacitance
+    poles = {
+        "second": gm["M6"] * cc / (c1 * c2 + cc * (c1 + c2)),
+        "nulling": 1 / (rz * c1),
+        "inn": 1 / (spec.source_resistance * (cgg["M1"] + spec.inn_wire)),
+    }
+    zero = 1 / (cc * (rz - 1 / gm["M6"]))
+    phase = 90.0 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles.values())
+    phase += math.degrees(math.atan(crossover / zero))
+
+    kt = BOLTZMANN * spec.temperature
+    noise = tables.extras["noise"]
+    gamma1, gamma3 = noise["nfet_01v8_lvt"]["gamma"], noise["pfet_01v8_lvt"]["gamma"]
+    white = 8 * kt * gamma1 / gm["M1"] * (1 + gamma3 / gamma1 * gm["M3"] / gm["M1"])
+    area1 = sizes["W1"] * sizes["L1"] * 1e12
+    area3 = sizes["W3"] * sizes["L3"] * 1e12
+
+    def flicker(frequency):
+        pair = noise["nfet_01v8_lvt"]
+        mirror = noise["pfet_01v8_lvt"]
+        return 2 * (
+            pair["flicker"] / frequency ** pair["exponent"] / area1
+            + mirror["flicker"] / frequency ** mirror["exponent"] / area3 * (gm["M3"] / gm["M1"]) ** 2
+        )
+
+    corner = math.exp(brentq(lambda logf: math.log(flicker(math.exp(logf)) / white), 0.0, math.log(1e9)))
+    return {
+        "gain_db": 20 * math.log10(first * second),
+        "first_stage_db": 20 * math.log10(first),
+        "second_stage_db": 20 * math.log10(second),
+        "ugf_hz": gm["M1"] / (2 * math.pi * cc),
+        "crossover_hz": crossover / (2 * math.pi),
+        "phase_margin_deg": phase,
+        "second_pole_hz": poles["second"] / (2 * math.pi),
+        "nulling_pole_hz": poles["nulling"] / (2 * math.pi),
+        "inn_pole_hz": poles["inn"] / (2 * math.pi),
+        "zero_hz": zero / (2 * math.pi),
+        "slew_v_per_us": sizes["I5"] / cc * 1e-6,
+        "noise_white_nv": math.sqrt(white) * 1e9,
+        "flicker_corner_hz": corner,
+        "gm1_us": gm["M1"] * 1e6,
+        "gm6_us": gm["M6"] * 1e6,
+        "supply_ua": (sizes["I5"] + sizes["I7"] + spec.bias_current) * 1e6,
+        "vbn_v": point.typical["vbn"],
+        "n1_v": point.typical["n1"],
+        "tail_v": point.typical["tail"],
+        "n1_ss_v": point.headroom["n1"],
+        "tail_ss_v": point.headroom["tail"],
+    }

@@ -1,0 +1,140 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline, PchipInterpolator
+
+from .tables import BUILD_HINT, TablesMissing, extras_path, table_path
+
+QUANTITIES = ("gm_id", "gds_id", "vdsat", "vth", "cgg_w")
+FIT_STEP = 0.05
+
+
+@dataclass
+class Fit:
+    """q = value * (j / j0)^current * (L / L0)^length, with j = ID / W."""
+
+    value: float
+    current: float
+    length: float
+
+
+class DeviceTable:
+    def __init__(self, path):
+        data = np.load(path)
+        self.device = str(data["device"])
+        self.corner = str(data["corner"])
+        self.lengths = data["lengths"]
+        self.vgs = data["vgs"]
+        self.vds = data["vds"]
+        self.vsb = data["vsb"]
+        self.log_id_w = np.log(data["id_w"])
+        self.data = {quantity: data[quantity] for quantity in QUANTITIES}
+        self._length_basis = CubicSpline(np.log(self.lengths), np.eye(len(self.lengths)), bc_type="natural")
+
+    def _weights(self, axis, value):
+        value = float(np.clip(value, axis[0], axis[-1]))
+        upper = int(np.clip(np.searchsorted(axis, value), 1, len(axis) - 1))
+        fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        weights = np.zeros(len(axis))
+        weights[upper - 1] = 1.0 - fraction
+        weights[upper] = fraction
+        return weights
+
+    def _curves(self, length, vds, vsb):
+        """Quantities against VGS at one length, VDS and VSB."""
+        length = float(np.clip(length, self.lengths[0], self.lengths[-1]))
+        along_length = self._length_basis(np.log(length))
+        along_vsb = self._weights(self.vsb, vsb)
+        along_vds = self._weights(self.vds, vds)
+
+        def reduce(array):
+            return np.einsum("l,s,d,lsdg->g", along_length, along_vsb, along_vds, array)
+
+        curves = {quantity: reduce(array) for quantity, array in self.data.items()}
+        curves["log_id_w"] = reduce(self.log_id_w)
+        return curves
+
+    def at_voltage(self, vgs, length, vds, vsb=0.0):
+        curves = self._curves(length, vds, vsb)
+        result = {quantity: float(CubicSpline(self.vgs, curves[quantity])(vgs)) for quantity in QUANTITIES}
+        result["id_w"] = float(np.exp(CubicSpline(self.vgs, curves["log_id_w"])(vgs)))
+        result["vgs"] = float(vgs)
+        return result
+
+    def at_current(self, id_w, length, vds, vsb=0.0):
+        curves = self._curves(length, vds, vsb)
+        log_current = curves["log_id_w"]
+        usable = np.concatenate([[True], np.diff(log_current) > 1e-6])
+        usable &= log_current > np.log(1e-13)
+        # a density beyond the sweep is held at its end, so a wild start cannot extrapolate
+        log_id_w = float(np.clip(np.log(id_w), log_current[usable][0], log_current[usable][-1]))
+        vgs = float(PchipInterpolator(log_current[usable], self.vgs[usable])(log_id_w))
+        result = {quantity: float(CubicSpline(self.vgs, curves[quantity])(vgs)) for quantity in QUANTITIES}
+        result["id_w"] = float(id_w)
+        result["vgs"] = vgs
+        return result
+
+    def diode(self, id_w, length, vsb=0.0, passes=6):
+        """Operating point with VDS = VGS."""
+        vgs = 0.6
+        for _ in range(passes):
+            vgs = self.at_current(id_w, length, vgs, vsb)["vgs"]
+        return self.at_current(id_w, length, vgs, vsb)
+
+    def fit(self, id_w, length, vds, vsb=0.0, span=FIT_STEP, names=("gm_id", "gds_id", "vdsat", "vgs", "cgg_w")):
+        """Local monomials in ID/W and L: secant slopes in log space over +-span about the centre.
+
+        A span as wide as the pass's step limit gives the trend over the region the pass may
+        reach, so a bump of gds/ID in length (the halo implant of nfet_01v8) does not pin the pass.
+        """
+        centre = self.at_current(id_w, length, vds, vsb)
+        step = np.exp(span)
+        up_current = self.at_current(id_w * step, length, vds, vsb)
+        down_current = self.at_current(id_w / step, length, vds, vsb)
+        longest = min(length * step, self.lengths[-1])
+        shortest = max(length / step, self.lengths[0])
+        up_length = self.at_current(id_w, longest, vds, vsb)
+        down_length = self.at_current(id_w, shortest, vds, vsb)
+        length_span = np.log(longest / shortest)
+        def slope(upper, lower, width):
+            # a quantity that is not positive at both ends (a density off the sweep) gets no slope
+            if width <= 0 or upper <= 0 or lower <= 0:
+                return 0.0
+            return float(np.log(upper / lower) / width)
+
+        fits = {}
+        for name in names:
+            if centre[name] <= 0:
+                raise ValueError(f"{self.device}: {name} is {centre[name]:.3g} at {id_w:.3g} A/um and L = {length} um")
+            fits[name] = Fit(
+                centre[name],
+                slope(up_current[name], down_current[name], 2 * span),
+                slope(up_length[name], down_length[name], length_span),
+            )
+        return centre, fits
+
+
+class Tables:
+    def __init__(self, folder, corners=("tt", "ss_1v62_m40c")):
+        folder = Path(folder)
+        missing = [
+            str(table_path(folder, corner, device))
+            for corner in corners
+            for device in ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_lvt")
+            if not table_path(folder, corner, device).exists()
+        ]
+        if not extras_path(folder).exists():
+            missing.append(str(extras_path(folder)))
+        if missing:
+            raise TablesMissing(f"device tables missing in {folder} ({missing[0]} and {len(missing) - 1} more): {BUILD_HINT}")
+        self.folder = folder
+        self._cache = {}
+        self.extras = json.loads(extras_path(folder).read_text())
+
+    def __call__(self, corner, device):
+        key = (corner, device)
+        if key not in self._cache:
+            self._cache[key] = DeviceTable(table_path(self.folder, corner, device))
+        return self._cache[key]
