@@ -29,9 +29,9 @@ Core and compensation
 ---------------------
 
 Input pair polarity
-   With INN on the output side of the mirror the loop through Rin and Rf
-   closed with positive feedback and VOUT went to a rail. INN drives M1, on
-   the diode side of the mirror.
+   With INN on the output side of the mirror, the loop through Rin and Rf
+   closes with positive feedback. INN drives M1, on the diode side of the
+   mirror, so N1 and then VOUT move against INN.
 
 Body of the nulling resistor
    res_high_po has a body terminal. gs_compensation has a VSS port for it

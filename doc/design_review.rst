@@ -23,8 +23,8 @@ findings 9 and 10.
      - high
      - M3, M4 and M6 are pfet_01v8_lvt. The sizer holds the pair and the
        tail 50 mV out of triode with the ss_1v62_m40c table.
-     - headroom constraints in tests/test_sizing.py; function and thd rows
-       at ss_1v62_m40c
+     - the sizer's pair_saturation and tail_saturation constraints at
+       ss_1v62_m40c; function and thd rows at ss_1v62_m40c
    * - 2
      - A transmission gate of standard devices at VOUT = VCM, 1.62 V and
        ss_1v62_m40c barely conducts, so the park gate leaves tens of mV
@@ -101,6 +101,7 @@ findings 9 and 10.
      - high
      - Each pass fits local monomials to the tables, gds/ID against length
        and current density and gm/ID against current density and length,
-       and limits each logarithmic step to a factor of 2.
+       and limits each step (a factor of 4 in the first pass, then 2, then
+       narrowing).
      - convergence test from small, large and random starts in
        tests/test_sizing.py
