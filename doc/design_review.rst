@@ -97,7 +97,10 @@ findings 9 and 10.
      - With gm/ID and gds/ID held constant within a pass, the gain
        constraint contains no channel length, so area drives every length
        to its lower bound. The next pass finds much higher gds/ID there and
-       the passes oscillate or become infeasible.
+       the passes oscillate or become infeasible. A sizing run with those
+       slopes set to zero showed it: L6 fell to 0.35 um, the constraints
+       were missed by a factor of 3 to 5 from the second pass on, and the
+       small and large starts ended with different lengths.
      - high
      - Each pass fits local monomials to the tables, gds/ID against length
        and current density and gm/ID against current density and length,
