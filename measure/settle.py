@@ -59,6 +59,22 @@ def settling(time, values, edge, end, tolerance=1e-3, tail=0.05, minimum_step=0.
     return Settling(edge, initial, final, float(instant - edge))
 
 
+def add_band_options(parser):
+    """Options of the settling band, shared with measure.wakeup."""
+    parser.add_argument("file", help="wrdata file, relative to SIGNOFF_DIR")
+    parser.add_argument("--column", help="vector name, e.g. v(cap)")
+    parser.add_argument("--tolerance", type=spice_number, default=1e-3, help="band around the final value, V")
+    parser.add_argument("--tail", type=float, default=0.05, help="fraction of each window averaged for the final value")
+    parser.add_argument("--minimum-step", type=spice_number, default=0.1, help="smallest output step accepted, V")
+
+
+def parse_band_options(parser, arguments):
+    options = parser.parse_args(arguments)
+    if options.tolerance <= 0 or not 0 < options.tail < 0.5:
+        raise MeasureError("tolerance or tail out of range")
+    return options
+
+
 def worst_by_direction(results):
     rising = [result.seconds for result in results if result.step > 0]
     falling = [result.seconds for result in results if result.step < 0]
@@ -69,16 +85,10 @@ def worst_by_direction(results):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="measure.settle", description="settling time after each input step; rise and fall name the direction of the measured output")
-    parser.add_argument("file", help="wrdata file, relative to SIGNOFF_DIR")
-    parser.add_argument("--column", help="vector name, e.g. v(cap)")
     parser.add_argument("--edges", type=spice_number, nargs="+", required=True, help="step times, each window runs to the next edge")
     parser.add_argument("--end", type=spice_number, required=True, help="end of the last window")
-    parser.add_argument("--tolerance", type=spice_number, default=1e-3, help="band around the final value, V")
-    parser.add_argument("--tail", type=float, default=0.05, help="fraction of each window averaged for the final value")
-    parser.add_argument("--minimum-step", type=spice_number, default=0.1, help="smallest output step accepted, V")
-    options = parser.parse_args(arguments)
-    if options.tolerance <= 0 or not 0 < options.tail < 0.5:
-        raise MeasureError("tolerance or tail out of range")
+    add_band_options(parser)
+    options = parse_band_options(parser, arguments)
     bounds = list(options.edges) + [options.end]
     if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
         raise MeasureError("edges must increase and lie before the end")

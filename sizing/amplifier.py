@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from .devices import Tables
-from .gp import Infeasible, Monomial, Problem, Variables
+from .devices import FIT_STEP
+from .gp import Monomial, Problem, Variables
 
 BOLTZMANN = 1.380649e-23
 TYPICAL = "tt"
@@ -24,7 +24,6 @@ DEVICES = {
 # step limit of each pass (log of the factor a variable may move); it narrows once the
 # sizes are near, so the passes settle instead of hopping between the fits' corners
 TRUST = tuple(math.log(2.0) * factor for factor in (2, 1, 0.5, 0.5, 0.25, 0.125, 0.0625, 0.03125))
-FIT_SPAN = 0.05
 # a pass that moves no size by more than this ends the sizing; the sizing counts as
 # converged when its last pass moved less than CONVERGED
 MOVE_TOLERANCE = 0.005
@@ -32,7 +31,6 @@ CONVERGED = 0.02
 # the last pass's fits are a little off at its own solution; 1% is well inside the margins
 FINAL_TOLERANCE = 0.01
 MAX_PASSES = 8
-GRID = 0.005
 
 
 @dataclass(frozen=True)
@@ -141,7 +139,7 @@ def lengths(sizes):
     return {name: sizes["L" + name[1:]] for name in DEVICES}
 
 
-def operating_point(tables, sizes, spec, span=None):
+def operating_point(tables, sizes, spec, span=FIT_STEP):
     """Node voltages and local fits of every device at the present sizes."""
     point = OperatingPoint(dict(sizes))
     current = currents(sizes, spec)
@@ -172,7 +170,7 @@ def operating_point(tables, sizes, spec, span=None):
         }
         fits = {}
         for name, (vds, vsb) in drains.items():
-            fits[name] = table(corner, name).fit(density[name], length[name], vds, vsb, span=span or FIT_SPAN)
+            fits[name] = table(corner, name).fit(density[name], length[name], vds, vsb, span=span)
         target.update({"vbn": bias["vgs"], "vsg3": mirror["vgs"], "n1": n1, "tail": tail, "drains": drains})
         point.fits[corner] = fits
 

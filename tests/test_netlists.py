@@ -3,8 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from sizing.amplifier import size
-from sizing.devices import Tables
 from sizing.netlist import FINGERS, drawn
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,9 +40,8 @@ def instances(cell):
 
 
 @pytest.fixture(scope="module")
-def target():
-    tables = Tables(ROOT / "build" / "tables")
-    return drawn(size(tables).sizes, tables.extras)
+def target(tables, nominal):
+    return drawn(nominal.sizes, tables.extras)
 
 
 @pytest.mark.parametrize("device", sorted(PLACES))

@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 import tomllib
@@ -7,28 +6,16 @@ from pathlib import Path
 import pytest
 
 from sizing.amplifier import MAX_PASSES, size, start_point
-from sizing.devices import Tables
 from sizing.gp import Problem, Variables
-from tests.conftest import SIZING_PASSES
+from tests.conftest import SIZING_PASSES, TABLES
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = ROOT / "build" / "tables"
 
 # Random starts that stop more than 2% from the nominal start's sizes, on the flat
 # valley of the nfet_01v8 mirror length (see the design notes). They stay in as
 # listed misses; one that starts to agree fails the run, so the list is kept true.
 MISSES = {("random", 3), ("random", 5), ("random", 8), ("random", 9)}
 STARTS = [("small", None), ("large", None)] + [("random", seed) for seed in range(1, 11)]
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return Tables(TABLES)
-
-
-@pytest.fixture(scope="module")
-def nominal(tables):
-    return size(tables)
 
 
 def spread(sizes, reference):
