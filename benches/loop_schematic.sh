@@ -1,5 +1,6 @@
 #!/bin/sh
-# The loop deck run on the hand-written cells, whatever netlist the configuration supplies.
+# The loop deck run on the hand-written cells, whatever netlist the configuration supplies,
+# with the core's estimated wire loads.
 set -eu
 
 root=$(pwd)
@@ -7,8 +8,15 @@ deck=$SIGNOFF_DIR/loop_schematic.sp
 {
     head -n 1 benches/loop.sp
     echo ".include $SIGNOFF_HEADER"
-    tail -n +2 benches/loop.sp | sed "s|^\.include \(.*\)|.include $root/benches/\1|"
+    echo ".include $root/benches/gs_core_schematic.spice"
+    tail -n +2 benches/loop.sp \
+        | sed -e "s|^\.include \(.*\)|.include $root/benches/\1|" \
+              -e "s|^\(XCORE .*\) gs_core$|\1 gs_core_schematic|"
 } > "$deck"
+if ! grep -q ' gs_core_schematic$' "$deck"; then
+    echo "loop_schematic: no gs_core instance found in benches/loop.sp" >&2
+    exit 1
+fi
 
 cd "$SIGNOFF_DIR"
 if ! ngspice -b loop_schematic.sp > loop_schematic.log 2>&1; then

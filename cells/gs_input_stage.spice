@@ -10,16 +10,17 @@ XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3
 XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3.1726 pd=22.46 ps=22.46
 XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3.1726 pd=22.46 ps=22.46
 
-* mirror load: long (3.71) for low gds and a 5 kHz flicker corner; its VSG is the balance
-* reference for M6 (lvt keeps N1 high enough for the pair at 1.62 V and -40 C)
-XM3 N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=31.43 l=3.71 ad=9.1147 as=9.1147 pd=63.44 ps=63.44
-XM4 N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=31.43 l=3.71 ad=9.1147 as=9.1147 pd=63.44 ps=63.44
+* mirror load: long (3.71) for low gds and a 5 kHz flicker corner; two fingers a side for the
+* common-centroid row; its VSG is the balance reference for M6 (lvt keeps N1 high enough for
+* the pair at 1.62 V and -40 C)
+XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
+XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
+XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
+XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
 
 * tail: 20 uA, about twice the bias diode's W at its length; vdsat plus VGS1 leaves 50 mV
 * of margin under VCM at 1.62 V and -40 C
 XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.46 l=2.915 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
 XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.46 l=2.915 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
 
-* wire estimate
-CW1 N1 VSS 15f
 .ends gs_input_stage

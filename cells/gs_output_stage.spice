@@ -24,6 +24,4 @@ XM7D OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.885 l=2.915 ad=1.7066 as=1.7066
 * holds N1 at VDD in power-down, so M6 is off; minimum size, it only charges N1
 XM8 N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire estimate
-CW1 OUT VSS 30f
 .ends gs_output_stage

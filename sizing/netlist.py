@@ -10,7 +10,7 @@ import math
 GRID = 0.005  # um
 
 # fingers of each device in the cells
-FINGERS = {"M1": 2, "M2": 2, "M3": 1, "M4": 1, "M5": 2, "M6": 8, "M7": 4, "MB": 1}
+FINGERS = {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "M5": 2, "M6": 8, "M7": 4, "MB": 1}
 
 # the nulling resistor is one res_high_po strip of this width (um)
 RZ_WIDTH = 1.0

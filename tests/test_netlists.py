@@ -70,7 +70,8 @@ def test_every_mos_is_on_the_grid_with_junctions():
 def test_review_device_types():
     load = instances("gs_input_stage")
     output = instances("gs_output_stage")
-    assert load["XM3"][0] == load["XM4"][0] == "sky130_fd_pr__pfet_01v8_lvt"
+    mirror = {model for name, (model, _) in load.items() if name[:3] in ("XM3", "XM4")}
+    assert mirror == {"sky130_fd_pr__pfet_01v8_lvt"}
     assert {model for name, (model, _) in output.items() if name.startswith("XM6")} == {"sky130_fd_pr__pfet_01v8_lvt"}
     park = instances("gs_feedback")
     models = {model for name, (model, _) in park.items() if "fet" in model}

@@ -1,0 +1,14 @@
+* gs_core_schematic
+* The drawn core carries no wire capacitors, because LVS refuses ideal elements. Their
+* estimates live here, where only the schematic benches read them.
+.include ../cells/gs_core.spice
+
+.subckt gs_core_schematic INP INN OUT VBN PDB VDD VSS
+XINPUT INP INN N1 VBN VDD VSS gs_input_stage
+XOUTPUT N1 OUT VBN PDB VDD VSS gs_output_stage
+XCOMP N1 OUT VSS gs_compensation
+
+* wire estimates
+CWN1 N1 VSS 15f
+CWOUT OUT VSS 30f
+.ends gs_core_schematic
