@@ -63,6 +63,7 @@ def add_band_options(parser):
     """Options of the settling band, shared with measure.wakeup."""
     parser.add_argument("file", help="wrdata file, relative to SIGNOFF_DIR")
     parser.add_argument("--column", help="vector name, e.g. v(cap)")
+    parser.add_argument("--stop", type=spice_number, required=True, help="stop time of the transient, which the record must reach")
     parser.add_argument("--tolerance", type=spice_number, default=1e-3, help="band around the final value, V")
     parser.add_argument("--tail", type=float, default=0.05, help="fraction of each window averaged for the final value")
     parser.add_argument("--minimum-step", type=spice_number, default=0.1, help="smallest output step accepted, V")
@@ -93,7 +94,7 @@ def main(arguments=None):
     if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
         raise MeasureError("edges must increase and lie before the end")
 
-    record = waveform.read(options.file, scale="time")
+    record = waveform.read(options.file, scale="time", stop=options.stop)
     values = record.column(options.column)
     results = [settling(record.time, values, start, stop, options.tolerance, options.tail, options.minimum_step)
                for start, stop in zip(bounds, bounds[1:])]

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import waveform
-from .common import MeasureError, emit, run
+from .common import MeasureError, emit, run, spice_number
 
 FLOOR_DBC = -300.0
 
@@ -93,13 +93,14 @@ def main(arguments=None):
     parser.add_argument("--periods", type=int, default=2, help="whole periods analysed at the end of the record")
     parser.add_argument("--lead", type=float, default=1.0, help="periods of start-up the record must hold before them")
     parser.add_argument("--column", help="vector name, e.g. v(cap)")
+    parser.add_argument("--stop", type=spice_number, required=True, help="stop time of the transient, which the record must reach")
     parser.add_argument("--points", type=int, default=2**14, help="uniform samples in the analysed periods")
     parser.add_argument("--minimum-vpp", type=float, default=1e-3, help="smallest fundamental accepted, V peak to peak")
     options = parser.parse_args(arguments)
     if options.frequency <= 0 or options.periods < 1 or options.lead < 0 or options.points < 64:
         raise MeasureError("frequency, periods, lead or points out of range")
 
-    record = waveform.read(options.file)
+    record = waveform.read(options.file, stop=options.stop)
     values = record.column(options.column)
     result = measure(record.time, values, options.frequency, options.periods, options.points, options.lead)
     if result.vpp < options.minimum_vpp:

@@ -11,7 +11,7 @@ def main(arguments=None):
     add_band_options(parser)
     options = parse_band_options(parser, arguments)
 
-    record = waveform.read(options.file, scale="time")
+    record = waveform.read(options.file, scale="time", stop=options.stop)
     values = record.column(options.column)
     result = settling(record.time, values, options.release, record.time[-1], options.tolerance, options.tail, options.minimum_step)
     emit("wake_us", result.seconds * 1e6)

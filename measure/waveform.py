@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -28,6 +29,15 @@ class Waveform:
         return self.columns[key]
 
 
+# digits after the point and the exponent's presence, the same for every field that wrdata prints
+SHAPE = re.compile(r"[-+]?\d*\.?(\d*)([eE][-+]?\d+)?")
+
+
+def shape(token):
+    match = SHAPE.fullmatch(token)
+    return (len(match.group(1)), match.group(2) is not None) if match else None
+
+
 def parse_number(token, path, number):
     try:
         value = float(token)
@@ -39,7 +49,7 @@ def parse_number(token, path, number):
 
 
 # expects ngspice wrdata with 'set wr_singlescale' and 'set wr_vecnames': header "time v(a) v(b)", then one row per point
-def read(argument, minimum_points=2, scale=None):
+def read(argument, minimum_points=2, scale=None, stop=None):
     path = resolve(argument)
     try:
         text = path.read_text(encoding="ascii")
@@ -75,11 +85,19 @@ def read(argument, minimum_points=2, scale=None):
         raise WaveformError(f"{path}:1: scale is {names[0]!r}, expected {scale!r}")
 
     rows = []
+    printed = None
     for number, line in enumerate(lines[1:], start=2):
         tokens = line.split()
         if len(tokens) != len(names):
             raise WaveformError(f"{path}:{number}: {len(tokens)} fields, header has {len(names)}")
-        rows.append([parse_number(token, path, number) for token in tokens])
+        values = [parse_number(token, path, number) for token in tokens]
+
+        # a line cut inside a number can still end with a newline and parse
+        shapes = {shape(token) for token in tokens}
+        printed = printed or shapes
+        if shapes != printed:
+            raise WaveformError(f"{path}:{number}: a field is printed unlike the rest of the file, the record is cut or garbled")
+        rows.append(values)
     if len(rows) < minimum_points:
         raise WaveformError(f"{path}: {len(rows)} points, need at least {minimum_points}")
 
@@ -95,6 +113,9 @@ def read(argument, minimum_points=2, scale=None):
     data = data[keep]
     if len(data) < minimum_points:
         raise WaveformError(f"{path}: {len(data)} distinct points, need at least {minimum_points}")
+
+    if stop is not None and data[-1, 0] < stop * (1 - 1e-9):
+        raise WaveformError(f"{path}: record ends at {data[-1, 0]:.6g} {names[0]}, before the stop at {stop:.6g}")
 
     columns = {name: data[:, index] for index, name in enumerate(names[1:], start=1)}
     return Waveform(str(path), names[0], data[:, 0], columns)

@@ -116,7 +116,7 @@ def test_thd_command_line(tmp_path):
     period = 1 / FREQUENCY
     time = np.linspace(0, 3 * period, 15001)
     write_record(tmp_path / "tone.txt", time, {"v(cap)": tone(time)})
-    result = cli("thd", "tone.txt", folder=tmp_path)
+    result = cli("thd", "tone.txt", "--stop", "300u", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert set(values) == {"thd_dbc", "hd2_dbc", "hd3_dbc", "vout_vpp"}
@@ -154,7 +154,7 @@ def test_exponential_settling():
 def test_worse_edge_is_picked(tmp_path, first_tau, second_tau, rising_first):
     time, values = steps(first_tau, second_tau, rising_first)
     write_record(tmp_path / "settle.txt", time, {"v(cap)": values, "v(in)": 1.8 - values})
-    result = cli("settle", "settle.txt", "--column", "v(cap)", "--edges", "1u", "3.5u", "--end", "6u", folder=tmp_path)
+    result = cli("settle", "settle.txt", "--column", "v(cap)", "--edges", "1u", "3.5u", "--end", "6u", "--stop", "6u", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
 
@@ -205,7 +205,7 @@ def wakeup_record(tau, release=2e-6, dip=0.0):
 def test_wakeup(tmp_path, tau):
     time, values = wakeup_record(tau)
     write_record(tmp_path / "wake.txt", time, {"v(cap)": values})
-    result = cli("wakeup", "wake.txt", "--release", "2u", folder=tmp_path)
+    result = cli("wakeup", "wake.txt", "--release", "2u", "--stop", "8u", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["wake_us"] == pytest.approx(tau * math.log(250) * 1e6, abs=3e-4)
 
@@ -219,7 +219,7 @@ def test_wakeup_dip_counts():
 def test_parked_output_is_refused(tmp_path):
     time = grid(8e-6)
     write_record(tmp_path / "wake.txt", time, {"v(cap)": np.full_like(time, 0.9)})
-    result = cli("wakeup", "wake.txt", "--release", "2u", folder=tmp_path)
+    result = cli("wakeup", "wake.txt", "--release", "2u", "--stop", "8u", folder=tmp_path)
     assert result.returncode != 0
     assert "under 100 mV" in result.stderr
     assert result.stdout == ""
@@ -297,6 +297,36 @@ def test_reader_refuses(tmp_path, case):
         waveform.read(tmp_path / "bad.txt")
 
 
+def test_reader_refuses_a_record_short_of_its_stop(tmp_path):
+    (tmp_path / "good.txt").write_text(GOOD)
+    assert waveform.read(tmp_path / "good.txt", stop=2e-9).time[-1] == pytest.approx(2e-9)
+    with pytest.raises(waveform.WaveformError, match="before the stop"):
+        waveform.read(tmp_path / "good.txt", stop=3e-9)
+
+
+def test_line_cut_inside_its_last_number(tmp_path):
+    # the cut leaves 0.81 where 0.8123... stood, a record that parses and ends on time
+    period = 1 / FREQUENCY
+    time = np.linspace(0, 3 * period, 15001)
+    path = write_record(tmp_path / "tone.txt", time, {"v(cap)": tone(time)})
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1][:-12]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waveform.WaveformError, match="cut or garbled"):
+        waveform.read(path, stop=3 * period)
+    result = cli("thd", "tone.txt", "--stop", "300u", folder=tmp_path)
+    assert result.returncode != 0 and "cut or garbled" in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("module", ["thd", "settle", "wakeup"])
+def test_command_line_refuses_a_short_record(tmp_path, module):
+    (tmp_path / "record.txt").write_text(GOOD)
+    arguments = [argument if argument != "2n" else "3n" for argument in COMMANDS[module]]
+    arguments[arguments.index("--stop") + 1] = "3n"
+    result = cli(module, "record.txt", *arguments, folder=tmp_path)
+    assert result.returncode != 0 and "before the stop" in result.stderr and result.stdout == ""
+
+
 def test_missing_column(tmp_path):
     (tmp_path / "good.txt").write_text(GOOD)
     record = waveform.read(tmp_path / "good.txt")
@@ -307,9 +337,9 @@ def test_missing_column(tmp_path):
 
 
 COMMANDS = {
-    "thd": ["--column", "v(cap)"],
-    "settle": ["--column", "v(cap)", "--edges", "1n", "--end", "2n"],
-    "wakeup": ["--column", "v(cap)", "--release", "1n"],
+    "thd": ["--column", "v(cap)", "--stop", "2n"],
+    "settle": ["--column", "v(cap)", "--edges", "1n", "--end", "2n", "--stop", "2n"],
+    "wakeup": ["--column", "v(cap)", "--release", "1n", "--stop", "2n"],
 }
 COMMAND_FAILURES = {
     "missing": (None, "no such file"),
@@ -334,7 +364,7 @@ def test_command_line_refuses(tmp_path, module, case):
 
 def test_missing_column_on_command_line(tmp_path):
     (tmp_path / "record.txt").write_text(GOOD)
-    result = cli("settle", "record.txt", "--column", "v(out)", "--edges", "1n", "--end", "2n", folder=tmp_path)
+    result = cli("settle", "record.txt", "--column", "v(out)", "--edges", "1n", "--end", "2n", "--stop", "2n", folder=tmp_path)
     assert result.returncode != 0 and "no column 'v(out)'" in result.stderr and result.stdout == ""
 
 
@@ -359,7 +389,7 @@ def test_ngspice_records(tmp_path):
     # analytic harmonics of the deck's polynomial
     amplitude, second, third = 0.4, 0.005, 0.0044456
     fundamental = amplitude + 3 * third * amplitude**3 / 4
-    result = cli("thd", "tone.txt", folder=tmp_path)
+    result = cli("thd", "tone.txt", "--stop", "300u", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["hd2_dbc"] == pytest.approx(20 * math.log10(second * amplitude**2 / 2 / fundamental), abs=0.1)
@@ -367,7 +397,7 @@ def test_ngspice_records(tmp_path):
     assert values["vout_vpp"] == pytest.approx(fundamental, rel=1e-3)
 
     # the 1 ns edge delays the response by half its length
-    result = cli("settle", "step.txt", "--column", "v(rc)", "--edges", "10u", "20u", "--end", "30u", folder=tmp_path)
+    result = cli("settle", "step.txt", "--column", "v(rc)", "--edges", "10u", "20u", "--end", "30u", "--stop", "30u", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     expected = (TAU * math.log(500) + 0.5e-9) * 1e6
