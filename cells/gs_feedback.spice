@@ -1,15 +1,15 @@
 * gs_feedback
 .subckt gs_feedback VIN INN OUT VCM PD PDB VDD VSS
 
-* rin, two 10 k units
-XRIN1 VIN NIN VSS sky130_fd_pr__res_high_po w=1 l=29.615
-XRIN2 NIN INN VSS sky130_fd_pr__res_high_po w=1 l=29.615
+* rin, two 10 k units at a width the kit characterises
+XRIN1 VIN NIN VSS sky130_fd_pr__res_high_po w=1.41 l=42.215
+XRIN2 NIN INN VSS sky130_fd_pr__res_high_po w=1.41 l=42.215
 
 * rf, four units equal to those of rin for ratio matching
-XRF1 INN NF1 VSS sky130_fd_pr__res_high_po w=1 l=29.615
-XRF2 NF1 NF2 VSS sky130_fd_pr__res_high_po w=1 l=29.615
-XRF3 NF2 NF3 VSS sky130_fd_pr__res_high_po w=1 l=29.615
-XRF4 NF3 OUT VSS sky130_fd_pr__res_high_po w=1 l=29.615
+XRF1 INN NF1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.215
+XRF2 NF1 NF2 VSS sky130_fd_pr__res_high_po w=1.41 l=42.215
+XRF3 NF2 NF3 VSS sky130_fd_pr__res_high_po w=1.41 l=42.215
+XRF4 NF3 OUT VSS sky130_fd_pr__res_high_po w=1.41 l=42.215
 
 * park gate, under 0.5 k at vcm in the slow cold corner
 * The nfet has a threshold of overdrive or less at 1.62 V, so the pfet carries most of the
