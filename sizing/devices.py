@@ -29,52 +29,45 @@ class DeviceTable:
         self.vgs = data["vgs"]
         self.vds = data["vds"]
         self.vsb = data["vsb"]
-        self.log_id_w = np.log(data["id_w"])
-        self.data = {quantity: data[quantity] for quantity in QUANTITIES}
+        # quantities stacked on the last axis, the log of ID/W last
+        self.stack = np.stack([data[quantity] for quantity in QUANTITIES] + [np.log(data["id_w"])], axis=-1)
         self._length_basis = CubicSpline(np.log(self.lengths), np.eye(len(self.lengths)), bc_type="natural")
 
-    def _weights(self, axis, value):
+    def _pair(self, axis, value):
+        """Lower index and weights of the two grid points about a value."""
         value = float(np.clip(value, axis[0], axis[-1]))
         upper = int(np.clip(np.searchsorted(axis, value), 1, len(axis) - 1))
         fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-        weights = np.zeros(len(axis))
-        weights[upper - 1] = 1.0 - fraction
-        weights[upper] = fraction
-        return weights
+        return upper - 1, np.array([1.0 - fraction, fraction])
 
     def _curves(self, length, vds, vsb):
-        """Quantities against VGS at one length, VDS and VSB."""
+        """Quantities against VGS at one length, VDS and VSB, one column each."""
         length = float(np.clip(length, self.lengths[0], self.lengths[-1]))
         along_length = self._length_basis(np.log(length))
-        along_vsb = self._weights(self.vsb, vsb)
-        along_vds = self._weights(self.vds, vds)
+        source, along_vsb = self._pair(self.vsb, vsb)
+        drain, along_vds = self._pair(self.vds, vds)
+        block = self.stack[:, source : source + 2, drain : drain + 2]
+        return np.einsum("l,s,d,lsdgq->gq", along_length, along_vsb, along_vds, block)
 
-        def reduce(array):
-            return np.einsum("l,s,d,lsdg->g", along_length, along_vsb, along_vds, array)
-
-        curves = {quantity: reduce(array) for quantity, array in self.data.items()}
-        curves["log_id_w"] = reduce(self.log_id_w)
-        return curves
-
-    def at_voltage(self, vgs, length, vds, vsb=0.0):
-        curves = self._curves(length, vds, vsb)
-        result = {quantity: float(CubicSpline(self.vgs, curves[quantity])(vgs)) for quantity in QUANTITIES}
-        result["id_w"] = float(np.exp(CubicSpline(self.vgs, curves["log_id_w"])(vgs)))
+    def _result(self, curves, vgs, id_w=None):
+        values = CubicSpline(self.vgs, curves)(vgs)
+        result = {quantity: float(values[index]) for index, quantity in enumerate(QUANTITIES)}
+        result["id_w"] = float(np.exp(values[-1]) if id_w is None else id_w)
         result["vgs"] = float(vgs)
         return result
 
+    def at_voltage(self, vgs, length, vds, vsb=0.0):
+        return self._result(self._curves(length, vds, vsb), vgs)
+
     def at_current(self, id_w, length, vds, vsb=0.0):
         curves = self._curves(length, vds, vsb)
-        log_current = curves["log_id_w"]
+        log_current = curves[:, -1]
         usable = np.concatenate([[True], np.diff(log_current) > 1e-6])
         usable &= log_current > np.log(1e-13)
         # a density beyond the sweep is held at its end, so a wild start cannot extrapolate
         log_id_w = float(np.clip(np.log(id_w), log_current[usable][0], log_current[usable][-1]))
         vgs = float(PchipInterpolator(log_current[usable], self.vgs[usable])(log_id_w))
-        result = {quantity: float(CubicSpline(self.vgs, curves[quantity])(vgs)) for quantity in QUANTITIES}
-        result["id_w"] = float(id_w)
-        result["vgs"] = vgs
-        return result
+        return self._result(curves, vgs, id_w)
 
     def diode(self, id_w, length, vsb=0.0, passes=6):
         """Operating point with VDS = VGS."""

@@ -21,8 +21,14 @@ CORNERS = {
     "tt": {"process": "tt", "temp": 27.0, "supply": 1.8},
     "ss_1v62_m40c": {"process": "ss", "temp": -40.0, "supply": 1.62},
     "ss_1v62_85c": {"process": "ss", "temp": 85.0, "supply": 1.62},
+    "fs_1v62_85c": {"process": "fs", "temp": 85.0, "supply": 1.62},
+    "ff_1v62_85c": {"process": "ff", "temp": 85.0, "supply": 1.62},
     "ff_1v98_85c": {"process": "ff", "temp": 85.0, "supply": 1.98},
 }
+
+# the sizer's corners: typical, then the headroom and swing corners (fs has the slow
+# nfet and the fast pfet_01v8_lvt in this kit's parameter files)
+SIZING_CORNERS = ("tt", "ss_1v62_m40c", "ss_1v62_85c", "fs_1v62_85c", "ff_1v62_85c")
 
 WIDTH = 5.0
 LENGTHS = (0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
@@ -36,8 +42,9 @@ NOISE_LENGTH = 1.0
 NOISE_CURRENT_DENSITY = 1e-6
 NOISE_FREQUENCIES = (10.0, 100.0, 1e7)
 
-# passive calibration geometries (w, l in um)
-RESISTORS = ((1.0, 5.0), (2.0, 20.0), (0.5, 2.0))
+# passive calibration geometries (w, l in um); two lengths at the nulling resistor's width
+# make the fit exact there, and every width is one that the kit characterises
+RESISTORS = ((1.41, 4.0), (1.41, 12.0), (0.69, 4.0))
 CAPACITORS = ((10.0, 10.0), (30.0, 30.0))
 
 BUILD_HINT = "build them with `python3 -m sizing.tables --out build/tables` (or `make tables`)"
@@ -279,7 +286,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
-    corners = arguments.corner or ["tt", "ss_1v62_m40c"]
+    corners = arguments.corner or list(SIZING_CORNERS)
     if "tt" not in corners:
         corners.insert(0, "tt")
 

@@ -11,6 +11,7 @@ import pytest
 from measure import thd, waveform, worst
 from measure.common import MeasureError, spice_number
 from measure.settle import settling, worst_by_direction
+from measure.wakeup import excursion
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -192,37 +193,88 @@ def test_missing_step_is_refused():
 
 # wake-up
 
-def wakeup_record(tau, release=2e-6, dip=0.0):
-    time = grid(8e-6)
-    values = np.full_like(time, 0.9)
-    after = time >= release
-    elapsed = time[after] - release
-    values[after] = 1.15 - 0.25 * np.exp(-elapsed / tau) - dip * (elapsed / tau) * np.exp(-elapsed / tau)
-    return time, values
+PARKED = 0.9
+HOLD = 50e-9
 
 
-@pytest.mark.parametrize("tau", [50e-9, 150e-9])
-def test_wakeup(tmp_path, tau):
-    time, values = wakeup_record(tau)
-    write_record(tmp_path / "wake.txt", time, {"v(cap)": values})
-    result = cli("wakeup", "wake.txt", "--release", "2u", "--stop", "8u", folder=tmp_path)
+def wake_edge(time, release, final, excursion, tau):
+    """Parked until release, held an excursion beyond the span for HOLD, then an exponential to final."""
+    if final > PARKED or excursion == 0:
+        held = PARKED - excursion
+    else:
+        held = final - excursion
+    values = np.full_like(time, PARKED)
+    values[time >= release] = held
+    after = time >= release + HOLD
+    values[after] = final + (held - final) * np.exp(-(time[after] - release - HOLD) / tau)
+    return values, HOLD + tau * math.log(abs(final - held) / 1e-3)
+
+
+def wakeup_record(path, first, second, tau=100e-9):
+    """Releases at 2 us (up to 1.15 V) and 10 us (down to 0.65 V), parked again from 9 us."""
+    time = grid(16e-6)
+    rising, rise_time = wake_edge(time, 2e-6, 1.15, first, tau)
+    falling, fall_time = wake_edge(time, 10e-6, 0.65, second, tau)
+    values = np.where(time < 9e-6, rising, falling)
+    write_record(path, time, {"v(cap)": values, "v(vcm)": np.full_like(time, PARKED)})
+    return rise_time, fall_time
+
+
+WAKE = ["--column", "v(cap)", "--reference", "v(vcm)", "--release", "2u", "10u", "--end", "8u", "16u", "--stop", "16u"]
+
+
+def listed(stdout, name):
+    return [float(line.split("=")[1]) for line in stdout.splitlines() if line.split("=")[0].strip() == name]
+
+
+@pytest.mark.parametrize("first, second", [(30e-3, 12e-3), (12e-3, 30e-3), (0.0, 0.0)])
+def test_wakeup_both_ways(tmp_path, first, second):
+    rise_time, fall_time = wakeup_record(tmp_path / "wake.txt", first, second)
+    result = cli("wakeup", "wake.txt", *WAKE, folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["wake_us"] == pytest.approx(tau * math.log(250) * 1e6, abs=3e-4)
+    assert listed(result.stdout, "wake_us") == pytest.approx([rise_time * 1e6, fall_time * 1e6], abs=2e-3)
+    assert listed(result.stdout, "excursion_mv") == pytest.approx([first * 1e3, second * 1e3], abs=1e-6)
+
+
+def test_excursion_towards_the_target_is_no_excursion():
+    time = grid(2e-6)
+    values = np.where(time < 1e-6, PARKED, 1.15 - 0.25 * np.exp(-(time - 1e-6) / 100e-9))
+    assert excursion(time, values, 1e-6, 2e-6, PARKED, 1.15) == pytest.approx(0.0, abs=1e-12)
+    assert excursion(time, values + 0.02, 1e-6, 2e-6, PARKED, 1.15) == pytest.approx(0.02, abs=1e-4)
+    falling = 2 * PARKED - values
+    assert excursion(time, falling, 1e-6, 2e-6, PARKED, 0.65) == pytest.approx(0.0, abs=1e-12)
+    assert excursion(time, falling - 0.02, 1e-6, 2e-6, PARKED, 0.65) == pytest.approx(0.02, abs=1e-4)
 
 
 def test_wakeup_dip_counts():
-    plain = settling(*wakeup_record(TAU), 2e-6, 8e-6)
-    dipped = settling(*wakeup_record(TAU, dip=0.6), 2e-6, 8e-6)
-    assert dipped.seconds > plain.seconds + 50e-9
+    time = grid(8e-6)
+    plain, _ = wake_edge(time, 2e-6, 1.15, 0.0, TAU)
+    dipped, _ = wake_edge(time, 2e-6, 1.15, 0.25, TAU)
+    assert settling(time, dipped, 2e-6, 8e-6).seconds > settling(time, plain, 2e-6, 8e-6).seconds + 20e-9
 
 
 def test_parked_output_is_refused(tmp_path):
-    time = grid(8e-6)
-    write_record(tmp_path / "wake.txt", time, {"v(cap)": np.full_like(time, 0.9)})
-    result = cli("wakeup", "wake.txt", "--release", "2u", "--stop", "8u", folder=tmp_path)
+    time = grid(16e-6)
+    write_record(tmp_path / "wake.txt", time, {"v(cap)": np.full_like(time, 0.9), "v(vcm)": np.full_like(time, 0.9)})
+    result = cli("wakeup", "wake.txt", *WAKE, folder=tmp_path)
     assert result.returncode != 0
     assert "under 100 mV" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("change, message", [
+    (["--reference", "v(ref)"], "no column 'v(ref)'"),
+    (["--end", "8u"], "2 releases but 1 window ends"),
+    (["--end", "12u", "16u"], "windows in order"),
+])
+def test_wakeup_arguments_are_checked(tmp_path, change, message):
+    wakeup_record(tmp_path / "wake.txt", 0.0, 0.0)
+    arguments = list(WAKE)
+    option = arguments.index(change[0])
+    count = 3 if change[0] in ("--release", "--end") else 2
+    arguments[option:option + count] = change
+    result = cli("wakeup", "wake.txt", *arguments, folder=tmp_path)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
 
 # worst of several
@@ -339,7 +391,7 @@ def test_missing_column(tmp_path):
 COMMANDS = {
     "thd": ["--column", "v(cap)", "--stop", "2n"],
     "settle": ["--column", "v(cap)", "--edges", "1n", "--end", "2n", "--stop", "2n"],
-    "wakeup": ["--column", "v(cap)", "--release", "1n", "--stop", "2n"],
+    "wakeup": ["--column", "v(cap)", "--reference", "v(in)", "--release", "1n", "--end", "2n", "--stop", "2n"],
 }
 COMMAND_FAILURES = {
     "missing": (None, "no such file"),
