@@ -1,14 +1,17 @@
 * gs_bias
 .subckt gs_bias IBIAS PD PDB VBN VDD VSS
 
-* ibias switch, open in power-down
-* Its source sits at VBN, near 0.8 V, so at 1.62 V and -40 C the gate has little more than a
-* threshold of overdrive. At w=10 the pin climbs to 1.47 V there, at w=40 the drop is under 80 mV.
-XMS IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
 * bias diode: 10 uA, the mirror unit of the tail and the sink; L = 2.915 past the
 * length where the halo implant flattens gds/ID (sizer, build/sizing/sizes.json)
-XMB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.355 l=2.915 ad=0.683 as=0.683 pd=5.29 ps=5.29
+XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.355 l=2.915 ad=0.683 as=0.683 pd=5.29 ps=5.29
+
+* diode switch, open in power-down
+* It closes the diode's gate to its drain instead of carrying the IBIAS current, so it
+* drops nothing and the pin sits at VBN. lvt devices, because at 1.62 V and -40 C an
+* nfet_01v8 with its source near 0.85 V has no overdrive. The pfet is 1 um long, because
+* at 0.35 um it leaks 1.5 uA into the pin in power-down at fs, 1.98 V and 85 C.
+XMSN IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP IBIAS PD VBN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn clamp, long for low leakage
 XMC VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

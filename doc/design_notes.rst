@@ -15,6 +15,23 @@ IBIAS switch too narrow
    threshold of overdrive at 1.62 V. The switch is 40 um wide, which keeps the
    drop under 80 mV (block run of gs_bias at ss_1v62_m40c).
 
+Series IBIAS switch without overdrive
+   The 40 um switch still failed at ss_1v62_m40c and at fs, 1.62 V, −40 C. Its
+   source sits at VBN (0.86 V), so its gate has 0.76 V against a threshold of
+   about 0.91 V with body bias. The pin rose to 1.51 V, the bench mirror left
+   saturation and delivered 7.65 uA (fs, 1.62 V, −40 C). The earlier note
+   judged the drop from a block run at the wrong bias. The switch now closes
+   the diode's gate to its drain, so it carries no DC current and drops
+   nothing, and the pin sits at VBN. The delivered current is 9.956 to
+   9.996 uA at tt, ss_1v62_m40c, ff_1v98_85c and fs, 1.62 V, −40 C (`signoff
+   sim` of the supply bench, schematic).
+
+Leaky diode switch
+   The first diode switch had a pfet_01v8_lvt of 0.35 um in parallel with the
+   nfet. In power-down the pin sits at VDD and that pfet leaked 1.5 uA into it
+   at fs, 1.98 V, 85 C, over the power-down row. At 1 um it leaks 25 nA and the
+   power-down current there is 0.21 uA.
+
 PD inverter pull-up leakage
    At minimum length the inverter's pfet_01v8 pull-up, off in power-down,
    leaked 57 nA at ff_1v98_85c. At L = 0.3 um it leaks about 3 pA.
