@@ -3,10 +3,12 @@ giant_swing wakeup: power-down release to a settled output
 XDUT vin vcm pd ibias vout vdd vss giant_swing
 
 * stimulus
-* Two releases: at 5 us with VIN 125 mV under VCM, so the output must rise 250 mV from its
-* parked level, and at 20 us with VIN 125 mV over VCM, so it must fall 250 mV.
-VIN vin_src 0 PWL(0 0.775 16u 0.775 16.01u 1.025)
-VPD pd_src 0 PWL(0 {vdd} 5u {vdd} 5.01u 0 15u 0 15.01u {vdd} 20u {vdd} 20.01u 0)
+* Four slots of 10 us, each parked for 3 us and then released: VIN 125 mV under and over VCM,
+* then at both ends of its range, so the output wakes both ways. PD rises again at the end of
+* each slot while the output is away from VCM.
+VIN vin_src 0 PWL(0 0.775 11u 0.775 11.01u 1.025 21u 1.025 21.01u 0.7 31u 0.7 31.01u 1.1)
+VPD pd_src 0 PWL(0 {vdd} 3u {vdd} 3.01u 0 10u 0 10.01u {vdd} 13u {vdd} 13.01u 0 20u 0 20.01u {vdd}
++ 23u {vdd} 23.01u 0 30u 0 30.01u {vdd} 33u {vdd} 33.01u 0)
 VTRACK track_src 0 {vdd}
 VTRACKB trackb_src 0 0
 
@@ -15,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(cap) v(pd) v(vcm)
-tran 2n 30u
+tran 2n 40u
 wrdata wakeup.txt v(cap) v(pd) v(vcm)
 quit
 .endc

@@ -21,6 +21,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="measure.wakeup", description="time from each power-down release until the output stays within tolerance of its value at the end of that window, and the excursion beyond the span from VCM to that value")
     parser.add_argument("--release", type=spice_number, nargs="+", required=True, help="times of the PD release edges")
     parser.add_argument("--end", type=spice_number, nargs="+", required=True, help="end of each release's window")
+    parser.add_argument("--park", type=spice_number, nargs="*", default=[], help="times of PD rising edges, each window running to the next release")
     parser.add_argument("--reference", required=True, help="vector of the park level, e.g. v(vcm)")
     add_band_options(parser)
     options = parse_band_options(parser, arguments)
@@ -29,6 +30,12 @@ def main(arguments=None):
     bounds = [time for pair in zip(options.release, options.end) for time in pair]
     if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
         raise MeasureError("each release must come before its window's end, and the windows in order")
+    parks = []
+    for park in options.park:
+        following = [release for release in options.release if release > park]
+        if not following or any(earlier < park < later for earlier, later in zip(options.release, options.end)):
+            raise MeasureError(f"park edge at {park * 1e6:.6g} us must lie between a window's end and the next release")
+        parks.append((park, following[0]))
 
     record = waveform.read(options.file, scale="time", stop=options.stop)
     values = record.column(options.column)
@@ -38,6 +45,14 @@ def main(arguments=None):
         parked = float(np.interp(release, record.time, reference))
         beyond = excursion(record.time, values, release, end, parked, result.final)
         emit("wake_us", result.seconds * 1e6)
+        emit("excursion_mv", beyond * 1e3)
+
+    # entering power-down, the output must go to the park level without overshooting either end
+    for park, release in parks:
+        result = settling(record.time, values, park, release, options.tolerance, options.tail, options.minimum_step)
+        parked = float(np.mean(reference[(record.time >= park) & (record.time <= release)]))
+        beyond = excursion(record.time, values, park, release, result.initial, parked)
+        emit("park_us", result.seconds * 1e6)
         emit("excursion_mv", beyond * 1e3)
 
 

@@ -210,30 +210,36 @@ def wake_edge(time, release, final, excursion, tau):
     return values, HOLD + tau * math.log(abs(final - held) / 1e-3)
 
 
-def wakeup_record(path, first, second, tau=100e-9):
-    """Releases at 2 us (up to 1.15 V) and 10 us (down to 0.65 V), parked again from 9 us."""
+def wakeup_record(path, first, second, entry=0.0, tau=100e-9):
+    """Releases at 2 us (up to 1.15 V) and 10 us (down to 0.65 V), parked again at 9 us."""
     time = grid(16e-6)
     rising, rise_time = wake_edge(time, 2e-6, 1.15, first, tau)
     falling, fall_time = wake_edge(time, 10e-6, 0.65, second, tau)
-    values = np.where(time < 9e-6, rising, falling)
+    parking = time >= 9e-6
+    falling[parking & (time < 9e-6 + HOLD)] = PARKED - entry
+    late = parking & (time >= 9e-6 + HOLD) & (time < 10e-6)
+    falling[late] = PARKED - entry * np.exp(-(time[late] - 9e-6 - HOLD) / tau)
+    values = np.where(parking, falling, rising)
     write_record(path, time, {"v(cap)": values, "v(vcm)": np.full_like(time, PARKED)})
     return rise_time, fall_time
 
 
-WAKE = ["--column", "v(cap)", "--reference", "v(vcm)", "--release", "2u", "10u", "--end", "8u", "16u", "--stop", "16u"]
+WAKE = ["--column", "v(cap)", "--reference", "v(vcm)", "--release", "2u", "10u", "--end", "8u", "16u",
+        "--park", "9u", "--stop", "16u"]
 
 
 def listed(stdout, name):
     return [float(line.split("=")[1]) for line in stdout.splitlines() if line.split("=")[0].strip() == name]
 
 
-@pytest.mark.parametrize("first, second", [(30e-3, 12e-3), (12e-3, 30e-3), (0.0, 0.0)])
-def test_wakeup_both_ways(tmp_path, first, second):
-    rise_time, fall_time = wakeup_record(tmp_path / "wake.txt", first, second)
+@pytest.mark.parametrize("first, second, entry", [(30e-3, 12e-3, 0.0), (12e-3, 30e-3, 20e-3), (0.0, 0.0, 0.0)])
+def test_wakeup_both_ways(tmp_path, first, second, entry):
+    rise_time, fall_time = wakeup_record(tmp_path / "wake.txt", first, second, entry)
     result = cli("wakeup", "wake.txt", *WAKE, folder=tmp_path)
     assert result.returncode == 0, result.stderr
     assert listed(result.stdout, "wake_us") == pytest.approx([rise_time * 1e6, fall_time * 1e6], abs=2e-3)
-    assert listed(result.stdout, "excursion_mv") == pytest.approx([first * 1e3, second * 1e3], abs=1e-6)
+    assert listed(result.stdout, "excursion_mv") == pytest.approx([first * 1e3, second * 1e3, entry * 1e3], abs=1e-3)
+    assert len(listed(result.stdout, "park_us")) == 1
 
 
 def test_excursion_towards_the_target_is_no_excursion():
@@ -266,12 +272,14 @@ def test_parked_output_is_refused(tmp_path):
     (["--reference", "v(ref)"], "no column 'v(ref)'"),
     (["--end", "8u"], "2 releases but 1 window ends"),
     (["--end", "12u", "16u"], "windows in order"),
+    (["--park", "5u"], "between a window's end and the next release"),
+    (["--park", "17u"], "between a window's end and the next release"),
 ])
 def test_wakeup_arguments_are_checked(tmp_path, change, message):
     wakeup_record(tmp_path / "wake.txt", 0.0, 0.0)
     arguments = list(WAKE)
     option = arguments.index(change[0])
-    count = 3 if change[0] in ("--release", "--end") else 2
+    count = {"--release": 3, "--end": 3}.get(change[0], 2)
     arguments[option:option + count] = change
     result = cli("wakeup", "wake.txt", *arguments, folder=tmp_path)
     assert result.returncode != 0 and message in result.stderr and result.stdout == ""
