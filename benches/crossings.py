@@ -1,0 +1,132 @@
+"""Benches at the crossings of the specification's ranges: python3 benches/crossings.py"""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/giant_swing.toml"
+
+# name, process, supply, temperature, passives (None keeps them typical)
+CROSSINGS = (
+    ("ss_1v98_m40c", "ss", 1.98, -40, "high"),
+    ("ff_1v62_85c", "ff", 1.62, 85, "low"),
+    ("ff_1v62_m40c", "ff", 1.62, -40, "low"),
+    ("sf_1v62_m40c", "sf", 1.62, -40, None),
+    ("fs_1v62_m40c", "fs", 1.62, -40, None),
+    ("sf_1v98_85c", "sf", 1.98, 85, None),
+    ("fs_1v98_85c", "fs", 1.98, 85, None),
+    ("sf_1v62_85c", "sf", 1.62, 85, None),
+    ("fs_1v62_85c", "fs", 1.62, 85, None),
+    ("ss_1v62_m40c_plow", "ss", 1.62, -40, "low"),
+    ("ss_1v62_85c_plow", "ss", 1.62, 85, "low"),
+    ("ff_1v98_85c_phigh", "ff", 1.98, 85, "high"),
+)
+
+BENCHES = ("supply", "pd_current", "function", "loop", "loop_schematic", "wakeup", "settle", "noise", "thd")
+
+
+def configuration(folder):
+    lines = [f'include = "{CONFIG}"', ""]
+    for name, process, supply, temperature, passives in CROSSINGS:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {supply}", f"temp = {temperature}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        lines.append("")
+    path = folder / "crossings.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def limits():
+    """Binding rows that hold at every corner: row name -> (min, max)."""
+    rows = {}
+    for path in (ROOT / "signoff/giant_swing.limits.toml", ROOT / CONFIG):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            if not spec.get("stretch") and "corners" not in spec:
+                rows[spec["name"]] = (spec.get("min"), spec.get("max"))
+    return rows
+
+
+def run(job):
+    config, bench, corner, folder = job
+    out = folder / "runs" / f"{bench}_{corner}"
+    result = subprocess.run(
+        ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True, timeout=1800,
+    )
+    values = out / "spec" / "values.csv"
+    if result.returncode != 0 or not values.exists():
+        return bench, corner, None, (result.stdout + result.stderr).strip().splitlines()[-1:]
+    with values.open() as handle:
+        return bench, corner, list(csv.DictReader(handle)), []
+
+
+def margin(value, bounds):
+    low, high = bounds
+    margins = []
+    if low is not None:
+        margins.append(value - low)
+    if high is not None:
+        margins.append(high - value)
+    return min(margins)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/crossings.py")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--bench", action="append", choices=BENCHES)
+    parser.add_argument("--corner", action="append", choices=[crossing[0] for crossing in CROSSINGS])
+    arguments = parser.parse_args(argv)
+
+    folder = (ROOT / arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    config = configuration(folder)
+    corners = arguments.corner or [crossing[0] for crossing in CROSSINGS]
+    jobs = [(config, bench, corner, folder) for corner in corners for bench in arguments.bench or BENCHES]
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = list(pool.map(run, jobs))
+
+    # worst value of each row at each crossing, and its margin to the nearer limit
+    bounds = limits()
+    worst = {}
+    failed = []
+    for bench, corner, rows, message in results:
+        if rows is None:
+            failed.append(f"{bench} at {corner}: {' '.join(message)}")
+            continue
+        for row in rows:
+            name = row["row"]
+            if name not in bounds:
+                continue
+            value = float(row["value"])
+            key = (name, corner)
+            if key not in worst or margin(value, bounds[name]) < margin(worst[key][0], bounds[name]):
+                worst[key] = (value, row["unit"], row["netlist"])
+
+    lines = ["| Row | Crossing | Worst | Unit | Limit | Margin | Netlist |", "|---|---|---|---|---|---|---|"]
+    for (name, corner), (value, unit, netlist) in sorted(worst.items()):
+        low, high = bounds[name]
+        limit = ", ".join(text for text in (f"min {low}" if low is not None else "", f"max {high}" if high is not None else "") if text)
+        lines.append(f"| {name} | {corner} | {value:.6g} | {unit} | {limit} | {margin(value, bounds[name]):.4g} | {netlist} |")
+    lines += [""] + [f"run failed: {text}" for text in failed]
+    (folder / "record.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+    # thinnest margin of each row over the crossings, relative to its limit
+    print("\nthinnest crossing of each row:")
+    for name in sorted({name for name, _ in worst}):
+        corner = min((key[1] for key in worst if key[0] == name), key=lambda corner: margin(worst[(name, corner)][0], bounds[name]))
+        value = worst[(name, corner)][0]
+        scale = max(abs(bound) for bound in bounds[name] if bound is not None)
+        print(f"  {name:16} {corner:20} {value:10.5g}  margin {100 * margin(value, bounds[name]) / scale:6.1f}% of the limit")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
