@@ -1,9 +1,9 @@
 * gs_bias
 .subckt gs_bias IBIAS PD PDB VBN VDD VSS
 
-* bias diode: 10 uA, the mirror unit of the tail and the sink; L = 2.915 past the
+* bias diode: 10 uA, the mirror unit of the tail and the sink; L = 2.64 past the
 * length where the halo implant flattens gds/ID (sizer, build/sizing/sizes.json)
-XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.355 l=2.915 ad=0.683 as=0.683 pd=5.29 ps=5.29
+XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.065 l=2.64 ad=0.8888 as=0.8888 pd=6.71 ps=6.71
 
 * diode switch, open in power-down
 * It closes the diode's gate to its drain instead of carrying the IBIAS current, so it

@@ -2,25 +2,25 @@
 * Sizes are the sizer's (python3 -m sizing, build/sizing/sizes.json) on the 5 nm grid.
 .subckt gs_input_stage INP INN N1 VBN VDD VSS
 
-* pair: gm1 = 169 uS at 10 uA a side sets 20 nV/rtHz white; L = 2.475 for 41 dB first-stage
+* pair: gm1 = 170 uS at 10 uA a side sets 20 nV/rtHz white; L = 2.46 for 41 dB first-stage
 * gain; two fingers a side for a common-centroid quad. INN drives the diode side, so the
 * loop through the inverting resistors closes with negative feedback.
-XM1A N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3.1726 pd=22.46 ps=22.46
-XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3.1726 pd=22.46 ps=22.46
-XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3.1726 pd=22.46 ps=22.46
-XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.94 l=2.475 ad=3.1726 as=3.1726 pd=22.46 ps=22.46
+XM1A N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
+XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
+XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
+XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
 
-* mirror load: long (3.71) for low gds and a 5 kHz flicker corner; two fingers a side for the
+* mirror load: long (3.495) for low gds and a 5.4 kHz flicker corner; two fingers a side for the
 * common-centroid row; its VSG is the balance reference for M6 (lvt keeps N1 high enough for
 * the pair at 1.62 V and -40 C)
-XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
-XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
-XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
-XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15.715 l=3.71 ad=4.5573 as=4.5573 pd=32.01 ps=32.01
+XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
+XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
+XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
+XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
 
 * tail: 20 uA, about twice the bias diode's W at its length; vdsat plus VGS1 leaves 50 mV
-* of margin under VCM at 1.62 V and -40 C
-XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.46 l=2.915 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
-XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.46 l=2.915 ad=0.7134 as=0.7134 pd=5.5 ps=5.5
+* of margin under VCM at 1.62 V and 85 C with the slow nfet (fs), its thinnest corner
+XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.175 l=2.64 ad=0.9207 as=0.9207 pd=6.93 ps=6.93
+XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.175 l=2.64 ad=0.9207 as=0.9207 pd=6.93 ps=6.93
 
 .ends gs_input_stage

@@ -2,24 +2,25 @@
 * Sizes are the sizer's (python3 -m sizing, build/sizing/sizes.json) on the 5 nm grid.
 .subckt gs_output_stage N1 OUT VBN PDB VDD VSS
 
-* common source: 100 uA, gm6 = 0.8 mS puts the second pole at 4.5 times the crossover
+* common source: 100 uA, gm6 = 0.84 mS puts the second pole at 4.6 times the crossover
 * into 2.3 pF; W/L chosen by the balance equation so VSG6 = VSG3 (no systematic offset);
-* eight equal fingers
-XM6A OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6B OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6C OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6D OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6E OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6F OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6G OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
-XM6H OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.04 l=1.305 ad=3.4916 as=3.4916 pd=24.66 ps=24.66
+* wide enough for 50 mV out of triode at VOUT = 1.3 V, 1.62 V and 85 C with the fast
+* pfet_01v8_lvt (fs); eight equal fingers
+XM6A OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6B OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6C OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6D OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6E OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6F OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6G OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
+XM6H OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.065 l=1.345 ad=4.0788 as=4.0788 pd=28.71 ps=28.71
 
 * sink: 100 uA (10 uA of peak feedback current is under 10% of it), the bias diode's length,
-* vdsat under 0.45 V at 1.62 V and -40 C for the 0.5 V output floor; four fingers
-XM7A OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.885 l=2.915 ad=1.7066 as=1.7066 pd=12.35 ps=12.35
-XM7B OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.885 l=2.915 ad=1.7066 as=1.7066 pd=12.35 ps=12.35
-XM7C OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.885 l=2.915 ad=1.7066 as=1.7066 pd=12.35 ps=12.35
-XM7D OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.885 l=2.915 ad=1.7066 as=1.7066 pd=12.35 ps=12.35
+* vdsat under 0.45 V at every headroom corner for the 0.5 V output floor; four fingers
+XM7A OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
+XM7B OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
+XM7C OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
+XM7D OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
 
 * holds N1 at VDD in power-down, so M6 is off; minimum size, it only charges N1
 XM8 N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -90,24 +90,110 @@ Two local optima in the mirror length
    at 2.9 um, with objectives of 251.5 and 248.9. The mirror length of the
    bias diode, tail and sink has a lower bound of 2.0 um, past that region.
 
-Oscillating passes
-   A fixed step limit of a factor of 2 left the passes hopping between the
-   corners of the fits. The limit is now a factor of 4 in the first pass,
-   then 2, then narrows by half from the fourth pass, and the fits take
-   secant slopes over the same span, so a pass sees the trend over the
-   region that it may reach.
-
-Flat valley of the mirror
-   With 10 um² of area weighed as 1 uA, the output current left its
-   100 uA floor and the mirror length floated: starts ended 2.5% apart with
-   objectives within 0.05%. At 20 um² for 1 uA the output current sits on its
-   floor and the small, large and six of ten random starts agree within 1.5%.
-   Random starts 3, 5, 8 and 9 still stop 3.3%, 12.5%, 14.0% and 5.1% away,
-   with the mirror and M6 widths apart, and stay listed as misses.
-
 Wild starts off the tables
    A random start could ask for a current density beyond the sweep, and the
    spline extrapolated a negative Vdsat, so the fit took the logarithm of a
    negative number and the pass returned NaN. Densities are held at the
    ends of the sweep, and a quantity that is not positive stops the sizing
    with its device and bias named.
+
+Pass solved to no optimum
+   SLSQP ended 238 of 239 pass solves with status 8, the status was never
+   read, and a pass that stopped at its step limit counted as converged. Each
+   pass is now two checked solves of the convex form (the log-sum-exp of every
+   posynomial, exact gradients, variables scaled to the pass's region). The
+   first finds the least sum of violations with a slack for each constraint,
+   the second the least objective with each constraint held within its slack.
+   A status other than success fails the pass, which is recorded and counted
+   as a rejected step. A sizing has converged only when a refit at its result
+   moves no size by more than 0.5%.
+
+Uniform relaxation drained the current floors
+   A first version held every constraint within the one worst violation. From
+   an infeasible start the objective then pulled the tail and output currents
+   to half their floors, and random start 16 ended infeasible. One slack for
+   each constraint puts the relaxation only where it is needed.
+
+Trust region
+   The step limit follows the ratio of the change in merit (log objective plus
+   ten times the violations) that the refit tables show to the change that the
+   fits predicted. Below 0.25 the region halves, above 0.75 at its edge it
+   doubles up to a factor of 4, and below 0.1 the step is rejected.
+   Violations under 0.5% are left out of the merit, because the true violation
+   after a step is of second order and counting it rejected steps that the
+   next pass repaired (random starts 5 and 11).
+
+Held balance and mirror factors
+   The balance factor and the mirror factors of the tail and the sink were
+   held for a pass, so each pass fixed the balance with the old factor and the
+   refit undid half of it. The balance is now VSG6 = VSG3, both as fitted
+   monomials, and the mirror factors are monomials in the bias diode's density
+   and length.
+
+Alternating passes with the unity-gain frequency binding
+   At 25 MHz the passes alternated about the result with a rate of -0.5,
+   because a monomial carries none of the tables' curvature, and no start
+   converged in eight passes. When two accepted steps in a row have a rate r
+   between -0.9 and -0.1, the pass goes to step / (1 - r).
+
+Headroom hot
+   With the tables of ss_1v62_m40c alone the tail ended 1 to 4 mV out of
+   triode at ss_1v62_85c and fs_1v62_85c, and M6 27 mV (fs) and 42 mV (ff)
+   out of triode at VOUT = 1.3 V, 1.62 V and 85 C. The tail, pair, M6 and M7
+   margins of 50 mV now hold with the tables of ss_1v62_m40c, ss_1v62_85c,
+   fs_1v62_85c and ff_1v62_85c. In this kit's parameter files fs has the slow
+   nfet (threshold of nfet_01v8 0.567 V at 85 C against 0.590 V at tt and 27 C)
+   and the fast pfet_01v8_lvt (0.168 V against 0.444 V). M6 is taken at the
+   current of the sink at VOUT = 1.3 V plus the 10 uA of the feedback network.
+   The tail and M6 margins bind at fs_1v62_85c.
+
+Mirror current off the tables' width
+   The tables are swept at W = 5 um, but the kit's nfet_01v8 model depends on
+   the width. At fs_1v62_85c and VGS = 0.838 V it carries 3.25 uA/um at the
+   diode's 3.065 um, 3.49 uA/um at 5 um and 3.65 uA/um at the sink's 7.64 um
+   fingers, so the sink carries 112 uA at VOUT = 1.3 V instead of the 102 uA
+   that the sizer takes. M6 then stands 40.3 mV out of triode there on the
+   schematic, against the sizer's 50.0 mV. This is still open. The fix is to
+   sweep each device at its finger width.
+
+Nulling resistor width
+   Rz was drawn at w = 1 um, a width that the kit does not characterise. It
+   is now 1.41 um, and the resistor fit is calibrated at 1.41 um (two lengths)
+   and 0.69 um.
+
+Operating point of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make oppoint`` (benches/oppoint.py) runs an operating point of the cells
+with benches/fixture.spice at each corner below, passives nominal, with VOUT
+at 0.5 V (VIN 1.1 V) and 1.3 V (VIN 0.7 V). The figures are the worst
+vds - vdsat of each core device, schematic.
+
+==============  =====================  =====================  ====================
+Device          Worst margin (mV)      Corner                 VOUT (V)
+==============  =====================  =====================  ====================
+M1, M2          388                    ss_1v62_m40c           1.3
+M3, M4          212                    fs_1v62_85c            0.5
+M5              53.8                   fs_1v62_85c            1.3
+M6              40.3                   fs_1v62_85c            1.3
+M7              216                    ss_1v62_85c            0.5
+==============  =====================  =====================  ====================
+
+M6 stays under the 50 mV target at fs_1v62_85c (55.3 mV at ff_1v62_85c), for
+the reason in the entry on the mirror current above.
+
+Sizer starts that miss
+~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_sizing.py sizes each specification from its nominal, small and
+large starts and from random starts with fixed seeds (20 for the default
+targets, 5 for each case in tests/cases). The default targets agree within
+0.15% in 4 to 8 passes from every start, and the two cases agree within
+0.18% from the rest. These starts stay in as listed misses:
+
+=====================  ===========  ==========================================
+Case                   Start        Outcome
+=====================  ===========  ==========================================
+sizing_ugf_binds       random 3     not converged, M6 4x too wide
+sizing_low_gain        random 3     not converged, 3.0% away on the pair width
+=====================  ===========  ==========================================

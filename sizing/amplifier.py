@@ -5,12 +5,14 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from .devices import FIT_STEP
-from .gp import Monomial, Problem, Variables
+from .devices import FIT_STEP, Fit
+from .gp import Infeasible, Monomial, Problem, SolverFailed, Variables
 
 BOLTZMANN = 1.380649e-23
 TYPICAL = "tt"
-HEADROOM = "ss_1v62_m40c"
+# headroom and swing hold with each of these tables: the tail margin and the M6 swing are
+# thinnest hot, the pair margin cold
+HEADROOM = ("ss_1v62_m40c", "ss_1v62_85c", "fs_1v62_85c", "ff_1v62_85c")
 
 DEVICES = {
     "M1": "nfet_01v8_lvt",
@@ -21,16 +23,30 @@ DEVICES = {
     "MB": "nfet_01v8",
 }
 
-# step limit of each pass (log of the factor a variable may move); it narrows once the
-# sizes are near, so the passes settle instead of hopping between the fits' corners
-TRUST = tuple(math.log(2.0) * factor for factor in (2, 1, 0.5, 0.5, 0.25, 0.125, 0.0625, 0.03125))
-# a pass that moves no size by more than this ends the sizing; the sizing counts as
-# converged when its last pass moved less than CONVERGED
-MOVE_TOLERANCE = 0.005
-CONVERGED = 0.02
+# trust region, as the log of the factor that a variable may move in one pass
+TRUST_START = math.log(4.0)
+TRUST_LARGEST = math.log(4.0)
+TRUST_SMALLEST = math.log(1.01)
+# ratio of the change in merit that the tables show to the change that the fits predicted
+RATIO_ACCEPT = 0.1
+RATIO_SHRINK = 0.25
+RATIO_GROW = 0.75
+MERIT_WEIGHT = 10.0
+# violations under 0.5% are left out of the merit: the true violation after a step is of
+# second order in the step, and counting it would reject steps that the next pass repairs
+MERIT_ALLOWANCE = 5e-3
+# extrapolation of the last two steps, once they are small
+EXTRAPOLATE_BELOW = 0.3
+RATE_RANGE = (-0.9, -0.1)
+# converged when a refit at the result moves no size by more than 0.5%
+MOVE_TOLERANCE = math.log(1.005)
 # the last pass's fits are a little off at its own solution; 1% is well inside the margins
 FINAL_TOLERANCE = 0.01
 MAX_PASSES = 8
+
+
+class SpecError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -42,6 +58,7 @@ class Spec:
     beta: float = 1.0 / 3.0
     load_capacitance: float = 2.3e-12
     load_resistance: float = 60.1e3
+    feedback_resistance: float = 40e3
     source_resistance: float = 20e3 * 40e3 / 60e3
     inn_wire: float = 20e-15
     n1_wire: float = 15e-15
@@ -64,6 +81,19 @@ class Spec:
     # 20 um2 of gate or capacitor area weigh as much as 1 uA; at 0.1 the output current
     # leaves its floor and the mirror length floats in a flat valley (see the design notes)
     area_weight: float = 0.05
+
+    def check(self):
+        """Every target must be a positive finite number."""
+        for name, value in vars(self).items():
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise SpecError(f"target {name} = {value} must be a positive finite number")
+        if self.vdd_min - self.out_high <= self.margin:
+            raise SpecError(f"out_high = {self.out_high} leaves no room under vdd_min = {self.vdd_min}")
+        if self.out_low <= self.margin:
+            raise SpecError(f"out_low = {self.out_low} leaves no room for the sink")
+        if self.phase_margin >= 90:
+            raise SpecError(f"target phase_margin = {self.phase_margin} must be under 90 degrees")
+        return self
 
 
 # variable, unit, lower, upper (units: um, pF, kohm, uA)
@@ -131,12 +161,21 @@ def currents(sizes, spec):
     }
 
 
+def swing_current(spec):
+    """What the feedback network draws from OUT at the top of the swing, INN at VCM."""
+    return (spec.out_high - spec.vcm) / spec.feedback_resistance
+
+
 def widths(sizes):
     return {name: sizes["W" + name[1:]] for name in DEVICES}
 
 
 def lengths(sizes):
     return {name: sizes["L" + name[1:]] for name in DEVICES}
+
+
+def corner_supply(corner, spec):
+    return spec.vdd if corner == TYPICAL else spec.vdd_min
 
 
 def operating_point(tables, sizes, spec, span=FIT_STEP):
@@ -150,7 +189,8 @@ def operating_point(tables, sizes, spec, span=FIT_STEP):
     def table(corner, name):
         return tables(corner, DEVICES[name])
 
-    for corner, supply, target in ((TYPICAL, spec.vdd, point.typical), (HEADROOM, spec.vdd_min, point.headroom)):
+    for corner in (TYPICAL,) + HEADROOM:
+        supply = corner_supply(corner, spec)
         bias = table(corner, "MB").diode(density["MB"], length["MB"])
         mirror = table(corner, "M3").diode(density["M3"], length["M3"])
         n1 = supply - mirror["vgs"]
@@ -158,8 +198,19 @@ def operating_point(tables, sizes, spec, span=FIT_STEP):
         for _ in range(6):
             pair = table(corner, "M1").at_current(density["M1"], length["M1"], n1 - tail, tail)
             tail = max(spec.vcm - pair["vgs"], 0.0)
-        output = supply - spec.out_high if corner == HEADROOM else supply - spec.vcm
-        sink = spec.out_low if corner == HEADROOM else spec.vcm
+        # headroom corners take M6 at the top of the swing, with the feedback current, and M7
+        # at the bottom
+        densities = dict(density)
+        if corner == TYPICAL:
+            output, sink = supply - spec.vcm, spec.vcm
+        else:
+            # M6 carries the sink's current at VOUT = out_high, which the sink's own output
+            # conductance raises above I7, and the feedback current
+            output, sink = supply - spec.out_high, spec.out_low
+            nfet = table(corner, "MB")
+            unit = nfet.at_voltage(bias["vgs"], length["MB"], bias["vgs"])["id_w"]
+            raised = nfet.at_voltage(bias["vgs"], length["MB"], spec.out_high)["id_w"] / unit
+            densities["M6"] = (raised * spec.bias_current * width["M7"] / width["MB"] + swing_current(spec)) / width["M6"]
         drains = {
             "M1": (n1 - tail, tail),
             "M3": (mirror["vgs"], 0.0),
@@ -170,21 +221,40 @@ def operating_point(tables, sizes, spec, span=FIT_STEP):
         }
         fits = {}
         for name, (vds, vsb) in drains.items():
-            fits[name] = table(corner, name).fit(density[name], length[name], vds, vsb, span=span)
-        target.update({"vbn": bias["vgs"], "vsg3": mirror["vgs"], "n1": n1, "tail": tail, "drains": drains})
+            fits[name] = table(corner, name).fit(densities[name], length[name], vds, vsb, span=span)
+        nodes = {"vbn": bias["vgs"], "vsg3": mirror["vgs"], "n1": n1, "tail": tail, "drains": drains, "supply": supply}
+        if corner != TYPICAL:
+            nodes["sink_gain"] = raised
+        if corner == TYPICAL:
+            point.typical.update(nodes)
+        else:
+            point.headroom[corner] = nodes
         point.fits[corner] = fits
 
-    # mirror and balance factors for the equalities, held for one pass
+    # mirror factors of the tail and the sink, as monomials in the diode's density and length
     nfet = table(TYPICAL, "MB")
-    vbn = point.typical["vbn"]
-    diode_density = nfet.at_voltage(vbn, length["MB"], vbn)["id_w"]
-    point.nodes["k5"] = nfet.at_voltage(vbn, length["MB"], point.typical["drains"]["M5"][0])["id_w"] / diode_density
-    point.nodes["k7"] = nfet.at_voltage(vbn, length["MB"], point.typical["drains"]["M7"][0])["id_w"] / diode_density
-    pfet = table(TYPICAL, "M3")
-    vsg3 = point.typical["vsg3"]
-    square3 = density["M3"] * length["M3"]
-    square6 = pfet.at_voltage(vsg3, length["M6"], point.typical["drains"]["M6"][0])["id_w"] * length["M6"]
-    point.nodes["balance"] = (point.nodes["k7"] / point.nodes["k5"]) * square3 / square6
+
+    def mirror_factors(diode_density, diode_length):
+        vbn = nfet.diode(diode_density, diode_length)["vgs"]
+        unit = nfet.at_voltage(vbn, diode_length, vbn)["id_w"]
+        return [
+            nfet.at_voltage(vbn, diode_length, point.typical["drains"][name][0])["id_w"] / unit for name in ("M5", "M7")
+        ]
+
+    step = math.exp(span)
+    centre = mirror_factors(density["MB"], length["MB"])
+    by_density = [mirror_factors(density["MB"] * factor, length["MB"]) for factor in (step, 1 / step)]
+    by_length = [mirror_factors(density["MB"], length["MB"] * factor) for factor in (step, 1 / step)]
+    for index, name in enumerate(("k5", "k7")):
+        point.nodes[name] = Fit(
+            centre[index],
+            math.log(by_density[0][index] / by_density[1][index]) / (2 * span),
+            math.log(by_length[0][index] / by_length[1][index]) / (2 * span),
+        )
+    # M6's current at the top of the swing over I7, held for one pass
+    for corner in HEADROOM:
+        nodes = point.headroom[corner]
+        nodes["swing"] = nodes["sink_gain"] / point.nodes["k7"].value + swing_current(spec) / current["M7"]
     return point
 
 
@@ -195,7 +265,7 @@ def device_monomials(variables, point, corner, spec):
         "M1": symbol["I5"] / 2,
         "M3": symbol["I5"] / 2,
         "M5": symbol["I5"],
-        "M6": symbol["I7"],
+        "M6": symbol["I7"] if corner == TYPICAL else symbol["I7"] * point.headroom[corner]["swing"],
         "M7": symbol["I7"],
         "MB": Monomial.constant(spec.bias_current),
     }
@@ -241,7 +311,6 @@ def loop_terms(devices, symbol, spec):
 def build_problem(variables, point, spec, tables):
     symbol = {name: variables.monomial(name) for name in variables.names}
     typical = device_monomials(variables, point, TYPICAL, spec)
-    headroom = device_monomials(variables, point, HEADROOM, spec)
     problem = Problem(variables)
     kt = BOLTZMANN * spec.temperature
     noise = tables.extras["noise"]
@@ -265,13 +334,20 @@ def build_problem(variables, point, spec, tables):
     problem.at_most_one("ugf", 2 * math.pi * spec.ugf * symbol["Cc"] / gm1)
     problem.at_most_one("slew", spec.slew * symbol["Cc"] / symbol["I5"])
 
-    # swing and saturation margins at the slow cold corner
-    problem.at_most_one("swing_m6", (headroom["M6"]["vdsat"] + spec.margin) / (spec.vdd_min - spec.out_high))
-    problem.at_most_one("swing_m7", (headroom["M7"]["vdsat"] + spec.margin) / spec.out_low)
-    # N1 - tail = (VDD - VSG3) - (VCM - VGS1); the right side is condensed to a monomial
-    room = (headroom["M1"]["vgs"] + (spec.vdd_min - spec.vcm)).condensed(variables.to_log(point.sizes))
-    problem.at_most_one("pair_saturation", (headroom["M1"]["vdsat"] + headroom["M3"]["vgs"] + spec.margin) / room)
-    problem.at_most_one("tail_saturation", (headroom["M5"]["vdsat"] + headroom["M1"]["vgs"] + spec.margin) / spec.vcm)
+    # swing and saturation margins at every headroom corner
+    centre = variables.to_log(point.sizes)
+    for corner in HEADROOM:
+        headroom = device_monomials(variables, point, corner, spec)
+        problem.at_most_one(f"swing_m6 {corner}", (headroom["M6"]["vdsat"] + spec.margin) / (spec.vdd_min - spec.out_high))
+        problem.at_most_one(f"swing_m7 {corner}", (headroom["M7"]["vdsat"] + spec.margin) / spec.out_low)
+        # N1 - tail = (VDD - VSG3) - (VCM - VGS1); the right side is condensed to a monomial
+        room = (headroom["M1"]["vgs"] + (spec.vdd_min - spec.vcm)).condensed(centre)
+        problem.at_most_one(
+            f"pair_saturation {corner}", (headroom["M1"]["vdsat"] + headroom["M3"]["vgs"] + spec.margin) / room
+        )
+        problem.at_most_one(
+            f"tail_saturation {corner}", (headroom["M5"]["vdsat"] + headroom["M1"]["vgs"] + spec.margin) / spec.vcm
+        )
 
     # wake-up budget: IBIAS charges the gates on VBN to the diode voltage within 50 ns
     vbn_load = typical["MB"]["cgg"] + typical["M5"]["cgg"] + typical["M7"]["cgg"] + spec.vbn_wire
@@ -307,16 +383,17 @@ def build_problem(variables, point, spec, tables):
     # mirrors from the bias diode share its length
     problem.equal_one("tail_length", symbol["L5"] / symbol["LB"])
     problem.equal_one("sink_length", symbol["L7"] / symbol["LB"])
-    problem.equal_one(
-        "tail_mirror", symbol["I5"] / (symbol["W5"] / symbol["WB"] * spec.bias_current * point.nodes["k5"])
-    )
-    problem.equal_one(
-        "sink_mirror", symbol["I7"] / (symbol["W7"] / symbol["WB"] * spec.bias_current * point.nodes["k7"])
-    )
+    diode_density, diode_length = point.fits[TYPICAL]["MB"][0]["id_w"], point.sizes["LB"] * 1e6
+    for name, current, width in (("tail_mirror", "I5", "W5"), ("sink_mirror", "I7", "W7")):
+        factor = fitted(
+            point.nodes["k" + width[1]], spec.bias_current, typical["MB"]["width"], typical["MB"]["length"],
+            diode_density, diode_length,
+        )
+        problem.equal_one(name, symbol[current] / (symbol[width] / symbol["WB"] * spec.bias_current * factor))
 
-    # balance: VSG6 equals VSG3 when M6 carries I7
-    ratio = lambda name: symbol["W" + name] / symbol["L" + name]
-    problem.equal_one("balance", ratio("6") / ratio("3") * ratio("5") / ratio("7") / (2 * point.nodes["balance"]))
+    # balance: VSG6 equals VSG3 when M6 carries I7, both as fitted monomials, so the pass
+    # sees how the balance moves with each density and length
+    problem.equal_one("balance", typical["M6"]["vgs"] / typical["M3"]["vgs"])
     problem.equal_one("nulling_resistor", symbol["Rz"] * gm6 / spec.rz_gm6)
     return problem
 
@@ -342,51 +419,113 @@ class Result:
     history: list
     point: OperatingPoint
     predicted: dict
+    margins: dict
     seconds: float
 
 
 def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
-    """Sequential passes of the convex program, each refit at the last solution."""
+    """Sequential passes of the convex program in a trust region, each refit at its result."""
     began = time.monotonic()
+    spec.check()
     variables = make_variables()
-    sizes = dict(start or NOMINAL)
     lower_bound = np.array(variables.lower)
     upper_bound = np.array(variables.upper)
-    y = np.clip(variables.to_log(sizes), lower_bound, upper_bound)
-    sizes = variables.to_values(y)
+    y = np.clip(variables.to_log(dict(start or NOMINAL)), lower_bound, upper_bound)
+
+    def refit(logs):
+        point = operating_point(tables, variables.to_values(logs), spec)
+        return point, build_problem(variables, point, spec, tables)
+
+    point, problem = refit(y)
+    trust = TRUST_START
+    weight = MERIT_WEIGHT
     history = []
+    converged = False
+    previous = None
     for count in range(1, max_passes + 1):
-        trust = TRUST[min(count, len(TRUST)) - 1]
-        point = operating_point(tables, sizes, spec, span=min(trust, math.log(2.0)))
-        problem = build_problem(variables, point, spec, tables)
-        scale = problem.objective.value(y)
         lower = np.maximum(lower_bound, y - trust)
         upper = np.minimum(upper_bound, y + trust)
-        new, violations, outcome = problem.solve(y, lower, upper, scale=scale)
-        move = float(np.max(np.abs(new - y)))
-        history.append(
+        record = {"pass": count, "trust": trust}
+        history.append(record)
+        try:
+            solution = problem.solve(y, lower, upper)
+        except SolverFailed as error:
+            # a failed solve is a rejected pass: the region shrinks and the pass is recorded
+            record.update({"failed": str(error), "accepted": False})
+            trust = max(trust / 4, TRUST_SMALLEST)
+            continue
+        steps = np.abs(solution.y - y)
+        move = float(steps.max())
+        record.update(
             {
-                "pass": count,
                 "move": move,
-                "moved": variables.names[int(np.argmax(np.abs(new - y)))],
-                "violation": float(max(violations.values())),
-                "solver": outcome.message,
-                "iterations": int(outcome.nit),
+                "moved": variables.names[int(np.argmax(steps))],
+                "violation": solution.worst,
+                "iterations": solution.iterations,
             }
         )
-        y = new
-        sizes = variables.to_values(y)
-        if move < MOVE_TOLERANCE:
+
+        # a least violation that the trust region does not limit is the tables' own
+        edge = (np.abs(steps - trust) < 1e-9) & (solution.y > lower_bound + 1e-9) & (solution.y < upper_bound - 1e-9)
+        if not solution.feasible and not edge.any():
+            name = max(solution.violations, key=solution.violations.get)
+            worst = solution.violations[name]
+            raise Infeasible(
+                name,
+                worst,
+                f"specification is infeasible: constraint '{name}' binds, "
+                f"violated by {100 * (math.exp(worst) - 1):.3g}% at the best point",
+            )
+
+        # the fits at y already put the optimum within 0.5% of y
+        if move < MOVE_TOLERANCE and solution.feasible:
+            record["accepted"] = True
+            y = solution.y
+            converged = True
             break
-    converged = history[-1]["move"] < CONVERGED
+
+        # the merit weight must outbid what the pass paid in objective to cut its violation
+        before, after = problem.evaluate_worst(y), solution.worst
+        spent = math.log(problem.objective.value(solution.y) / problem.objective.value(y))
+        if before - after > 1e-9 and spent > 0:
+            weight = max(weight, 2 * spent / (before - after))
+        new_point, new_problem = refit(solution.y)
+        merit = problem.merit(y, weight, MERIT_ALLOWANCE)
+        predicted = merit - problem.merit(solution.y, weight, MERIT_ALLOWANCE)
+        actual = merit - new_problem.merit(solution.y, weight, MERIT_ALLOWANCE)
+        ratio = actual / predicted if predicted > 1e-9 else 1.0
+        record.update({"predicted": predicted, "actual": actual, "ratio": ratio})
+
+        if ratio < RATIO_SHRINK:
+            trust = max(min(trust, move) / 2, TRUST_SMALLEST)
+        elif ratio > RATIO_GROW and move > 0.9 * trust:
+            trust = min(2 * trust, TRUST_LARGEST)
+        record["accepted"] = ratio > RATIO_ACCEPT
+        if not record["accepted"]:
+            continue
+
+        # Near the result the passes close in geometrically, often alternating, because a
+        # monomial has none of the tables' curvature. The rate r of two accepted steps in a
+        # row puts the fixed point at step / (1 - r) from y, so the pass goes there.
+        step = solution.y - y
+        target = solution.y
+        if previous is not None and move < EXTRAPOLATE_BELOW:
+            rate = float(step @ previous / (previous @ previous))
+            if RATE_RANGE[0] < rate < RATE_RANGE[1]:
+                target = np.clip(y + step / (1 - rate), lower_bound, upper_bound)
+                record["extrapolated"] = 1 / (1 - rate)
+                new_point, new_problem = refit(target)
+        previous = step
+        y, point, problem = target, new_point, new_problem
 
     # judge the constraints with the tables at the final sizes, not with the last pass's fits
-    point = operating_point(tables, sizes, spec)
-    final = build_problem(variables, point, spec, tables)
+    sizes = variables.to_values(y)
+    point, final = refit(y)
     inequalities, equalities = final.evaluate(y)
     violations = {name: max(value, 0.0) for name, value in inequalities.items()}
     violations.update({name: abs(value) for name, value in equalities.items()})
-    final.check_feasible(violations, FINAL_TOLERANCE)
+    if converged:
+        final.check_feasible(violations, FINAL_TOLERANCE)
     return Result(
         sizes=sizes,
         passes=count,
@@ -394,8 +533,25 @@ def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
         history=history,
         point=point,
         predicted=predict(tables, point, spec),
+        margins=margins(point, spec),
         seconds=time.monotonic() - began,
     )
+
+
+def margins(point, spec):
+    """vds - vdsat in volts of the tail, the pair, M6 and M7 at each corner, from the tables."""
+    result = {}
+    for corner in (TYPICAL,) + HEADROOM:
+        nodes = point.typical if corner == TYPICAL else point.headroom[corner]
+        centre = {name: fit[0] for name, fit in point.fits[corner].items()}
+        drains = nodes["drains"]
+        result[corner] = {
+            "M5": drains["M5"][0] - centre["M5"]["vdsat"],
+            "M1": drains["M1"][0] - centre["M1"]["vdsat"],
+            "M6": drains["M6"][0] - centre["M6"]["vdsat"],
+            "M7": drains["M7"][0] - centre["M7"]["vdsat"],
+        }
+    return result
 
 
 def predict(tables, point, spec):
@@ -458,6 +614,4 @@ def predict(tables, point, spec):
         "vbn_v": point.typical["vbn"],
         "n1_v": point.typical["n1"],
         "tail_v": point.typical["tail"],
-        "n1_ss_v": point.headroom["n1"],
-        "tail_ss_v": point.headroom["tail"],
     }

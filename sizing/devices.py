@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
 
-from .tables import BUILD_HINT, TablesMissing, extras_path, table_path
+from .tables import BUILD_HINT, SIZING_CORNERS, TablesDamaged, TablesMissing, extras_path, table_path
 
 QUANTITIES = ("gm_id", "gds_id", "vdsat", "vth", "cgg_w")
 FIT_STEP = 0.05
@@ -22,15 +22,21 @@ class Fit:
 
 class DeviceTable:
     def __init__(self, path):
-        data = np.load(path)
-        self.device = str(data["device"])
-        self.corner = str(data["corner"])
-        self.lengths = data["lengths"]
-        self.vgs = data["vgs"]
-        self.vds = data["vds"]
-        self.vsb = data["vsb"]
-        # quantities stacked on the last axis, the log of ID/W last
-        self.stack = np.stack([data[quantity] for quantity in QUANTITIES] + [np.log(data["id_w"])], axis=-1)
+        try:
+            with np.load(path) as data:
+                self.device = str(data["device"])
+                self.corner = str(data["corner"])
+                self.lengths = data["lengths"]
+                self.vgs = data["vgs"]
+                self.vds = data["vds"]
+                self.vsb = data["vsb"]
+                # quantities stacked on the last axis, the log of ID/W last
+                self.stack = np.stack([data[quantity] for quantity in QUANTITIES] + [np.log(data["id_w"])], axis=-1)
+        except Exception as error:
+            raise TablesDamaged(f"device table {path} cannot be read ({type(error).__name__}: {error}); {BUILD_HINT}")
+        shape = (len(self.lengths), len(self.vsb), len(self.vds), len(self.vgs), len(QUANTITIES) + 1)
+        if self.stack.shape != shape or not np.all(np.isfinite(self.stack)):
+            raise TablesDamaged(f"device table {path} has a wrong shape or values that are not finite; {BUILD_HINT}")
         self._length_basis = CubicSpline(np.log(self.lengths), np.eye(len(self.lengths)), bc_type="natural")
 
     def _pair(self, axis, value):
@@ -109,8 +115,31 @@ class DeviceTable:
         return centre, fits
 
 
+EXTRAS_KEYS = {
+    "noise": ("gamma", "flicker", "exponent"),
+    "res_high_po": ("sheet", "head", "shrink"),
+    "cap_mim_m3_1": ("area", "perimeter"),
+}
+
+
+def read_extras(path):
+    try:
+        extras = json.loads(Path(path).read_text())
+        for group, keys in EXTRAS_KEYS.items():
+            entries = extras[group].values() if group == "noise" else [extras[group]]
+            for entry in entries:
+                for key in keys:
+                    if not np.isfinite(float(entry[key])):
+                        raise ValueError(f"{group} {key} is not finite")
+        for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+            extras["noise"][device]
+    except Exception as error:
+        raise TablesDamaged(f"{path} cannot be read ({type(error).__name__}: {error}); {BUILD_HINT}")
+    return extras
+
+
 class Tables:
-    def __init__(self, folder, corners=("tt", "ss_1v62_m40c")):
+    def __init__(self, folder, corners=SIZING_CORNERS):
         folder = Path(folder)
         missing = [
             str(table_path(folder, corner, device))
@@ -124,7 +153,7 @@ class Tables:
             raise TablesMissing(f"device tables missing in {folder} ({missing[0]} and {len(missing) - 1} more): {BUILD_HINT}")
         self.folder = folder
         self._cache = {}
-        self.extras = json.loads(extras_path(folder).read_text())
+        self.extras = read_extras(extras_path(folder))
 
     def __call__(self, corner, device):
         key = (corner, device)

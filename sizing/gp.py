@@ -1,9 +1,12 @@
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.optimize import minimize
 
 # fixed solver settings, so a run is repeatable
-SLSQP_OPTIONS = {"maxiter": 400, "ftol": 1e-12}
-SLACK_WEIGHT = 1e3
+SLSQP_OPTIONS = {"maxiter": 500, "ftol": 1e-11}
+# constraint tolerances in log units (1e-6 is a relative error of 1 ppm)
+FEASIBLE = 1e-6
 SLACK_TOLERANCE = 1e-4
 
 
@@ -12,6 +15,24 @@ class Infeasible(RuntimeError):
         super().__init__(message)
         self.constraint = constraint
         self.violation = violation
+
+
+class SolverFailed(RuntimeError):
+    pass
+
+
+@dataclass
+class Solution:
+    y: np.ndarray
+    violations: dict
+    worst: float
+    status: int
+    message: str
+    iterations: int
+
+    @property
+    def feasible(self):
+        return self.worst <= FEASIBLE
 
 
 class Variables:
@@ -172,83 +193,171 @@ class Problem:
         equalities = {name: monomial.log_value(y) for name, monomial in self.equalities}
         return inequalities, equalities
 
-    def solve(self, start, lower=None, upper=None, scale=1.0):
-        """SLSQP with one slack a constraint, so a pass inside a trust region always has a point.
+    def _compiled(self):
+        size = len(self.variables.names)
+        objective = self.objective.matrix(size)
+        rows = [expression.matrix(size) for _, expression in self.inequalities]
+        equalities = np.array([_pad(monomial.exponents, size) for _, monomial in self.equalities]).reshape(-1, size)
+        offsets = np.array([monomial.logc for _, monomial in self.equalities])
+        return objective, rows, equalities, offsets
 
-        Returns the log variables and the slack left on each named constraint.
+    def violations(self, y):
+        inequalities, equalities = self.evaluate(y)
+        return np.array([max(value, 0.0) for value in inequalities.values()] + [abs(value) for value in equalities.values()])
+
+    def evaluate_worst(self, y):
+        return float(max(self.violations(y), default=0.0))
+
+    def merit(self, y, weight, allowance=0.0):
+        """log objective plus weight times the violations, each beyond an allowance."""
+        excess = np.maximum(self.violations(y) - allowance, 0.0)
+        return float(np.log(self.objective.value(y)) + weight * excess.sum())
+
+    def solve(self, start, lower=None, upper=None):
+        """Two SLSQP solves of the convex form, both checked.
+
+        Every posynomial enters as the log-sum-exp of its terms, the variables are scaled to
+        the box [lower, upper] and the gradients are exact. The first solve finds the least
+        sum of violations in the box, with a slack for each constraint, so that only the
+        constraints that cannot be met are relaxed. The second finds the least objective with
+        each constraint held within its own slack. A solver status other than success raises
+        SolverFailed.
         """
         size = len(self.variables.names)
-        lower = np.array(self.variables.lower if lower is None else lower)
-        upper = np.array(self.variables.upper if upper is None else upper)
-        objective_logc, objective_exponents = self.objective.matrix(size)
-        rows = [(name,) + expression.matrix(size) for name, expression in self.inequalities]
-        equalities = [(name, monomial.logc, _pad(monomial.exponents, size)) for name, monomial in self.equalities]
-        count = len(rows) + 2 * len(equalities)
+        lower = np.array(self.variables.lower if lower is None else lower, dtype=float)
+        upper = np.array(self.variables.upper if upper is None else upper, dtype=float)
+        centre = (lower + upper) / 2
+        half = np.maximum((upper - lower) / 2, 1e-12)
+        (objective_logc, objective_exponents), rows, equalities, offsets = self._compiled()
+        counts = len(rows), len(offsets)
+        total = counts[0] + counts[1]
 
-        def split(z):
-            return z[:size], z[size:]
+        def unscaled(x):
+            return centre + half * x
 
-        def objective(z):
-            y, slack = split(z)
-            terms = np.exp(objective_logc + objective_exponents @ y)
-            return terms.sum() / scale + SLACK_WEIGHT * slack.sum()
+        def log_sum_exp(logc, exponents, y):
+            exponent = logc + exponents @ y
+            peak = exponent.max()
+            weights = np.exp(exponent - peak)
+            total = weights.sum()
+            return peak + np.log(total), (weights / total) @ exponents
 
-        def objective_gradient(z):
-            y, _ = split(z)
-            terms = np.exp(objective_logc + objective_exponents @ y)
-            return np.concatenate([terms @ objective_exponents / scale, np.full(count, SLACK_WEIGHT)])
+        def constraint_values(x):
+            y = unscaled(x)
+            values = np.empty(counts[0])
+            gradients = np.empty((counts[0], size))
+            for index, (logc, exponents) in enumerate(rows):
+                values[index], gradients[index] = log_sum_exp(logc, exponents, y)
+            return values, gradients * half, offsets + equalities @ y, equalities * half
 
-        def constraints(z):
-            y, slack = split(z)
-            values = []
-            for _, logc, exponents in rows:
-                exponent = logc + exponents @ y
-                peak = exponent.max()
-                values.append(peak + np.log(np.exp(exponent - peak).sum()))
-            for _, logc, exponents in equalities:
-                residual = logc + exponents @ y
-                values += [residual, -residual]
-            return slack - np.array(values)
+        # phase 1: least sum of violations, z = (x, slacks)
+        def phase1_constraints(z):
+            x, slack = z[:size], z[size:]
+            values, _, residuals, _ = constraint_values(x)
+            inequality, equality = slack[: counts[0]], slack[counts[0] :]
+            return np.concatenate([inequality - values, equality - residuals, equality + residuals])
 
-        def constraints_jacobian(z):
-            y, _ = split(z)
-            jacobian = np.zeros((count, size + count))
-            row = 0
-            for _, logc, exponents in rows:
-                exponent = logc + exponents @ y
-                weights = np.exp(exponent - exponent.max())
-                jacobian[row, :size] = -(weights / weights.sum()) @ exponents
-                row += 1
-            for _, _, exponents in equalities:
-                jacobian[row, :size] = -exponents
-                jacobian[row + 1, :size] = exponents
-                row += 2
-            jacobian[:, size:] = np.eye(count)
-            return jacobian
+        def phase1_jacobian(z):
+            _, gradients, _, slopes = constraint_values(z[:size])
+            identity = np.eye(total)
+            return np.vstack(
+                [
+                    np.hstack([-gradients, identity[: counts[0]]]),
+                    np.hstack([-slopes, identity[counts[0] :]]),
+                    np.hstack([slopes, identity[counts[0] :]]),
+                ]
+            )
 
-        y0 = np.clip(np.asarray(start, dtype=float), lower, upper)
-        z0 = np.concatenate([y0, np.zeros(count)])
-        slack0 = -constraints(z0)
-        z0[size:] = np.maximum(slack0, 0.0) + 1e-3
+        x0 = np.clip((np.asarray(start, dtype=float) - centre) / half, -1.0, 1.0)
+        values, _, residuals, _ = constraint_values(x0)
+        slack0 = np.concatenate([np.maximum(values, 0.0), np.abs(residuals)])
+        iterations = 0
+        x1 = x0
+        if slack0.max(initial=0.0) > FEASIBLE / 10:
+            first = minimize(
+                lambda z: z[size:].sum(),
+                np.concatenate([x0, slack0 + 1e-3]),
+                jac=lambda z: np.concatenate([np.zeros(size), np.ones(total)]),
+                method="SLSQP",
+                bounds=[(-1.0, 1.0)] * size + [(0.0, None)] * total,
+                constraints=[{"type": "ineq", "fun": phase1_constraints, "jac": phase1_jacobian}],
+                options=SLSQP_OPTIONS,
+            )
+            iterations += first.nit
+            x1 = np.clip(first.x[:size], -1.0, 1.0)
+            values, _, residuals, _ = constraint_values(x1)
+            # a line search that stalls on a sum of slacks of zero has still found a feasible point
+            reached = max(np.maximum(values, 0.0).max(initial=0.0), np.abs(residuals).max(initial=0.0))
+            if first.status != 0 and not (first.status == 8 and reached <= FEASIBLE / 10):
+                raise SolverFailed(f"feasibility solve ended with SLSQP status {first.status} ({first.message})")
+        needed = np.concatenate([np.maximum(values, 0.0), np.abs(residuals)])
+        allowance = np.where(needed > FEASIBLE / 10, needed * (1 + 1e-6) + FEASIBLE / 10, 0.0)
+        inequality_allowance, equality_allowance = allowance[: counts[0]], allowance[counts[0] :]
+        exact = equality_allowance == 0.0
 
-        bounds = list(zip(lower, upper)) + [(0.0, None)] * count
-        result = minimize(
-            objective,
-            z0,
-            jac=objective_gradient,
-            method="SLSQP",
-            bounds=bounds,
-            constraints=[{"type": "ineq", "fun": constraints, "jac": constraints_jacobian}],
-            options=SLSQP_OPTIONS,
-        )
-        y, _ = split(result.x)
-        y = np.clip(y, lower, upper)
+        # phase 2: least log objective, each constraint within its own slack
+        reference, _ = log_sum_exp(objective_logc, objective_exponents, unscaled(x1))
 
-        # report what is really left over, not the slack variables
+        def objective(x):
+            value, gradient = log_sum_exp(objective_logc, objective_exponents, unscaled(x))
+            return value - reference, gradient * half
+
+        constraints = [
+            {
+                "type": "ineq",
+                "fun": lambda x: inequality_allowance - constraint_values(x)[0],
+                "jac": lambda x: -constraint_values(x)[1],
+            }
+        ]
+        if exact.any():
+            constraints.append(
+                {
+                    "type": "eq",
+                    "fun": lambda x: constraint_values(x)[2][exact],
+                    "jac": lambda x: constraint_values(x)[3][exact],
+                }
+            )
+        if (~exact).any():
+            loose = ~exact
+
+            def band(x):
+                residual = constraint_values(x)[2][loose]
+                return np.concatenate([equality_allowance[loose] - residual, equality_allowance[loose] + residual])
+
+            def band_jacobian(x):
+                slopes = constraint_values(x)[3][loose]
+                return np.vstack([-slopes, slopes])
+
+            constraints.append({"type": "ineq", "fun": band, "jac": band_jacobian})
+        # a stalled line search is restarted once from where it stopped
+        second = None
+        for _ in range(2):
+            second = minimize(
+                objective,
+                x1 if second is None else np.clip(second.x, -1.0, 1.0),
+                jac=True,
+                method="SLSQP",
+                bounds=[(-1.0, 1.0)] * size,
+                constraints=constraints,
+                options=SLSQP_OPTIONS,
+            )
+            iterations += second.nit
+            if second.status != 8:
+                break
+        if second.status != 0:
+            raise SolverFailed(f"objective solve ended with SLSQP status {second.status} ({second.message})")
+        y = unscaled(np.clip(second.x, -1.0, 1.0))
+
+        # report what is really left over
         inequalities, equalities_left = self.evaluate(y)
         violations = {name: max(value, 0.0) for name, value in inequalities.items()}
         violations.update({name: abs(value) for name, value in equalities_left.items()})
-        return y, violations, result
+        excess = np.array(list(violations.values())) - allowance
+        if excess.size and excess.max() > FEASIBLE:
+            name = list(violations)[int(np.argmax(excess))]
+            raise SolverFailed(f"objective solve left '{name}' {excess.max():.3g} beyond its slack")
+        worst = max(violations.values()) if violations else 0.0
+        return Solution(y, violations, worst, int(second.status), str(second.message), int(iterations))
 
     def check_feasible(self, violations, tolerance=SLACK_TOLERANCE):
         name = max(violations, key=violations.get)

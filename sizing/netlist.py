@@ -12,8 +12,8 @@ GRID = 0.005  # um
 # fingers of each device in the cells
 FINGERS = {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "M5": 2, "M6": 8, "M7": 4, "MB": 1}
 
-# the nulling resistor is one res_high_po strip of this width (um)
-RZ_WIDTH = 1.0
+# the nulling resistor is one res_high_po strip at a width that the kit characterises (um)
+RZ_WIDTH = 1.41
 
 
 def snap(value):

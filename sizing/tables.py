@@ -54,6 +54,10 @@ class TablesMissing(RuntimeError):
     pass
 
 
+class TablesDamaged(TablesMissing):
+    pass
+
+
 def library_line(corner):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     return f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {CORNERS[corner]['process']}"

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from sizing.netlist import FINGERS, drawn
+from sizing.netlist import FINGERS, RZ_WIDTH, drawn
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -87,3 +87,19 @@ def test_own_cells_have_no_multiplier():
         for line in path.read_text().splitlines():
             if line.startswith("X") and not any(field.startswith("sky130_fd_pr__") for field in line.split()):
                 assert not re.search(r"\bm=", line), f"{path.name}: {line}"
+
+
+# res_high_po widths that the kit characterises (um)
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def test_resistors_use_characterised_widths():
+    for path in CELLS.glob("*.spice"):
+        for name, (model, parameters) in instances(path.stem).items():
+            if model == "sky130_fd_pr__res_high_po":
+                width = float(parameters["w"])
+                assert any(abs(width - allowed) < 1e-6 for allowed in RESISTOR_WIDTHS), f"{path.name} {name} w={width}"
+
+
+def test_nulling_resistor_width_is_characterised():
+    assert RZ_WIDTH in RESISTOR_WIDTHS

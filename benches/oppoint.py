@@ -1,0 +1,142 @@
+"""Saturation margins of the core on the schematic cells: python3 benches/oppoint.py --out build/oppoint
+
+Runs an operating point of the macro in benches/fixture.spice at each corner and output
+level, and prints vds - vdsat of every core device. The figures are schematic.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# name: process, supply, temperature; passives stay nominal
+CORNERS = {
+    "tt": ("tt", 1.8, 27),
+    "ss_1v62_m40c": ("ss", 1.62, -40),
+    "ss_1v62_85c": ("ss", 1.62, 85),
+    "fs_1v62_85c": ("fs", 1.62, 85),
+    "ff_1v62_85c": ("ff", 1.62, 85),
+}
+
+# VIN for each output level, gain -2 about VCM
+LEVELS = {0.5: 1.1, 1.3: 0.7}
+
+# core blocks and their instance names in gs_core
+BLOCKS = {"gs_input_stage": "xinput", "gs_output_stage": "xoutput"}
+
+# the power-down pull-up of N1 is off while the core runs
+SWITCHES = {"XM8"}
+
+MARGIN = 0.05
+
+
+def core_devices():
+    """(label, vector path) of every MOS in the core's cells."""
+    devices = []
+    for cell, instance in BLOCKS.items():
+        for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+            fields = line.split()
+            if not fields or not fields[0].startswith("XM") or fields[0] in SWITCHES:
+                continue
+            models = [field for field in fields if field.startswith("sky130_fd_pr__") and "fet" in field]
+            if models:
+                name = fields[0].lower()
+                devices.append((fields[0][1:], f"@m.xdut.xcore.{instance}.{name}.m{models[0]}"))
+    if not devices:
+        raise RuntimeError("no core devices found in cells/")
+    return devices
+
+
+def deck(corner, level, devices):
+    process, supply, temperature = CORNERS[corner]
+    lines = [
+        f"giant_swing operating point at {corner}, VOUT {level} V",
+        f".lib {KIT} {process}",
+        f".option temp={temperature}",
+        f".param vdd={supply}",
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        "XDUT vin vcm pd ibias vout vdd vss giant_swing",
+        f"VIN vin_src 0 {LEVELS[level]}",
+        "VPD pd_src 0 0",
+        f"VTRACK track_src 0 {supply}",
+        "VTRACKB trackb_src 0 0",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "echo vout $&v(vout)",
+    ]
+    for index, (label, path) in enumerate(devices):
+        lines += [
+            f"let vds{index} = abs({path}[vds])",
+            f"let vdsat{index} = abs({path}[vdsat])",
+            f"echo device {label} $&vds{index} $&vdsat{index}",
+        ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(job):
+    corner, level, devices, folder = job
+    folder = Path(folder) / f"{corner}_{level:g}v"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "oppoint.sp").write_text(deck(corner, level, devices))
+    result = subprocess.run(["ngspice", "-b", "oppoint.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "oppoint.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^error|no convergence|singular matrix", result.stdout, re.I | re.M):
+        raise RuntimeError(f"{corner}, VOUT {level} V: ngspice failed, see {folder / 'oppoint.log'}")
+    margins = {}
+    vout = None
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "device":
+            margins[fields[1]] = float(fields[2]) - float(fields[3])
+        elif len(fields) == 2 and fields[0] == "vout":
+            vout = float(fields[1])
+    missing = [label for label, _ in devices if label not in margins]
+    if missing or vout is None:
+        raise RuntimeError(f"{corner}, VOUT {level} V: no figures for {missing or 'vout'}, see {folder / 'oppoint.log'}")
+    return corner, level, vout, margins
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/oppoint.py")
+    parser.add_argument("--out", default="build/oppoint")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    arguments = parser.parse_args(argv)
+
+    devices = core_devices()
+    corners = arguments.corner or list(CORNERS)
+    jobs = [(corner, level, devices, arguments.out) for corner in corners for level in LEVELS]
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            results = list(pool.map(run, jobs))
+    except (RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"oppoint: {error}", file=sys.stderr)
+        return 1
+
+    print("worst vds - vdsat of each run (mV, schematic):")
+    print(f"  {'corner':14} {'VOUT':>5} {'read':>6} {'worst':>7}  device")
+    for corner, level, vout, margins in results:
+        device = min(margins, key=margins.get)
+        print(f"  {corner:14} {level:5.2f} {vout:6.3f} {1e3 * margins[device]:7.1f}  {device}")
+
+    print("worst vds - vdsat of each core device (mV, schematic):")
+    low = 0
+    for label, _ in devices:
+        corner, level, _, margins = min(results, key=lambda result: result[3][label])
+        flag = "" if margins[label] >= MARGIN else f"  under {1e3 * MARGIN:.0f} mV"
+        low += margins[label] < MARGIN
+        print(f"  {label:4} {1e3 * margins[label]:7.1f}  {corner}, VOUT {level} V{flag}")
+    print(f"{low} of {len(devices)} devices under {1e3 * MARGIN:.0f} mV somewhere")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
