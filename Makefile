@@ -4,7 +4,7 @@ SIZES := build/sizing/sizes.json
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function supply pd_current wakeup settle thd loop loop_schematic noise offset
 
-.PHONY: all tables size figures test unit signoff clean
+.PHONY: all tables size figures test unit signoff clean layout layout-png crossings
 
 all: size figures
 
@@ -16,6 +16,10 @@ $(TABLES)/.done: sizing/tables.py
 
 size: tables
 	$(PYTHON) -m sizing --tables $(TABLES) --out $(SIZES)
+
+# saturation margins of the schematic core at the headroom corners, outside CI
+oppoint:
+	$(PYTHON) benches/oppoint.py --out build/oppoint
 
 # typical-corner figures of the schematic, one bench at a time
 figures:
@@ -30,11 +34,21 @@ test: unit signoff
 unit: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+layout:
+	$(PYTHON) layout/gs_core.py --cells cells --out build/gds/gs_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/view.py build/gds/gs_core.gds doc/gs_core_layout.png
+
+# each block's benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py --out build/crossings
 
 clean:
 	rm -rf build

@@ -3,9 +3,9 @@
 * estimates live here, where only the schematic benches read them.
 .include ../cells/gs_core.spice
 
-.subckt gs_core_schematic INP INN OUT VBN PDB VDD VSS
-XINPUT INP INN N1 VBN VDD VSS gs_input_stage
-XOUTPUT N1 OUT VBN PDB VDD VSS gs_output_stage
+.subckt gs_core_schematic INP INN OUT VBN PARK PARKB VDD VSS
+XINPUT INP INN N1 VBN PARK PARKB VDD VSS gs_input_stage
+XOUTPUT N1 OUT VBN VDD VSS gs_output_stage
 XCOMP N1 OUT VSS gs_compensation
 
 * wire estimates

@@ -5,9 +5,9 @@ giant_swing loop: return ratio at VOUT by voltage and current injection
 .include ../cells/gs_feedback.spice
 
 * macro wired as in giant_swing, with VOUT split into the driven side and the loaded side
-XBIAS ibias pd pdb vbn vdd vss gs_bias
-XCORE vcm inn drive vbn pdb vdd vss gs_core
-XFEEDBACK vin inn vout vcm pd pdb vdd vss gs_feedback
+XBIAS ibias pd park parkb vbn vdd vss gs_bias
+XCORE vcm inn drive vbn park parkb vdd vss gs_core
+XFEEDBACK vin inn vout vcm park parkb vdd vss gs_feedback
 VINJ vout drive dc 0 ac 1
 IINJ 0 drive dc 0 ac 0
 

@@ -4,7 +4,7 @@
 .include gs_feedback.spice
 
 .subckt giant_swing VIN VCM PD IBIAS VOUT VDD VSS
-XBIAS IBIAS PD PDB VBN VDD VSS gs_bias
-XCORE VCM INN VOUT VBN PDB VDD VSS gs_core
-XFEEDBACK VIN INN VOUT VCM PD PDB VDD VSS gs_feedback
+XBIAS IBIAS PD PARK PARKB VBN VDD VSS gs_bias
+XCORE VCM INN VOUT VBN PARK PARKB VDD VSS gs_core
+XFEEDBACK VIN INN VOUT VCM PARK PARKB VDD VSS gs_feedback
 .ends giant_swing

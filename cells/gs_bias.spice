@@ -1,5 +1,5 @@
 * gs_bias
-.subckt gs_bias IBIAS PD PDB VBN VDD VSS
+.subckt gs_bias IBIAS PD PARK PARKB VBN VDD VSS
 
 * bias diode: 10 uA, the mirror unit of the tail and the sink; L = 2.64 past the
 * length where the halo implant flattens gds/ID (sizer, build/sizing/sizes.json)
@@ -10,17 +10,36 @@ XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.065 l=2.64 ad=0.8888 as=0.8888
 * drops nothing and the pin sits at VBN. lvt devices, because at 1.62 V and -40 C an
 * nfet_01v8 with its source near 0.85 V has no overdrive. The pfet is 1 um long, because
 * at 0.35 um it leaks 1.5 uA into the pin in power-down at fs, 1.98 V and 85 C.
-XMSN IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSP IBIAS PD VBN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN IBIAS BIASON VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP IBIAS BIASOFF VBN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn clamp, long for low leakage
-XMC VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMC VBN BIASOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pd inverter, pull-up widened for the park gate load on pdb
-* The pull-up is off in power-down. At minimum length it leaks 57 nA at ff and 85 C,
-* and at 0.3 um about 3 pA, so it is drawn at 0.3 um.
-XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* park = pd or t
+* PD enters here and nowhere else, so the output is parked before the bias can fall,
+* however slow the PD edge.
+XMNP1 X1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNP2 X T X1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNN1 X PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN2 X T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA1P PARK X VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1N PARK X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA2P PARKB PARK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2N PARKB PARK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias on = not (pd and park)
+XMBP1 BIASON PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP2 BIASON PARK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN1 BIASON PD Y1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBN2 Y1 PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOP BIASOFF BIASON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMON BIASOFF BIASON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* release timer: precharged in power-down, discharged by a bias mirror once the bias is up
+XMTP T BIASON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTN T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire estimate
 CW1 VBN VSS 20f

@@ -1,6 +1,6 @@
 * gs_output_stage: pfet_01v8_lvt common source, nfet_01v8 sink, power-down pull-up of N1.
 * Sizes are the sizer's (python3 -m sizing, build/sizing/sizes.json) on the 5 nm grid.
-.subckt gs_output_stage N1 OUT VBN PDB VDD VSS
+.subckt gs_output_stage N1 OUT VBN VDD VSS
 
 * common source: 100 uA, gm6 = 0.84 mS puts the second pole at 4.6 times the crossover
 * into 2.3 pF; W/L chosen by the balance equation so VSG6 = VSG3 (no systematic offset);
@@ -21,8 +21,4 @@ XM7A OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 p
 XM7B OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
 XM7C OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
 XM7D OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.64 l=2.64 ad=2.2156 as=2.2156 pd=15.86 ps=15.86
-
-* holds N1 at VDD in power-down, so M6 is off; minimum size, it only charges N1
-XM8 N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 .ends gs_output_stage
