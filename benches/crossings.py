@@ -123,8 +123,9 @@ def main(argv=None):
     for name in sorted({name for name, _ in worst}):
         corner = min((key[1] for key in worst if key[0] == name), key=lambda corner: margin(worst[(name, corner)][0], bounds[name]))
         value = worst[(name, corner)][0]
-        scale = max(abs(bound) for bound in bounds[name] if bound is not None)
-        print(f"  {name:16} {corner:20} {value:10.5g}  margin {100 * margin(value, bounds[name]) / scale:6.1f}% of the limit")
+        low, high = bounds[name]
+        scale = (high - low) / 2 if low is not None and high is not None else abs(low if high is None else high)
+        print(f"  {name:16} {corner:20} {value:10.5g}  margin {100 * margin(value, bounds[name]) / scale:6.1f}% of the limit or half band")
     return 1 if failed else 0
 
 

@@ -8,7 +8,7 @@ XINPUT INP INN N1 VBN PARK PARKB VDD VSS gs_input_stage
 XOUTPUT N1 OUT VBN VDD VSS gs_output_stage
 XCOMP N1 OUT VSS gs_compensation
 
-* wire estimates
-CWN1 N1 VSS 15f
-CWOUT OUT VSS 30f
+* wire estimates, rounded up from the extraction of the drawn core (38 fF on each)
+CWN1 N1 VSS 40f
+CWOUT OUT VSS 40f
 .ends gs_core_schematic

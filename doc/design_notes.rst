@@ -32,6 +32,38 @@ Leaky diode switch
    at fs, 1.98 V, 85 C, over the power-down row. At 1 um it leaks 25 nA and the
    power-down current there is 0.21 uA.
 
+Wake-up pulled VOUT off the park level
+   With every part released on the one PD edge, the sink was up in about
+   20 ns while N1 still sat at VDD, so VOUT fell to 0.27 V at tt before M6
+   conducted, then overshot. The wakeup bench, now waking four times both
+   ways, read excursions of 397 to 627 mV at tt. The release is now timed
+   (see the next three entries and the design review).
+
+Follower wake-up starved M6
+   The first proposal woke the amplifier as a unity follower (a switch from
+   OUT to INN) held by the park gate. The current that VIN drives through Rin
+   crossed the follower, so the loop asked M6 for less than nothing and N1
+   stayed near VDD at ss and sf, 1.62 V, −40 C, with excursions of 300 to
+   450 mV at the release in simulation. It was dropped before it was built.
+   INN is now held at VCM by a switch of its own, which takes the Rin
+   current, and N1 is tied to the mirror's diode, so M6 follows the tail
+   current as M7 follows VBN.
+
+First-stage short without overdrive
+   The first-stage short was a pfet_01v8_lvt alone. At sf, 1.62 V, −40 C the
+   mirror's diode sits near 0.77 V, the pfet had no overdrive, N1 drifted
+   down and the park gate held OUT 70 mV above VCM before the release. A
+   nfet_01v8_lvt beside it covers that corner and the pfet covers fs, where
+   the nfet has none (excursion 28 mV at sf, 1.62 V, −40 C afterwards).
+
+Bias fell before the park gate closed
+   The VBN clamp followed PD directly, so with a PD edge of 100 to 500 ns the
+   bias was falling while the loop was still closed and unparked, and VOUT
+   overshot by up to 85 mV at fs, 1.98 V, 85 C. PD now enters only the gate
+   that makes PARK, and the bias is switched off by NOT(PD AND PARK). The
+   entries with 300 and 500 ns PD edges in the wakeup bench read under
+   4 mV.
+
 PD inverter pull-up leakage
    At minimum length the inverter's pfet_01v8 pull-up, off in power-down,
    leaked 57 nA at ff_1v98_85c. At L = 0.3 um it leaks about 3 pA.
@@ -68,10 +100,59 @@ Waveform reader
    A blank header line crashed the reader, and a file without a time scale
    was accepted. Both now stop with a clear error and a non-zero exit.
 
+Waveform record cut short
+   A wrdata line cut inside its last number, but ended with a newline, was
+   read as a valid point, and THD came out at −43.6 dBc. The reader now
+   refuses a field printed unlike the rest of the file and a record that ends
+   before the transient's stop time, which each post command passes with
+   --stop.
+
 Cube of a negative voltage
    ``v(x)^3`` in ngspice gives ``|x|^3`` for negative ``x``, so a test
    signal built that way had no odd harmonic. The measurement tests build
    their tones with explicit products.
+
+Layout
+------
+
+These were met while drawing gs_core with layout/gs_core.py and checking it
+with `signoff run signoff/gs_core.toml`.
+
+Cuts 5 nm too long
+   Cuts centred on gates of an odd length in 5 nm fell on a 2.5 nm half grid
+   and were snapped edge by edge into 0.175 um contacts and 0.155 um vias
+   (KLayout ct.1 and via.1a). The centre of a cut is snapped before it is
+   drawn.
+
+Met3 landing pads too small
+   0.4 um squares under via2 and via3 are 0.16 um², under the 0.24 um² of
+   m3.6. The pads are 0.5 um squares.
+
+False capacitance between OUT and NZ
+   A met4 sheet over the MIM plate added 54 fF between OUT and NZ in the
+   extraction, because Magic does not treat capm as a shield between met3 and
+   met4 (about 4% more Cc). A met4 comb was worse. The top plate is reached
+   by one met4 bus with a row of via3 along its lower edge, which leaves
+   3.7 fF.
+
+capm.11 near the OUT riser
+   With the widest Rz a via2 pad stood 50 nm out of the 0.4 um riser within
+   1.34 um of capm. The risers are 0.5 um wide, flush with the pads.
+
+N1 shorted to NZ
+   With a short, wide Rz the met2 drop of N1 ran up the strip's centre line
+   through the NZ via stack. N1 now drops beside the strip.
+
+Ring corners
+   After a change of sizes the last tap contact at a ring corner had under
+   0.08 um of li on two sides (li.5). The contact rows stop 0.54 um short of
+   the corners.
+
+Listed cells without a layout
+   With gs_bias, gs_core and gs_feedback listed in the analog configuration,
+   signoff failed pm_core because gs_bias and gs_feedback have no layout
+   ("met on the schematic"). signoff/gs_core.toml lists gs_core alone, and
+   the decks bring the other two in from cells/ through their own includes.
 
 Sizer
 -----

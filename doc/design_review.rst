@@ -108,3 +108,186 @@ findings 9 and 10.
        narrowing).
      - convergence test from small, large and random starts in
        tests/test_sizing.py
+
+Review of the first cut
+-----------------------
+
+The first cut was measured at its four corners, at eleven crossings and on
+sizer starts that its tests did not use. Every binding row held on the
+schematic. The faults below were shown on concrete cases and mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The series IBIAS switch had its source at VBN, so at ss_1v62_m40c and
+       at fs, 1.62 V, −40 C it dropped 0.65 V, the bench mirror left
+       saturation and the macro got 7.5 to 7.65 uA instead of 10 uA.
+     - high
+     - The switch closes the bias diode's gate to its drain and carries no
+       DC current, so the pin sits at VBN (lvt nfet and a 1 um lvt pfet).
+     - bias_current row (9.8 to 10.2 uA) on the supply bench at every
+       corner, with the pin's headroom printed; the crossings record
+   * - 12
+     - The tail M5 was 1 to 4 mV out of triode at ss_1v62_85c and at fs,
+       85 C, because the sizer held headroom with the ss_1v62_m40c tables
+       only.
+     - high
+     - The sizer holds every saturation margin with the tables of
+       ss_1v62_m40c, ss_1v62_85c, fs_1v62_85c and ff_1v62_85c, and
+       ``make size`` prints them.
+     - ``make size`` margins; ``make oppoint`` (schematic figures in the
+       design notes)
+   * - 13
+     - M6 at VOUT = 1.3 V, 1.62 V and 85 C stood 27 mV (fs) and 42 mV (ff)
+       out of triode, and THD reached −78.4 dBc at fs, 1.62 V, 85 C.
+     - medium
+     - The swing constraint holds at the hot low-supply corners, and the
+       crossing with the thinnest margin is a fifth corner of the
+       configuration.
+     - thd and every other row at the fifth corner; ``make oppoint``
+   * - 14
+     - On one PD edge the bias was up in 20 ns, so the sink pulled VOUT to
+       0.27 V (tt) and 0.145 V (ss_1v62_m40c) before M6 conducted.
+     - medium
+     - A bias-timed release (see the review of the wake-up sequence
+       below).
+     - wake_excursion row (at most 50 mV) after four releases and three
+       entries into power-down at every corner
+   * - 15
+     - Held-out sizer starts agreed 18 times in 29, SLSQP ended in status 8
+       unread, and a pass at its step limit reported converged.
+     - high
+     - Each pass is a checked two-stage solve of the smooth convex form, the
+       step limit follows the fits' prediction, and convergence means a
+       refit moves no size by more than 0.5%.
+     - tests/test_sizing.py: small, large and 20 random starts, and two
+       cases in tests/cases from seven starts each (misses listed)
+   * - 16
+     - A zero, negative or NaN target was reported as infeasible with the
+       wrong constraint, and a truncated table ended in a traceback.
+     - low
+     - Targets are checked on entry, a damaged table names its file and
+       ``make tables``, and a sizing that does not converge exits with its
+       own status.
+     - tests/test_sizing.py input tests
+   * - 17
+     - A wrdata line cut inside its last number was read, and THD came out
+       at −43.6 dBc with exit 0.
+     - low
+     - The reader refuses a field printed unlike the rest of the file and a
+       record that ends before the transient's stop time.
+     - tests/test_measure.py (cut line, short record, on each command)
+   * - 18
+     - Rz, Rin and Rf were drawn at w = 1 um, a width that the kit does not
+       characterise.
+     - medium
+     - All three are 1.41 um wide, with lengths from the fit and from the
+       kit at that width.
+     - tests/test_netlists.py width test; LVS of the drawn Rz
+   * - 19
+     - One fifth corner cannot be the worst crossing of every row, and fs
+       has the slow NMOS and the fast pfet_01v8_lvt in this kit.
+     - medium
+     - Every crossing stays in ``make crossings``, each block is checked at
+       its own worst crossing there, and the thinnest one is the fifth
+       corner.
+     - doc/crossings.rst; the fifth corner in CI
+   * - 20
+     - Extracted devices are renumbered, so an operating point cannot be
+       read from the models configuration once gs_core is drawn.
+     - medium
+     - ``make oppoint`` reads the schematic cells on purpose and marks its
+       figures as schematic.
+     - the operating points in the design notes
+   * - 21
+     - LVS refuses ideal elements, so the core's wire capacitors had to
+       leave its cells, which would have left pm_schematic without wire
+       loads.
+     - low
+     - The estimates live in benches/gs_core_schematic.spice, which only
+       loop_schematic reads.
+     - pm_schematic with wire loads; LVS without them
+
+Review of the wake-up sequence
+------------------------------
+
+The change of the power-down sequence was read and simulated, before it was
+built, against the specification and the plan. A first version woke the
+amplifier as a unity follower (a switch from OUT to INN) held by the park
+gate. It failed and was dropped. The second version, which was built, parks
+OUT, holds INN at VCM and ties N1 to the mirror's diode until a timer that
+runs on the bias current releases all three together. Findings 22 to 27 are
+those of the first version, 28 and 29 those of the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - With a follower switch, the current that VIN drives through Rin
+       crossed it, so M6 was asked for less than nothing and N1 stayed at
+       1.57 V at ss_1v62_m40c and VIN = 1.1 V. VOUT fell to 0.058 V at the
+       release (444 mV excursion).
+     - high
+     - The follower was dropped. INN is held at VCM by its own switch, which
+       takes the Rin current, and N1 is tied to N1M.
+     - wake_excursion row at VIN of 0.7, 0.775, 1.025 and 1.1 V
+   * - 23
+     - The sink pulled OUT 52 mV under VCM through a 96 um park gate at sf,
+       1.62 V, −40 C before M6 conducted.
+     - medium
+     - M6 now follows the tail current through the first-stage short, so it
+       rises with M7, and the park gate is 160 um wide.
+     - wake_excursion row; crossings record
+   * - 24
+     - In the follower version N1 settled more slowly the stronger the park
+       gate, and was 264 mV from its level at the release at ff, 1.62 V,
+       −40 C with a 160 um park gate.
+     - medium
+     - Does not apply to the built version, whose N1 is set by the diode.
+     - wake_excursion row at ff, 1.62 V, −40 C in the crossings record
+   * - 25
+     - The wakeup bench woke at VIN = 0.775 V only, and its post line no
+       longer matched the measure.
+     - medium
+     - Four releases at 0.775, 1.025, 0.7 and 1.1 V and three entries into
+       power-down in one deck.
+     - the wakeup bench itself
+   * - 26
+     - On entry into power-down the park gate waited for the timer buffer,
+       and VOUT rose 75 mV at ss_1v62_m40c.
+     - low
+     - PARK = PD or T, so the park gate closes on the PD edge.
+     - excursion on each entry window of the wakeup bench
+   * - 27
+     - Power-up with PD held low gives no sequence.
+     - low
+     - PD must be high while VDD ramps (README, Pins).
+     - not simulated in CI
+   * - 28
+     - With a PD edge of 100 to 500 ns the VBN clamp pulled the bias down
+       before PARK rose, and VOUT overshot by up to 85 mV at fs, 1.98 V,
+       85 C (52 to 63 mV on the first cut too).
+     - medium
+     - PD enters only the PARK gate. The bias is switched off by NOT(PD AND
+       PARK), so it falls only after the output is parked.
+     - entry windows with 300 and 500 ns PD edges in the wakeup bench
+   * - 29
+     - The timer capacitor coupled too little of a VDD ramp into T to hold
+       PARK at power-up with PD low (VOUT fell to 0.24 V at ss_1v62_m40c).
+     - low
+     - The claim was dropped and PD must be high while VDD ramps. The timer
+       capacitor sits on VSS.
+     - not simulated in CI
