@@ -5,6 +5,7 @@ level, and prints vds - vdsat of every core device. The figures are schematic.
 """
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -30,10 +31,13 @@ LEVELS = {0.5: 1.1, 1.3: 0.7}
 # core blocks and their instance names in gs_core
 BLOCKS = {"gs_input_stage": "xinput", "gs_output_stage": "xoutput"}
 
-# the power-down pull-up of N1 is off while the core runs
-SWITCHES = {"XM8"}
+# the power-down pull-up of N1 and the first-stage short are off while the core runs
+SWITCHES = {"XM8", "XMSHN", "XMSHP"}
 
 MARGIN = 0.05
+
+# output level at which the sizer predicts each margin; None takes the worse of both
+PREDICTED_AT = {"M5": None, "M1": None, "M6": 1.3, "M7": 0.5}
 
 
 def core_devices():
@@ -109,6 +113,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/oppoint")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--sizes", default=str(ROOT / "build/sizing/sizes.json"), help="sizer record to compare with")
     arguments = parser.parse_args(argv)
 
     devices = core_devices()
@@ -135,7 +140,30 @@ def main(argv=None):
         low += margins[label] < MARGIN
         print(f"  {label:4} {1e3 * margins[label]:7.1f}  {corner}, VOUT {level} V{flag}")
     print(f"{low} of {len(devices)} devices under {1e3 * MARGIN:.0f} mV somewhere")
+    compare(results, arguments.sizes)
     return 0
+
+
+def compare(results, path):
+    """The sizer's predicted margins beside the schematic's, at the corners that both cover."""
+    if not Path(path).exists():
+        return
+    predicted = json.loads(Path(path).read_text())["margins"]
+    print(f"sizer against schematic, vds - vdsat (mV, {path}):")
+    print(f"  {'corner':14} {'device':6} {'sizer':>7} {'schematic':>9} {'error':>7}")
+    for corner in dict.fromkeys(result[0] for result in results):
+        if corner not in predicted or corner == "tt":
+            continue
+        for device, level in PREDICTED_AT.items():
+            figures = [
+                margin
+                for run_corner, run_level, _, margins in results
+                if run_corner == corner and (level is None or run_level == level)
+                for label, margin in margins.items()
+                if re.fullmatch(device + "[A-H]?", label)
+            ]
+            sizer, schematic = 1e3 * predicted[corner][device], 1e3 * min(figures)
+            print(f"  {corner:14} {device:6} {sizer:7.1f} {schematic:9.1f} {schematic - sizer:7.1f}")
 
 
 if __name__ == "__main__":

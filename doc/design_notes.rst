@@ -234,8 +234,18 @@ Mirror current off the tables' width
    diode's 3.065 um, 3.49 uA/um at 5 um and 3.65 uA/um at the sink's 7.64 um
    fingers, so the sink carries 112 uA at VOUT = 1.3 V instead of the 102 uA
    that the sizer takes. M6 then stands 40.3 mV out of triode there on the
-   schematic, against the sizer's 50.0 mV. This is still open. The fix is to
-   sweep each device at its finger width.
+   schematic, against the sizer's 50.0 mV. This is still open.
+
+Tables at the finger width (second attempt, reverted)
+   The tables were swept at finger widths of 1 to 40 um and every device was
+   looked up at its own finger width, with length interpolated within each of
+   the kit's length bins. M6 then stood 53.0 mV out of triode at fs_1v62_85c
+   and the tail 49.8 mV, with the sizer's margins within 3.2 mV of the
+   schematic's. It broke convergence: random start 20 of the default targets
+   ended 30% away, and no start of sizing_ugf_binds converged, because L6
+   settled at the 1.0 um bin edge of pfet_01v8_lvt and the passes alternated
+   about it. The tables grew to 963 MB. The change was reverted, and the M6
+   margin of 40.3 mV stands on the schematic.
 
 Nulling resistor width
    Rz was drawn at w = 1 um, a width that the kit does not characterise. It
