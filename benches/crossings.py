@@ -118,6 +118,15 @@ def main(argv=None):
     (folder / "record.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
+    # one line a crossing, the worst value of each row
+    names = sorted({name for name, _ in worst})
+    matrix = ["crossing".ljust(20) + "".join(name.rjust(16) for name in names)]
+    for corner in corners:
+        cells = [f"{worst[(name, corner)][0]:.4g}" if (name, corner) in worst else "-" for name in names]
+        matrix.append(corner.ljust(20) + "".join(cell.rjust(16) for cell in cells))
+    (folder / "matrix.txt").write_text("\n".join(matrix) + "\n")
+    print("\n" + "\n".join(matrix))
+
     # thinnest margin of each row over the crossings, relative to its limit
     print("\nthinnest crossing of each row:")
     for name in sorted({name for name, _ in worst}):

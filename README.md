@@ -5,47 +5,60 @@ microcontroller. It amplifies VIN about VCM by −2 and drives the SAR's samplin
 gate and its 2 pF capacitor. A two-stage Miller op-amp with an nfet_01v8_lvt
 input pair closes the loop through res_high_po resistors (Rin 20 kΩ, Rf 40 kΩ).
 The non-inverting input sits at VCM, so the pair sees only the loop error. While
-PD is high the bias is cut off and a transmission gate parks VOUT at VCM.
+PD is high the bias is cut off and a transmission gate parks VOUT at VCM. After
+PD falls the output stays parked until a timer that runs on the bias current
+releases it, so VOUT moves straight from VCM to its value.
 
 ```
             Rin 20k            Rf 40k
  VIN o----/\/\/----+---------/\/\/----------+---------o VOUT --[TG]--||-- 2 pF (SAR, bench side)
                    | INN                     |
                    +---|-\   N1       ___    |
-                       |  >---+--Rz--|Cc|----+
- VCM o-----+-----------|+/    |              |
-           |          input   +---[M6 PMOS CS, M7 NMOS sink]
-           |          stage        output stage
-           +---[park TG, on while PD is high]--- VOUT
- IBIAS o---[gs_bias: switch, diode, VBN clamp, PD inverter]--- VBN, PDB
+                   |   |  >---+--Rz--|Cc|----+
+ VCM o--+----------|---|+/    |              |
+        |          |  input   +---[M6 PMOS CS, M7 NMOS sink]
+        |          |  stage (N1 tied to N1M until release)
+        +--[input short, INN to VCM]         |
+        +--[park TG, OUT to VCM]-------------+
+ IBIAS o---[gs_bias: diode, diode switch, VBN clamp, release timer]--- VBN, PARK, PARKB
  PD o------'
 ```
 
 ## Results
 
-All figures below are from the schematic (cells/*.spice with junction areas
-and estimated wire capacitors), made by `signoff run signoff/giant_swing.toml`
-on the commit that carries this table, and by `signoff sim
-signoff/giant_swing.toml BENCH --corner tt` for the typical column. Nothing
-here is extracted yet. The corners are tt (1.8 V, 27 C), ss_1v62_m40c,
-ss_1v62_85c (res and cap high) and ff_1v98_85c (res and cap low).
+The figures below come from `signoff run signoff/giant_swing.toml` and `signoff
+run signoff/gs_core.toml` on the commit that carries this table, and from
+`signoff sim signoff/giant_swing.toml BENCH --corner tt` for the typical column.
+gs_core is simulated from its extracted layout (Magic, capacitance only) and
+gs_bias and gs_feedback from their schematics, with junction areas and
+estimated wire capacitors; pm_schematic uses the schematic of every block. The
+corners are tt (1.8 V, 27 C), ss_1v62_m40c and ss_1v62_85c (res and cap high),
+ff_1v98_85c (res and cap low), and the fifth corner ff_1v62_m40c (res and cap
+low), the crossing with the thinnest margin (doc/crossings.rst).
 
-| Parameter | Limit | tt | Over the four corners | Worst at |
-|---|---|---|---|---|
-| THD, 10 kHz, 0.8 Vpp at VOUT | −70 dBc max | −93.0 dBc | −93.0 to −82.5 dBc | ss_1v62_85c |
-| Settling, 0.5 V step to 1 mV | 1 us max | 0.181 us | 0.162 to 0.194 us | ff_1v98_85c |
-| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V | 55 deg min | 62.2 deg | 59.1 to 68.7 deg | ff_1v98_85c |
-| Output noise, 100 Hz to 1 MHz | 200 uVrms max | 77.0 uVrms | 68.2 to 91.6 uVrms | ss_1v62_85c |
-| Wake-up to 1 mV | 3 us max | 0.259 us | 0.241 to 0.305 us | ss_1v62_m40c |
-| Power-down current | 1 uA max | 0.0002 uA | 0.00002 to 0.054 uA | ff_1v98_85c |
-| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 140.3 uA | | tt |
-| Function error, active and parked | ±5 mV | −0.72 to 0.60 mV | −1.11 to 1.10 mV | ss_1v62_m40c |
-| Input offset, sigma of 30 mismatch samples | reported | 1.36 mV | | tt |
-| Model THD against the transistors | 3 dB max | not built | | |
+| Parameter | Limit | tt | Over the five corners | Worst at | Netlist |
+|---|---|---|---|---|---|
+| THD, 10 kHz, 0.8 Vpp at VOUT | −70 dBc max | −93.2 dBc | −93.2 to −83.4 dBc | ss_1v62_m40c | extracted core |
+| THD, stretch | −80 dBc max | −93.2 dBc | −93.2 to −83.4 dBc | ss_1v62_m40c | extracted core |
+| Settling, 0.5 V step to 1 mV | 1 us max | 0.182 us | 0.137 to 0.196 us | ff_1v98_85c | extracted core |
+| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V | 55 deg min | 62.2 deg | 58.4 to 67.3 deg | ff_1v62_m40c | extracted core |
+| Phase margin, schematic | 55 deg min | 62.4 deg | 58.5 to 67.5 deg | ff_1v62_m40c | schematic |
+| Phase margin, gs_core configuration | 55 deg min | 62.2 deg | 59.2 to 67.3 deg | ff_1v98_85c | extracted core (four corners) |
+| Output noise, 100 Hz to 1 MHz | 200 uVrms max | 76.9 uVrms | 60.9 to 91.4 uVrms | ss_1v62_85c | extracted core |
+| Wake-up to 1 mV | 3 us max | 0.95 to 1.28 us | 0.78 to 1.50 us | ss_1v62_m40c | extracted core |
+| Power-down current | 1 uA max | 0.0003 uA | 0.0001 to 0.068 uA | ff_1v98_85c | extracted core |
+| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 141.4 uA | | tt | extracted core |
+| Function error, active and parked | ±5 mV | −0.73 to 0.19 mV | −0.98 to 0.58 mV | ss_1v62_85c | extracted core |
+| Input offset, sigma of 30 mismatch samples | reported | 1.08 mV | | tt | extracted core |
+| Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 to 10.00 uA | ss_1v62_m40c | extracted core |
+| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 23.2 mV | 32.5 mV | ff_1v98_85c | extracted core |
+| Model THD against the transistors | 3 dB max | not built | | | |
 
-The THD, settling and phase-margin rows of the specification are judged on the
-extracted core. Until gs_core is drawn they are taken on the schematic and stay
-open in signoff/pending together with every other part not built yet.
+The wake-up figure holds four releases (VIN 0.775, 1.025, 0.7 and 1.1 V, the
+last with a 500 ns PD edge) and includes the release timer. The excursion row
+also holds the three entries into power-down, with PD edges of 300 ns, 10 ns
+and 500 ns. Every row also holds at the twelve crossings of the specification's
+ranges on the same netlists (doc/crossings.rst).
 
 ## Pins
 
@@ -53,54 +66,109 @@ open in signoff/pending together with every other part not built yet.
 |---|---|---|---|
 | VIN | input | 0.7 to 1.1 V | Signal, through the internal 20 kΩ input resistor |
 | VCM | input | 0.9 V | Common-mode reference, non-inverting input and park level |
-| PD | input | 0 or VDD | Power-down, active high |
+| PD | input | 0 or VDD | Power-down, active high; must be high while VDD ramps |
 | IBIAS | input | 10 uA into the pin | Bias reference, opened while PD is high |
 | VOUT | output | 0.5 to 1.3 V | To the SAR sampling gate and its 2 pF capacitor |
 | VDD, VSS | supply | 1.62 to 1.98 V | −40 to 85 C |
+
+PD must be held high while VDD ramps. With PD low at power-up no release is
+timed, and VOUT can fall far under its range before the supply is in range
+(design review, finding 29). While VDD is below about 1 V the park gate does
+not hold VOUT either way.
+
+## Power-down and wake-up
+
+| Phase | PARK | Bias | Park gate, input short, first-stage short | VOUT |
+|---|---|---|---|---|
+| PD high | high | off (IBIAS open, VBN clamped) | on | VCM |
+| PD falls | high | on within about 20 ns | on | VCM, the park gate takes the difference of M6 and M7 |
+| Timer expires, 0.6 to 1.0 us after PD falls | low | on | off | steps from VCM to its value |
+| PD rises | high at once | off once PARK is high | on | VCM |
+
+While the amplifier wakes, the input short holds INN at VCM and the first-stage
+short ties N1 to the mirror's diode, so M6 follows the tail current as M7
+follows VBN and N1 starts at its balanced level when the loop closes. The timer
+is a bias mirror that discharges about 1 pF of MIM from VDD to the trip point of
+the gate that makes PARK. PD enters only that gate, and the bias is switched off
+by NOT(PD AND PARK), so a slow PD edge parks the output before the bias falls.
 
 ## Blocks
 
 | Cell | Contents |
 |---|---|
-| gs_bias | nfet_01v8 diode for IBIAS, series switch that opens while PD is high, VBN clamp, PD inverter |
-| gs_input_stage | nfet_01v8_lvt pair, pfet_01v8_lvt mirror, nfet_01v8 tail |
-| gs_output_stage | pfet_01v8_lvt common source, nfet_01v8 sink, power-down pull-up of N1 |
-| gs_compensation | res_high_po Rz in series with the cap_mim_m3_1 Miller capacitor |
-| gs_feedback | Rin and Rf from six equal 10 kΩ res_high_po units, park gate of lvt devices |
-| gs_core | input stage, output stage and compensation |
+| gs_bias | nfet_01v8 diode for IBIAS, lvt diode switch that opens while PD is high, VBN clamp, PARK gate, bias-off gate, release timer |
+| gs_input_stage | nfet_01v8_lvt pair, pfet_01v8_lvt mirror, nfet_01v8 tail, first-stage short (lvt transmission gate, N1 to N1M) |
+| gs_output_stage | pfet_01v8_lvt common source, nfet_01v8 sink |
+| gs_compensation | res_high_po Rz (1.41 um) in series with the cap_mim_m3_1 Miller capacitor, bottom plate on OUT |
+| gs_feedback | Rin and Rf from six equal 10 kΩ res_high_po units (1.41 um), park gate and input short of lvt devices |
+| gs_core | input stage, output stage and compensation, the drawn core |
 | giant_swing | the macro: gs_bias, gs_core and gs_feedback, INP tied to VCM |
 
 The benches load VOUT with sar_input (an lvt transmission gate and a 2 pF
 cap_mim_m3_1) and feed IBIAS from a pfet_01v8 mirror on VDD. Both are bench
-cells in benches/, not part of the macro.
+cells in benches/, not part of the macro. The core's estimated wire capacitors
+(40 fF on N1 and on OUT, from its extraction) live in
+benches/gs_core_schematic.spice, which only the schematic loop bench reads,
+because LVS refuses ideal elements in the drawn cell.
+
+## Layout
+
+![gs_core layout](doc/gs_core_layout.png)
+
+layout/gs_core.py draws gs_core with gdstk from the device sizes in the three
+block netlists, and `make layout` writes build/gds/gs_core.gds. The pair is a
+common-centroid ABBA quad with a dummy at each end, and the mirror an ABBA row
+with dummies on the same axis. M5 sits between two pairs of M7 fingers on the
+pair's centre line, and M6's eight fingers form one row. A p-tap ring surrounds
+the NMOS and an n-tap ring with its n-well the PMOS. Rz is one res_high_po strip
+drawn 0.16 um shorter than its schematic length, and Cc one 25.6 um MIM plate
+beside M6 with its bottom plate on OUT. The cell is 74.6 × 38.3 um, 2,861 um²
+against the budget of 4,000 um². `signoff run signoff/gs_core.toml` gives zero
+errors in Magic's and KLayout's DRC and an LVS match. The extraction adds
+about 38 fF to N1 and to OUT. `make layout-png` redraws the picture with
+matplotlib.
 
 ## Sizing
 
 The core's widths, lengths, Cc, Rz and mirror ratios come from the project's
 sequential geometric-programming sizer (sizing/). `make tables` sweeps the four
-MOS devices in ngspice at tt and ss_1v62_m40c into build/tables, and `make
-size` runs the sizer and prints the sizes, the drawn fingers, its predicted
-figures, the pass count and the wall time. Each pass fits local monomials to the
-tables at the present operating point, writes the two-stage constraint set of
-Mandal and Visvanathan, "CMOS Op-Amp Sizing Using a Geometric Programming
-Formulation" (Section V, with the phase-margin posynomial of Section V-D and the
-balance equation of Section V-C) in log variables, and solves it with SLSQP for
-least current and area.
-tests/test_netlists.py checks that the cells carry the sizer's sizes on the 5 nm
-grid.
+MOS devices in ngspice at tt, ss_1v62_m40c, ss_1v62_85c, fs_1v62_85c and
+ff_1v62_85c into build/tables, and `make size` runs the sizer and prints the
+sizes, the drawn fingers, its predicted figures, the saturation margin of the
+tail, pair, M6 and M7 at each of those corners, the pass count and the wall
+time. Each pass fits local monomials to the tables at the present operating
+point, writes the two-stage constraint set of Mandal and Visvanathan, "CMOS
+Op-Amp Sizing Using a Geometric Programming Formulation" (Section V, with the
+phase-margin posynomial of Section V-D and the balance equation of Section V-C)
+in log variables, and solves its smooth convex form with SLSQP for least current
+and area. A pass first finds the least violation, then the least objective
+within it, and a solver status other than success stops the sizing. The step
+limit follows how well the fits predicted the tables, and a sizing counts as
+converged only when a refit at its result moves no size by more than 0.5%.
+tests/test_sizing.py sizes the default targets from the small, large and 20
+random starts, and two more specifications in tests/cases from seven starts
+each. tests/test_netlists.py checks that the cells carry the sizer's sizes on
+the 5 nm grid and that every resistor has a width that the kit characterises.
+`make oppoint` runs an operating point of the schematic cells at the headroom
+corners and prints the worst vds − vdsat of every core device beside the
+sizer's figure.
 
 ## Build and test
 
 | Command | Does |
 |---|---|
 | `make` | builds the tables and the sizing, then prints the typical-corner figures of every bench |
-| `make test` | runs the unit tests and `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | runs the unit tests, draws the core and runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make size` | prints the sizer's result (a benchmark, not a timed test) |
+| `make layout` | draws build/gds/gs_core.gds and prints its area against the budget |
+| `make crossings` | runs every bench at the crossings of the specification's ranges, outside CI |
+| `make oppoint` | saturation margins of the schematic core at the headroom corners, outside CI |
 
 `make test` is the test command, and .ci/run installs what it needs and calls
 it. The project needs these tools on PATH:
 
-- ngspice (45 was used) and the sky130A kit under `$PDK_ROOT`
+- ngspice (45 was used), Magic, netgen and KLayout, and the sky130A kit under
+  `$PDK_ROOT`
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed
   off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 - Python 3.11 with the packages pinned in requirements.txt
@@ -108,7 +176,8 @@ it. The project needs these tools on PATH:
 ## Open items
 
 signoff/pending lists every row not yet met and every part not yet built: the
-model and its model_thd row, the drawn core, the planted faults, the datasheet
-and the crossings runs. The sizer misses its 2% agreement from four of ten
-random starts (see the design notes, section Sizer), listed as misses in
-tests/test_sizing.py.
+model with its model_thd row, its planted fault and its long records, the
+datasheet, the M6 headroom of the plan at fs, 1.62 V, 85 C (40.3 mV on the
+schematic against 50 mV), and the sizer starts that miss their 2% agreement.
+The gs_core configuration signs off with SIGNOFF PASS. The giant_swing
+configuration stays SIGNOFF OPEN on model_thd alone.
