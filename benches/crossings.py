@@ -76,6 +76,29 @@ def margin(value, bounds):
     return min(margins)
 
 
+def pick_worst(results, bounds):
+    """Worst value of each row at each crossing, the one nearest to or past its limit."""
+    worst = {}
+    failed = []
+    for bench, corner, rows, message in results:
+        if rows is None:
+            failed.append(f"{bench} at {corner}: {' '.join(message)}")
+            continue
+        for row in rows:
+            name = row["row"]
+            if name not in bounds:
+                continue
+            try:
+                value = float(row["value"])
+            except (TypeError, ValueError):
+                failed.append(f"{bench} at {corner}: {name} has no number ({row['value']!r})")
+                continue
+            key = (name, corner)
+            if key not in worst or margin(value, bounds[name]) < margin(worst[key][0], bounds[name]):
+                worst[key] = (value, row["unit"], row["netlist"])
+    return worst, failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/crossings.py")
     parser.add_argument("--out", default="build/crossings")
@@ -92,22 +115,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(run, jobs))
 
-    # worst value of each row at each crossing, and its margin to the nearer limit
     bounds = limits()
-    worst = {}
-    failed = []
-    for bench, corner, rows, message in results:
-        if rows is None:
-            failed.append(f"{bench} at {corner}: {' '.join(message)}")
-            continue
-        for row in rows:
-            name = row["row"]
-            if name not in bounds:
-                continue
-            value = float(row["value"])
-            key = (name, corner)
-            if key not in worst or margin(value, bounds[name]) < margin(worst[key][0], bounds[name]):
-                worst[key] = (value, row["unit"], row["netlist"])
+    worst, failed = pick_worst(results, bounds)
 
     lines = ["| Row | Crossing | Worst | Unit | Limit | Margin | Netlist |", "|---|---|---|---|---|---|---|"]
     for (name, corner), (value, unit, netlist) in sorted(worst.items()):

@@ -31,8 +31,8 @@ LEVELS = {0.5: 1.1, 1.3: 0.7}
 # core blocks and their instance names in gs_core
 BLOCKS = {"gs_input_stage": "xinput", "gs_output_stage": "xoutput"}
 
-# the power-down pull-up of N1 and the first-stage short are off while the core runs
-SWITCHES = {"XM8", "XMSHN", "XMSHP"}
+# the first-stage short is off while the core runs
+SWITCHES = {"XMSHN", "XMSHP"}
 
 MARGIN = 0.05
 

@@ -1,0 +1,41 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "benches" / "crossings.py")
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+
+BOUNDS = {"pm": (55, None), "noise": (None, 200), "function": (-5, 5)}
+
+
+def rows(*pairs):
+    return [{"row": name, "value": value, "unit": "", "netlist": "schematic"} for name, value in pairs]
+
+
+def test_margin_to_the_nearer_limit():
+    assert crossings.margin(58.0, (55, None)) == pytest.approx(3.0)
+    assert crossings.margin(91.0, (None, 200)) == pytest.approx(109.0)
+    assert crossings.margin(-4.0, (-5, 5)) == pytest.approx(1.0)
+    assert crossings.margin(4.5, (-5, 5)) == pytest.approx(0.5)
+    assert crossings.margin(54.0, (55, None)) == pytest.approx(-1.0)
+    assert crossings.margin(201.0, (None, 200)) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_picked_in_either_order(order):
+    values = [("pm", "62.0"), ("pm", "58.4"), ("noise", "80"), ("noise", "95"), ("function", "1.5"), ("function", "-3.0")]
+    worst, failed = crossings.pick_worst([("loop", "ff", rows(*values[::order]), [])], BOUNDS)
+    assert not failed
+    assert worst[("pm", "ff")][0] == 58.4
+    assert worst[("noise", "ff")][0] == 95.0
+    assert worst[("function", "ff")][0] == -3.0
+
+
+def test_failed_and_garbled_runs_are_reported():
+    results = [("loop", "ff", None, ["ngspice: error"]), ("noise", "fs", rows(("noise", "n/a")), [])]
+    worst, failed = crossings.pick_worst(results, BOUNDS)
+    assert worst == {}
+    assert failed == ["loop at ff: ngspice: error", "noise at fs: noise has no number ('n/a')"]
