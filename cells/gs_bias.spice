@@ -7,7 +7,8 @@ XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.065 l=2.64 ad=0.8888 as=0.8888
 
 * diode switch, open in power-down
 * It closes the diode's gate to its drain instead of carrying the IBIAS current, so it
-* drops nothing and the pin sits at VBN. lvt devices, because at 1.62 V and -40 C an
+* drops nothing, the pin sits at VBN and 9.96 to 10.00 uA reach the diode at every corner
+* and crossing (supply bench, doc/crossings.rst). lvt devices, because at 1.62 V and -40 C an
 * nfet_01v8 with its source near 0.85 V has no overdrive. The pfet is 1 um long, because
 * at 0.35 um it leaks 1.5 uA into the pin in power-down at fs, 1.98 V and 85 C.
 XMSN IBIAS BIASON VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
