@@ -247,6 +247,19 @@ Tables at the finger width (second attempt, reverted)
    about it. The tables grew to 963 MB. The change was reverted, and the M6
    margin of 40.3 mV stands on the schematic.
 
+Blended bin edges (third attempt, reverted)
+   The width tables were trimmed to the kit's bins (184 MB in single
+   precision, 78 s to build on three cores) and blended with a smoothstep
+   across each length bin edge and each inner width point, so values and
+   slopes are continuous there. The tail then stood 49.996 mV and M6 53.4 mV
+   out of triode at fs_1v62_85c, but W6 and L6 sat in a flat valley of the
+   objective and kept moving 1 to 3% a pass. Only 4 of the 22 default starts
+   and none of sizing_ugf_binds converged in eight passes, worse than the
+   second attempt. The change was reverted. The sizing that converges from
+   every default start stands, with M6 at 40.3 mV on the schematic at
+   fs_1v62_85c and VOUT = 1.3 V, and the 50 mV of the plan stays open. THD at
+   that crossing is −80.03 dBc (doc/crossings.rst).
+
 Nulling resistor width
    Rz was drawn at w = 1 um, a width that the kit does not characterise. It
    is now 1.41 um, and the resistor fit is calibrated at 1.41 um (two lengths)
