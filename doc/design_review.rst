@@ -150,8 +150,11 @@ schematic. The faults below were shown on concrete cases and mended.
      - medium
      - The swing constraint holds at the hot low-supply corners, and the
        crossing with the thinnest margin is a fifth corner of the
-       configuration.
-     - thd and every other row at the fifth corner; ``make oppoint``
+       configuration. M6 still stands 40.3 mV out of triode there on the
+       schematic against the 50 mV of the plan (pending, three attempts in
+       the design notes).
+     - thd at fs, 1.62 V, 85 C in the crossings record (−80.03 dBc); every
+       row at the fifth corner in CI; ``make oppoint``
    * - 14
      - On one PD edge the bias was up in 20 ns, so the sink pulled VOUT to
        0.27 V (tt) and 0.145 V (ss_1v62_m40c) before M6 conducted.
