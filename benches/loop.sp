@@ -19,6 +19,8 @@ VTRACKB trackb_src 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * VIN of 1.1, 0.9 and 0.7 V puts VOUT at 0.5, 0.9 and 1.3 V
 foreach level 1.1 0.9 0.7
@@ -40,6 +42,7 @@ foreach level 1.1 0.9 0.7
   let loop_gain = (ratio_v * ratio_i - 1) / (ratio_v + ratio_i + 2)
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
+  wrdata loop_{$level}.txt loop_gain
   meas ac crossover when gain_db = 0 fall=1
   meas ac phase_low find phase_deg at=10
   meas ac phase_cross find phase_deg at=crossover

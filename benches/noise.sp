@@ -10,11 +10,16 @@ VTRACKB trackb_src 0 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * VIN of 1.1, 0.9 and 0.7 V puts VOUT at 0.5, 0.9 and 1.3 V
 foreach level 1.1 0.9 0.7
   alter VIN dc = $level
   noise v(cap) VIN dec 20 100 1meg
+  setplot previous
+  wrdata noise_{$level}.txt onoise_spectrum
+  setplot next
   let noise_uv = 1e6 * onoise_total
   print noise_uv
 end
