@@ -1,0 +1,307 @@
+import json
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from measure import thd, waveform
+from measure.common import MeasureError
+
+from . import decks, fit
+from .amplifier import Amplifier, ModelError, Parameters
+from .decks import ROOT, SimulationError
+
+CONFIGURATION = ROOT / "signoff" / "giant_swing.toml"
+VCM = 0.9
+THD_FREQUENCY = 10e3
+THD_STOP = 300e-6
+THD_STEP = 20e-9
+
+OPTIONS = """set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=14"""
+
+FEEDBACK = """giant_swing model: feedback network alone
+.include {header}
+.include {netlist}
+XFEEDBACK vin inn out vcm park parkb vdd vss gs_feedback
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VCM vcm 0 {vcm}
+VPARK park 0 0
+VPARKB parkb 0 {{vdd}}
+VVIN vin 0 {vcm}
+VOUT out 0 {vcm}
+
+.control
+{options}
+option reltol=1e-9 vntol=1e-12 abstol=1e-15
+dc VOUT 0.4 1.4 0.25
+wrdata feedback_out.txt v(vin) v(out) v(inn)
+alter VOUT dc = 1.0
+dc VVIN 0.7 1.1 0.1
+wrdata feedback_in.txt v(vin) v(out) v(inn)
+quit
+.endc
+.end
+"""
+
+# a 1 mV drop held across the closed gate, and the sampler's AC current at 1 kHz
+GATE = """giant_swing model: sampling gate and capacitor alone
+.include {header}
+.include {netlist}
+.include {benches}/sar_input.spice
+XSAR in track trackb cap vddb vss sar_input
+VDDB vddb 0 {{vdd}}
+VSS vss 0 0
+VTRACK track 0 {{vdd}}
+VTRACKB trackb 0 0
+VLEVEL in 0 dc {vcm} ac 1
+VDROP in cap dc 1m ac 0
+
+.control
+{options}
+option reltol=1e-9 vntol=1e-12 abstol=1e-15
+dc VLEVEL 0.3 1.5 0.01
+let gate_current = -i(VDROP)
+wrdata gate.txt gate_current
+alter VDROP dc = 0
+alter VLEVEL dc = {vcm}
+ac lin 1 1k 1k
+let sampler_re = real(-i(VLEVEL))
+let sampler_im = imag(-i(VLEVEL))
+print sampler_re sampler_im
+quit
+.endc
+.end
+"""
+
+# closed-loop DC sweep over 1.04 V of output, the real load on VOUT
+SWEEP = """
+VIN vin_src 0 {vcm}
+VPD pd_src 0 0
+VTRACK track_src 0 {{vdd}}
+VTRACKB trackb_src 0 0
+
+.control
+{options}
+option reltol=1e-9 vntol=1e-12 abstol=1e-15
+save v(vin) v(xdut.inn) v(vcm) v(vout)
+dc VIN 0.64 1.16 1m
+wrdata sweep.txt v(vin) v(xdut.inn) v(vcm) v(vout)
+quit
+.endc
+.end
+"""
+
+# steps far past the range, so the pair switches fully and the output slews both ways
+SLEW = """
+VIN vin_src 0 PWL(0 1.3 1u 1.3 1.01u 0.5 3u 0.5 3.01u 1.3)
+VPD pd_src 0 0
+VTRACK track_src 0 {{vdd}}
+VTRACKB trackb_src 0 0
+
+.control
+{options}
+option reltol=1e-4
+save v(vout)
+tran 1n 5u
+wrdata slew.txt v(vout)
+quit
+.endc
+.end
+"""
+SLEW_LEVELS = (0.6, 1.2)
+SLEW_EDGES = ((1e-6, 3e-6), (3e-6, 5e-6))
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def printed(log, name, count=None):
+    values = [float(value) for value in re.findall(rf"^{name} = {NUMBER}\s*$", log, re.MULTILINE)]
+    if count is not None and len(values) != count:
+        raise ModelError(f"expected {count} printed {name}, found {len(values)}")
+    return values
+
+
+def replace(text, old, new):
+    if old not in text:
+        raise ModelError(f"deck no longer holds {old!r}")
+    return text.replace(old, new)
+
+
+def bench_entry(name):
+    configuration = tomllib.loads(CONFIGURATION.read_text())
+    for bench in configuration.get("bench", []):
+        if bench["name"] == name:
+            return bench
+    raise ModelError(f"{CONFIGURATION.name} has no bench {name}")
+
+
+def run_post(command, folder):
+    """A bench's post command on the record written in folder, as the sign-off tool runs it."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(shlex.split(command), cwd=ROOT, env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"{command}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def measure_feedback(folder, header, netlist):
+    decks.run(folder, "feedback", FEEDBACK.format(header=header, netlist=netlist, vcm=VCM, options=OPTIONS))
+    columns = [waveform.read(folder / name, minimum_points=3) for name in ("feedback_out.txt", "feedback_in.txt")]
+    vin, vout, inn = (np.concatenate([record.column(name) for record in columns]) for name in ("v(vin)", "v(out)", "v(inn)"))
+    return fit.feedback(vin, vout, inn, VCM)
+
+
+def measure_gate(folder, header, netlist):
+    log = decks.run(folder, "gate", GATE.format(header=header, netlist=netlist, vcm=VCM, options=OPTIONS, benches=ROOT / "benches"))
+    record = waveform.read(folder / "gate.txt", minimum_points=50)
+    level, resistance = fit.gate(record.time - VCM, record.column("gate_current"), 1e-3)
+    real = printed(log, r"sampler_re", 1)[0]
+    imaginary = printed(log, r"sampler_im", 1)[0]
+    return level, resistance, fit.capacitance(1e3, complex(real, imaginary))
+
+
+def measure_sweep(folder, header, netlist):
+    body = SWEEP.format(vcm=VCM, options=OPTIONS)
+    decks.run(folder, "sweep", decks.assemble("thd.sp", header, netlist, body))
+    record = waveform.read(folder / "sweep.txt", minimum_points=100)
+    vout = record.column("v(vout)") - record.column("v(vcm)")
+    error = record.column("v(xdut.inn)") - record.column("v(vcm)")
+
+    # the fit wants the output rising
+    return fit.nonlinearity(vout[::-1], error[::-1])
+
+
+def measure_loop(folder, header, netlist):
+    deck = decks.assemble("loop.sp", header, netlist)
+    deck = replace(deck, "  wrdata loop_{$level}.txt loop_gain\n",
+                   "  let loop_re = real(loop_gain)\n  let loop_im = imag(loop_gain)\n  wrdata loop_{$level}.txt loop_re loop_im\n")
+    log = decks.run(folder, "loop", deck)
+    bench_pm = printed(log, "pm_deg", 3)
+    record = waveform.read(folder / "loop_0.9.txt", minimum_points=50)
+    loop_gain = record.column("loop_re") + 1j * record.column("loop_im")
+    cross, margin = fit.margin(record.time, loop_gain)
+    return fit.loop(record.time, loop_gain), cross, margin, bench_pm[1]
+
+
+def measure_noise(folder, header, netlist):
+    log = decks.run(folder, "noise", decks.assemble("noise.sp", header, netlist))
+    totals = printed(log, "noise_uv", 3)
+    record = waveform.read(folder / "noise_0.9.txt", minimum_points=20)
+    return record.time, record.column("onoise_spectrum"), totals[1]
+
+
+def measure_slew(folder, header, netlist):
+    decks.run(folder, "slew", decks.assemble("thd.sp", header, netlist, SLEW.format(options=OPTIONS)))
+    record = waveform.read(folder / "slew.txt", minimum_points=100, stop=5e-6)
+    return fit.slew(record.time, record.column("v(vout)"), *SLEW_LEVELS, SLEW_EDGES)
+
+
+def measure_thd(folder, header, netlist):
+    entry = bench_entry("thd")
+    decks.run(folder, "thd", decks.assemble(Path(entry["deck"]).name, header, netlist))
+    output = run_post(entry["post"], folder)
+    return printed(output, "thd_dbc", 1)[0], printed(output, "vout_vpp", 1)[0]
+
+
+def model_thd(amplifier, vpp):
+    """THD of the model on the thd bench's record and window, at the transistors' amplitude on the capacitor."""
+    transfer = abs(amplifier.signal_transfer(THD_FREQUENCY) * amplifier.sampling_transfer(THD_FREQUENCY))
+    amplitude = vpp / 2 / transfer
+    count = int(round(THD_STOP / THD_STEP)) + 1
+    time = np.linspace(0, THD_STOP, count)
+    vin = VCM + amplitude * np.sin(2 * math.pi * THD_FREQUENCY * time)
+    _, vcap = amplifier.simulate(time, vin)
+    return thd.measure(time, vcap, THD_FREQUENCY, 2)
+
+
+def build(folder, header, netlist):
+    """Every block run, then the fits, then the model's figures beside the transistors'."""
+    folder = Path(folder)
+    gain_in, beta = measure_feedback(folder, header, netlist)
+    gate_level, gate_ohm, cs = measure_gate(folder, header, netlist)
+    sweep = measure_sweep(folder, header, netlist)
+    loop, cross_measured, margin_measured, bench_pm = measure_loop(folder, header, netlist)
+    noise_hz, noise_density, noise_total = measure_noise(folder, header, netlist)
+    slew_rise, slew_fall = measure_slew(folder, header, netlist)
+    thd_transistor, vpp = measure_thd(folder, header, netlist)
+
+    # DC gain from the sweep, the rest of the amplifier from the loop; w1 follows as gbw/a0
+    gbw = loop["t0"] / beta * loop["p1_hz"]
+    curve = sweep["curve"]
+    parameters = Parameters(
+        vcm=VCM, gain_in=gain_in, beta=beta, a0=sweep["a0"], gbw_hz=gbw, p2_hz=loop["p2_hz"],
+        zero_inverse_s=loop["zero_inverse_s"], slew_rise=slew_rise, slew_fall=slew_fall,
+        offset=sweep["offset"], nonlinear_coef=curve.coef.tolist(), nonlinear_domain=curve.domain.tolist(),
+        gate_level=gate_level.tolist(), gate_ohm=gate_ohm.tolist(), cs=cs,
+        noise_hz=noise_hz.tolist(), noise_density=noise_density.tolist())
+    amplifier = Amplifier(parameters)
+
+    noise = amplifier.integrated_noise()
+    if abs(noise * 1e6 / noise_total - 1) > 0.02:
+        raise ModelError(f"integrated noise {noise * 1e6:.4g} uV against ngspice's {noise_total:.4g} uV")
+    cross, margin = amplifier.crossover()
+    distortion = model_thd(amplifier, vpp)
+
+    figures = {
+        "gain": amplifier.dc_gain(),
+        "gain_in": gain_in,
+        "beta": beta,
+        "a0_db": 20 * math.log10(parameters.a0),
+        "t0_db": 20 * math.log10(loop["t0"]),
+        "gbw_mhz": gbw / 1e6,
+        "p1_khz": gbw / parameters.a0 / 1e3,
+        "p2_mhz": loop["p2_hz"] / 1e6,
+        "zero_mhz": 1 / loop["zero_inverse_s"] / 1e6 if loop["zero_inverse_s"] else math.inf,
+        "crossover_mhz": cross / 1e6,
+        "pm_deg": margin,
+        "loop_crossover_mhz": cross_measured / 1e6,
+        "loop_pm_deg": margin_measured,
+        "bench_pm_deg": bench_pm,
+        "slew_rise_v_per_us": slew_rise / 1e6,
+        "slew_fall_v_per_us": slew_fall / 1e6,
+        "gate_ohm": amplifier.r0,
+        "cs_pf": cs * 1e12,
+        "sweep_residual_uv": sweep["residual"] * 1e6,
+        "noise_uv": noise * 1e6,
+        "thd_transistor_dbc": thd_transistor,
+        "thd_model_dbc": distortion.thd_dbc,
+        "hd2_model_dbc": distortion.hd_dbc(2),
+        "hd3_model_dbc": distortion.hd_dbc(3),
+        "thd_error_db": abs(distortion.thd_dbc - thd_transistor),
+    }
+    parameters.save(folder / "model.json")
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    return parameters, figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set, run the bench through signoff", file=sys.stderr)
+        return 2
+    try:
+        _, figures = build(folder, header, netlist)
+    except (ModelError, SimulationError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

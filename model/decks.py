@@ -1,0 +1,88 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+# an ngspice log holds these only when a run went wrong, although ngspice still exits 0
+TROUBLE = re.compile(r"^error|failed|no convergence|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def defined(netlist):
+    return {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+
+
+def expand(path, blocks, seen=None):
+    """Lines of a bench or level file with its includes resolved.
+
+    A file that defines a block of the netlist is left out, because the netlist brings that block
+    (from its extraction where it is drawn). Any other file is inlined without its own includes.
+    """
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+
+    text = path.read_text()
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    if names and names <= blocks:
+        return []
+
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match:
+            lines += expand(path.parent / match.group(1), blocks, seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def assemble(bench, header, netlist, body=None):
+    """A deck from a bench deck of benches/, on the blocks of the given netlist.
+
+    body, when given, replaces everything from the stimulus on (the lines after the deck's
+    instance of the macro), so a deck can share the fixture and change the analysis.
+    """
+    blocks = defined(netlist)
+    source = (BENCHES / bench).read_text().splitlines()
+    title, rest = source[0], source[1:]
+    if body is not None:
+        cut = next(index for index, line in enumerate(rest) if line.upper().startswith("XDUT "))
+        rest = rest[: cut + 1] + body.splitlines()
+
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for line in rest:
+        match = INCLUDE.match(line.strip())
+        if match:
+            lines += expand(BENCHES / match.group(1), blocks)
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, deck):
+    """Runs one deck in folder with ngspice and returns its log; any sign of a failed run raises."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    trouble = TROUBLE.search(text)
+    if trouble:
+        line = text[trouble.start():].splitlines()[0]
+        raise SimulationError(f"{name}: {line.strip()} ({log})")
+    return text

@@ -1,0 +1,248 @@
+import json
+import math
+
+import numpy as np
+import pytest
+from numpy.polynomial import Chebyshev, Polynomial
+
+from measure import thd
+from model import bench, decks, fit
+from model.amplifier import Amplifier, ModelError, Parameters, band_power
+
+A0 = 1e4
+CUBIC = 2e-4
+DOMAIN = [-0.6, 0.6]
+
+
+def parameters(**changes):
+    curve = Polynomial([0, -1 / A0, 0, CUBIC]).convert(kind=Chebyshev, domain=DOMAIN)
+    level = np.linspace(-0.6, 0.6, 25)
+    values = dict(
+        vcm=0.9, gain_in=2 / 3, beta=1 / 3, a0=A0, gbw_hz=20e6, p2_hz=30e6, zero_inverse_s=0.0,
+        slew_rise=10e6, slew_fall=12e6, offset=0.0, nonlinear_coef=curve.coef.tolist(), nonlinear_domain=DOMAIN,
+        gate_level=level.tolist(), gate_ohm=[100.0] * len(level), cs=2e-12,
+        noise_hz=[10.0, 1e7], noise_density=[100e-9, 100e-9])
+    values.update(changes)
+    return Parameters(**values)
+
+
+def pole_pair(frequency, t0=1000.0, p1=5e3, p2=15e6, zero=-500e6):
+    s = 2j * math.pi * frequency
+    return t0 * (1 + s / (2 * math.pi * zero)) / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+
+
+# fits on known answers
+def test_nonlinearity_recovers_a_known_cubic():
+    vout = np.linspace(-0.5, 0.5, 501)
+    error = 30e-6 - vout / 2500 + 4e-5 * vout ** 2 + 1e-4 * vout ** 3
+    result = fit.nonlinearity(vout, error)
+    assert result["a0"] == pytest.approx(2500, rel=1e-6)
+    assert result["offset"] == pytest.approx(30e-6, rel=1e-6)
+
+    amplifier = Amplifier(parameters(a0=result["a0"], offset=result["offset"], nonlinear_coef=result["curve"].coef.tolist(),
+                                     nonlinear_domain=result["curve"].domain.tolist()))
+    y = np.array([-0.4, 0.25])
+    assert amplifier.error(y) == pytest.approx(30e-6 + 4e-5 * y ** 2 + 1e-4 * y ** 3, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["nan", "noise", "folded", "rising", "short"])
+def test_nonlinearity_refuses_a_garbled_sweep(damage):
+    vout = np.linspace(-0.5, 0.5, 501)
+    error = -vout / 2500 + 1e-4 * vout ** 3
+    if damage == "nan":
+        error[100] = math.nan
+    elif damage == "noise":
+        error = error + 1e-6 * np.random.default_rng(1).standard_normal(len(error))
+    elif damage == "folded":
+        vout[200:210] = vout[200:210][::-1]
+    elif damage == "rising":
+        error = -error
+    elif damage == "short":
+        vout, error = vout[:20], error[:20]
+    with pytest.raises(ModelError):
+        fit.nonlinearity(vout, error)
+
+
+def test_loop_fit_recovers_a_known_pole_pair():
+    frequency = np.logspace(1, 9, 321)
+    result = fit.loop(frequency, pole_pair(frequency))
+    assert result["t0"] == pytest.approx(1000, rel=1e-5)
+    assert result["p1_hz"] == pytest.approx(5e3, rel=1e-5)
+    assert result["p2_hz"] == pytest.approx(15e6, rel=1e-5)
+    assert 1 / (2 * math.pi * result["zero_inverse_s"]) == pytest.approx(-500e6, rel=1e-3)
+
+
+def test_margin_of_a_known_pole_pair():
+    frequency = np.logspace(1, 9, 3201)
+    cross, margin = fit.margin(frequency, pole_pair(frequency, zero=math.inf))
+
+    # (1 + f^2/p1^2)(1 + f^2/p2^2) = t0^2, a quadratic in f^2
+    a, b, c = 1 / (5e3 * 15e6) ** 2, 1 / 5e3 ** 2 + 1 / 15e6 ** 2, 1 - 1000 ** 2
+    exact = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    assert cross == pytest.approx(exact, rel=1e-3)
+
+    # read against the phase at the first point, 10 Hz, as the loop bench does
+    phase = math.atan(exact / 5e3) + math.atan(exact / 15e6) - math.atan(10 / 5e3)
+    assert margin == pytest.approx(180 - math.degrees(phase), abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["nan", "falling", "short", "negative"])
+def test_loop_fit_refuses_garbled_data(damage):
+    frequency = np.logspace(1, 9, 321)
+    loop_gain = pole_pair(frequency)
+    if damage == "nan":
+        loop_gain[50] = math.nan
+    elif damage == "falling":
+        frequency = frequency[::-1]
+    elif damage == "short":
+        frequency, loop_gain = frequency[:10], loop_gain[:10]
+    elif damage == "negative":
+        loop_gain = -loop_gain
+    with pytest.raises(ModelError):
+        fit.loop(frequency, loop_gain)
+
+
+@pytest.mark.parametrize("rise, fall", [(10e6, 14e6), (14e6, 10e6)])
+def test_slew_reads_each_edge(rise, fall):
+    time = np.linspace(0, 4e-6, 4001)
+    vout = np.where(time < 1e-6, 0.4, np.minimum(0.4 + rise * (time - 1e-6), 1.4))
+    falling = time >= 2e-6
+    vout[falling] = np.maximum(1.4 - fall * (time[falling] - 2e-6), 0.4)
+    assert fit.slew(time, vout, 0.6, 1.2, ((0.5e-6, 2e-6), (2e-6, 4e-6))) == pytest.approx((rise, fall), rel=1e-6)
+    with pytest.raises(ModelError):
+        fit.slew(time, vout, 0.6, 1.2, ((2e-6, 4e-6), (0.5e-6, 2e-6)))
+
+
+def test_feedback_reads_a_known_divider():
+    vin = np.array([0.9, 0.9, 0.7, 1.1])
+    vout = np.array([0.5, 1.3, 1.0, 1.0])
+    inn = 0.9 + (2 / 3) * (vin - 0.9) + (1 / 3) * (vout - 0.9)
+    assert fit.feedback(vin, vout, inn, 0.9) == pytest.approx((2 / 3, 1 / 3), rel=1e-9)
+    with pytest.raises(ModelError):
+        fit.feedback(vin, -2 * (vin - 0.9) + 0.9, inn, 0.9)
+
+
+# the model's equations
+def test_dc_gain_and_loop():
+    amplifier = Amplifier(parameters())
+    assert amplifier.dc_gain() == pytest.approx(-(2 / 3) * A0 / (1 + A0 / 3), rel=1e-12)
+    cross, margin = amplifier.crossover()
+    assert abs(amplifier.loop_gain(cross)) == pytest.approx(1, rel=1e-3)
+    assert 70 < margin < 80
+
+
+def test_third_harmonic_of_a_known_cubic():
+    amplifier = Amplifier(parameters())
+    count, cycles = 4096, 7
+    rate = count * 10e3 / cycles
+    amplitude = 0.4 / abs(amplifier.signal_transfer(10e3) * amplifier.sampling_transfer(10e3))
+    vin = 0.9 + amplitude * np.sin(2 * math.pi * cycles * np.arange(count) / count)
+    _, vcap = amplifier.periodic(vin, rate)
+
+    # the cubic's third harmonic, CUBIC A^3 / 4 at the input, reaches the output with the noise gain 1/beta
+    distortion = thd.distortion(vcap, cycles)
+    assert distortion.hd_dbc(3) == pytest.approx(20 * math.log10(3 * CUBIC * 0.4 ** 2 / 4), abs=0.05)
+    assert distortion.hd_dbc(2) < -200
+
+
+def test_time_domain_and_periodic_solutions_agree():
+    amplifier = Amplifier(parameters())
+    stop, step = 300e-6, 20e-9
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    vin = 0.9 + 0.2 * np.sin(2 * math.pi * 10e3 * time)
+    _, vcap = amplifier.simulate(time, vin)
+    transient = thd.measure(time, vcap, 10e3, 2)
+
+    count = 4096
+    vin = 0.9 + 0.2 * np.sin(2 * math.pi * 2 * np.arange(count) / count)
+    _, vcap = amplifier.periodic(vin, count * 10e3 / 2)
+    periodic = thd.distortion(vcap, 2)
+    assert transient.thd_dbc == pytest.approx(periodic.thd_dbc, abs=0.1)
+    assert transient.vpp == pytest.approx(periodic.vpp, rel=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall", [(5e6, 8e6), (8e6, 5e6)])
+def test_large_steps_slew_at_the_limits(rise, fall):
+    amplifier = Amplifier(parameters(slew_rise=rise, slew_fall=fall))
+    time = np.arange(0, 4e-6, 1e-9)
+    vin = np.where((time > 0.5e-6) & (time < 2.2e-6), 0.9 - 0.24, 0.9 + 0.24)
+    vout, _ = amplifier.simulate(time, vin)
+    rates = fit.slew(time, vout, 0.6, 1.2, ((0.5e-6, 2.2e-6), (2.2e-6, 4e-6)))
+    assert rates == pytest.approx((rise, fall), rel=0.02)
+
+    # the periodic solution refuses a record that slews
+    with pytest.raises(ModelError):
+        amplifier.periodic(vin[:4000], 1e9)
+
+
+def test_output_outside_the_swept_range_is_refused():
+    amplifier = Amplifier(parameters())
+    with pytest.raises(ModelError):
+        amplifier.error([0.7])
+
+
+def test_band_power_of_known_densities():
+    flat = band_power(np.array([10.0, 1e7]), np.array([1e-14, 1e-14]), 100, 1e6)
+    assert flat == pytest.approx(1e-14 * (1e6 - 100), rel=1e-9)
+    flicker = band_power(np.array([10.0, 1e7]), np.array([1e-12 / 10, 1e-12 / 1e7]), 100, 1e6)
+    assert flicker == pytest.approx(1e-12 * math.log(1e4), rel=1e-9)
+
+
+def test_noise_record_holds_the_density():
+    amplifier = Amplifier(parameters())
+    count, rate = 65536, 4e6
+    record = amplifier.noise_record(count, rate, seed=1)
+    power = 2 * np.abs(np.fft.rfft(record)) ** 2 / count ** 2
+    frequency = np.fft.rfftfreq(count, 1 / rate)
+    band = (frequency >= 100) & (frequency <= 1e6)
+    assert math.sqrt(power[band].sum()) == pytest.approx(amplifier.integrated_noise(), rel=0.03)
+    assert amplifier.integrated_noise() == pytest.approx(100e-9 * math.sqrt(1e6 - 100), rel=1e-9)
+
+
+# files and runs
+def test_parameters_round_trip_and_refuse_garbage(tmp_path):
+    path = tmp_path / "model.json"
+    parameters().save(path)
+    assert Parameters.load(path) == parameters()
+    path.write_text(json.dumps({"vcm": 0.9}))
+    with pytest.raises(ModelError):
+        Parameters.load(path)
+    path.write_text("{ not json")
+    with pytest.raises(ModelError):
+        Parameters.load(path)
+    with pytest.raises(ModelError):
+        Parameters.load(tmp_path / "missing.json")
+
+
+def test_assembled_deck_takes_blocks_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} A B\n.ends\n" for name in ("gs_bias", "gs_core", "gs_feedback")))
+    deck = decks.assemble("thd.sp", "/header.spice", netlist)
+    assert deck.splitlines()[1:3] == [".include /header.spice", f".include {netlist}"]
+    assert ".subckt giant_swing" in deck and ".subckt sar_input" in deck
+    assert ".subckt gs_core" not in deck and "cells/" not in deck
+
+
+def test_failed_simulation_raises(tmp_path):
+    with pytest.raises(decks.SimulationError):
+        decks.run(tmp_path, "broken", "broken deck\nR1 a\n.end\n")
+
+
+def test_bench_fails_when_a_run_leaves_no_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(decks, "run", lambda folder, name, deck: "")
+    assert bench.main() == 1
+    assert "feedback_out.txt" in capsys.readouterr().err
+
+
+def test_bench_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main() == 2
+
+
+def test_printed_counts_its_figures():
+    assert bench.printed("pm_deg = 61.5\npm_deg = 62\n", "pm_deg", 2) == [61.5, 62.0]
+    with pytest.raises(ModelError):
+        bench.printed("pm_deg = 61.5\n", "pm_deg", 3)
