@@ -1,0 +1,380 @@
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+# run as a script from the project's root, so the measure package is found there
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import waveform  # noqa: E402
+from measure.common import MeasureError  # noqa: E402
+from measure.settle import settling  # noqa: E402
+
+CONFIG = "signoff/giant_swing.toml"
+LIMIT_BYTES = 200_000
+DPI = 100
+
+# bench, corners, in legend order
+RUNS = {
+    "loop": ("tt", "ff_1v62_m40c"),
+    "settle": ("tt", "ff_1v98_85c"),
+    "noise": ("tt", "ss_1v62_85c"),
+    "wakeup": ("tt", "ss_1v62_m40c"),
+}
+
+# VIN level of each output level, as the loop and noise benches name their files
+LEVELS = {0.5: "1.1", 0.9: "0.9", 1.3: "0.7"}
+
+SETTLE_EDGES = (3e-6, 6e-6)
+SETTLE_STOP = 9e-6
+WAKEUP_RELEASES = (3e-6, 13e-6, 23e-6, 33e-6)
+WAKEUP_ENDS = (10e-6, 20e-6, 30e-6, 40e-6)
+WAKEUP_STOP = 40e-6
+LOOP_SPAN = (10.0, 1e9)
+NOISE_SPAN = (100.0, 1e6)
+BAND = 1e-3
+COLORS = ("C0", "C3")
+
+
+class CurveError(MeasureError):
+    pass
+
+
+# runs
+
+def simulate(bench, corner, out):
+    folder = Path(out).absolute() / bench / corner
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return bench, corner, command, result
+
+
+def run(options):
+    jobs = [(bench, corner) for bench, corners in RUNS.items() for corner in corners]
+    failed = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for bench, corner, command, result in pool.map(lambda job: simulate(*job, options.out), jobs):
+            print(" ".join(command))
+            if result.returncode != 0:
+                print(result.stdout[-2000:] + result.stderr[-2000:], file=sys.stderr)
+                failed.append(f"{bench} at {corner}")
+                continue
+            for line in result.stdout.splitlines():
+                if line.startswith(f"{bench} {corner}:"):
+                    print(f"  {line}")
+    if failed:
+        raise CurveError(f"signoff sim failed: {', '.join(failed)}")
+
+
+# data files
+
+def data_folder(runs, bench, corner):
+    return Path(runs).absolute() / bench / corner / "spec" / bench / corner
+
+
+def check_extracted(runs, bench, corner):
+    # the datasheet states the core's netlist, so refuse a run that fell back to its schematic
+    path = data_folder(runs, bench, corner) / "cells.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CurveError(f"{path}: no such file") from None
+    if "gs_core, extracted by Magic" not in text:
+        raise CurveError(f"{path}: gs_core is not the extracted layout")
+
+
+def check_span(path, scale, values, low, high):
+    if values[0] > low * (1 + 1e-6) or values[-1] < high * (1 - 1e-6):
+        raise CurveError(f"{path}: {scale} spans {values[0]:.6g} to {values[-1]:.6g}, expected {low:.6g} to {high:.6g}")
+
+
+def read_loop(path, span=LOOP_SPAN):
+    """Frequency and complex loop gain from a wrdata file of one complex vector."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise CurveError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError):
+        raise CurveError(f"{path}: cannot read as text") from None
+    if not text.endswith("\n"):
+        raise CurveError(f"{path}: truncated (empty, or last line has no newline)")
+
+    lines = text.splitlines()
+    names = lines[0].lower().split()
+    if names != ["frequency", "loop_gain", "loop_gain"]:
+        raise CurveError(f"{path}:1: header is {' '.join(names)!r}, expected frequency and the real and imaginary loop_gain")
+
+    rows = []
+    printed = None
+    for number, line in enumerate(lines[1:], start=2):
+        tokens = line.split()
+        if len(tokens) != 3:
+            raise CurveError(f"{path}:{number}: {len(tokens)} fields, expected 3")
+        rows.append([waveform.parse_number(token, path, number) for token in tokens])
+        shapes = {waveform.shape(token) for token in tokens}
+        printed = printed or shapes
+        if shapes != printed:
+            raise CurveError(f"{path}:{number}: a field is printed unlike the rest of the file")
+    if len(rows) < 2:
+        raise CurveError(f"{path}: {len(rows)} points, need at least 2")
+
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if frequency[0] <= 0:
+        raise CurveError(f"{path}:2: frequency is not positive")
+    falls = np.flatnonzero(np.diff(frequency) <= 0)
+    if len(falls):
+        raise CurveError(f"{path}:{falls[0] + 3}: frequency does not rise")
+    if span is not None:
+        check_span(path, "frequency", frequency, *span)
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def read_record(path, scale, names, stop=None, span=None):
+    record = waveform.read(path, scale=scale, stop=stop)
+    if span is not None:
+        check_span(path, scale, record.time, *span)
+    for name in names:
+        record.column(name)
+    return record
+
+
+# figures read off the data
+
+def crossover(frequency, gain):
+    """Unity-gain frequency (first fall through 0 dB) and phase margin against the phase at the lowest frequency."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    falls = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
+    if len(falls) == 0:
+        raise CurveError("loop gain never falls through 0 dB")
+    index = falls[0]
+    low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
+    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    phase_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return 10 ** (low + fraction * (high - low)), 180 + phase_cross - phase[0]
+
+
+def windows(record, column, starts, ends):
+    values = record.column(column)
+    try:
+        return [settling(record.time, values, start, end, tolerance=BAND) for start, end in zip(starts, ends)]
+    except MeasureError as error:
+        raise CurveError(f"{record.path}: {error}") from None
+
+
+def density_at(frequency, density, at):
+    return 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(density))
+
+
+# plots
+
+def save(figure, path):
+    path = Path(path)
+    partial = path.with_suffix(".part.png")
+    figure.savefig(partial, dpi=DPI, metadata={"Software": None})
+    size = partial.stat().st_size
+    if size >= LIMIT_BYTES:
+        partial.unlink()
+        raise CurveError(f"{path}: {size} bytes, over {LIMIT_BYTES}")
+    os.replace(partial, path)
+    print(f"{path}: {size} bytes")
+
+
+def plot_loop(plt, loops, path):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    for number, (corner, (frequency, gain, unity, margin)) in enumerate(loops.items()):
+        color = COLORS[number]
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        upper.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=color, label=f"{corner}, VOUT 0.9 V")
+        upper.plot(unity, 0, "o", color=color, markersize=4)
+        lower.semilogx(frequency, phase - phase[0], color=color,
+                       label=f"{corner}: crossover {unity / 1e6:.2f} MHz, PM {margin:.1f} deg")
+        lower.annotate("", xy=(unity, margin - 180), xytext=(unity, -180),
+                       arrowprops={"arrowstyle": "<->", "color": color, "linewidth": 1, "shrinkA": 0, "shrinkB": 0})
+        for axis in (upper, lower):
+            axis.axvline(unity, color=color, linestyle=":", linewidth=0.8)
+    upper.axhline(0, color="grey", linewidth=0.8)
+    lower.axhline(-180, color="grey", linewidth=0.8)
+    upper.set_ylabel("Loop gain (dB)")
+    lower.set_ylabel("Phase (deg)")
+    lower.set_xlabel("Frequency (Hz)")
+    lower.set_ylim(-270, 10)
+    lower.set_yticks([-270, -180, -90, 0])
+    upper.legend(fontsize=8, loc="lower left")
+    lower.legend(fontsize=8, loc="lower left")
+    for axis in (upper, lower):
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout()
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_step(plt, steps, path):
+    figure, (whole, band) = plt.subplots(1, 2, figsize=(8.0, 3.2), gridspec_kw={"width_ratios": [1.2, 1]})
+    for number, (corner, (record, results)) in enumerate(steps.items()):
+        color = COLORS[number]
+        values = record.column("v(cap)")
+        whole.plot(record.time * 1e6, values, color=color, label=corner)
+        for result, style in zip(results, ("-", "--")):
+            inside = (record.time >= result.edge) & (record.time <= result.edge + 0.5e-6)
+            direction = "falling" if result.step < 0 else "rising"
+            band.plot((record.time[inside] - result.edge) * 1e9, (values[inside] - result.final) * 1e3, style,
+                      color=color, label=f"{corner}, {direction}")
+    whole.set_xlim(2, SETTLE_STOP * 1e6)
+    whole.set_xlabel("Time (us)")
+    whole.set_ylabel("v(cap) (V)")
+    whole.legend(fontsize=8)
+    band.axhspan(-BAND * 1e3, BAND * 1e3, color="grey", alpha=0.2, linewidth=0)
+    band.set_xlim(0, 500)
+    band.set_ylim(-5, 5)
+    band.set_xlabel("Time after the input edge (ns)")
+    band.set_ylabel("v(cap) minus final value (mV)")
+    band.legend(fontsize=7, loc="lower right")
+    for axis in (whole, band):
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout()
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_noise(plt, curves, path):
+    from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+
+    # the three typical levels lie almost on one another, so they differ in line style
+    styles = [("C0", "-"), ("C1", "--"), ("C2", ":"), ("C3", "-")]
+    for (label, record), (color, style) in zip(curves.items(), styles):
+        axis.loglog(record.time, record.column("onoise_spectrum") * 1e9, style, color=color, label=label)
+    axis.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+    axis.yaxis.set_major_formatter(ScalarFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlim(*NOISE_SPAN)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Output noise (nV/sqrt(Hz))")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_wakeup(plt, wakes, path):
+    figure, (control, output) = plt.subplots(2, 1, sharex=True, figsize=(8.0, 4.8), gridspec_kw={"height_ratios": [1, 2]})
+    for number, (corner, (record, _)) in enumerate(wakes.items()):
+        color = COLORS[number]
+        time = record.time * 1e6
+        control.plot(time, record.column("v(pd)"), color=color, label=f"{corner}, v(pd)")
+        output.plot(time, record.column("v(cap)"), color=color, label=f"{corner}, v(cap)")
+        output.plot(time, record.column("v(vcm)"), color=color, linestyle=":", label=f"{corner}, v(vcm)")
+    control.set_ylabel("v(pd) (V)")
+    output.set_ylabel("Voltage (V)")
+    output.set_xlabel("Time (us)")
+    output.set_xlim(0, WAKEUP_STOP * 1e6)
+
+    # one legend under both panels, a column for each signal and a row for each corner
+    pd = control.get_legend_handles_labels()[0]
+    cap, vcm = output.get_legend_handles_labels()[0][0::2], output.get_legend_handles_labels()[0][1::2]
+    figure.legend(handles=pd + cap + vcm, fontsize=7, loc="lower center", ncol=3)
+    for axis in (control, output):
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
+    plt.close(figure)
+
+
+def load(runs):
+    for bench, corners in RUNS.items():
+        for corner in corners:
+            check_extracted(runs, bench, corner)
+
+    loops = {}
+    for corner in RUNS["loop"]:
+        path = data_folder(runs, "loop", corner) / f"loop_{LEVELS[0.9]}.txt"
+        frequency, gain = read_loop(path)
+        try:
+            loops[corner] = (frequency, gain, *crossover(frequency, gain))
+        except CurveError as error:
+            raise CurveError(f"{path}: {error}") from None
+
+    steps = {}
+    for corner in RUNS["settle"]:
+        record = read_record(data_folder(runs, "settle", corner) / "settle.txt", "time", ["v(cap)"], stop=SETTLE_STOP)
+        steps[corner] = (record, windows(record, "v(cap)", SETTLE_EDGES, SETTLE_EDGES[1:] + (SETTLE_STOP,)))
+
+    typical, noisiest = RUNS["noise"]
+    levels = [(typical, vout, level) for vout, level in LEVELS.items()] + [(noisiest, 0.9, LEVELS[0.9])]
+    noise = {f"{corner}, VOUT {vout} V": read_record(data_folder(runs, "noise", corner) / f"noise_{level}.txt",
+                                                     "frequency", ["onoise_spectrum"], span=NOISE_SPAN)
+             for corner, vout, level in levels}
+
+    wakes = {}
+    for corner in RUNS["wakeup"]:
+        record = read_record(data_folder(runs, "wakeup", corner) / "wakeup.txt", "time",
+                             ["v(cap)", "v(pd)", "v(vcm)"], stop=WAKEUP_STOP)
+        wakes[corner] = (record, windows(record, "v(cap)", WAKEUP_RELEASES, WAKEUP_ENDS))
+    return loops, steps, noise, wakes
+
+
+def report(loops, steps, noise, wakes):
+    for corner, (frequency, gain, unity, margin) in loops.items():
+        print(f"loop {corner}, VOUT 0.9 V: crossover {unity / 1e6:.3f} MHz, phase margin {margin:.1f} deg, "
+              f"{20 * np.log10(abs(gain[0])):.1f} dB at {frequency[0]:g} Hz")
+    for corner, (_, results) in steps.items():
+        for result in results:
+            print(f"settle {corner}: {result.initial:.3f} V to {result.final:.3f} V, "
+                  f"within 1 mV {result.seconds * 1e9:.0f} ns after the input edge")
+    for label, record in noise.items():
+        density = record.column("onoise_spectrum")
+        readings = [f"{density_at(record.time, density, at) * 1e9:.0f} nV/sqrt(Hz) at {name}"
+                    for at, name in ((1e3, "1 kHz"), (1e5, "100 kHz"))]
+        print(f"noise {label}: {', '.join(readings)}")
+    for corner, (_, results) in wakes.items():
+        times = ", ".join(f"{result.seconds * 1e6:.2f}" for result in results)
+        print(f"wakeup {corner}: within 1 mV {times} us after each PD fall")
+
+
+def plot(options):
+    # read and measure every file before drawing anything
+    loops, steps, noise, wakes = load(options.runs)
+    report(loops, steps, noise, wakes)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    doc = Path(options.doc)
+    plot_loop(plt, loops, doc / "loop_gain.png")
+    plot_step(plt, steps, doc / "step.png")
+    plot_noise(plt, noise, doc / "noise_density.png")
+    plot_wakeup(plt, wakes, doc / "wakeup.png")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="curves.py", description="datasheet curves from signoff sim runs of the transistor benches")
+    steps = parser.add_subparsers(dest="step", required=True)
+    runner = steps.add_parser("run", help="simulate each bench at its corners")
+    runner.add_argument("--out", default="build/curves", help="folder of the runs, one per bench and corner")
+    plotter = steps.add_parser("plot", help="draw the PNGs from the runs")
+    plotter.add_argument("--runs", default="build/curves", help="folder that run wrote")
+    plotter.add_argument("--doc", default="doc", help="folder for the PNGs")
+    options = parser.parse_args(arguments)
+    try:
+        if options.step == "run":
+            run(options)
+        else:
+            plot(options)
+    except MeasureError as error:
+        print(f"curves.py: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
