@@ -4,7 +4,7 @@ SIZES := build/sizing/sizes.json
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function supply pd_current wakeup settle thd loop loop_schematic noise offset
 
-.PHONY: all tables size figures test unit signoff clean layout layout-png crossings
+.PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves
 
 all: size figures
 
@@ -20,6 +20,10 @@ size: tables
 # saturation margins of the schematic core at the headroom corners, outside CI
 oppoint:
 	$(PYTHON) benches/oppoint.py --out build/oppoint
+
+# the sizer's predictions beside the typical-corner benches, into doc/sizer_table.rst
+sizer-table: size
+	$(PYTHON) benches/sizer_table.py --out build/sizer_table --table doc/sizer_table.rst
 
 # typical-corner figures of the schematic, one bench at a time
 figures:
@@ -49,6 +53,10 @@ layout-png: layout
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings
+
+curves:
+	$(PYTHON) doc/curves.py run --out build/curves
+	$(PYTHON) doc/curves.py plot --runs build/curves --doc doc
 
 clean:
 	rm -rf build
