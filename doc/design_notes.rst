@@ -112,6 +112,44 @@ Cube of a negative voltage
    signal built that way had no odd harmonic. The measurement tests build
    their tones with explicit products.
 
+Model
+-----
+
+These were met while fitting the closed-loop model (model/) to the model
+bench's block runs at tt, gs_core extracted.
+
+Distortion of the sampling gate left out
+   The first model stopped at VOUT and read −95.97 dBc against the thd
+   bench's −93.21 dBc on the capacitor. The same transient read −95.94 dBc at
+   VOUT, so the extra HD2 (−93.8 against −97.1 dBc) comes from the SAR's lvt
+   gate, whose on-resistance runs from 770 to 310 Ohm over the swing while it
+   carries the capacitor's current. The model now carries the gate's
+   resistance against level, from a block run of sar_input, and the capacitor
+   behind it, and reads −93.59 dBc. At ss_1v62_m40c, with 1.4 kOhm of gate,
+   the gate sets most of the THD on the capacitor (−82.9 dBc there against
+   −93.0 dBc at VOUT, model).
+
+Gate resistance as a polynomial
+   A degree-6 Chebyshev fit of the gate's resistance was 4.9% off, because
+   the resistance turns sharply near 0.6 V where the nfet hands the current to
+   the pfet. The resistance is kept as the swept table under a cubic spline.
+
+Static curve at the ends of the sweep
+   A degree-9 fit of V(INN) − VCM left 0.15 uV rms at ss_1v62_85c and 0.87 uV
+   at the ends, where M6 nears triode at 1.62 V. Degree 13 leaves under 3 nV
+   rms at every corner, and the fit is refused when its residual passes 1% of
+   the curve's nonlinear part.
+
+DC gain of the sweep and of the loop
+   The loop bench's return ratio at 10 Hz, over beta, is 70.85 dB at tt while
+   the sweep's slope gives 68.71 dB. Both are right. In the closed loop INN
+   sits at a virtual ground, so the output resistance works into Rf alone,
+   while the return ratio sees Rf + Rin. The model takes its DC gain from the
+   sweep, which keeps the closed-loop DC transfer exact (−1.99780 at tt,
+   against −1.99780 from an AC run of the macro), and its gain-bandwidth,
+   second pole and zero from the loop. The dominant pole follows as their
+   ratio.
+
 Layout
 ------
 

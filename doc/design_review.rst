@@ -71,7 +71,7 @@ findings 9 and 10.
        loop gain to the harmonics, so the model reads THD 16 to 20 dB low.
      - medium
      - Superseded by finding 9.
-     - model_thd row at tt (the model is not built yet)
+     - model_thd row at tt
    * - 8
      - At ff_1v98_85c the 100 Ohm source costs 2.3 mV against the source
        level, and the feedback network's load on OUT takes 5 to 8 dB off
@@ -91,8 +91,9 @@ findings 9 and 10.
      - The model fits V(INN) − VCM against VOUT from a closed-loop DC sweep
        and adds its nonlinear part as a static error at the amplifier
        input. The poles shape only the linear gain.
-     - model_thd row at tt (the model is not built yet, listed in
-       signoff/pending)
+     - model_thd row at tt (0.38 dB); the model bench's figure at the other
+       four corners in doc/records.rst; tests/test_model.py on a known cubic
+       (HD3 at the noise gain)
    * - 10
      - With gm/ID and gds/ID held constant within a pass, the gain
        constraint contains no channel length, so area drives every length
