@@ -4,7 +4,7 @@ SIZES := build/sizing/sizes.json
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function supply pd_current wakeup settle thd loop loop_schematic noise offset
 
-.PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves
+.PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves datasheet
 
 all: size figures
 
@@ -53,6 +53,10 @@ layout-png: layout
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py --out build/crossings
+
+# the datasheet's results and sizer tables, from the last signoff runs and make sizer-table
+datasheet:
+	$(PYTHON) doc/results_table.py --runs build/signoff --sizer doc/sizer_table.rst --datasheet doc/datasheet.rst
 
 curves:
 	$(PYTHON) doc/curves.py run --out build/curves

@@ -1,0 +1,505 @@
+giant-swing datasheet
+=====================
+
+giant-swing is a power-gated inverting ADC driver for the SAR input of a SKY130
+microcontroller. It amplifies VIN about VCM by −2 and drives the SAR's sampling
+gate and its 2 pF capacitor. The amplifier is a two-stage Miller op-amp with an
+nfet_01v8_lvt input pair, a pfet_01v8_lvt common-source output stage and a
+res_high_po nulling resistor in series with a cap_mim_m3_1 Miller capacitor.
+Rin (20 kΩ) and Rf (40 kΩ) are built from six equal res_high_po units. The
+non-inverting input sits at VCM, so the input pair sees only the loop error.
+While PD is high the bias is cut off and a transmission gate parks VOUT at
+VCM. After PD falls a timer that runs on the bias current holds the park
+until the amplifier is up, and VOUT then moves straight from VCM to its value.
+
+::
+
+                Rin 20k            Rf 40k
+     VIN o----/\/\/----+---------/\/\/----------+---------o VOUT --[TG]--||-- 2 pF (SAR)
+                       | INN                     |
+                       +---|-\   N1       ___    |
+                       |   |  >---+--Rz--|Cc|----+
+     VCM o--+----------|---|+/    |              |
+            |          |  input   +---[M6 PMOS CS, M7 NMOS sink]
+            |          |  stage (N1 tied to N1M until release)
+            +--[input short, INN to VCM]         |
+            +--[park TG, OUT to VCM]-------------+
+     IBIAS o---[gs_bias: diode, diode switch, VBN clamp, release timer]--- VBN, PARK, PARKB
+     PD o------'
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - input
+     - 0.7 to 1.1 V
+     - Signal, through the internal 20 kΩ input resistor
+   * - VCM
+     - input
+     - 0.9 V
+     - Common-mode reference, non-inverting input and park level
+   * - PD
+     - input
+     - 0 or VDD
+     - Power-down, active high; must be high while VDD ramps
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - Bias reference, opened while PD is high
+   * - VOUT
+     - output
+     - 0.5 to 1.3 V
+     - To the SAR sampling gate and its 2 pF capacitor
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - Supply
+   * - VSS
+     - supply
+     - 0 V
+     - Ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - −40 to 85 C
+   * - VCM
+     - 0.9 V, from 50 Ω in the benches
+   * - VIN source
+     - 100 Ω, edges of 10 ns or slower
+   * - IBIAS
+     - 10 uA from a pfet_01v8 mirror on VDD
+   * - Load on VOUT
+     - SAR sampling gate (lvt transmission gate, nfet 4/0.5 um and pfet
+       16/0.35 um) and a 2 pF cap_mim_m3_1 capacitor
+
+Every row is simulated at the five corners below. Resistors and capacitors
+follow the process, high at the slow corners and low at the fast ones. The
+fifth corner is the crossing of the specification's ranges with the thinnest
+phase margin (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - res and cap
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_1v62_m40c
+     - ss
+     - 1.62 V
+     - −40 C
+     - high
+   * - ss_1v62_85c
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_1v98_85c
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+   * - ff_1v62_m40c
+     - ff
+     - 1.62 V
+     - −40 C
+     - low
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and the project's own rows,
+from ``signoff run signoff/giant_swing.toml`` and ``signoff run
+signoff/gs_core.toml``. In both, gs_core is simulated from its layout,
+extracted by Magic with capacitance only, and gs_bias and gs_feedback from
+their schematics with junction areas and estimated wire capacitors
+(extracted). pm_schematic uses the schematic of every block, with the core's
+wire estimates. The typical column is the worst value at tt where a bench
+reads several (three output levels, five input levels, four releases), and
+the worst column is the worst over every corner. The thd and settle rows read
+the SAR's capacitor, so they include its sampling gate.
+
+.. results table, written by make datasheet from the signoff runs; edits are lost
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+     - Unit
+     - Netlist
+     - Run
+   * - THD at 10 kHz, 0.8 Vpp output into the sampling load (extracted core)
+     - -70 dBc max
+     - -93.21
+     - -83.36
+     - ss_1v62_m40c
+     - dBc
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor (extracted core)
+     - 1 us max
+     - 0.1821
+     - 0.1957
+     - ff_1v98_85c
+     - us
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Loop phase margin at feedback factor 1/3 with the real load (extracted core)
+     - 55 deg min
+     - 62.24
+     - 58.37
+     - ff_1v62_m40c
+     - deg
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Loop phase margin at feedback factor 1/3 with the real load (schematic)
+     - 55 deg min
+     - 62.44
+     - 58.53
+     - ff_1v62_m40c
+     - deg
+     - schematic
+     - signoff run signoff/giant_swing.toml
+   * - Output noise from .noise, integrated from 100 Hz to 1 MHz
+     - 200 uV max
+     - 76.94
+     - 91.39
+     - ss_1v62_85c
+     - uV
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Wake-up from power-down release to within 1 mV of the settled output
+     - 3 us max
+     - 1.279
+     - 1.498
+     - ss_1v62_m40c
+     - us
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Supply current with power-down high, bounded at 1.98 V, 85 C and the fast corner, held at every corner
+     - 1 uA max
+     - 0.0003343
+     - 0.06755
+     - ff_1v98_85c
+     - uA
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Active supply current
+     - 260 uA max
+     - 141.4
+     - 
+     - 
+     - uA
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked (typical)
+     - -5 to 5 mV
+     - -0.7328
+     - 
+     - 
+     - mV
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked
+     - -5 to 5 mV
+     - -0.7328
+     - -0.9767
+     - ss_1v62_85c
+     - mV
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp
+     - 3 dB max
+     - 0.3826
+     - 
+     - 
+     - dB
+     - model, against extracted
+     - signoff run signoff/giant_swing.toml
+   * - THD at 10 kHz, 0.8 Vpp output (stretch, extracted core)
+     - -80 dBc max (stretch)
+     - -93.21
+     - -83.36
+     - ss_1v62_m40c
+     - dBc
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Untrimmed input offset, sigma of 30 fixed-seed mismatch samples (reported)
+     - reported
+     - 1.085
+     - 
+     - 
+     - mV
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Current delivered into IBIAS by the bench's pfet_01v8 mirror, within 2% of 10 uA
+     - 9.8 to 10.2 uA
+     - 9.982
+     - 9.96
+     - ss_1v62_m40c
+     - uA
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Output beyond the span between VCM and its settled level, after each PD edge both ways
+     - 50 mV max
+     - 23.23
+     - 32.52
+     - ff_1v98_85c
+     - mV
+     - extracted
+     - signoff run signoff/giant_swing.toml
+   * - Loop phase margin at feedback factor 1/3 with the real load, extracted core
+     - 55 deg min
+     - 62.24
+     - 59.2
+     - ff_1v98_85c
+     - deg
+     - extracted
+     - signoff run signoff/gs_core.toml
+   * - Untrimmed input offset of the extracted core, sigma of 30 fixed-seed mismatch samples (reported)
+     - reported
+     - 1.085
+     - 
+     - 
+     - mV
+     - extracted
+     - signoff run signoff/gs_core.toml
+
+Written from the runs of 2026-12-25 on the commit that carries this file.
+
+.. end of results table
+
+One figure of the plan is not met and is stated here with its best value. M6
+stands 40.3 mV out of triode at fs, 1.62 V, 85 C and VOUT 1.3 V on the
+schematic (``make oppoint``), against the 50 mV that the plan asks of the
+sizer. Three attempts are recorded in the design notes. THD at that crossing is
+−80.03 dBc (``make crossings``, doc/crossings.rst), inside the −70 dBc row and
+the −80 dBc stretch row. The sizer misses its 2% agreement from two of its
+random starts on the specifications of tests/cases (listed misses of
+tests/test_sizing.py).
+
+Typical curves
+--------------
+
+``make curves`` runs the benches below with ``signoff sim
+signoff/giant_swing.toml BENCH --corner CORNER`` (gs_core extracted, gs_bias
+and gs_feedback on the schematic) and draws these plots from their data files
+(doc/curves.py).
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase at VOUT = 0.9 V, from the loop bench's double injection
+   at VOUT, at tt and at ff_1v62_m40c. The crossover is 5.88 MHz at tt with
+   62.6 degrees of margin and 7.63 MHz at ff_1v62_m40c with 58.9 degrees. The
+   thinnest margin of that corner, 58.4 degrees, is at VOUT = 0.5 V.
+
+.. figure:: step.png
+
+   The settle bench's 0.5 V output steps on the sampling capacitor at tt and
+   at ff_1v98_85c, the slowest corner, with the 1 mV band. They settle in 172
+   and 182 ns at tt and in 191 and 196 ns at ff_1v98_85c.
+
+.. figure:: noise_density.png
+
+   Output noise density on the capacitor from .noise, at VOUT of 0.5, 0.9 and
+   1.3 V at tt, and at 0.9 V at ss_1v62_85c, the noisiest corner. The density
+   is 77 nV/√Hz at 100 kHz at tt.
+
+.. figure:: wakeup.png
+
+   The wakeup bench at tt and ss_1v62_m40c: four releases from the park level
+   (VIN 0.775, 1.025, 0.7 and 1.1 V, the last with a 500 ns PD edge) and three
+   entries into power-down. The output is within 1 mV of its value 0.95 to
+   1.28 us after PD falls at tt and 1.17 to 1.50 us at ss_1v62_m40c.
+
+Power-down and wake-up
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - PARK
+     - Bias
+     - Park gate, input short, first-stage short
+     - VOUT
+   * - PD high
+     - high
+     - off (IBIAS open, VBN clamped)
+     - on
+     - VCM
+   * - PD falls
+     - high
+     - on within about 20 ns
+     - on
+     - VCM, the park gate takes the difference of M6 and M7
+   * - Timer expires, 0.6 to 1.0 us after PD falls
+     - low
+     - on
+     - off
+     - steps from VCM to its value
+   * - PD rises
+     - high at once
+     - off once PARK is high
+     - on
+     - VCM
+
+While the amplifier wakes, the input short holds INN at VCM and the first-stage
+short ties N1 to the mirror's diode, so M6 follows the tail current as M7
+follows VBN and N1 starts at its balanced level when the loop closes. PD enters
+only the gate that makes PARK, and the bias is switched off by NOT(PD AND
+PARK), so a slow PD edge parks the output before the bias falls. The
+power-down current is at most 0.068 uA (ff_1v98_85c), and the output moves at
+most 32.5 mV beyond the span between VCM and its settled level on any PD edge
+(wake_excursion row).
+
+PD must be held high while VDD ramps. With PD low at power-up no release is
+timed, and VOUT can fall far under its range before the supply is in range.
+While VDD is below about 1 V the park gate does not hold VOUT either way.
+
+Offset and area
+---------------
+
+The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 1.08
+mV over 30 fixed-seed mismatch samples at tt (offset_sigma row, extracted
+core, reported and not gating). The drawn core alone gives the same 1.08 mV
+(offset_core row of signoff/gs_core.toml).
+
+gs_core, the two-stage amplifier with its compensation, is drawn by
+layout/gs_core.py and measures 74.6 × 38.3 um, 2,861 um² (``make layout``).
+The input pair and its mirror are common-centroid with dummies. gs_bias and
+gs_feedback are not drawn.
+
+.. figure:: gs_core_layout.png
+
+   gs_core as drawn by ``make layout`` (``make layout-png``).
+
+The sizer against the transistors
+---------------------------------
+
+``make sizer-table`` sets the sizer's predictions beside the benches at tt, on
+the schematic and on the extracted core.
+
+.. sizer table, copied by make datasheet from doc/sizer_table.rst; edits are lost
+
+.. Generated by make sizer-table (benches/sizer_table.py) from build/sizing/sizes.json and these runs; edits are lost.
+   signoff sim signoff/giant_swing.toml loop --corner tt --out build/sizer_table/runs/loop_extracted
+   signoff sim signoff/giant_swing.toml loop_schematic --corner tt --schematic --out build/sizer_table/runs/loop_schematic
+   signoff sim build/sizer_table/sizer_table.toml amplifier_noise --corner tt --out build/sizer_table/runs/amplifier_noise_extracted
+   signoff sim build/sizer_table/sizer_table.toml amplifier_noise --corner tt --schematic --out build/sizer_table/runs/amplifier_noise_schematic
+   signoff sim signoff/giant_swing.toml supply --corner tt --out build/sizer_table/runs/supply_extracted
+   signoff sim signoff/giant_swing.toml supply --corner tt --schematic --out build/sizer_table/runs/supply_schematic
+   signoff sim signoff/giant_swing.toml model --corner tt --out build/sizer_table/runs/model_extracted
+   signoff sim signoff/giant_swing.toml model --corner tt --schematic --out build/sizer_table/runs/model_schematic
+
+.. list-table:: The sizer against the transistors at tt
+   :header-rows: 1
+
+   * - Figure
+     - Sizer
+     - Schematic
+     - Extracted core
+     - Schematic − sizer
+     - Extracted − sizer
+   * - DC gain, loop bench (dB)
+     - 70.00
+     - 70.85
+     - 70.85
+     - +0.85 dB
+     - +0.85 dB
+   * - DC gain, closed-loop DC sweep (dB)
+     - 70.00
+     - 68.71
+     - 68.71
+     - −1.29 dB
+     - −1.29 dB
+   * - Unity-gain frequency (MHz)
+     - 20.38
+     - 13.80
+     - 13.57
+     - −32.3%
+     - −33.4%
+   * - Loop crossover at β = 1/3 (MHz)
+     - 6.79
+     - 5.95
+     - 5.88
+     - −12.4%
+     - −13.5%
+   * - Phase margin (deg)
+     - 67.4
+     - 62.9
+     - 62.6
+     - −4.6 deg
+     - −4.8 deg
+   * - Slew rate, rising (V/us)
+     - 15.1
+     - 13.8
+     - 13.7
+     - −8.2%
+     - −9.0%
+   * - Slew rate, falling (V/us)
+     - 15.1
+     - 14.2
+     - 14.0
+     - −6.2%
+     - −7.5%
+   * - Input-referred white noise (nV/√Hz)
+     - 20.00
+     - 20.41
+     - 20.41
+     - +2.1%
+     - +2.1%
+   * - Flicker corner (kHz)
+     - 5.39
+     - 6.23
+     - 6.23
+     - +15.7%
+     - +15.6%
+   * - Supply current (uA)
+     - 130.0
+     - 141.4
+     - 141.4
+     - +8.7%
+     - +8.7%
+
+Every figure is taken at VIN = 0.9 V, which puts VOUT at VCM. A difference is the transistors' figure less the sizer's, in dB or degrees, or in percent of the sizer's figure.
+
+The DC gain of the amplifier is \|T(10 Hz)\| / β and its unity-gain frequency is where \|T\| = β, from the loop bench's return ratio T with β = 1/3. The crossover is where \|T\| = 1 and the phase margin is the bench's ``pm_deg``. The bench's own β is 0.3344 with the 100 Ω source of the VIN pin, so the gain reads 0.03 dB high. The sizer's unity-gain frequency and crossover are gm1/(2π Cc) and β gm1/(2π Cc), with no other pole, while the bench's also hold the second, nulling and INN poles.
+
+The sizer loads OUT with Rf + Rin + 100 Ω (60.1 kΩ) and 2.3 pF. The loop bench loads OUT with the same feedback network through the VIN pin's source and with the SAR's sampling gate and its 2 pF capacitor, so the resistive loads agree and the capacitive load is the devices themselves in place of the sizer's lumped estimate.
+
+The schematic column takes its loop figures from the ``loop_schematic`` bench, which adds the core's estimated wire capacitors as the pm_schematic row does, and every other figure from a run with ``--schematic``.
+
+The white noise and the flicker corner come from ``benches/amplifier_noise.sp``, a .noise run of gs_bias and gs_core alone, loaded by the feedback network and the SAR input, with the loop held closed at DC by a servo and open at AC. Its input-referred density is taken at its lowest point from 100 kHz to 10 MHz, and the flicker corner where the density is √2 times that. The sizer counts the pair and the mirror, the bench every device.
+
+The model bench's ``a0_db`` is the slope of a closed-loop DC sweep. INN stays at VCM in the closed loop, so OUT is loaded by Rf alone to a virtual ground, and the amplifier's output resistance takes more gain there than under the Rf + Rin that the loop bench and the sizer put on OUT. Its slew rates are measured on the transistors by the model bench's own large step.
+
+The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +11.4 uA on the schematic and +11.4 uA on the extracted core against the sizer's 130.0 uA.
+
+.. end of sizer table
