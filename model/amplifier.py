@@ -209,17 +209,10 @@ class Amplifier:
         error_gain = self.error_transfer(frequency)
         spectrum = np.fft.rfft(vin - p.vcm)
 
-        y = np.fft.irfft(signal * spectrum, count)
-        for _ in range(iterations):
-            e = self.error(y)
-            updated = np.fft.irfft(signal * spectrum + error_gain * np.fft.rfft(e), count)
-            change = np.abs(updated - y).max()
-            y = updated
-            if change < tolerance:
-                break
-        else:
-            raise ModelError("output did not converge in the periodic solution")
+        def output(y):
+            return np.fft.irfft(signal * spectrum + error_gain * np.fft.rfft(self.error(y)), count)
 
+        y = converge(output, np.fft.irfft(signal * spectrum, count), tolerance, iterations, "output")
         e = self.error(y)
         drive = -self.g * (p.gain_in * (vin - p.vcm) + p.beta * y - e)
         if drive.max() >= p.slew_rise or drive.min() <= -p.slew_fall:
@@ -228,18 +221,14 @@ class Amplifier:
         # gate: linear RC with the change of resistance fed back as a voltage
         omega = 2j * math.pi * frequency
         filtered = self.sampling_transfer(frequency)
-        output = np.fft.rfft(y)
-        vcap = np.fft.irfft(filtered * output, count)
-        for _ in range(iterations):
+        driven = np.fft.rfft(y)
+
+        def capacitor(vcap):
             current = np.fft.irfft(omega * p.cs * np.fft.rfft(vcap), count)
             drop = (self.resistance(vcap) - self.r0) * current
-            updated = np.fft.irfft(filtered * (output - np.fft.rfft(drop)), count)
-            change = np.abs(updated - vcap).max()
-            vcap = updated
-            if change < tolerance:
-                break
-        else:
-            raise ModelError("capacitor voltage did not converge in the periodic solution")
+            return np.fft.irfft(filtered * (driven - np.fft.rfft(drop)), count)
+
+        vcap = converge(capacitor, np.fft.irfft(filtered * driven, count), tolerance, iterations, "capacitor voltage")
         return y + p.vcm, vcap + p.vcm
 
     # noise
@@ -264,6 +253,18 @@ class Amplifier:
         amplitude = count * np.sqrt(power * bin_width) / 2
         spectrum = amplitude * (generator.standard_normal(len(frequency)) + 1j * generator.standard_normal(len(frequency)))
         return np.fft.irfft(spectrum, count)
+
+
+def converge(update, start, tolerance, iterations, name):
+    """Fixed point of update from start, to a change under tolerance."""
+    value = start
+    for _ in range(iterations):
+        updated = update(value)
+        change = np.abs(updated - value).max()
+        value = updated
+        if change < tolerance:
+            return value
+    raise ModelError(f"{name} did not converge in the periodic solution")
 
 
 def band_power(frequency, power, low, high):

@@ -26,7 +26,10 @@ releases it, so VOUT moves straight from VCM to its value.
 
 ## Results
 
-The figures below come from `signoff run signoff/giant_swing.toml` and `signoff
+The datasheet, doc/datasheet.rst, holds every figure with its limit, typical
+and worst-corner value and the netlist and run that gave it, with the main
+curves, the power-down behaviour and the sizer against the transistors. The
+figures below come from `signoff run signoff/giant_swing.toml` and `signoff
 run signoff/gs_core.toml` on the commit that carries this table, and from
 `signoff sim signoff/giant_swing.toml BENCH --corner tt` for the typical column.
 gs_core is simulated from its extracted layout (Magic, capacitance only) and
@@ -52,7 +55,7 @@ low), the crossing with the thinnest margin (doc/crossings.rst).
 | Input offset, sigma of 30 mismatch samples | reported | 1.08 mV | | tt | extracted core |
 | Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 to 10.00 uA | ss_1v62_m40c | extracted core |
 | Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 23.2 mV | 32.5 mV | ff_1v98_85c | extracted core |
-| Model THD against the transistors | 3 dB max | not built | | | |
+| Model THD against the transistors | 3 dB max at tt | 0.38 dB | 0.19 to 0.44 dB (doc/records.rst) | ss_1v62_m40c | model against extracted core |
 
 The wake-up figure holds four releases (VIN 0.775, 1.025, 0.7 and 1.1 V, the
 last with a 500 ns PD edge) and includes the release timer. The excursion row
@@ -153,6 +156,23 @@ the 5 nm grid and that every resistor has a width that the kit characterises.
 corners and prints the worst vds − vdsat of every core device beside the
 sizer's figure.
 
+## Model
+
+model/ holds a model of the closed loop that the long records run on. The
+amplifier is a DC gain, a gain-bandwidth, a second pole and a zero, with a
+first stage that slews at the measured rates. The static nonlinearity is
+V(INN) − VCM against VOUT from a closed-loop DC sweep with the real load, and
+its nonlinear part enters as a static error at the amplifier's input, so the
+poles shape only the linear gain. The sampling gate's resistance against
+level and the capacitor follow the output, and the .noise density on the
+capacitor is added to it. The command bench `model` makes its own block runs
+at each corner through the sign-off header and netlist (the feedback network
+and the sampling gate alone, the macro's DC sweep, its loop, .noise, a slew
+step and the thd deck with the thd bench's own measurement), fits the
+parameters and prints the model's THD beside the transistors'. `make records`
+runs it at every corner and writes the 64k-point spectra and the
+dynamic-range sweeps (doc/records.rst).
+
 ## Build and test
 
 | Command | Does |
@@ -163,6 +183,10 @@ sizer's figure.
 | `make layout` | draws build/gds/gs_core.gds and prints its area against the budget |
 | `make crossings` | runs every bench at the crossings of the specification's ranges, outside CI |
 | `make oppoint` | saturation margins of the schematic core at the headroom corners, outside CI |
+| `make records` | runs the model bench at every corner and writes the model's long records, outside CI |
+| `make curves` | runs the benches behind the datasheet's curves and draws them into doc/ |
+| `make sizer-table` | sets the sizer's predictions beside the benches at tt, into doc/sizer_table.rst |
+| `make datasheet` | writes the datasheet's results table from the last signoff runs and copies in the sizer table |
 
 `make test` is the test command, and .ci/run installs what it needs and calls
 it. The project needs these tools on PATH:
@@ -176,8 +200,7 @@ it. The project needs these tools on PATH:
 ## Open items
 
 signoff/pending lists every row not yet met and every part not yet built: the
-model with its model_thd row, its planted fault and its long records, the
-datasheet, the M6 headroom of the plan at fs, 1.62 V, 85 C (40.3 mV on the
-schematic against 50 mV), and the sizer starts that miss their 2% agreement.
-The gs_core configuration signs off with SIGNOFF PASS. The giant_swing
-configuration stays SIGNOFF OPEN on model_thd alone.
+M6 headroom of the plan at fs, 1.62 V, 85 C (40.3 mV on the schematic against
+50 mV), and the sizer starts that miss their 2% agreement. The gs_core
+configuration signs off with SIGNOFF PASS. The giant_swing configuration
+stays SIGNOFF OPEN only while a pending row fails under it.
