@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import thd, waveform
-from measure.common import MeasureError
+from measure import settle, thd, waveform
+from measure.common import MeasureError, spice_number
 
 from . import decks, fit
 from .amplifier import Amplifier, ModelError, Parameters
@@ -213,6 +213,35 @@ def measure_thd(folder, header, netlist):
     return printed(output, "thd_dbc", 1)[0], printed(output, "vout_vpp", 1)[0]
 
 
+def measure_settle(folder, header, netlist):
+    entry = bench_entry("settle")
+    deck = decks.assemble(Path(entry["deck"]).name, header, netlist)
+    decks.run(folder, "settle", deck)
+    output = run_post(entry["post"], folder)
+    return printed(output, "settle_us", 1)[0], deck
+
+
+def steps(deck):
+    """Corners of the settle deck's VIN source, its PWL list."""
+    match = re.search(r"^VIN vin_src 0 PWL\(([^)]*)\)", deck, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ModelError("settle deck has no PWL source on vin_src")
+    values = [spice_number(token) for token in match.group(1).split()]
+    if len(values) < 4 or len(values) % 2:
+        raise ModelError("settle deck's PWL list is not pairs of time and level")
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def model_settle(amplifier, deck, stop=9e-6, step=1e-9):
+    """Worse settling to 1 mV of the model on the settle deck's steps, as the settle bench reads it."""
+    corners, levels = steps(deck)
+    time = np.arange(0, stop + step / 2, step)
+    _, vcap = amplifier.simulate(time, np.interp(time, corners, levels))
+    edges = [corner for corner, before, after in zip(corners[:-1], levels[:-1], levels[1:]) if after != before]
+    ends = edges[1:] + [stop]
+    return max(settle.settling(time, vcap, edge, end).seconds for edge, end in zip(edges, ends))
+
+
 def model_thd(amplifier, vpp):
     """THD of the model on the thd bench's record and window, at the transistors' amplitude on the capacitor."""
     transfer = abs(amplifier.signal_transfer(THD_FREQUENCY) * amplifier.sampling_transfer(THD_FREQUENCY))
@@ -234,6 +263,7 @@ def build(folder, header, netlist):
     noise_hz, noise_density, noise_total = measure_noise(folder, header, netlist)
     slew_rise, slew_fall = measure_slew(folder, header, netlist)
     thd_transistor, vpp = measure_thd(folder, header, netlist)
+    settle_transistor, settle_deck = measure_settle(folder, header, netlist)
 
     # DC gain from the sweep, the rest of the amplifier from the loop; w1 follows as gbw/a0
     gbw = loop["t0"] / beta * loop["p1_hz"]
@@ -251,6 +281,7 @@ def build(folder, header, netlist):
         raise ModelError(f"integrated noise {noise * 1e6:.4g} uV against ngspice's {noise_total:.4g} uV")
     cross, margin = amplifier.crossover()
     distortion = model_thd(amplifier, vpp)
+    settle_model = model_settle(amplifier, settle_deck)
 
     figures = {
         "gain": amplifier.dc_gain(),
@@ -278,6 +309,8 @@ def build(folder, header, netlist):
         "hd2_model_dbc": distortion.hd_dbc(2),
         "hd3_model_dbc": distortion.hd_dbc(3),
         "thd_error_db": abs(distortion.thd_dbc - thd_transistor),
+        "settle_transistor_us": settle_transistor,
+        "settle_model_us": settle_model * 1e6,
     }
     parameters.save(folder / "model.json")
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

@@ -246,3 +246,12 @@ def test_printed_counts_its_figures():
     assert bench.printed("pm_deg = 61.5\npm_deg = 62\n", "pm_deg", 2) == [61.5, 62.0]
     with pytest.raises(ModelError):
         bench.printed("pm_deg = 61.5\n", "pm_deg", 3)
+
+
+def test_settle_steps_are_read_from_the_deck():
+    corners, levels = bench.steps("x\nVIN vin_src 0 PWL(0 0.775 3u 0.775 3.01u 1.025)\n")
+    assert corners == pytest.approx([0, 3e-6, 3.01e-6])
+    assert levels == pytest.approx([0.775, 0.775, 1.025])
+    for deck in ("VIN vin_src 0 SIN(0.9 0.2 10k)\n", "VIN vin_src 0 PWL(0 0.775 3u)\n"):
+        with pytest.raises(ModelError):
+            bench.steps(deck)
