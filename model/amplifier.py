@@ -58,6 +58,13 @@ class Amplifier:
     def __init__(self, parameters):
         self.p = parameters
         p = parameters
+        for name, value in vars(p).items():
+            if not np.all(np.isfinite(np.asarray(value, dtype=float))):
+                raise ModelError(f"parameter {name} is not finite")
+        if not (0 < p.beta < 1 and 0 < p.gain_in < 1):
+            raise ModelError("feedback ratios must lie between 0 and 1")
+        if len(p.noise_hz) != len(p.noise_density) or len(p.gate_level) != len(p.gate_ohm):
+            raise ModelError("noise and gate tables must pair their columns")
         if not (p.a0 > 1 and p.gbw_hz > 0 and p.p2_hz > 0 and p.slew_rise > 0 and p.slew_fall > 0 and p.cs > 0):
             raise ModelError("gain, poles, slew and sampling capacitor must be positive")
         self.w1 = 2 * math.pi * p.gbw_hz / p.a0
@@ -204,6 +211,11 @@ class Amplifier:
         if vin.ndim != 1 or count < 16 or count % 2:
             raise ModelError("record must be one-dimensional with an even count of at least 16")
         p = self.p
+
+        # the static curve turns a tone into harmonics up to its degree, which must stay under Nyquist
+        tone = int(np.argmax(np.abs(np.fft.rfft(vin - vin.mean()))))
+        if tone * self.curve.degree() >= count // 2:
+            raise ModelError(f"harmonic {self.curve.degree()} of bin {tone} folds over Nyquist in {count} points")
         frequency = np.fft.rfftfreq(count, 1 / sample_rate)
         signal = self.signal_transfer(frequency)
         error_gain = self.error_transfer(frequency)
@@ -244,7 +256,8 @@ class Amplifier:
         """A seeded noise record on the capacitor with the .noise density inside its band and none outside."""
         frequency = np.fft.rfftfreq(count, 1 / sample_rate)
         power = np.zeros_like(frequency)
-        inside = (frequency >= self.p.noise_hz[0]) & (frequency <= self.p.noise_hz[-1])
+        # the Nyquist bin holds no sine part, so it carries no noise
+        inside = (frequency >= self.p.noise_hz[0]) & (frequency <= self.p.noise_hz[-1]) & (frequency < sample_rate / 2)
         power[inside] = np.exp(np.interp(np.log(frequency[inside]), np.log(self.p.noise_hz), np.log(np.square(self.p.noise_density))))
         generator = np.random.default_rng(seed)
         bin_width = sample_rate / count

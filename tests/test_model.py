@@ -255,3 +255,17 @@ def test_settle_steps_are_read_from_the_deck():
     for deck in ("VIN vin_src 0 SIN(0.9 0.2 10k)\n", "VIN vin_src 0 PWL(0 0.775 3u)\n"):
         with pytest.raises(ModelError):
             bench.steps(deck)
+
+
+def test_non_finite_parameters_are_refused():
+    for change in ({"beta": math.nan}, {"noise_density": [100e-9, math.nan]}, {"gate_ohm": [100.0] * 24 + [math.inf]}):
+        with pytest.raises(ModelError):
+            Amplifier(parameters(**change))
+
+
+def test_harmonics_folding_over_nyquist_are_refused():
+    amplifier = Amplifier(parameters())
+    count = 64
+    vin = 0.9 + 0.1 * np.sin(2 * math.pi * 11 * np.arange(count) / count)
+    with pytest.raises(ModelError, match="folds"):
+        amplifier.periodic(vin, 1e6)
