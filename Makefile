@@ -4,7 +4,7 @@ SIZES := build/sizing/sizes.json
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function supply pd_current wakeup settle thd loop loop_schematic noise offset
 
-.PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves datasheet
+.PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves datasheet records
 
 all: size figures
 
@@ -61,6 +61,15 @@ datasheet:
 curves:
 	$(PYTHON) doc/curves.py run --out build/curves
 	$(PYTHON) doc/curves.py plot --runs build/curves --doc doc
+
+# the model's long records at every corner, and the datasheet's plots of them, outside CI; the records and
+# plots follow a failed corner so that its failure is recorded, and the target fails at the end
+records:
+	status=0; \
+	$(PYTHON) -m model.records run --out build/records || status=1; \
+	$(PYTHON) -m model.records records --runs build/records || status=1; \
+	$(PYTHON) -m model.plots --records build/records --doc doc || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,444 @@
+import argparse
+import csv
+import json
+import math
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from measure import spectrum, thd
+from measure.common import MeasureError
+
+from .amplifier import Amplifier, ModelError, Parameters
+from .decks import ROOT
+
+CONFIGURATION = "signoff/giant_swing.toml"
+BENCH = "model"
+EXTRACTED = "gs_core, extracted by Magic"
+WORKERS = 2
+TYPICAL = "tt"
+
+COUNT = 2**16
+RATE = 4e6
+FREQUENCY = 10e3
+VPP = 0.8
+SEED = 1
+BAND = (100.0, 1e6)
+HARMONICS = 9
+
+# the static curve is of degree 13, so 13 times the tone must lie under Nyquist or its top harmonics alias
+DEGREE = 13
+AMPLITUDES = np.geomspace(0.05, 1.0, 12)
+FREQUENCIES = np.geomspace(1e3, 1e5, 10)
+
+BENCH_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db")
+POINT_COLUMNS = ("frequency_hz", "vpp", "status", "cap_vpp", "vin_vpp", "cycles", "sample_rate_hz", "thd_dbc", "hd2_dbc",
+                 "hd3_dbc", "sfdr_db", "snr_db", "sndr_db", "snr_fft_db", "sndr_fft_db", "noise_uv", "reason")
+CORNER_COLUMNS = ("corner", "status", "thd_dbc", "sfdr_db", "snr_db", "sndr_db", "snr_fft_db", "sndr_fft_db", "noise_uv",
+                  "cap_vpp", "cycles", "sample_rate_hz") + BENCH_FIGURES + ("reason",)
+
+
+# the records step's own files, removed before it writes them again
+OUTPUTS = ("records.json", "tables.rst", "corners.csv", "spectrum_*.csv", "amplitude_*.csv", "frequency_*.csv")
+
+
+class RecordError(Exception):
+    pass
+
+
+def corners(configuration=CONFIGURATION):
+    """Corner names of the configuration, those of its included limits first."""
+    path = ROOT / configuration
+    try:
+        project = tomllib.loads(path.read_text())
+        included = project.get("include", [])
+        included = [included] if isinstance(included, str) else included
+        tables = [tomllib.loads((ROOT / name).read_text()) for name in included] + [project]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    names = [corner["name"] for table in tables for corner in table.get("corner", [])]
+    if not names or len(set(names)) != len(names):
+        raise RecordError(f"{path}: corners {names} are empty or repeated")
+    return names
+
+
+def run_folder(runs, corner):
+    return Path(runs) / "model" / corner / "spec" / BENCH / corner
+
+
+def shown(path):
+    path = Path(path).absolute()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def last_line(text):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1] if lines else ""
+
+
+# run step
+
+def simulate(corner, out):
+    folder = Path(out) / "model" / corner
+    command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--out", shown(folder)]
+    entry = {"corner": corner, "command": shlex.join(command), "seconds": 0.0, "status": "ok", "reason": ""}
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        return dict(entry, status="failed", reason=f"signoff did not start ({error})")
+    entry["seconds"] = round(time.monotonic() - start, 1)
+    (Path(out) / "model" / f"{corner}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        reason = last_line(result.stderr) or f"exit {result.returncode} with nothing on stderr"
+        entry.update(status="failed", reason=reason)
+        return entry
+
+    # the records state the extracted core, so a run that fell back to its schematic fails
+    cells = run_folder(out, corner) / "cells.spice"
+    try:
+        extracted = EXTRACTED in cells.read_text()
+    except OSError:
+        extracted = False
+    if not extracted:
+        entry.update(status="failed", reason=f"{shown(cells)} does not hold the extracted gs_core")
+    return entry
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    state = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    return head.stdout.strip() or "unknown", bool(state.stdout.strip())
+
+
+def run(out):
+    out = Path(out)
+    (out / "model").mkdir(parents=True, exist_ok=True)
+    names = corners()
+    head, dirty = revision()
+    started = datetime.now(timezone.utc)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        entries = list(pool.map(lambda corner: simulate(corner, out), names))
+
+    for entry in entries:
+        state = "ok" if entry["status"] == "ok" else f"FAILED: {entry['reason']}"
+        print(f"{entry['command']}  ({entry['seconds']:.0f} s) {state}")
+    summary = {"configuration": CONFIGURATION, "bench": BENCH, "date": started.strftime("%Y-%m-%d %H:%M UTC"),
+               "head": head, "dirty": dirty, "corners": entries}
+    (out / "runs.json").write_text(json.dumps(summary, indent=1) + "\n")
+    failed = [entry["corner"] for entry in entries if entry["status"] != "ok"]
+    if failed:
+        print(f"model bench failed at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# reading a run
+
+def finite_numbers(value):
+    if isinstance(value, list):
+        return all(finite_numbers(item) for item in value)
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def load_run(runs, corner):
+    """The corner's fitted parameters and the model bench's figures, checked."""
+    folder = run_folder(runs, corner)
+    try:
+        parameters = Parameters.load(folder / "model.json")
+    except ModelError as error:
+        raise RecordError(str(error)) from None
+    for name, value in vars(parameters).items():
+        if not finite_numbers(value):
+            raise RecordError(f"{folder / 'model.json'}: {name} is not a finite number or list of them")
+
+    path = folder / "figures.json"
+    try:
+        figures = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: not a figures file ({error})") from None
+    if not isinstance(figures, dict):
+        raise RecordError(f"{path}: not a figures file")
+    for name in BENCH_FIGURES:
+        if not finite_numbers(figures.get(name)):
+            raise RecordError(f"{path}: {name} is missing or not finite")
+    return parameters, {name: figures[name] for name in BENCH_FIGURES}
+
+
+# one record
+
+def coherent(frequency, count=COUNT, rate=RATE):
+    """Odd cycle count nearest the frequency at the nominal rate, and the sample rate that makes it exact."""
+    cycles = max(1, 2 * int(round((frequency * count / rate - 1) / 2)) + 1)
+    return cycles, frequency * count / cycles
+
+
+def record(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED):
+    """Capacitor record of a sine of vpp on the capacitor, noise-free and with the seeded noise added."""
+    cycles, sample_rate = coherent(frequency, count, rate)
+    if 2 * DEGREE * cycles >= count:
+        raise RecordError(f"{frequency:g} Hz puts harmonic {DEGREE} over Nyquist at {sample_rate:g} Hz")
+    transfer = abs(amplifier.signal_transfer(frequency) * amplifier.sampling_transfer(frequency))
+    amplitude = vpp / 2 / transfer
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    _, vcap = amplifier.periodic(amplifier.p.vcm + amplitude * np.sin(phase), sample_rate)
+    noise = amplifier.noise_record(count, sample_rate, seed)
+    return cycles, sample_rate, 2 * amplitude, vcap, vcap + noise
+
+
+def measure_point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, band=BAND):
+    """Figures of one record and the record; a record that the model refuses is kept with its reason."""
+    entry = {"frequency_hz": float(frequency), "vpp": float(vpp)}
+    try:
+        cycles, sample_rate, vin_vpp, clean, noisy = record(amplifier, frequency, vpp, count, rate, seed)
+    except (ModelError, RecordError) as error:
+        return dict(entry, status="refused", reason=str(error)), None
+    try:
+        distortion = thd.distortion(clean, cycles, HARMONICS)
+        tone = spectrum.tone(clean, cycles, HARMONICS)
+        noise = amplifier.integrated_noise(*band)
+        reading = spectrum.read(noisy, cycles, sample_rate, *band, HARMONICS)
+        entry.update(
+            status="ok", cap_vpp=distortion.vpp, vin_vpp=vin_vpp, cycles=cycles, sample_rate_hz=sample_rate,
+            thd_dbc=distortion.thd_dbc, hd2_dbc=distortion.hd_dbc(2), hd3_dbc=distortion.hd_dbc(3),
+            sfdr_db=spectrum.sfdr_db(clean, cycles, HARMONICS),
+            snr_db=spectrum.snr_db(tone.signal, noise ** 2),
+            sndr_db=spectrum.sndr_db(tone.signal, noise ** 2, tone.distortion),
+            snr_fft_db=reading.snr_db, sndr_fft_db=reading.sndr_db, noise_uv=noise * 1e6, reason="")
+    except (ModelError, MeasureError) as error:
+        return dict(entry, status="failed", reason=str(error)), None
+    return entry, (cycles, sample_rate, clean, noisy)
+
+
+def point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, band=BAND):
+    return measure_point(amplifier, frequency, vpp, count, rate, seed, band)[0]
+
+
+def write_spectrum(path, amplifier, cycles, sample_rate, clean, noisy):
+    """Bins of both records in dBc, beside the floor that the .noise density puts in one bin."""
+    signal = spectrum.tone(clean, cycles, HARMONICS).signal
+    count = len(clean)
+    frequency = np.arange(count // 2 + 1) * sample_rate / count
+    p = amplifier.p
+    floor = np.full(len(frequency), np.nan)
+    inside = (frequency >= p.noise_hz[0]) & (frequency <= p.noise_hz[-1])
+    density = np.exp(np.interp(np.log(frequency[inside]), np.log(p.noise_hz), np.log(p.noise_density)))
+    floor[inside] = density ** 2 * sample_rate / count
+
+    bottom = 10 ** (thd.FLOOR_DBC / 10) * signal
+    clean_dbc = 10 * np.log10(np.maximum(spectrum.powers(clean), bottom) / signal)
+    noisy_dbc = 10 * np.log10(np.maximum(spectrum.powers(noisy), bottom) / signal)
+    with np.errstate(invalid="ignore"):
+        floor_dbc = 10 * np.log10(floor / signal)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("frequency_hz", "clean_dbc", "noisy_dbc", "floor_dbc"))
+        for index in range(1, len(frequency)):
+            floor_cell = "" if math.isnan(floor_dbc[index]) else f"{floor_dbc[index]:.2f}"
+            writer.writerow((f"{frequency[index]:.6g}", f"{clean_dbc[index]:.2f}", f"{noisy_dbc[index]:.2f}", floor_cell))
+
+
+# worst corner
+
+def worst_corner(sndr):
+    """Corner of lowest SNDR; a tie goes to the first in the configuration's order."""
+    if not sndr:
+        raise RecordError("no corner has figures to pick the worst from")
+    for corner, value in sndr.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise RecordError(f"SNDR at {corner} is not a finite number ({value})")
+    return min(sndr, key=lambda corner: sndr[corner])
+
+
+# records step
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([f"{value:.6g}" if isinstance(value, float) else value
+                             for value in (row.get(name, "") for name in columns)])
+
+
+def read_runs(runs):
+    path = Path(runs) / "runs.json"
+    try:
+        summary = json.loads(path.read_text())
+        entries = {entry["corner"]: entry for entry in summary["corners"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{path}: not a record of the run step ({error})") from None
+    return summary, entries
+
+
+def corner_record(runs, corner, entry, count=COUNT):
+    """The corner's figures at 10 kHz, 0.8 Vpp, its amplifier and its record, or the reason it has none."""
+    if entry is None:
+        return {"status": "failed", "reason": "not in the run step's record"}, None, None
+    if entry.get("status") != "ok":
+        return {"status": "failed", "reason": entry.get("reason") or "run failed"}, None, None
+    try:
+        parameters, bench = load_run(runs, corner)
+        amplifier = Amplifier(parameters)
+    except (RecordError, ModelError) as error:
+        return {"status": "failed", "reason": str(error)}, None, None
+    figures, data = measure_point(amplifier, FREQUENCY, VPP, count)
+    if figures["status"] != "ok":
+        return {"status": "failed", "reason": figures["reason"], "bench": bench}, amplifier, None
+    return {"status": "ok", "figures": figures, "bench": bench}, amplifier, data
+
+
+def sweep(amplifier, count=COUNT):
+    return {"status": "ok",
+            "amplitude": [point(amplifier, FREQUENCY, vpp, count) for vpp in AMPLITUDES],
+            "frequency": [point(amplifier, frequency, VPP, count) for frequency in FREQUENCIES]}
+
+
+def records(runs, count=COUNT):
+    runs = Path(runs)
+    summary, entries = read_runs(runs)
+    names = corners()
+    if TYPICAL not in names:
+        raise RecordError(f"{CONFIGURATION} has no corner {TYPICAL}")
+    for pattern in OUTPUTS:
+        for path in runs.glob(pattern):
+            path.unlink()
+
+    # every corner at 10 kHz, 0.8 Vpp
+    results = {}
+    amplifiers = {}
+    for corner in names:
+        results[corner], amplifiers[corner], data = corner_record(runs, corner, entries.get(corner), count)
+        result = results[corner]
+        if result["status"] != "ok":
+            print(f"{corner}: FAILED, {result['reason']}")
+            continue
+        write_spectrum(runs / f"spectrum_{corner}.csv", amplifiers[corner], *data)
+        figures = result["figures"]
+        print(f"{corner}: THD {figures['thd_dbc']:.1f} dBc, SFDR {figures['sfdr_db']:.1f} dB, "
+              f"SNR {figures['snr_db']:.2f} dB (FFT {figures['snr_fft_db']:.2f}), "
+              f"SNDR {figures['sndr_db']:.2f} dB (FFT {figures['sndr_fft_db']:.2f})")
+
+    # sweeps at tt and at the corner of lowest SNDR
+    sndr = {corner: result["figures"]["sndr_db"] for corner, result in results.items() if result["status"] == "ok"}
+    try:
+        worst, worst_reason = worst_corner(sndr), ""
+    except RecordError as error:
+        worst, worst_reason = None, str(error)
+    sweeps = {}
+    for corner in dict.fromkeys(name for name in (TYPICAL, worst) if name is not None):
+        if results[corner]["status"] != "ok":
+            sweeps[corner] = {"status": "failed", "reason": results[corner]["reason"]}
+            print(f"{corner} sweeps: FAILED, {results[corner]['reason']}")
+            continue
+        sweeps[corner] = sweep(amplifiers[corner], count)
+        for name in ("amplitude", "frequency"):
+            points = sweeps[corner][name]
+            write_csv(runs / f"{name}_{corner}.csv", POINT_COLUMNS, points)
+            others = [entry for entry in points if entry["status"] != "ok"]
+            print(f"{corner} {name} sweep: {len(points) - len(others)} of {len(points)} points")
+            for entry in others:
+                print(f"  {entry['frequency_hz']:g} Hz, {entry['vpp']:g} Vpp {entry['status']}: {entry['reason']}")
+
+    rows = []
+    for corner, result in results.items():
+        row = dict(result.get("figures", {}), **result.get("bench", {}))
+        row.update(corner=corner, status=result["status"], reason=result.get("reason", ""))
+        rows.append(row)
+    write_csv(runs / "corners.csv", CORNER_COLUMNS, rows)
+
+    document = {
+        "date": summary.get("date"), "head": summary.get("head"), "dirty": summary.get("dirty"),
+        "runs": [entries[name] for name in names if name in entries], "count": count, "seed": SEED,
+        "band_hz": list(BAND), "harmonics": HARMONICS, "frequency_hz": FREQUENCY, "vpp": VPP, "typical": TYPICAL,
+        "corners": results,
+        "worst": {"corner": worst, "by": "lowest SNDR at 10 kHz, 0.8 Vpp", "reason": worst_reason},
+        "sweeps": sweeps,
+    }
+    (runs / "records.json").write_text(json.dumps(document, indent=1) + "\n")
+    (runs / "tables.rst").write_text(tables(document))
+    print(f"worst corner: {worst or 'none, ' + worst_reason}")
+
+    failed = [corner for corner, result in results.items() if result["status"] != "ok"]
+    if failed:
+        print(f"records failed at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+# tables for doc/records.rst
+
+def cell(value, digits=1):
+    return f"{value:.{digits}f}" if isinstance(value, (int, float)) else "n/a"
+
+
+def grid(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(items):
+        return "  ".join(str(item).ljust(width) for item, width in zip(items, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule]) + "\n"
+
+
+def tables(document):
+    corner_rows, bench_rows, notes = [], [], []
+    for corner, result in document["corners"].items():
+        figures = result.get("figures", {})
+        bench = result.get("bench", {})
+        state = "ok" if result["status"] == "ok" else "failed"
+        corner_rows.append([corner, cell(figures.get("thd_dbc")), cell(figures.get("sfdr_db")), cell(figures.get("noise_uv")),
+                            cell(figures.get("snr_db"), 2), cell(figures.get("sndr_db"), 2),
+                            cell(figures.get("snr_fft_db"), 2), cell(figures.get("sndr_fft_db"), 2), state])
+        bench_rows.append([corner, cell(bench.get("thd_model_dbc"), 2), cell(bench.get("thd_transistor_dbc"), 2),
+                           cell(bench.get("thd_error_db"), 2)])
+        if result["status"] != "ok":
+            notes.append(f"{corner}: {result['reason']}")
+    header = ["Corner", "THD (dBc)", "SFDR (dB)", "Noise (uVrms)", "SNR (dB)", "SNDR (dB)", "SNR, FFT (dB)", "SNDR, FFT (dB)",
+              "Record"]
+    text = grid(header, corner_rows)
+    text += "\n" + grid(["Corner", "thd_model_dbc", "thd_transistor_dbc", "thd_error_db"], bench_rows)
+    for note in notes:
+        text += f"\n{note}\n"
+
+    for corner, result in document["sweeps"].items():
+        if result["status"] != "ok":
+            text += f"\n{corner}: sweeps failed, {result['reason']}\n"
+            continue
+        for name, key, unit in (("amplitude", "vpp", "Output (Vpp)"), ("frequency", "frequency_hz", "Frequency (kHz)")):
+            rows = []
+            for entry in result[name]:
+                at = entry[key] / 1e3 if key == "frequency_hz" else entry[key]
+                state = entry["status"] if entry["status"] == "ok" else f"{entry['status']}: {entry['reason']}"
+                rows.append([f"{at:.3g}", cell(entry.get("thd_dbc")), cell(entry.get("sfdr_db")), cell(entry.get("sndr_db"), 2),
+                             cell(entry.get("sndr_fft_db"), 2), state])
+            text += f"\n{corner}, {name} sweep\n\n"
+            text += grid([unit, "THD (dBc)", "SFDR (dB)", "SNDR (dB)", "SNDR, FFT (dB)", "Record"], rows)
+    return text
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="model.records", description="the model's long records at every corner")
+    steps = parser.add_subparsers(dest="step", required=True)
+    steps.add_parser("run", help="the model bench at every corner").add_argument("--out", required=True)
+    steps.add_parser("records", help="spectra and sweeps from the runs").add_argument("--runs", required=True)
+    options = parser.parse_args(arguments)
+    try:
+        if options.step == "run":
+            return run(options.out)
+        return records(options.runs)
+    except RecordError as error:
+        print(f"model.records: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
