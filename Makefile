@@ -67,7 +67,7 @@ curves:
 records:
 	status=0; \
 	$(PYTHON) -m model.records run --out build/records || status=1; \
-	$(PYTHON) -m model.records records --runs build/records || status=1; \
+	$(PYTHON) -m model.records records --runs build/records --doc doc/records.rst || status=1; \
 	$(PYTHON) -m model.plots --records build/records --doc doc || status=1; \
 	exit $$status
 

@@ -38,7 +38,7 @@ DEGREE = 13
 AMPLITUDES = np.geomspace(0.05, 1.0, 12)
 FREQUENCIES = np.geomspace(1e3, 1e5, 10)
 
-BENCH_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db")
+BENCH_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us", "settle_transistor_us")
 POINT_COLUMNS = ("frequency_hz", "vpp", "status", "cap_vpp", "vin_vpp", "cycles", "sample_rate_hz", "thd_dbc", "hd2_dbc",
                  "hd3_dbc", "sfdr_db", "snr_db", "sndr_db", "snr_fft_db", "sndr_fft_db", "noise_uv", "reason")
 CORNER_COLUMNS = ("corner", "status", "thd_dbc", "sfdr_db", "snr_db", "sndr_db", "snr_fft_db", "sndr_fft_db", "noise_uv",
@@ -301,7 +301,7 @@ def sweep(amplifier, count=COUNT):
             "frequency": [point(amplifier, frequency, VPP, count) for frequency in FREQUENCIES]}
 
 
-def records(runs, count=COUNT):
+def records(runs, count=COUNT, document_path=None):
     runs = Path(runs)
     summary, entries = read_runs(runs)
     names = corners()
@@ -364,6 +364,8 @@ def records(runs, count=COUNT):
     }
     (runs / "records.json").write_text(json.dumps(document, indent=1) + "\n")
     (runs / "tables.rst").write_text(tables(document))
+    if document_path is not None:
+        write_document(document_path, tables(document))
     print(f"worst corner: {worst or 'none, ' + worst_reason}")
 
     failed = [corner for corner, result in results.items() if result["status"] != "ok"]
@@ -374,6 +376,18 @@ def records(runs, count=COUNT):
 
 
 # tables for doc/records.rst
+
+BEGIN = ".. records tables, written by make records; edits are lost"
+END = ".. end of records tables"
+
+
+def write_document(path, text):
+    """Puts the tables between the document's two marker lines."""
+    lines = Path(path).read_text().splitlines()
+    if BEGIN not in lines or END not in lines or lines.index(END) < lines.index(BEGIN):
+        raise RecordError(f"{path}: no {BEGIN!r} line followed by {END!r}")
+    start, stop = lines.index(BEGIN), lines.index(END)
+    Path(path).write_text("\n".join(lines[:start + 1] + [""] + text.rstrip("\n").splitlines() + [""] + lines[stop:]) + "\n")
 
 def cell(value, digits=1):
     return f"{value:.{digits}f}" if isinstance(value, (int, float)) else "n/a"
@@ -390,6 +404,7 @@ def grid(header, rows):
 
 
 def tables(document):
+    state = "with uncommitted changes" if document.get("dirty") else "clean"
     corner_rows, bench_rows, notes = [], [], []
     for corner, result in document["corners"].items():
         figures = result.get("figures", {})
@@ -399,13 +414,15 @@ def tables(document):
                             cell(figures.get("snr_db"), 2), cell(figures.get("sndr_db"), 2),
                             cell(figures.get("snr_fft_db"), 2), cell(figures.get("sndr_fft_db"), 2), state])
         bench_rows.append([corner, cell(bench.get("thd_model_dbc"), 2), cell(bench.get("thd_transistor_dbc"), 2),
-                           cell(bench.get("thd_error_db"), 2)])
+                           cell(bench.get("thd_error_db"), 2), cell(bench.get("settle_model_us"), 3),
+                           cell(bench.get("settle_transistor_us"), 3)])
         if result["status"] != "ok":
             notes.append(f"{corner}: {result['reason']}")
     header = ["Corner", "THD (dBc)", "SFDR (dB)", "Noise (uVrms)", "SNR (dB)", "SNDR (dB)", "SNR, FFT (dB)", "SNDR, FFT (dB)",
               "Record"]
-    text = grid(header, corner_rows)
-    text += "\n" + grid(["Corner", "thd_model_dbc", "thd_transistor_dbc", "thd_error_db"], bench_rows)
+    text = f"Run on {document.get('date')} at commit {document.get('head')} ({state}).\n\n" + grid(header, corner_rows)
+    text += "\n" + grid(["Corner", "thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us",
+                         "settle_transistor_us"], bench_rows)
     for note in notes:
         text += f"\n{note}\n"
 
@@ -429,12 +446,14 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="model.records", description="the model's long records at every corner")
     steps = parser.add_subparsers(dest="step", required=True)
     steps.add_parser("run", help="the model bench at every corner").add_argument("--out", required=True)
-    steps.add_parser("records", help="spectra and sweeps from the runs").add_argument("--runs", required=True)
+    step = steps.add_parser("records", help="spectra and sweeps from the runs")
+    step.add_argument("--runs", required=True)
+    step.add_argument("--doc", help="document whose marked tables are rewritten, e.g. doc/records.rst")
     options = parser.parse_args(arguments)
     try:
         if options.step == "run":
             return run(options.out)
-        return records(options.runs)
+        return records(options.runs, document_path=options.doc)
     except RecordError as error:
         print(f"model.records: {error}", file=sys.stderr)
         return 1

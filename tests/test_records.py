@@ -122,7 +122,8 @@ def test_worst_corner_refuses_bad_figures(sndr):
 
 # run folders
 
-FIGURES = {"thd_model_dbc": -80.2, "thd_transistor_dbc": -80.0, "thd_error_db": 0.2, "zero_mhz": math.inf}
+FIGURES = {"thd_model_dbc": -80.2, "thd_transistor_dbc": -80.0, "thd_error_db": 0.2, "settle_model_us": 0.18,
+           "settle_transistor_us": 0.19, "zero_mhz": math.inf}
 
 
 def write_run(runs, corner, model=None, figures=None):
@@ -272,3 +273,13 @@ def test_records_step_without_a_run_record_fails(tmp_path):
     (tmp_path / "runs.json").write_text("{")
     with pytest.raises(RecordError, match="runs.json"):
         records.records(tmp_path)
+
+
+def test_document_tables_go_between_the_markers(tmp_path):
+    path = tmp_path / "records.rst"
+    path.write_text(f"intro\n{records.BEGIN}\nold table\n{records.END}\ntail\n")
+    records.write_document(path, "new table\n")
+    assert path.read_text() == f"intro\n{records.BEGIN}\n\nnew table\n\n{records.END}\ntail\n"
+    path.write_text("intro\ntail\n")
+    with pytest.raises(records.RecordError):
+        records.write_document(path, "new table\n")
