@@ -125,6 +125,101 @@ resistance held at its value at VCM, a one-off record at tt gave −96.0 dBc at
 both 10 kHz and 100 kHz (not part of ``make records``).
 
 .. records tables, written by make records; edits are lost
+
+Run on 2026-12-25 09:27 UTC at commit 53e240d9ad04607442ceb0798d0e08ab7a6d9969 (clean).
+
+============  =========  =========  =============  ========  =========  =============  ==============  ======
+Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
+============  =========  =========  =============  ========  =========  =============  ==============  ======
+tt            -93.5      94.2       76.9           71.31     71.28      71.30          71.27           ok
+ss_1v62_m40c  -82.9      86.8       65.0           72.78     72.37      72.76          72.37           ok
+ss_1v62_85c   -83.2      85.4       91.4           69.81     69.62      69.81          69.61           ok
+ff_1v98_85c   -86.9      87.1       86.3           70.31     70.22      70.30          70.20           ok
+ff_1v62_m40c  -89.9      93.0       61.0           73.33     73.23      73.32          73.22           ok
+============  =========  =========  =============  ========  =========  =============  ==============  ======
+
+============  =============  ==================  ============  ===============  ====================
+Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  settle_model_us  settle_transistor_us
+============  =============  ==================  ============  ===============  ====================
+tt            -93.59         -93.21              0.38          0.179            0.182
+ss_1v62_m40c  -82.91         -83.36              0.46          0.134            0.137
+ss_1v62_85c   -83.36         -83.77              0.41          0.166            0.171
+ff_1v98_85c   -86.96         -86.77              0.19          0.191            0.196
+ff_1v62_m40c  -90.12         -90.47              0.36          0.153            0.155
+============  =============  ==================  ============  ===============  ====================
+
+tt, amplitude sweep
+
+============  =========  =========  =========  ==============  ======
+Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+============  =========  =========  =========  ==============  ======
+0.05          -117.7     117.7      47.23      47.22           ok
+0.0657        -115.3     115.3      49.59      49.58           ok
+0.0862        -112.9     112.9      51.96      51.95           ok
+0.113         -110.6     110.6      54.32      54.31           ok
+0.149         -108.2     108.2      56.69      56.68           ok
+0.195         -105.8     105.8      59.05      59.04           ok
+0.256         -103.5     103.5      61.42      61.41           ok
+0.336         -101.1     101.1      63.78      63.77           ok
+0.442         -98.7      98.8       66.15      66.14           ok
+0.58          -96.3      96.5       68.51      68.50           ok
+0.762         -94.0      94.5       70.86      70.85           ok
+1             -91.0      93.5       73.17      73.16           ok
+============  =========  =========  =========  ==============  ======
+
+tt, frequency sweep
+
+===============  =========  =========  =========  ==============  ======
+Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+===============  =========  =========  =========  ==============  ======
+1                -95.9      97.1       71.29      71.29           ok
+1.67             -95.9      97.0       71.29      71.29           ok
+2.78             -95.7      96.8       71.29      71.28           ok
+4.64             -95.3      96.3       71.29      71.29           ok
+7.74             -94.4      95.2       71.29      71.28           ok
+12.9             -92.4      93.0       71.27      71.28           ok
+21.5             -89.5      89.8       71.24      71.23           ok
+35.9             -85.7      85.9       71.15      71.16           ok
+59.9             -81.5      81.6       70.91      70.90           ok
+100              -77.2      77.3       70.30      70.29           ok
+===============  =========  =========  =========  ==============  ======
+
+ss_1v62_85c, amplitude sweep
+
+============  =========  =========  =========  ==============  ======
+Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+============  =========  =========  =========  ==============  ======
+0.05          -111.7     111.7      45.73      45.72           ok
+0.0657        -109.4     109.4      48.10      48.09           ok
+0.0862        -107.0     107.0      50.46      50.45           ok
+0.113         -104.6     104.6      52.83      52.82           ok
+0.149         -102.2     102.2      55.19      55.19           ok
+0.195         -99.8      99.9       57.56      57.55           ok
+0.256         -97.4      97.5       59.92      59.92           ok
+0.336         -95.0      95.1       62.29      62.28           ok
+0.442         -92.5      92.8       64.65      64.64           ok
+0.58          -89.7      90.3       67.00      66.99           ok
+0.762         -84.7      86.6       69.26      69.25           ok
+1             -72.4      75.6       69.07      69.05           ok
+============  =========  =========  =========  ==============  ======
+
+ss_1v62_85c, frequency sweep
+
+===============  =========  =========  =========  ==============  ======
+Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+===============  =========  =========  =========  ==============  ======
+1                -84.6      87.9       69.67      69.66           ok
+1.67             -84.5      87.9       69.67      69.66           ok
+2.78             -84.5      87.7       69.67      69.66           ok
+4.64             -84.2      87.2       69.66      69.66           ok
+7.74             -83.7      86.2       69.64      69.63           ok
+12.9             -82.4      84.2       69.58      69.61           ok
+21.5             -80.2      81.2       69.43      69.41           ok
+35.9             -76.8      77.3       69.03      69.06           ok
+59.9             -72.9      73.1       68.08      68.07           ok
+100              -68.7      68.8       66.18      66.17           ok
+===============  =========  =========  =========  ==============  ======
+
 .. end of records tables
 
 .. figure:: thd_amplitude.png

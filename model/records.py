@@ -404,7 +404,7 @@ def grid(header, rows):
 
 
 def tables(document):
-    state = "with uncommitted changes" if document.get("dirty") else "clean"
+    tree = "with uncommitted changes" if document.get("dirty") else "clean"
     corner_rows, bench_rows, notes = [], [], []
     for corner, result in document["corners"].items():
         figures = result.get("figures", {})
@@ -420,7 +420,7 @@ def tables(document):
             notes.append(f"{corner}: {result['reason']}")
     header = ["Corner", "THD (dBc)", "SFDR (dB)", "Noise (uVrms)", "SNR (dB)", "SNDR (dB)", "SNR, FFT (dB)", "SNDR, FFT (dB)",
               "Record"]
-    text = f"Run on {document.get('date')} at commit {document.get('head')} ({state}).\n\n" + grid(header, corner_rows)
+    text = f"Run on {document.get('date')} at commit {document.get('head')} ({tree}).\n\n" + grid(header, corner_rows)
     text += "\n" + grid(["Corner", "thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us",
                          "settle_transistor_us"], bench_rows)
     for note in notes:
