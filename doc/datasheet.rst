@@ -338,6 +338,88 @@ and gs_feedback on the schematic) and draws these plots from their data files
    entries into power-down. The output is within 1 mV of its value 0.95 to
    1.28 us after PD falls at tt and 1.17 to 1.50 us at ss_1v62_m40c.
 
+Model and long records
+----------------------
+
+The closed-loop model in model/ takes every parameter from the model bench's
+own block runs at each corner (gs_core extracted, gs_bias and gs_feedback on
+the schematic). It is a DC gain, a gain-bandwidth, a second pole and a zero,
+slew at the measured rates, the static input error of a closed-loop DC sweep
+added at the amplifier's input, the sampling gate's resistance against level
+with the capacitor behind it, and the .noise density on the capacitor. The
+model's THD is held against the thd bench's at tt by the model_thd row above.
+The figures below are model figures from ``make records`` (doc/records.rst,
+which names the commit and date of its run), except the transistor columns,
+which the model bench measures on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 10 kHz and 0.8 Vpp on the capacitor
+     - tt
+     - Worst
+     - Worst at
+     - Source
+   * - THD, model
+     - −93.59 dBc
+     - −82.91 dBc
+     - ss_1v62_m40c
+     - model
+   * - THD, transistors (the thd bench's method)
+     - −93.21 dBc
+     - −83.36 dBc
+     - ss_1v62_m40c
+     - extracted
+   * - Model THD against the transistors
+     - 0.38 dB
+     - 0.46 dB
+     - ss_1v62_m40c
+     - model against extracted
+   * - Settling of the settle bench's steps, model (transistors)
+     - 0.179 us (0.182 us)
+     - 0.191 us (0.196 us)
+     - ff_1v98_85c
+     - model (extracted)
+   * - SFDR, 64k-point record
+     - 94.2 dB
+     - 85.4 dB
+     - ss_1v62_85c
+     - model
+   * - SNR, 100 Hz to 1 MHz
+     - 71.31 dB
+     - 69.81 dB
+     - ss_1v62_85c
+     - model
+   * - SNDR, 100 Hz to 1 MHz
+     - 71.28 dB
+     - 69.62 dB
+     - ss_1v62_85c
+     - model
+
+The noise in these records is the .noise density of the closed loop on the
+capacitor at VOUT = VCM, which stops at 1 MHz and so holds no sampled kT/C of
+the 2 pF capacitor. Above 0.8 Vpp and above 10 kHz the THD on the capacitor
+rises, at the slow hot corner to −72.4 dBc at 1.0 Vpp and −68.7 dBc at
+100 kHz, the second from the sampling gate whose resistance follows the level
+while the capacitor's current grows with frequency. These lie outside the
+specification's 10 kHz and 0.8 Vpp point.
+
+.. figure:: thd_amplitude.png
+
+   THD and SNDR against the amplitude on the capacitor at 10 kHz, at tt and
+   ss_1v62_85c, the corner of lowest SNDR (model, ``make records``).
+
+.. figure:: thd_frequency.png
+
+   THD and SNDR against frequency at 0.8 Vpp on the capacitor, at tt and
+   ss_1v62_85c (model, ``make records``).
+
+.. figure:: spectrum.png
+
+   The 64k-point spectrum at tt, 10 kHz and 0.8 Vpp, with the seeded noise
+   record and the harmonics of the noise-free record (model, ``make
+   records``).
+
 Power-down and wake-up
 ----------------------
 
