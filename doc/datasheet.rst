@@ -139,7 +139,9 @@ their schematics with junction areas and estimated wire capacitors
 wire estimates. The typical column is the worst value at tt where a bench
 reads several (three output levels, five input levels, four releases), and
 the worst column is the worst over every corner. The thd and settle rows read
-the SAR's capacitor, so they include its sampling gate.
+the SAR's capacitor, so they include its sampling gate. Both runs end in
+SIGNOFF PASS, with their planted faults caught (a Miller capacitor on VSS, Rf
+drawn with three units, a pair finger on the wrong drain).
 
 .. results table, written by make datasheet from the signoff runs; edits are lost
 
