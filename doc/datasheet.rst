@@ -312,7 +312,9 @@ Typical curves
 ``make curves`` runs the benches below with ``signoff sim
 signoff/giant_swing.toml BENCH --corner CORNER`` (gs_core extracted, gs_bias
 and gs_feedback on the schematic) and draws these plots from their data files
-(doc/curves.py).
+(doc/curves.py). The plots and the figures in their captions come from its run
+of 2026-12-25 at commit 04a09e7, whose cells and benches are those of this
+datasheet.
 
 .. figure:: loop_gain.png
 
