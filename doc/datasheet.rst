@@ -88,10 +88,13 @@ Operating conditions
      - SAR sampling gate (lvt transmission gate, nfet 4/0.5 um and pfet
        16/0.35 um) and a 2 pF cap_mim_m3_1 capacitor
 
-Every row is simulated at the five corners below. Resistors and capacitors
-follow the process, high at the slow corners and low at the fast ones. The
-fifth corner is the crossing of the specification's ranges with the thinnest
-phase margin (doc/crossings.rst).
+The rows of the macro's configuration are simulated at the five corners
+below, except those that the specification holds at tt alone (active current,
+function_tt, model_thd and the offset sigma). The drawn core's own
+configuration runs the first four. Resistors and capacitors follow the
+process, high at the slow corners and low at the fast ones. The fifth corner is
+the crossing of the specification's ranges with the thinnest phase margin
+(doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -139,9 +142,10 @@ their schematics with junction areas and estimated wire capacitors
 wire estimates. The typical column is the worst value at tt where a bench
 reads several (three output levels, five input levels, four releases), and
 the worst column is the worst over every corner. The thd and settle rows read
-the SAR's capacitor, so they include its sampling gate. Both runs end in
-SIGNOFF PASS, with their planted faults caught (a Miller capacitor on VSS, Rf
-drawn with three units, a pair finger on the wrong drain).
+the SAR's capacitor, so they include its sampling gate. The line under the
+table gives each run's verdict. Each run also applies its planted faults to
+a copy (a Miller capacitor on VSS, Rf drawn with three units, a pair finger on
+the wrong drain), and a row catches each of them.
 
 .. results table, written by make datasheet from the signoff runs; edits are lost
 
@@ -156,30 +160,34 @@ drawn with three units, a pair finger on the wrong drain).
      - Unit
      - Netlist
      - Run
+     - Status
    * - THD at 10 kHz, 0.8 Vpp output into the sampling load (extracted core)
      - -70 dBc max
      - -93.21
      - -83.36
      - ss_1v62_m40c
      - dBc
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor (extracted core)
      - 1 us max
      - 0.1821
      - 0.1957
      - ff_1v98_85c
      - us
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (extracted core)
      - 55 deg min
      - 62.24
      - 58.37
      - ff_1v62_m40c
      - deg
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (schematic)
      - 55 deg min
      - 62.44
@@ -188,112 +196,126 @@ drawn with three units, a pair finger on the wrong drain).
      - deg
      - schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Output noise from .noise, integrated from 100 Hz to 1 MHz
      - 200 uV max
      - 76.94
      - 91.39
      - ss_1v62_85c
      - uV
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Wake-up from power-down release to within 1 mV of the settled output
      - 3 us max
      - 1.279
      - 1.498
      - ss_1v62_m40c
      - us
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Supply current with power-down high, bounded at 1.98 V, 85 C and the fast corner, held at every corner
      - 1 uA max
      - 0.0003343
      - 0.06755
      - ff_1v98_85c
      - uA
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Active supply current
      - 260 uA max
      - 141.4
      - 
      - 
      - uA
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked (typical)
      - -5 to 5 mV
      - -0.7328
      - 
      - 
      - mV
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked
      - -5 to 5 mV
      - -0.7328
      - -0.9767
      - ss_1v62_85c
      - mV
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp
      - 3 dB max
      - 0.3826
      - 
      - 
      - dB
-     - model, against extracted
+     - model against gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - THD at 10 kHz, 0.8 Vpp output (stretch, extracted core)
      - -80 dBc max (stretch)
      - -93.21
      - -83.36
      - ss_1v62_m40c
      - dBc
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - met (stretch)
    * - Untrimmed input offset, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
      - 1.085
      - 
      - 
      - mV
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - reported
    * - Current delivered into IBIAS by the bench's pfet_01v8 mirror, within 2% of 10 uA
      - 9.8 to 10.2 uA
      - 9.982
      - 9.96
      - ss_1v62_m40c
      - uA
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Output beyond the span between VCM and its settled level, after each PD edge both ways
      - 50 mV max
      - 23.23
      - 32.52
      - ff_1v98_85c
      - mV
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
+     - pass
    * - Loop phase margin at feedback factor 1/3 with the real load, extracted core
      - 55 deg min
      - 62.24
      - 59.2
      - ff_1v98_85c
      - deg
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/gs_core.toml
+     - pass
    * - Untrimmed input offset of the extracted core, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
      - 1.085
      - 
      - 
      - mV
-     - extracted
+     - gs_core extracted, others schematic
      - signoff run signoff/gs_core.toml
+     - reported
 
-Written from the runs of 2026-12-25 on the commit that carries this file.
+Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 09:32 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 09:32 UTC (SIGNOFF PASS).
 
 .. end of results table
 
@@ -442,10 +464,10 @@ Power-down and wake-up
      - VCM
    * - PD falls
      - high
-     - on within about 20 ns
+     - VBN within 90% in 23 to 29 ns
      - on
      - VCM, the park gate takes the difference of M6 and M7
-   * - Timer expires, 0.6 to 1.0 us after PD falls
+   * - Timer expires, 0.64 to 1.05 us after PD falls (10 ns edge)
      - low
      - on
      - off
@@ -455,6 +477,11 @@ Power-down and wake-up
      - off once PARK is high
      - on
      - VCM
+
+The times in the table are read from the wakeup bench's record of PARK and
+VBN (``signoff sim signoff/giant_swing.toml wakeup --corner CORNER`` at the
+five corners, extracted core), from PD crossing VDD/2. With the bench's 500 ns
+PD edge the timer expires 0.70 to 1.13 us after that crossing.
 
 While the amplifier wakes, the input short holds INN at VCM and the first-stage
 short ties N1 to the mirror's diode, so M6 follows the tail current as M7

@@ -1,9 +1,10 @@
 import argparse
 import csv
+import json
 import math
 import sys
 import tomllib
-from datetime import date
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,11 +16,10 @@ END = ".. end of results table"
 SIZER_BEGIN = ".. sizer table, copied by make datasheet from doc/sizer_table.rst; edits are lost"
 SIZER_END = ".. end of sizer table"
 
-# netlist of each row; every other row runs gs_core extracted, gs_bias and gs_feedback on the schematic
-SOURCES = {
-    "pm_schematic": "schematic",
-    "model_thd": "model, against extracted",
-}
+# rows that do not run the configuration's netlists as they are
+SCHEMATIC_ROWS = ("pm_schematic",)
+MODEL_ROWS = ("model_thd",)
+EXTRACTED = "* gs_core, extracted by Magic"
 
 
 class TableError(Exception):
@@ -87,10 +87,40 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") and ("min" in row or "max" in row) else "")
 
 
+def report(runs, configuration):
+    """Verdict, each row's status, the run's time and whether its gs_core was the extraction."""
+    folder = Path(runs) / configuration
+    path = folder / "report.json"
+    try:
+        data = json.loads(path.read_text())
+        verdict = data["verdict"]
+        status = {item["name"]: item["status"] for item in data["checks"]["spec"]["items"]}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: not a signoff report ({error})") from None
+    netlist = folder / "netlists" / "gs_core.spice"
+    try:
+        extracted = netlist.read_text().startswith(EXTRACTED)
+    except OSError:
+        raise TableError(f"{netlist}: no such file") from None
+    when = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return verdict, status, extracted, when
+
+
+def source(name, extracted):
+    core = "gs_core extracted, others schematic" if extracted else "schematic"
+    if name in SCHEMATIC_ROWS:
+        return "schematic"
+    if name in MODEL_ROWS:
+        return f"model against {core}"
+    return core
+
+
 def table(runs):
-    lines = []
+    lines, verdicts = [], []
     for configuration in CONFIGURATIONS:
         values = read_values(Path(runs) / configuration / "spec" / "values.csv")
+        verdict, status, extracted, when = report(runs, configuration)
+        verdicts.append((configuration, verdict, when))
         for row in limits(configuration):
             name = row["name"]
             if name not in values:
@@ -100,20 +130,30 @@ def table(runs):
                 raise TableError(f"{configuration}: row {name} has no value at {TYPICAL}")
             where, value = worst(values[name], row)
             corners = sorted({item[0].split(",")[0] for item in values[name]})
-            source = SOURCES.get(name, "extracted")
+            if row.get("stretch"):
+                # signoff prints a stretch row and gates nothing on it, so its state is read here
+                if "min" not in row and "max" not in row:
+                    state = "reported"
+                else:
+                    state = "met (stretch)" if margin(value, row) >= 0 else "**missed (stretch)**"
+            elif name in status:
+                state = status[name] if status[name] == "pass" else f"**{status[name]}**"
+            else:
+                raise TableError(f"{configuration}: the report has no status for row {name}")
             lines.append([row.get("about", name), limit_text(row), f"{worst(typical, row)[1]:.4g}",
                           f"{value:.4g}" if len(corners) > 1 else "", where if len(corners) > 1 else "",
-                          row.get("unit", ""), source, f"signoff run signoff/{configuration}.toml"])
-    return lines
+                          row.get("unit", ""), source(name, extracted), f"signoff run signoff/{configuration}.toml", state])
+    return lines, verdicts
 
 
-def render(lines, day):
-    heading = ["Parameter", "Limit", "Typical", "Worst", "Worst at", "Unit", "Netlist", "Run"]
+def render(lines, verdicts):
+    heading = ["Parameter", "Limit", "Typical", "Worst", "Worst at", "Unit", "Netlist", "Run", "Status"]
     text = [BEGIN, "", ".. list-table::", "   :header-rows: 1", ""]
     for cells in [heading] + lines:
         text.append(f"   * - {cells[0]}")
         text += [f"     - {cell}" for cell in cells[1:]]
-    text += ["", f"Written from the runs of {day} on the commit that carries this file.", "", END]
+    runs = " and ".join(f"``signoff run signoff/{name}.toml`` of {when} (SIGNOFF {verdict})" for name, verdict, when in verdicts)
+    text += ["", f"Written from {runs}."] + ["", END]
     return text
 
 
@@ -136,7 +176,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         datasheet = Path(options.datasheet)
-        text = splice(datasheet.read_text(), BEGIN, END, render(table(options.runs), date.today().isoformat()))
+        text = splice(datasheet.read_text(), BEGIN, END, render(*table(options.runs)))
         sizer = Path(options.sizer).read_text().splitlines()
         text = splice(text, SIZER_BEGIN, SIZER_END, [SIZER_BEGIN, ""] + sizer + ["", SIZER_END])
     except (TableError, OSError) as error:

@@ -161,7 +161,7 @@ class Amplifier:
         phi_slew, held_slew, _ = self._discrete(slewing, np.array([1.0, 0.0]), step)
 
         x = vin - p.vcm
-        y = self._steady(x[0])
+        y = self.steady(x[0])
         state = np.array([y, y]) / (c1 + c2)
         vout = np.empty_like(x)
         vcap = np.empty_like(x)
@@ -186,7 +186,7 @@ class Amplifier:
             vcap[k + 1] = y - slope * tau + (vcap[k] - previous + slope * tau) * decay
         return vout + p.vcm, vcap + p.vcm
 
-    def _steady(self, x):
+    def steady(self, x):
         """DC output for an input x about VCM, by a few Newton steps on the static loop."""
         p = self.p
         y = -p.gain_in * x / (p.beta + 1 / p.a0)

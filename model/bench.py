@@ -22,6 +22,13 @@ VCM = 0.9
 THD_FREQUENCY = 10e3
 THD_STOP = 300e-6
 THD_STEP = 20e-9
+HIGH_FREQUENCY = 100e3
+
+# agreement of the linear part with the transistors, which the THD row cannot see
+DC_LIMIT = 1e-6
+MARGIN_LIMIT = 2.0
+CROSSOVER_LIMIT = 0.05
+SETTLE_LIMIT = 0.10
 
 OPTIONS = """set num_threads=1
 set wr_singlescale
@@ -178,7 +185,10 @@ def measure_sweep(folder, header, netlist):
     error = record.column("v(xdut.inn)") - record.column("v(vcm)")
 
     # the fit wants the output rising
-    return fit.nonlinearity(vout[::-1], error[::-1])
+    result = fit.nonlinearity(vout[::-1], error[::-1])
+    result["vin"] = record.column("v(vin)")
+    result["vout"] = record.column("v(vout)")
+    return result
 
 
 def measure_loop(folder, header, netlist):
@@ -206,10 +216,26 @@ def measure_slew(folder, header, netlist):
     return fit.slew(record.time, record.column("v(vout)"), *SLEW_LEVELS, SLEW_EDGES)
 
 
-def measure_thd(folder, header, netlist):
+def measure_thd(folder, header, netlist, frequency=THD_FREQUENCY):
+    """The thd bench's deck and post on this netlist, at 10 kHz or retimed to another tone.
+
+    The deck keeps its 0.2 V amplitude and its three periods with 50 steps a period or more.
+    """
     entry = bench_entry("thd")
-    decks.run(folder, "thd", decks.assemble(Path(entry["deck"]).name, header, netlist))
-    output = run_post(entry["post"], folder)
+    deck = decks.assemble(Path(entry["deck"]).name, header, netlist)
+    post = entry["post"]
+    name = "thd"
+    if frequency != THD_FREQUENCY:
+        scale = THD_FREQUENCY / frequency
+        stop, step = THD_STOP * scale, min(THD_STEP, THD_STEP * scale)
+        deck = replace(deck, "SIN(0.9 0.2 10k)", f"SIN(0.9 0.2 {frequency:g})")
+        deck = replace(deck, "tran 20n 300u 0 20n", f"tran {step:g} {stop:g} 0 {step:g}")
+        name = f"thd_{frequency / 1e3:g}k"
+        deck = replace(deck, "wrdata thd.txt", f"wrdata {name}.txt")
+        post = replace(replace(replace(post, "thd.txt", f"{name}.txt"), "--frequency 10e3", f"--frequency {frequency:g}"),
+                       "--stop 300u", f"--stop {stop:g}")
+    decks.run(folder, name, deck)
+    output = run_post(post, folder)
     return printed(output, "thd_dbc", 1)[0], printed(output, "vout_vpp", 1)[0]
 
 
@@ -242,15 +268,28 @@ def model_settle(amplifier, deck, stop=9e-6, step=1e-9):
     return max(settle.settling(time, vcap, edge, end).seconds for edge, end in zip(edges, ends))
 
 
-def model_thd(amplifier, vpp):
+def model_thd(amplifier, vpp, frequency=THD_FREQUENCY):
     """THD of the model on the thd bench's record and window, at the transistors' amplitude on the capacitor."""
-    transfer = abs(amplifier.signal_transfer(THD_FREQUENCY) * amplifier.sampling_transfer(THD_FREQUENCY))
+    transfer = abs(amplifier.signal_transfer(frequency) * amplifier.sampling_transfer(frequency))
     amplitude = vpp / 2 / transfer
-    count = int(round(THD_STOP / THD_STEP)) + 1
-    time = np.linspace(0, THD_STOP, count)
-    vin = VCM + amplitude * np.sin(2 * math.pi * THD_FREQUENCY * time)
+    scale = THD_FREQUENCY / frequency
+    stop, step = THD_STOP * scale, min(THD_STEP, THD_STEP * scale)
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    vin = VCM + amplitude * np.sin(2 * math.pi * frequency * time)
     _, vcap = amplifier.simulate(time, vin)
-    return thd.measure(time, vcap, THD_FREQUENCY, 2)
+    return thd.measure(time, vcap, frequency, 2)
+
+
+def dc_error(amplifier, vin, vout, points=27):
+    """Largest gap between the model's DC transfer and the sweep's, over points spread inside the sweep."""
+    picks = np.linspace(0.05 * (len(vin) - 1), 0.95 * (len(vin) - 1), points).astype(int)
+    gaps = [abs(amplifier.steady(vin[index] - VCM) + VCM - vout[index]) for index in picks]
+    return float(max(gaps))
+
+
+def check(name, value, limit):
+    if not value <= limit:
+        raise ModelError(f"{name} is {value:.4g}, over {limit:g}: the fit does not reproduce the transistors")
 
 
 def build(folder, header, netlist):
@@ -263,6 +302,7 @@ def build(folder, header, netlist):
     noise_hz, noise_density, noise_total = measure_noise(folder, header, netlist)
     slew_rise, slew_fall = measure_slew(folder, header, netlist)
     thd_transistor, vpp = measure_thd(folder, header, netlist)
+    thd_transistor_high, vpp_high = measure_thd(folder, header, netlist, HIGH_FREQUENCY)
     settle_transistor, settle_deck = measure_settle(folder, header, netlist)
 
     # DC gain from the sweep, the rest of the amplifier from the loop; w1 follows as gbw/a0
@@ -281,7 +321,15 @@ def build(folder, header, netlist):
         raise ModelError(f"integrated noise {noise * 1e6:.4g} uV against ngspice's {noise_total:.4g} uV")
     cross, margin = amplifier.crossover()
     distortion = model_thd(amplifier, vpp)
+    distortion_high = model_thd(amplifier, vpp_high, HIGH_FREQUENCY)
     settle_model = model_settle(amplifier, settle_deck)
+
+    # the THD row sees the static part only, so the linear part is held to the transistors here
+    dc_gap = dc_error(amplifier, sweep["vin"], sweep["vout"])
+    check("DC transfer against the sweep (V)", dc_gap, DC_LIMIT)
+    check("phase margin against the loop bench (deg)", abs(margin - margin_measured), MARGIN_LIMIT)
+    check("crossover against the loop bench (share)", abs(cross / cross_measured - 1), CROSSOVER_LIMIT)
+    check("settling against the settle bench (share)", abs(settle_model * 1e6 / settle_transistor - 1), SETTLE_LIMIT)
 
     figures = {
         "gain": amplifier.dc_gain(),
@@ -292,7 +340,7 @@ def build(folder, header, netlist):
         "gbw_mhz": gbw / 1e6,
         "p1_khz": gbw / parameters.a0 / 1e3,
         "p2_mhz": loop["p2_hz"] / 1e6,
-        "zero_mhz": 1 / loop["zero_inverse_s"] / 1e6 if loop["zero_inverse_s"] else math.inf,
+        "zero_mhz": 1 / (2 * math.pi * loop["zero_inverse_s"]) / 1e6 if loop["zero_inverse_s"] else math.inf,
         "crossover_mhz": cross / 1e6,
         "pm_deg": margin,
         "loop_crossover_mhz": cross_measured / 1e6,
@@ -311,6 +359,10 @@ def build(folder, header, netlist):
         "thd_error_db": abs(distortion.thd_dbc - thd_transistor),
         "settle_transistor_us": settle_transistor,
         "settle_model_us": settle_model * 1e6,
+        "dc_error_uv": dc_gap * 1e6,
+        "thd_100k_transistor_dbc": thd_transistor_high,
+        "thd_100k_model_dbc": distortion_high.thd_dbc,
+        "thd_100k_error_db": abs(distortion_high.thd_dbc - thd_transistor_high),
     }
     parameters.save(folder / "model.json")
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

@@ -38,7 +38,11 @@ DEGREE = 13
 AMPLITUDES = np.geomspace(0.05, 1.0, 12)
 FREQUENCIES = np.geomspace(1e3, 1e5, 10)
 
-BENCH_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us", "settle_transistor_us")
+BENCH_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us", "settle_transistor_us",
+                 "thd_100k_model_dbc", "thd_100k_transistor_dbc", "thd_100k_error_db")
+
+# the periodic record against the bench's time-domain THD of the same model, a check of the solver
+SOLVER_LIMIT_DB = 0.3
 POINT_COLUMNS = ("frequency_hz", "vpp", "status", "cap_vpp", "vin_vpp", "cycles", "sample_rate_hz", "thd_dbc", "hd2_dbc",
                  "hd3_dbc", "sfdr_db", "snr_db", "sndr_db", "snr_fft_db", "sndr_fft_db", "noise_uv", "reason")
 CORNER_COLUMNS = ("corner", "status", "thd_dbc", "sfdr_db", "snr_db", "sndr_db", "snr_fft_db", "sndr_fft_db", "noise_uv",
@@ -292,6 +296,10 @@ def corner_record(runs, corner, entry, count=COUNT):
     figures, data = measure_point(amplifier, FREQUENCY, VPP, count)
     if figures["status"] != "ok":
         return {"status": "failed", "reason": figures["reason"], "bench": bench}, amplifier, None
+    gap = abs(figures["thd_dbc"] - bench["thd_model_dbc"])
+    if gap > SOLVER_LIMIT_DB:
+        reason = f"periodic THD {figures['thd_dbc']:.2f} dBc is {gap:.2f} dB from the bench's time-domain {bench['thd_model_dbc']:.2f} dBc"
+        return {"status": "failed", "reason": reason, "bench": bench}, amplifier, None
     return {"status": "ok", "figures": figures, "bench": bench}, amplifier, data
 
 
@@ -414,15 +422,16 @@ def tables(document):
                             cell(figures.get("snr_db"), 2), cell(figures.get("sndr_db"), 2),
                             cell(figures.get("snr_fft_db"), 2), cell(figures.get("sndr_fft_db"), 2), state])
         bench_rows.append([corner, cell(bench.get("thd_model_dbc"), 2), cell(bench.get("thd_transistor_dbc"), 2),
-                           cell(bench.get("thd_error_db"), 2), cell(bench.get("settle_model_us"), 3),
-                           cell(bench.get("settle_transistor_us"), 3)])
+                           cell(bench.get("thd_error_db"), 2), cell(bench.get("thd_100k_model_dbc"), 2),
+                           cell(bench.get("thd_100k_transistor_dbc"), 2), cell(bench.get("thd_100k_error_db"), 2),
+                           cell(bench.get("settle_model_us"), 3), cell(bench.get("settle_transistor_us"), 3)])
         if result["status"] != "ok":
             notes.append(f"{corner}: {result['reason']}")
     header = ["Corner", "THD (dBc)", "SFDR (dB)", "Noise (uVrms)", "SNR (dB)", "SNDR (dB)", "SNR, FFT (dB)", "SNDR, FFT (dB)",
               "Record"]
     text = f"Run on {document.get('date')} at commit {document.get('head')} ({tree}).\n\n" + grid(header, corner_rows)
-    text += "\n" + grid(["Corner", "thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us",
-                         "settle_transistor_us"], bench_rows)
+    text += "\n" + grid(["Corner", "thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "thd_100k_model_dbc",
+                         "thd_100k_transistor_dbc", "thd_100k_error_db", "settle_model_us", "settle_transistor_us"], bench_rows)
     for note in notes:
         text += f"\n{note}\n"
 

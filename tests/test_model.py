@@ -269,3 +269,49 @@ def test_harmonics_folding_over_nyquist_are_refused():
     vin = 0.9 + 0.1 * np.sin(2 * math.pi * 11 * np.arange(count) / count)
     with pytest.raises(ModelError, match="folds"):
         amplifier.periodic(vin, 1e6)
+
+
+def sloped_gate(slope=0.5, r0=1e3):
+    level = np.linspace(-0.6, 0.6, 25)
+    return {"gate_level": level.tolist(), "gate_ohm": (r0 * (1 + slope * level)).tolist()}
+
+
+def test_second_harmonic_of_a_known_gate():
+    amplifier = Amplifier(parameters(**sloped_gate()))
+    count, cycles = 4096, 7
+    frequency = 100e3
+    amplitude = 0.4 / abs(amplifier.signal_transfer(frequency) * amplifier.sampling_transfer(frequency))
+    vin = 0.9 + amplitude * np.sin(2 * math.pi * cycles * np.arange(count) / count)
+    _, vcap = amplifier.periodic(vin, count * frequency / cycles)
+
+    # r0 (1 + k v) carrying C dv/dt drops r0 k C A^2 omega / 2 at twice the tone
+    expected = 1e3 * 0.5 * 2e-12 * 0.4 * 2 * math.pi * frequency / 2
+    assert thd.distortion(vcap, cycles).hd_dbc(2) == pytest.approx(20 * math.log10(expected), abs=0.1)
+
+
+def test_both_solutions_agree_with_a_sloped_gate():
+    amplifier = Amplifier(parameters(**sloped_gate()))
+    frequency, stop, step = 100e3, 30e-6, 2e-9
+    time = np.linspace(0, stop, int(round(stop / step)) + 1)
+    vin = 0.9 + 0.2 * np.sin(2 * math.pi * frequency * time)
+    _, vcap = amplifier.simulate(time, vin)
+    transient = thd.measure(time, vcap, frequency, 2)
+
+    count = 4096
+    vin = 0.9 + 0.2 * np.sin(2 * math.pi * 2 * np.arange(count) / count)
+    _, vcap = amplifier.periodic(vin, count * frequency / 2)
+    periodic = thd.distortion(vcap, 2)
+    assert transient.hd_dbc(2) == pytest.approx(periodic.hd_dbc(2), abs=0.1)
+    assert transient.hd_dbc(3) == pytest.approx(periodic.hd_dbc(3), abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_steady_state_follows_the_offset_and_the_curve(offset):
+    amplifier = Amplifier(parameters(offset=offset))
+
+    # INN - VCM = offset - y / a0 + CUBIC y^3 = gain_in x + beta y, solved for x at chosen outputs
+    for y in (-0.4, 0.0, 0.3):
+        x = (offset - y / A0 + CUBIC * y ** 3 - y / 3) / (2 / 3)
+        assert amplifier.steady(x) == pytest.approx(y, abs=1e-9)
+        vout, _ = amplifier.simulate(np.linspace(0, 1e-6, 101), np.full(101, 0.9 + x))
+        assert vout[-1] - 0.9 == pytest.approx(y, abs=1e-9)

@@ -123,6 +123,7 @@ def test_worst_corner_refuses_bad_figures(sndr):
 # run folders
 
 FIGURES = {"thd_model_dbc": -80.2, "thd_transistor_dbc": -80.0, "thd_error_db": 0.2, "settle_model_us": 0.18,
+           "thd_100k_model_dbc": -70.5, "thd_100k_transistor_dbc": -70.0, "thd_100k_error_db": 0.5,
            "settle_transistor_us": 0.19, "zero_mhz": math.inf}
 
 
@@ -283,3 +284,11 @@ def test_document_tables_go_between_the_markers(tmp_path):
     path.write_text("intro\ntail\n")
     with pytest.raises(records.RecordError):
         records.write_document(path, "new table\n")
+
+
+def test_corner_fails_when_the_periodic_record_leaves_the_bench(tmp_path):
+    write_runs(tmp_path)
+    write_run(tmp_path, "ff_1v98_85c", figures=dict(FIGURES, thd_model_dbc=-79.0))
+    assert records.records(tmp_path, count=SHORT) == 1
+    result = json.loads((tmp_path / "records.json").read_text())["corners"]["ff_1v98_85c"]
+    assert result["status"] == "failed" and "periodic THD" in result["reason"]

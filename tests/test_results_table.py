@@ -1,4 +1,5 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -38,9 +39,7 @@ def test_garbled_values_fail(tmp_path):
 
 def test_a_row_without_values_fails(tmp_path):
     for name in results_table.CONFIGURATIONS:
-        folder = tmp_path / name / "spec"
-        folder.mkdir(parents=True)
-        (folder / "values.csv").write_text("row,where,value,unit,netlist\nthd,tt,-93.2,dBc,schematic\n")
+        write_run(tmp_path / name, [("thd", "tt", -93.2)])
     with pytest.raises(results_table.TableError, match="no values for row"):
         results_table.table(tmp_path)
 
@@ -50,3 +49,24 @@ def test_splice_needs_both_markers():
     assert results_table.splice(text, "BEGIN", "END", ["BEGIN", "new", "END"]) == "a\nBEGIN\nnew\nEND\nb\n"
     with pytest.raises(results_table.TableError):
         results_table.splice("a\nb\n", "BEGIN", "END", [])
+
+
+def write_run(folder, rows, verdict="PASS", extracted=True):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{name},{where},{value},u,schematic\n" for name, where, value in rows))
+    items = [{"name": name, "status": "pass"} for name, _, _ in rows]
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict, "checks": {"spec": {"items": items}}}))
+    (folder / "netlists" / "gs_core.spice").write_text("* gs_core, extracted by Magic\n" if extracted else "* gs_core\n")
+
+
+def test_report_gives_verdict_status_and_netlist(tmp_path):
+    write_run(tmp_path / "giant_swing", [("thd", "tt", -93.0)], verdict="FAIL", extracted=False)
+    verdict, status, extracted, when = results_table.report(tmp_path, "giant_swing")
+    assert (verdict, status, extracted) == ("FAIL", {"thd": "pass"}, False)
+    assert results_table.source("thd", True) == "gs_core extracted, others schematic"
+    assert results_table.source("thd", False) == "schematic"
+    assert results_table.source("model_thd", True).startswith("model against")
+    (tmp_path / "giant_swing" / "report.json").write_text("{}")
+    with pytest.raises(results_table.TableError):
+        results_table.report(tmp_path, "giant_swing")

@@ -84,8 +84,8 @@ not hold VOUT either way.
 | Phase | PARK | Bias | Park gate, input short, first-stage short | VOUT |
 |---|---|---|---|---|
 | PD high | high | off (IBIAS open, VBN clamped) | on | VCM |
-| PD falls | high | on within about 20 ns | on | VCM, the park gate takes the difference of M6 and M7 |
-| Timer expires, 0.6 to 1.0 us after PD falls | low | on | off | steps from VCM to its value |
+| PD falls | high | VBN within 90% in 23 to 29 ns | on | VCM, the park gate takes the difference of M6 and M7 |
+| Timer expires, 0.64 to 1.05 us after PD falls | low | on | off | steps from VCM to its value |
 | PD rises | high at once | off once PARK is high | on | VCM |
 
 While the amplifier wakes, the input short holds INN at VCM and the first-stage
