@@ -426,9 +426,12 @@ The noise in these records is the .noise density of the closed loop on the
 capacitor at VOUT = VCM, which stops at 1 MHz and so holds no sampled kT/C of
 the 2 pF capacitor. Above 0.8 Vpp and above 10 kHz the THD on the capacitor
 rises, at the slow hot corner to −72.4 dBc at 1.0 Vpp and −68.7 dBc at
-100 kHz, the second from the sampling gate whose resistance follows the level
-while the capacitor's current grows with frequency. These lie outside the
-specification's 10 kHz and 0.8 Vpp point.
+100 kHz (model), the second from the sampling gate whose resistance follows
+the level while the capacitor's current grows with frequency. The thd deck
+retimed to 100 kHz gives −76.3 dBc at tt and −63.9 dBc at ss_1v62_m40c on the
+transistors (the model bench's runs behind doc/records.rst, extracted core),
+where the model reads within 1.6 dB except at ff_1v98_85c (3.9 dB low). These
+lie outside the specification's 10 kHz and 0.8 Vpp point.
 
 .. figure:: thd_amplitude.png
 

@@ -124,9 +124,16 @@ grows with frequency, so HD2 rises by about 20 dB a decade. With the gate's
 resistance held at its value at VCM, a one-off record at tt gave −96.0 dBc at
 both 10 kHz and 100 kHz (not part of ``make records``).
 
+The static error at the amplifier's input holds while the Miller loop keeps
+the second stage's distortion flat, up to about 100 kHz, so the top of the
+frequency sweep is checked against the transistors. The model bench also runs
+the thd deck retimed to 100 kHz (three periods, 2 ns steps) and the model on
+the same record. The second table holds both. The model lies within 1.6 dB of
+the transistors at four corners and reads 3.9 dB low at ff_1v98_85c.
+
 .. records tables, written by make records; edits are lost
 
-Run on 2026-12-25 09:27 UTC at commit 53e240d9ad04607442ceb0798d0e08ab7a6d9969 (clean).
+Run on 2026-12-25 09:59 UTC at commit 2fe9080f594546b05d0ed779d782e250254bb2a5 (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
@@ -138,15 +145,15 @@ ff_1v98_85c   -86.9      87.1       86.3           70.31     70.22      70.30   
 ff_1v62_m40c  -89.9      93.0       61.0           73.33     73.23      73.32          73.22           ok
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 
-============  =============  ==================  ============  ===============  ====================
-Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  settle_model_us  settle_transistor_us
-============  =============  ==================  ============  ===============  ====================
-tt            -93.59         -93.21              0.38          0.179            0.182
-ss_1v62_m40c  -82.91         -83.36              0.46          0.134            0.137
-ss_1v62_85c   -83.36         -83.77              0.41          0.166            0.171
-ff_1v98_85c   -86.96         -86.77              0.19          0.191            0.196
-ff_1v62_m40c  -90.12         -90.47              0.36          0.153            0.155
-============  =============  ==================  ============  ===============  ====================
+============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
+Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
+============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
+tt            -93.59         -93.21              0.38          -77.20              -76.31                   0.88               0.179            0.182
+ss_1v62_m40c  -82.91         -83.36              0.46          -63.33              -63.85                   0.51               0.134            0.137
+ss_1v62_85c   -83.36         -83.77              0.41          -68.68              -70.21                   1.53               0.166            0.171
+ff_1v98_85c   -86.96         -86.77              0.19          -81.50              -77.57                   3.93               0.191            0.196
+ff_1v62_m40c  -90.12         -90.47              0.36          -75.61              -76.92                   1.31               0.153            0.155
+============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 
 tt, amplitude sweep
 
