@@ -295,3 +295,96 @@ those of the first version, 28 and 29 those of the second.
      - The claim was dropped and PD must be high while VDD ramps. The timer
        capacitor sits on VSS.
      - not simulated in CI
+
+Review of the model and the datasheet
+-------------------------------------
+
+The closed-loop model, its bench, its long records and the datasheet were read
+and exercised, after they were built, by a reviewer who had no part in them.
+The reviewer mutated copies of the model code, ran the model bench at single
+corners and checked the datasheet's generator on edited copies of the signoff
+values. Each finding was shown on a concrete case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The periodic solution's sampling-gate path was never tested with a
+       resistance that varies, so doubling its nonlinear drop passed every
+       test and moved the records' THD by 3.6 to 6 dB.
+     - high
+     - A known gate curve with its worked-out HD2, both solutions compared
+       with that gate, and a corner of the records refused when its
+       periodic THD lies more than 0.3 dB from the bench's time-domain THD.
+     - tests/test_model.py, tests/test_records.py, make records
+   * - 31
+     - The model_thd row does not see the linear part: a gain-bandwidth three
+       times too high kept the THD error at 0.33 dB with a phase margin of
+       35 degrees against the loop bench's 62.6.
+     - medium
+     - The model bench fails when the model's phase margin is more than 2
+       degrees, its crossover 5% or its settling 10% from the loop and settle
+       benches on the same netlist.
+     - model bench at every corner of make records, model_thd row at tt
+   * - 32
+     - The sign of the static error was not pinned: flipped, the model's
+       output at VIN = VCM moved from −0.27 mV to +0.27 mV and every test
+       passed.
+     - medium
+     - A test of the steady state and the transient against a known curve
+       with either sign of offset, and a bench check that the model's DC
+       transfer lies within 1 uV of the sweep.
+     - tests/test_model.py, dc_error_uv of the model bench
+   * - 33
+     - The datasheet's generator printed an unmet row under its limit with
+       no mark, and its date and verdict sentence were not taken from the
+       runs.
+     - medium
+     - Each row's status comes from the signoff report (stretch rows judged
+       against their limit), and the line under the table gives each run's
+       verdict and time.
+     - tests/test_results_table.py
+   * - 34
+     - The netlist column was a constant.
+     - low
+     - It is read from the run's gs_core netlist.
+     - tests/test_results_table.py
+   * - 35
+     - The datasheet said every row runs at the five corners.
+     - low
+     - The rows held at tt alone and the core's four corners are named.
+     - the datasheet
+   * - 36
+     - The zero was printed as an angular frequency in MHz.
+     - low
+     - Printed in Hz (−82.9 MHz at tt, in the right half-plane).
+     - model bench output
+   * - 37
+     - The power-down table's timer and bias times named no run.
+     - low
+     - The wakeup bench records PARK and VBN, and the times are read from it
+       at the five corners.
+     - the datasheet
+   * - 38
+     - The static error is flat only up to about 100 kHz, and the records'
+       100 kHz points had no transistor figure beside them.
+     - low
+     - The model bench runs the thd deck retimed to 100 kHz. The model lies
+       within 1.6 dB there at four corners and 3.9 dB low at ff_1v98_85c,
+       recorded as it is.
+     - doc/records.rst
+
+Found sound in that review: the curve is V(INN) − VCM against VOUT from a
+closed-loop sweep with the SAR load, added at the amplifier's input, with the
+poles acting on the linear gain only; the model bench's thd deck simulates the
+same netlist as the thd bench and reads the same window (−93.2094 dBc both);
+a wrong column fails the row by 79 dB; the fits accept every corner with wide
+margin and refuse garbage; the SNR, SNDR and SFDR arithmetic; and the planted
+fault rf_three_units moves the model's gain to −1.498 and its feedback factor
+to 0.400 at tt while the function row catches it at every corner.
