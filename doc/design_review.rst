@@ -299,11 +299,10 @@ those of the first version, 28 and 29 those of the second.
 Review of the model and the datasheet
 -------------------------------------
 
-The closed-loop model, its bench, its long records and the datasheet were read
-and exercised, after they were built, by a reviewer who had no part in them.
-The reviewer mutated copies of the model code, ran the model bench at single
-corners and checked the datasheet's generator on edited copies of the signoff
-values. Each finding was shown on a concrete case.
+The closed-loop model, its bench, its long records and the datasheet were
+reviewed after they were built, apart from their building, on mutated copies
+of the model code, single-corner runs of the model bench and edited copies of
+the signoff values. Each finding was shown on a concrete case.
 
 .. list-table::
    :header-rows: 1
