@@ -315,7 +315,7 @@ the wrong drain), and a row catches each of them.
      - signoff run signoff/gs_core.toml
      - reported
 
-Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 09:32 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 09:32 UTC (SIGNOFF PASS).
+Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 10:05 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 10:05 UTC (SIGNOFF PASS).
 
 .. end of results table
 
