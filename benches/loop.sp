@@ -42,7 +42,9 @@ foreach level 1.1 0.9 0.7
   let loop_gain = (ratio_v * ratio_i - 1) / (ratio_v + ratio_i + 2)
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
-  wrdata loop_{$level}.txt loop_gain
+  let loop_re = real(loop_gain)
+  let loop_im = imag(loop_gain)
+  wrdata loop_{$level}.txt loop_re loop_im
   meas ac crossover when gain_db = 0 fall=1
   meas ac phase_low find phase_deg at=10
   meas ac phase_cross find phase_deg at=crossover

@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.waveform import shape  # noqa: E402
+from measure import waveform  # noqa: E402
 from sizing.amplifier import Spec  # noqa: E402
 
 CONFIG = "signoff/giant_swing.toml"
@@ -182,49 +182,17 @@ def printed(values, name, path, index=0, count=1):
 
 
 def read_data(path, names, span):
-    """A wrdata file with a frequency scale and the named columns, checked whole."""
+    """A wrdata file with a frequency scale and exactly the named columns, as rows of the scale and columns."""
     try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise TableError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise TableError(f"{path}: not a text file") from None
-    if not text.endswith("\n"):
-        raise TableError(f"{path}: truncated (last line has no newline)")
-    lines = text.splitlines()
-    header = [name.lower() for name in lines[0].split()]
-    if header != list(names):
-        raise TableError(f"{path}:1: header {' '.join(header)!r}, expected {' '.join(names)!r}")
-
-    rows = []
-    printed_shape = None
-    for number, line in enumerate(lines[1:], start=2):
-        tokens = line.split()
-        if len(tokens) != len(names):
-            raise TableError(f"{path}:{number}: {len(tokens)} fields, expected {len(names)}")
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise TableError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-
-        # a line cut inside a number can still end with a newline and parse
-        shapes = {shape(token) for token in tokens}
-        printed_shape = printed_shape or shapes
-        if shapes != printed_shape:
-            raise TableError(f"{path}:{number}: a field is printed unlike the rest of the file, the record is cut or garbled")
-        rows.append(values)
-
-    data = np.array(rows) if rows else np.zeros((0, len(names)))
-    if len(data) < 2:
-        raise TableError(f"{path}: {len(data)} points, need at least 2")
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise TableError(f"{path}: frequency does not rise through the file")
+        record = waveform.read(path, scale=names[0])
+    except waveform.WaveformError as error:
+        raise TableError(str(error)) from None
+    if list(record.columns) != list(names[1:]):
+        raise TableError(f"{path}:1: columns {' '.join(record.columns)!r}, expected {' '.join(names[1:])!r}")
+    frequency = record.time
     if frequency[0] > span[0] * (1 + 1e-9) or frequency[-1] < span[1] * (1 - 1e-9):
         raise TableError(f"{path}: spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not {span[0]:.4g} to {span[1]:.4g} Hz")
-    return data
+    return np.column_stack([frequency] + [record.columns[name] for name in names[1:]])
 
 
 def falling_crossing(frequency, magnitude, level, path):
@@ -251,7 +219,7 @@ def loop_figures(folder):
     crossover_printed = printed(values, "crossover_mhz", log, index=1, count=3) * 1e6
 
     path = folder / f"loop_{LEVEL}.txt"
-    data = read_data(path, ("frequency", "loop_gain", "loop_gain"), LOOP_SPAN)
+    data = read_data(path, ("frequency", "loop_re", "loop_im"), LOOP_SPAN)
     frequency = data[:, 0]
     magnitude = np.abs(data[:, 1] + 1j * data[:, 2])
     crossover = falling_crossing(frequency, magnitude, 1.0, path)

@@ -1,5 +1,4 @@
 import argparse
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,10 +13,9 @@ sys.path.insert(0, str(ROOT))
 from measure import waveform  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 from measure.settle import settling  # noqa: E402
+from model.plots import PlotError, save  # noqa: E402
 
 CONFIG = "signoff/giant_swing.toml"
-LIMIT_BYTES = 200_000
-DPI = 100
 
 # bench, corners, in legend order
 RUNS = {
@@ -94,46 +92,17 @@ def check_span(path, scale, values, low, high):
 
 
 def read_loop(path, span=LOOP_SPAN):
-    """Frequency and complex loop gain from a wrdata file of one complex vector."""
-    path = Path(path)
+    """Frequency and complex loop gain from the loop bench's file of its real and imaginary parts."""
     try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise CurveError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError):
-        raise CurveError(f"{path}: cannot read as text") from None
-    if not text.endswith("\n"):
-        raise CurveError(f"{path}: truncated (empty, or last line has no newline)")
-
-    lines = text.splitlines()
-    names = lines[0].lower().split()
-    if names != ["frequency", "loop_gain", "loop_gain"]:
-        raise CurveError(f"{path}:1: header is {' '.join(names)!r}, expected frequency and the real and imaginary loop_gain")
-
-    rows = []
-    printed = None
-    for number, line in enumerate(lines[1:], start=2):
-        tokens = line.split()
-        if len(tokens) != 3:
-            raise CurveError(f"{path}:{number}: {len(tokens)} fields, expected 3")
-        rows.append([waveform.parse_number(token, path, number) for token in tokens])
-        shapes = {waveform.shape(token) for token in tokens}
-        printed = printed or shapes
-        if shapes != printed:
-            raise CurveError(f"{path}:{number}: a field is printed unlike the rest of the file")
-    if len(rows) < 2:
-        raise CurveError(f"{path}: {len(rows)} points, need at least 2")
-
-    data = np.array(rows)
-    frequency = data[:, 0]
-    if frequency[0] <= 0:
+        record = waveform.read(path, scale="frequency")
+        gain = record.column("loop_re") + 1j * record.column("loop_im")
+    except MeasureError as error:
+        raise CurveError(str(error)) from None
+    if record.time[0] <= 0:
         raise CurveError(f"{path}:2: frequency is not positive")
-    falls = np.flatnonzero(np.diff(frequency) <= 0)
-    if len(falls):
-        raise CurveError(f"{path}:{falls[0] + 3}: frequency does not rise")
     if span is not None:
-        check_span(path, "frequency", frequency, *span)
-    return frequency, data[:, 1] + 1j * data[:, 2]
+        check_span(path, "frequency", record.time, *span)
+    return record.time, gain
 
 
 def read_record(path, scale, names, stop=None, span=None):
@@ -175,18 +144,6 @@ def density_at(frequency, density, at):
 
 # plots
 
-def save(figure, path):
-    path = Path(path)
-    partial = path.with_suffix(".part.png")
-    figure.savefig(partial, dpi=DPI, metadata={"Software": None})
-    size = partial.stat().st_size
-    if size >= LIMIT_BYTES:
-        partial.unlink()
-        raise CurveError(f"{path}: {size} bytes, over {LIMIT_BYTES}")
-    os.replace(partial, path)
-    print(f"{path}: {size} bytes")
-
-
 def plot_loop(plt, loops, path):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     for number, (corner, (frequency, gain, unity, margin)) in enumerate(loops.items()):
@@ -213,7 +170,6 @@ def plot_loop(plt, loops, path):
         axis.grid(True, linewidth=0.4)
     figure.tight_layout()
     save(figure, path)
-    plt.close(figure)
 
 
 def plot_step(plt, steps, path):
@@ -241,7 +197,6 @@ def plot_step(plt, steps, path):
         axis.grid(True, linewidth=0.4)
     figure.tight_layout()
     save(figure, path)
-    plt.close(figure)
 
 
 def plot_noise(plt, curves, path):
@@ -263,7 +218,6 @@ def plot_noise(plt, curves, path):
     axis.legend(fontsize=8)
     figure.tight_layout()
     save(figure, path)
-    plt.close(figure)
 
 
 def plot_wakeup(plt, wakes, path):
@@ -287,7 +241,6 @@ def plot_wakeup(plt, wakes, path):
         axis.grid(True, linewidth=0.4)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     save(figure, path)
-    plt.close(figure)
 
 
 def load(runs):
@@ -371,7 +324,7 @@ def main(arguments=None):
             run(options)
         else:
             plot(options)
-    except MeasureError as error:
+    except (MeasureError, PlotError) as error:
         print(f"curves.py: {error}", file=sys.stderr)
         sys.exit(1)
 

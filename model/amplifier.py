@@ -40,6 +40,15 @@ class Parameters:
     noise_hz: list = field(default_factory=list)
     noise_density: list = field(default_factory=list)
 
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            try:
+                finite = np.all(np.isfinite(np.asarray(value, dtype=float)))
+            except (TypeError, ValueError):
+                finite = False
+            if not finite:
+                raise ModelError(f"parameter {name} is not a finite number or list of them")
+
     def save(self, path):
         with open(path, "w") as handle:
             json.dump(asdict(self), handle, indent=1)
@@ -50,6 +59,8 @@ class Parameters:
             with open(path) as handle:
                 data = json.load(handle)
             return cls(**data)
+        except ModelError as error:
+            raise ModelError(f"{path}: {error}") from None
         except (OSError, ValueError, TypeError) as error:
             raise ModelError(f"{path}: not a model parameter file ({error})") from error
 
@@ -58,9 +69,6 @@ class Amplifier:
     def __init__(self, parameters):
         self.p = parameters
         p = parameters
-        for name, value in vars(p).items():
-            if not np.all(np.isfinite(np.asarray(value, dtype=float))):
-                raise ModelError(f"parameter {name} is not finite")
         if not (0 < p.beta < 1 and 0 < p.gain_in < 1):
             raise ModelError("feedback ratios must lie between 0 and 1")
         if len(p.noise_hz) != len(p.noise_density) or len(p.gate_level) != len(p.gate_ohm):

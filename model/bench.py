@@ -192,15 +192,14 @@ def measure_sweep(folder, header, netlist):
 
 
 def measure_loop(folder, header, netlist):
-    deck = decks.assemble("loop.sp", header, netlist)
-    deck = replace(deck, "  wrdata loop_{$level}.txt loop_gain\n",
-                   "  let loop_re = real(loop_gain)\n  let loop_im = imag(loop_gain)\n  wrdata loop_{$level}.txt loop_re loop_im\n")
-    log = decks.run(folder, "loop", deck)
-    bench_pm = printed(log, "pm_deg", 3)
+    log = decks.run(folder, "loop", decks.assemble("loop.sp", header, netlist))
+
+    # the levels run 1.1, 0.9 and 0.7 V, so VOUT = VCM is the second of three
+    margin = printed(log, "pm_deg", 3)[1]
+    cross = printed(log, "crossover_mhz", 3)[1] * 1e6
     record = waveform.read(folder / "loop_0.9.txt", minimum_points=50)
     loop_gain = record.column("loop_re") + 1j * record.column("loop_im")
-    cross, margin = fit.margin(record.time, loop_gain)
-    return fit.loop(record.time, loop_gain), cross, margin, bench_pm[1]
+    return fit.loop(record.time, loop_gain), cross, margin
 
 
 def measure_noise(folder, header, netlist):
@@ -298,7 +297,7 @@ def build(folder, header, netlist):
     gain_in, beta = measure_feedback(folder, header, netlist)
     gate_level, gate_ohm, cs = measure_gate(folder, header, netlist)
     sweep = measure_sweep(folder, header, netlist)
-    loop, cross_measured, margin_measured, bench_pm = measure_loop(folder, header, netlist)
+    loop, cross_measured, margin_measured = measure_loop(folder, header, netlist)
     noise_hz, noise_density, noise_total = measure_noise(folder, header, netlist)
     slew_rise, slew_fall = measure_slew(folder, header, netlist)
     thd_transistor, vpp = measure_thd(folder, header, netlist)
@@ -345,7 +344,6 @@ def build(folder, header, netlist):
         "pm_deg": margin,
         "loop_crossover_mhz": cross_measured / 1e6,
         "loop_pm_deg": margin_measured,
-        "bench_pm_deg": bench_pm,
         "slew_rise_v_per_us": slew_rise / 1e6,
         "slew_fall_v_per_us": slew_fall / 1e6,
         "gate_ohm": amplifier.r0,

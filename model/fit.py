@@ -116,22 +116,6 @@ def loop(frequency, loop_gain, top=None):
     return {"t0": math.exp(gain), "p1_hz": math.exp(pole1), "p2_hz": math.exp(pole2), "zero_inverse_s": float(zero_inverse), "worst": worst, "top_hz": float(top)}
 
 
-def margin(frequency, loop_gain):
-    """Crossover in Hz and phase margin in degrees of a measured return ratio, as the loop bench reads them."""
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    magnitude = np.abs(loop_gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ModelError("loop: no crossover")
-    index = below[0]
-    ratio = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-    cross = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** ratio
-    phase = np.unwrap(np.angle(loop_gain))
-    at = np.interp(math.log(cross), np.log(frequency), phase)
-    return float(cross), float(180 + math.degrees(at - phase[0]))
-
-
 def slew(time, vout, low, high, edges):
     """Rising and falling slew in V/s, from the time between the two levels on each edge.
 

@@ -159,9 +159,6 @@ def load_run(runs, corner):
         parameters = Parameters.load(folder / "model.json")
     except ModelError as error:
         raise RecordError(str(error)) from None
-    for name, value in vars(parameters).items():
-        if not finite_numbers(value):
-            raise RecordError(f"{folder / 'model.json'}: {name} is not a finite number or list of them")
 
     path = folder / "figures.json"
     try:

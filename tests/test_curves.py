@@ -23,7 +23,7 @@ def write_loop(path, frequency=None):
     if frequency is None:
         frequency = np.logspace(1, 9, 321)
     gain = loop_gain(frequency)
-    lines = [" frequency         loop_gain         loop_gain        "]
+    lines = [" frequency         loop_re           loop_im          "]
     lines += [f" {f: .10e} {g.real: .10e} {g.imag: .10e} " for f, g in zip(frequency, gain)]
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -72,20 +72,6 @@ def test_loop_fit_recovers_a_known_pole_pair():
     assert 1 / (2 * math.pi * result["zero_inverse_s"]) == pytest.approx(-500e6, rel=1e-3)
 
 
-def test_margin_of_a_known_pole_pair():
-    frequency = np.logspace(1, 9, 3201)
-    cross, margin = fit.margin(frequency, pole_pair(frequency, zero=math.inf))
-
-    # (1 + f^2/p1^2)(1 + f^2/p2^2) = t0^2, a quadratic in f^2
-    a, b, c = 1 / (5e3 * 15e6) ** 2, 1 / 5e3 ** 2 + 1 / 15e6 ** 2, 1 - 1000 ** 2
-    exact = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    assert cross == pytest.approx(exact, rel=1e-3)
-
-    # read against the phase at the first point, 10 Hz, as the loop bench does
-    phase = math.atan(exact / 5e3) + math.atan(exact / 15e6) - math.atan(10 / 5e3)
-    assert margin == pytest.approx(180 - math.degrees(phase), abs=0.01)
-
-
 @pytest.mark.parametrize("damage", ["nan", "falling", "short", "negative"])
 def test_loop_fit_refuses_garbled_data(damage):
     frequency = np.logspace(1, 9, 321)
@@ -204,6 +190,13 @@ def test_parameters_round_trip_and_refuse_garbage(tmp_path):
     path = tmp_path / "model.json"
     parameters().save(path)
     assert Parameters.load(path) == parameters()
+    data = json.loads(path.read_text())
+    path.write_text(json.dumps(dict(data, beta=math.nan)))
+    with pytest.raises(ModelError, match="beta"):
+        Parameters.load(path)
+    path.write_text(json.dumps(dict(data, gate_ohm="high")))
+    with pytest.raises(ModelError, match="gate_ohm"):
+        Parameters.load(path)
     path.write_text(json.dumps({"vcm": 0.9}))
     with pytest.raises(ModelError):
         Parameters.load(path)

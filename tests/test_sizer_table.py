@@ -37,7 +37,7 @@ def loop_run(folder, log="run.log", pm=(61.0, 62.5, 63.0)):
     folder.mkdir(parents=True)
     frequency = np.logspace(1, 9, 321)
     gain = LOOP_T0 / (1 + 1j * frequency / LOOP_POLE)
-    write_rows(folder / "loop_0.9.txt", ("frequency", "loop_gain", "loop_gain"), zip(frequency, gain.real, gain.imag))
+    write_rows(folder / "loop_0.9.txt", ("frequency", "loop_re", "loop_im"), zip(frequency, gain.real, gain.imag))
     crossover = LOOP_POLE * math.sqrt(LOOP_T0**2 - 1) / 1e6
     text = "".join(f"crossover           =  {crossover * 1e6:e}\npm_deg = {value:.10e}\ncrossover_mhz = {crossover:.10e}\n" for value in pm)
     (folder / log).write_text("Doing analysis at TEMP = 27.000000\n" + text)
