@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import sys
 from pathlib import Path
 
 import gdstk
@@ -216,20 +217,34 @@ class Fingers:
             drawing.rect("met1", x - 0.14, min(y, self.y0 + 0.02), x + 0.14, max(y, self.y1 - 0.02))
 
 
+BLOCKS = ("gs_input_stage", "gs_output_stage", "gs_compensation")
+
+
 def read_sizes(folder):
     """{instance: {w, l}} from the three blocks of the core."""
+    if not folder.is_dir():
+        raise SystemExit(f"gs_core: no folder {folder} for the block netlists")
     sizes = {}
-    for name in ("gs_input_stage", "gs_output_stage", "gs_compensation"):
-        text = (folder / f"{name}.spice").read_text()
+    for name in BLOCKS:
+        path = folder / f"{name}.spice"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise SystemExit(f"gs_core: cannot read {path} ({error.strerror})") from None
         for line in text.splitlines():
             if line[:1] not in ("X", "x"):
                 continue
             values = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line))
+            if "w" not in values or "l" not in values:
+                raise SystemExit(f"gs_core: {path}: {line.split()[0]} has no numeric w and l")
             sizes[line.split()[0].upper()] = {key: float(values[key]) for key in ("w", "l")}
     return sizes
 
 
 def one_size(sizes, names):
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise SystemExit(f"gs_core: no device {', '.join(missing)} in {', '.join(BLOCKS)}")
     found = {(sizes[name]["w"], sizes[name]["l"]) for name in names}
     if len(found) != 1:
         raise SystemExit(f"fingers {' '.join(names)} differ in size: {sorted(found)}")
@@ -455,11 +470,12 @@ def draw(sizes):
     return d
 
 
-def main():
+def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default="cells", type=Path, help="folder of the block netlists")
     parser.add_argument("--out", default="build/gds/gs_core.gds", type=Path)
-    args = parser.parse_args()
+    parser.add_argument("--budget", default=BUDGET_UM2, type=float, help="area budget in um2")
+    args = parser.parse_args(arguments)
 
     drawing = draw(read_sizes(args.cells))
     library = gdstk.Library("gs_core", unit=1e-6, precision=1e-9)
@@ -469,11 +485,17 @@ def main():
 
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     area = (x1 - x0) * (y1 - y0)
-    verdict = "within" if area <= BUDGET_UM2 else "OVER"
+    verdict = "within" if area <= args.budget else "OVER"
     print(f"gs_core: {x1 - x0:.2f} x {y1 - y0:.2f} um = {area:.0f} um2, "
-          f"{verdict} the {BUDGET_UM2:.0f} um2 budget ({100 * area / BUDGET_UM2:.0f}%)")
+          f"{verdict} the {args.budget:.0f} um2 budget ({100 * area / args.budget:.0f}%)")
     print(f"wrote {args.out}")
+
+    # the drawing is kept for inspection, but the build fails
+    if area > args.budget:
+        print(f"gs_core: {area:.0f} um2 is over the {args.budget:.0f} um2 budget", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
