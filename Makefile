@@ -1,18 +1,22 @@
 PYTHON ?= python3
 TABLES := build/tables
 SIZES := build/sizing/sizes.json
+GDS := build/gds/gs_core.gds
+CORE_CELLS := cells/gs_input_stage.spice cells/gs_output_stage.spice cells/gs_compensation.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function supply pd_current wakeup settle thd loop loop_schematic noise offset
+BENCHES := function supply pd_current wakeup settle thd gain_change loop loop_schematic noise offset
+GAIN_BENCHES := function pd_current settle thd loop loop_schematic noise
 
 .PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves datasheet records
 
+# a target whose recipe fails leaves no file behind, so a layout over its budget is drawn again
+.DELETE_ON_ERROR:
+
 all: size figures
 
-tables: $(TABLES)/.done
-
-$(TABLES)/.done: sizing/tables.py
-	$(PYTHON) -m sizing.tables --out $(TABLES)
-	touch $@
+# rebuilt when the stamp in build/tables no longer matches the table files or sizing/tables.py
+tables:
+	$(PYTHON) -m sizing.tables --out $(TABLES) --if-stale
 
 size: tables
 	$(PYTHON) -m sizing --tables $(TABLES) --out $(SIZES)
@@ -25,10 +29,13 @@ oppoint:
 sizer-table: size
 	$(PYTHON) benches/sizer_table.py --out build/sizer_table --table doc/sizer_table.rst
 
-# typical-corner figures of the schematic, one bench at a time
-figures:
+# typical-corner figures, one bench at a time, with gs_core from its layout, then at gain -1
+figures: $(GDS)
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/giant_swing.toml $$bench --corner tt || exit 1; \
+	done
+	@for bench in $(GAIN_BENCHES); do \
+		signoff sim signoff/giant_swing.toml $$bench --corner tt --at gain=1 || exit 1; \
 	done
 
 test: unit signoff
@@ -45,10 +52,13 @@ signoff: layout
 	done
 
 layout:
-	$(PYTHON) layout/gs_core.py --cells cells --out build/gds/gs_core.gds
+	$(PYTHON) layout/gs_core.py --cells cells --out $(GDS)
+
+$(GDS): layout/gs_core.py $(CORE_CELLS)
+	$(PYTHON) layout/gs_core.py --cells cells --out $@
 
 layout-png: layout
-	$(PYTHON) layout/view.py build/gds/gs_core.gds doc/gs_core_layout.png
+	$(PYTHON) layout/view.py $(GDS) doc/gs_core_layout.png
 
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings:

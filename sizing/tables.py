@@ -1,11 +1,12 @@
 import argparse
+import hashlib
 import json
 import os
 import subprocess
 import sys
 import tempfile
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,17 @@ NOISE_FREQUENCIES = (10.0, 100.0, 1e7)
 RESISTORS = ((1.41, 4.0), (1.41, 12.0), (0.69, 4.0))
 CAPACITORS = ((10.0, 10.0), (30.0, 30.0))
 
+# mid-rail lvt transmission gates of gs_feedback, (nfet w, l), (pfet w, l) in um: the tap
+# switches SG2 and SG3, which the input short matches, and the shunt switch
+SWITCHES = {
+    "tap": ((4.0, 0.5), (8.0, 0.35)),
+    "shunt": ((2.0, 0.5), (4.0, 0.35)),
+}
+SWITCH_LEVEL = 0.9
+SWITCH_SUPPLY = 1.8
+SWITCH_STEP = 1e-3
+DIFFUSION = 0.29
+
 BUILD_HINT = "build them with `python3 -m sizing.tables --out build/tables` (or `make tables`)"
 
 
@@ -69,6 +81,45 @@ def table_path(folder, corner, device):
 
 def extras_path(folder):
     return Path(folder) / "extras.json"
+
+
+def stamp_path(folder):
+    return Path(folder) / "stamp.json"
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def expected_files(corners, folder):
+    return [table_path(folder, corner, device) for corner in corners for device in DEVICES] + [extras_path(folder)]
+
+
+def write_stamp(corners, folder):
+    files = {path.name: digest(path) for path in expected_files(corners, folder)}
+    stamp = {"script": digest(__file__), "corners": list(corners), "files": files}
+    stamp_path(folder).write_text(json.dumps(stamp, indent=1) + "\n")
+
+
+def stale(corners, folder):
+    """Why the tables in folder must be rebuilt for these corners, or None when the stamp matches every file."""
+    path = stamp_path(folder)
+    try:
+        stamp = json.loads(path.read_text())
+        files, script, stamped = stamp["files"], stamp["script"], stamp["corners"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return f"{path} is missing or unreadable"
+    if script != digest(__file__):
+        return "sizing/tables.py changed since the tables were built"
+    missing = [corner for corner in corners if corner not in stamped]
+    if missing:
+        return f"no tables for {', '.join(missing)}"
+    for table in expected_files(corners, folder):
+        if not table.exists():
+            return f"{table} is missing"
+        if files.get(table.name) != digest(table):
+            return f"{table} differs from the one that was built"
+    return None
 
 
 def model_name(device):
@@ -172,6 +223,32 @@ def noise_bias(folder, device):
     return float(np.interp(np.log(NOISE_CURRENT_DENSITY), curve, table["vgs"]))
 
 
+def junctions(width):
+    area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
+def switch_lines(kind, geometry):
+    """One gate on with a small drop across it, one off and one on with both ends driven."""
+    (nwidth, nlength), (pwidth, plength) = geometry
+    level, supply = SWITCH_LEVEL, SWITCH_SUPPLY
+    lines = [
+        f"vra_{kind} ra_{kind} 0 {level + SWITCH_STEP / 2}",
+        f"vrb_{kind} rb_{kind} 0 {level - SWITCH_STEP / 2}",
+        f"vca_{kind} ca_{kind} 0 dc {level} ac 1",
+        f"vcb_{kind} cb_{kind} 0 {level}",
+        f"vct_{kind} ct_{kind} 0 dc {level} ac 1",
+    ]
+    # resistance, off, tied
+    for label, (a, b), on in (("r", ("ra", "rb"), True), ("c", ("ca", "cb"), False), ("t", ("ct", "ct"), True)):
+        ngate, pgate = ("hi", "0") if on else ("0", "hi")
+        lines += [
+            f"xn{label}_{kind} {a}_{kind} {ngate} {b}_{kind} 0 {model_name('nfet_01v8_lvt')} w={nwidth} l={nlength} {junctions(nwidth)}",
+            f"xp{label}_{kind} {a}_{kind} {pgate} {b}_{kind} hi {model_name('pfet_01v8_lvt')} w={pwidth} l={plength} {junctions(pwidth)}",
+        ]
+    return lines
+
+
 def extras_deck(biases):
     lines = ["noise fits and passive calibration", library_line("tt"), ".option temp=27"]
     for index, device in enumerate(DEVICES):
@@ -186,6 +263,9 @@ def extras_deck(biases):
         lines += [f"vr{index} r{index} 0 1", f"xr{index} r{index} 0 0 sky130_fd_pr__res_high_po w={width} l={length}"]
     for index, (width, length) in enumerate(CAPACITORS):
         lines += [f"vc{index} c{index} 0 dc 0 ac 1", f"xc{index} c{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}"]
+    lines.append(f"vhi hi 0 {SWITCH_SUPPLY}")
+    for kind, geometry in SWITCHES.items():
+        lines += switch_lines(kind, geometry)
 
     start, stop = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
     lines += [".control", "set num_threads=1", "op"]
@@ -195,9 +275,14 @@ def extras_deck(biases):
         lines.append(f"echo gm{index} $&gm{index}")
     for index in range(len(RESISTORS)):
         lines += [f"let res{index} = -1/i(vr{index})", f"echo res{index} $&res{index}"]
+    for kind in SWITCHES:
+        lines += [f"let ron_{kind} = {SWITCH_STEP}/(-i(vra_{kind}))", f"echo ron_{kind} $&ron_{kind}"]
     lines += ["ac lin 1 1e6 1e6"]
     for index in range(len(CAPACITORS)):
         lines += [f"let cap{index} = -imag(i(vc{index}))/(2*pi*1e6)", f"echo cap{index} $&cap{index}"]
+    for kind in SWITCHES:
+        for label in ("ca", "ct"):
+            lines += [f"let {label}_{kind} = -imag(i(v{label}_{kind}))/(2*pi*1e6)", f"echo {label}_{kind} $&{label}_{kind}"]
     plot = 1
     for index in range(len(DEVICES)):
         lines += [f"noise v(o{index}) vg{index} dec 1 {start:g} {stop:g}", f"setplot noise{plot}"]
@@ -265,10 +350,18 @@ def extras(folder):
 
     resistances = [values[f"res{index}"] for index in range(len(RESISTORS))]
     capacitances = [values[f"cap{index}"] * 1e15 for index in range(len(CAPACITORS))]
+    # the on gate's channel and junctions split evenly between its two ends
+    switches = {}
+    for kind in SWITCHES:
+        keys = [f"ron_{kind}", f"ca_{kind}", f"ct_{kind}"]
+        if any(key not in values for key in keys):
+            raise RuntimeError(f"switch run for {kind} printed no result")
+        switches[kind] = {"resistance": values[keys[0]], "off": values[keys[1]], "on": values[keys[2]] / 2}
     result = {
         "noise": noise,
         "res_high_po": fit_resistor(resistances),
         "cap_mim_m3_1": fit_capacitor(capacitances),
+        "switch": switches,
     }
     extras_path(folder).write_text(json.dumps(result, indent=2) + "\n")
     return str(extras_path(folder))
@@ -277,10 +370,21 @@ def extras(folder):
 def build(corners, folder, workers=4):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    stamp_path(folder).unlink(missing_ok=True)
     jobs = [(device, corner, str(folder)) for corner in corners for device in DEVICES]
-    with ProcessPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
-        written = list(pool.map(sweep, jobs))
+    workers = max(1, min(workers, len(jobs)))
+    print(f"sweeping {len(jobs)} device tables on {workers} workers", flush=True)
+    start = time.monotonic()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(sweep, job): job for job in jobs}
+        for done, future in enumerate(as_completed(futures), 1):
+            device, corner, _ = futures[future]
+            future.result()
+            print(f"  {done:2d}/{len(jobs)}  {corner} {device}  ({time.monotonic() - start:.0f} s)", flush=True)
+    written = [str(table_path(folder, corner, device)) for corner in corners for device in DEVICES]
+    print("noise and passive fits", flush=True)
     written.append(extras(folder))
+    write_stamp(corners, folder)
     return written
 
 
@@ -289,15 +393,21 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--if-stale", action="store_true", help="rebuild only when the stamp does not match the tables")
     arguments = parser.parse_args(argv)
     corners = arguments.corner or list(SIZING_CORNERS)
     if "tt" not in corners:
         corners.insert(0, "tt")
 
+    if arguments.if_stale:
+        reason = stale(corners, arguments.out)
+        if reason is None:
+            print(f"{arguments.out}: tables match their stamp, nothing to build")
+            return 0
+        print(f"{arguments.out}: rebuilding, {reason}")
+
     start = time.monotonic()
     written = build(corners, arguments.out, arguments.jobs)
-    for path in written:
-        print(path)
     print(f"{len(written)} tables in {time.monotonic() - start:.1f} s")
     return 0
 
