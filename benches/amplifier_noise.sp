@@ -14,11 +14,12 @@ LSERVO vout inn 1g
 CSERVO inn vcm 1
 
 * feedback network as OUT's load, Rf + Rin to VIN, its INN end left to the divider
-XFEEDBACK vin divider vout vcm park parkb vdd vss gs_feedback
+XFEEDBACK vin divider vout vcm gain park parkb vdd vss gs_feedback
 
 * stimulus
 VIN vin_src 0 0.9
 VPD pd_src 0 0
+VGAIN gain_src 0 {vdd * (2 - gain)}
 VTRACK track_src 0 {vdd}
 VTRACKB trackb_src 0 0
 

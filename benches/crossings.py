@@ -27,7 +27,11 @@ CROSSINGS = (
     ("ff_1v98_85c_phigh", "ff", 1.98, 85, "high"),
 )
 
-BENCHES = ("supply", "pd_current", "function", "loop", "loop_schematic", "wakeup", "settle", "noise", "thd")
+BENCHES = ("supply", "pd_current", "function", "loop", "loop_schematic", "wakeup", "settle", "noise", "thd", "gain_change")
+
+# gain magnitudes; the wakeup and gain_change benches wake and toggle in both settings themselves
+GAINS = (2, 1)
+ONE_SETTING = ("supply", "wakeup", "gain_change")
 
 
 def configuration(folder):
@@ -42,28 +46,31 @@ def configuration(folder):
     return path
 
 
-def limits():
-    """Binding rows that hold at every corner: row name -> (min, max)."""
+def limits(gain=2):
+    """Binding rows that hold at every corner at one gain setting: row name -> (min, max)."""
     rows = {}
     for path in (ROOT / "signoff/giant_swing.limits.toml", ROOT / CONFIG):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
-            if not spec.get("stretch") and "corners" not in spec:
+            if spec.get("stretch") or "corners" in spec:
+                continue
+            if spec.get("at", {}).get("gain", 2) == gain:
                 rows[spec["name"]] = (spec.get("min"), spec.get("max"))
     return rows
 
 
 def run(job):
-    config, bench, corner, folder = job
-    out = folder / "runs" / f"{bench}_{corner}"
-    result = subprocess.run(
-        ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=1800,
-    )
+    config, bench, corner, gain, folder = job
+    suffix = "" if gain == 2 else f"_g{gain}"
+    out = folder / "runs" / f"{bench}_{corner}{suffix}"
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
+    if gain != 2:
+        command += ["--at", f"gain={gain}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     values = out / "spec" / "values.csv"
     if result.returncode != 0 or not values.exists():
-        return bench, corner, None, (result.stdout + result.stderr).strip().splitlines()[-1:]
+        return bench + suffix, corner, None, (result.stdout + result.stderr).strip().splitlines()[-1:]
     with values.open() as handle:
-        return bench, corner, list(csv.DictReader(handle)), []
+        return bench + suffix, corner, list(csv.DictReader(handle)), []
 
 
 def margin(value, bounds):
@@ -111,12 +118,18 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     config = configuration(folder)
     corners = arguments.corner or [crossing[0] for crossing in CROSSINGS]
-    jobs = [(config, bench, corner, folder) for corner in corners for bench in arguments.bench or BENCHES]
+    jobs = [(config, bench, corner, gain, folder) for corner in corners for bench in arguments.bench or BENCHES
+            for gain in GAINS if gain == 2 or bench not in ONE_SETTING]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(run, jobs))
 
-    bounds = limits()
-    worst, failed = pick_worst(results, bounds)
+    # a run at gain -1 also reports the gain -2 rows of its bench, which belong to the other runs
+    worst, failed = {}, []
+    for gain in GAINS:
+        picked, broken = pick_worst([result for job, result in zip(jobs, results) if job[3] == gain], limits(gain))
+        worst.update(picked)
+        failed += broken
+    bounds = {**limits(2), **limits(1)}
 
     lines = ["| Row | Crossing | Worst | Unit | Limit | Margin | Netlist |", "|---|---|---|---|---|---|---|"]
     for (name, corner), (value, unit, netlist) in sorted(worst.items()):

@@ -15,9 +15,14 @@ RCM vcm_src vcm 50
 XREF ibias_src vddb vss ibias_source
 VIBIAS ibias_src ibias 0
 
+* gain setting, 2 or 1
+* A row at gain -1 sets gain = 1 for its runs; the decks drive GAIN low for 2 and high for 1.
+.param gain=2
+
 * source impedances
 RVIN vin_src vin 100
 RPD pd_src pd 1k
+RGAIN gain_src gain 1k
 RTRACK track_src track 1k
 RTRACKB trackb_src trackb 1k
 

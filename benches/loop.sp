@@ -7,13 +7,15 @@ giant_swing loop: return ratio at VOUT by voltage and current injection
 * macro wired as in giant_swing, with VOUT split into the driven side and the loaded side
 XBIAS ibias pd park parkb vbn vdd vss gs_bias
 XCORE vcm inn drive vbn park parkb vdd vss gs_core
-XFEEDBACK vin inn vout vcm park parkb vdd vss gs_feedback
+XFEEDBACK vin inn vout vcm gain park parkb vdd vss gs_feedback
 VINJ vout drive dc 0 ac 1
 IINJ 0 drive dc 0 ac 0
 
 * stimulus
 VIN vin_src 0 0.9
+VGAINVALUE gain_value 0 {gain}
 VPD pd_src 0 0
+VGAIN gain_src 0 {vdd * (2 - gain)}
 VTRACK track_src 0 {vdd}
 VTRACKB trackb_src 0 0
 
@@ -22,9 +24,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* VIN of 1.1, 0.9 and 0.7 V puts VOUT at 0.5, 0.9 and 1.3 V
+* VIN of 1.1, 0.9 and 0.7 V at gain -2 (1.3, 0.9 and 0.5 V at gain -1) puts VOUT at 0.5, 0.9
+* and 1.3 V; each level keeps its gain -2 name in the files it writes
+set gain_read = "$&@vgainvalue[dc]"
 foreach level 1.1 0.9 0.7
-  alter VIN dc = $level
+  let vin_level = 0.9 + ($level - 0.9) * 2 / $gain_read
+  alter VIN dc = $&vin_level
 
   alter @VINJ[acmag] = 1
   alter @IINJ[acmag] = 0

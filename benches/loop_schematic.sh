@@ -13,6 +13,13 @@ deck=$SIGNOFF_DIR/loop_schematic.sp
         | sed -e "s|^\.include \(.*\)|.include $root/benches/\1|" \
               -e "s|^\(XCORE .*\) gs_core$|\1 gs_core_schematic|"
 } > "$deck"
+
+# the fixture's default gain follows the header, and the last .param wins, so a run's own
+# gain is stated again ahead of .end
+run_gain=$(grep -E '^\.param gain=' "$SIGNOFF_HEADER" || true)
+if [ -n "$run_gain" ]; then
+    sed -i "s|^\.end\$|$run_gain\n.end|" "$deck"
+fi
 if ! grep -q ' gs_core_schematic$' "$deck"; then
     echo "loop_schematic: no gs_core instance found in benches/loop.sp" >&2
     exit 1

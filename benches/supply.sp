@@ -1,10 +1,11 @@
 giant_swing supply: active current drawn from VDD and IBIAS
 .include fixture.spice
-XDUT vin vcm pd ibias vout vdd vss giant_swing
+XDUT vin vcm pd gain ibias vout vdd vss giant_swing
 
 * stimulus
 VIN vin_src 0 0.9
 VPD pd_src 0 0
+VGAIN gain_src 0 {vdd * (2 - gain)}
 VTRACK track_src 0 {vdd}
 VTRACKB trackb_src 0 0
 

@@ -1,10 +1,11 @@
 giant_swing thd: 10 kHz sine, 0.8 Vpp on the sampling capacitor
 .include fixture.spice
-XDUT vin vcm pd ibias vout vdd vss giant_swing
+XDUT vin vcm pd gain ibias vout vdd vss giant_swing
 
 * stimulus
-VIN vin_src 0 SIN(0.9 0.2 10k)
+VIN vin_src 0 SIN(0.9 {0.4 / gain} 10k)
 VPD pd_src 0 0
+VGAIN gain_src 0 {vdd * (2 - gain)}
 VTRACK track_src 0 {vdd}
 VTRACKB trackb_src 0 0
 

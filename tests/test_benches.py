@@ -36,9 +36,21 @@ def figure(output, name):
     return float(values[0])
 
 
-@pytest.mark.parametrize("bench, name", [("supply", "idd_ua"), ("pd_current", "idd_pd_ua")])
-def test_supply_bench_reads_known_load(tmp_path, bench, name):
+def all_figures(output, name):
+    return [float(value) for value in re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)]
+
+
+@pytest.mark.parametrize("bench, name, count", [("supply", "idd_ua", 1), ("pd_current", "idd_pd_ua", 3)])
+def test_supply_bench_reads_known_load(tmp_path, bench, name, count):
     output = run_bench(tmp_path, bench, ROOT / "tests/cases/supply_resistor_load.spice")
 
     # 100 uA through 18 kOhm plus the mirror's 10 uA, drawn and so positive
-    assert figure(output, name) == pytest.approx(110.0, abs=1.0)
+    assert all_figures(output, name) == pytest.approx([110.0] * count, abs=1.0)
+
+
+def test_pd_current_reads_the_vin_pin(tmp_path):
+    output = run_bench(tmp_path, "pd_current", ROOT / "tests/cases/supply_resistor_load.spice")
+
+    # 60 kOhm from VIN to VCM: 0.2 V either way at gain -2, nothing with VIN at VCM
+    assert all_figures(output, "pd_vin_ua") == pytest.approx([0.2 / 60e3 * 1e6] * 2, rel=0.01)
+    assert all_figures(output, "pd_vin_mid_ua") == pytest.approx([0.0], abs=1e-3)

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from measure import thd, waveform, worst
+from measure.gain_change import windows
 from measure.common import MeasureError, spice_number
 from measure.settle import settling, worst_by_direction
 from measure.wakeup import excursion
@@ -285,6 +286,65 @@ def test_wakeup_arguments_are_checked(tmp_path, change, message):
     assert result.returncode != 0 and message in result.stderr and result.stdout == ""
 
 
+# gain change
+
+def gain_edge(time, values, edge, start, final, overshoot, tau):
+    """From start to final at edge, held overshoot beyond final for HOLD, then an exponential."""
+    held = final + math.copysign(overshoot, final - start)
+    values[time > edge + 1e-10] = held
+    late = time >= edge + HOLD
+    values[late] = final + (held - final) * np.exp(-(time[late] - edge - HOLD) / tau)
+    return HOLD + tau * math.log(overshoot / 1e-3) if overshoot > 1e-3 else None
+
+
+def gain_change_record(path, first, second, bump, tau=60e-9):
+    """Active edges at 1 us (1.3 to 1.1 V) and 3 us (back), parked from 4.5 us with a bump at 5 us."""
+    time = grid(7e-6)
+    values = np.full_like(time, 1.3)
+    first_time = gain_edge(time, values, 1e-6, 1.3, 1.1, first, tau)
+    second_time = gain_edge(time, values, 3e-6, 1.1, 1.3, second, tau)
+    values[time > 4.5e-6 + 1e-10] = PARKED
+    pulse = (time > 5e-6 + 1e-10) & (time < 5e-6 + HOLD)
+    values[pulse] = PARKED + bump
+    write_record(path, time, {"v(cap)": values})
+    return first_time, second_time
+
+
+GAIN_CHANGE = ["--column", "v(cap)", "--active", "1u", "3u", "--parked", "5u", "--cut", "4.5u", "--end", "7u", "--stop", "7u"]
+
+
+@pytest.mark.parametrize("first, second", [(20e-3, 8e-3), (8e-3, 20e-3)])
+def test_gain_change_edges(tmp_path, first, second):
+    first_time, second_time = gain_change_record(tmp_path / "gain.txt", first, second, 4e-3)
+    result = cli("gain_change", "gain.txt", *GAIN_CHANGE, folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert listed(result.stdout, "settle_us") == pytest.approx([first_time * 1e6, second_time * 1e6], abs=2e-3)
+    assert listed(result.stdout, "excursion_mv") == pytest.approx([first * 1e3, second * 1e3, 4.0], abs=1e-2)
+
+
+def test_gain_change_windows_run_to_the_next_edge_or_cut():
+    assert windows([3e-6, 1e-6], [5e-6], [4.5e-6], 7e-6) == [
+        (1e-6, 3e-6, True), (3e-6, 4.5e-6, True), (5e-6, 7e-6, False)]
+
+
+@pytest.mark.parametrize("active, parked, cuts, end, message", [
+    ([], [], [], 7e-6, "no GAIN edges"),
+    ([1e-6], [1e-6], [], 7e-6, "must differ"),
+    ([1e-6], [], [1e-6], 7e-6, "must differ"),
+    ([1e-6, 8e-6], [], [], 7e-6, "before the end"),
+])
+def test_gain_change_windows_are_checked(active, parked, cuts, end, message):
+    with pytest.raises(MeasureError, match=message):
+        windows(active, parked, cuts, end)
+
+
+def test_gain_change_without_a_step_is_refused(tmp_path):
+    time = grid(7e-6)
+    write_record(tmp_path / "gain.txt", time, {"v(cap)": np.full_like(time, 1.3)})
+    result = cli("gain_change", "gain.txt", *GAIN_CHANGE, folder=tmp_path)
+    assert result.returncode != 0 and "under 100 mV" in result.stderr and result.stdout == ""
+
+
 # worst of several
 
 @pytest.mark.parametrize("pick, values, expected", [
@@ -378,7 +438,7 @@ def test_line_cut_inside_its_last_number(tmp_path):
     assert result.returncode != 0 and "cut or garbled" in result.stderr and result.stdout == ""
 
 
-@pytest.mark.parametrize("module", ["thd", "settle", "wakeup"])
+@pytest.mark.parametrize("module", ["thd", "settle", "wakeup", "gain_change"])
 def test_command_line_refuses_a_short_record(tmp_path, module):
     (tmp_path / "record.txt").write_text(GOOD)
     arguments = [argument if argument != "2n" else "3n" for argument in COMMANDS[module]]
@@ -400,6 +460,7 @@ COMMANDS = {
     "thd": ["--column", "v(cap)", "--stop", "2n"],
     "settle": ["--column", "v(cap)", "--edges", "1n", "--end", "2n", "--stop", "2n"],
     "wakeup": ["--column", "v(cap)", "--reference", "v(in)", "--release", "1n", "--end", "2n", "--stop", "2n"],
+    "gain_change": ["--column", "v(cap)", "--active", "1n", "--end", "2n", "--stop", "2n"],
 }
 COMMAND_FAILURES = {
     "missing": (None, "no such file"),

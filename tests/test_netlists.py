@@ -73,9 +73,18 @@ def test_review_device_types():
     mirror = {model for name, (model, _) in load.items() if name[:3] in ("XM3", "XM4")}
     assert mirror == {"sky130_fd_pr__pfet_01v8_lvt"}
     assert {model for name, (model, _) in output.items() if name.startswith("XM6")} == {"sky130_fd_pr__pfet_01v8_lvt"}
-    park = instances("gs_feedback")
-    models = {model for name, (model, _) in park.items() if "fet" in model}
-    assert models == {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
+    feedback = instances("gs_feedback")
+    switches = {model for name, (model, _) in feedback.items() if "fet" in model and not name.startswith("XMG")}
+    assert switches == {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
+    inverter = {model for name, (model, _) in feedback.items() if name.startswith("XMG")}
+    assert inverter == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+
+
+def test_string_and_shunt_units_are_equal():
+    feedback = instances("gs_feedback")
+    units = {name: parameters for name, (model, parameters) in feedback.items() if model.endswith("res_high_po")}
+    assert sorted(units) == [f"XU{number}" for number in range(1, 10)]
+    assert len({(parameters["w"], parameters["l"]) for parameters in units.values()}) == 1
 
 
 def test_fingers_match_the_netlist_plan():
