@@ -1,16 +1,16 @@
 * gs_bias
 .subckt gs_bias IBIAS PD PARK PARKB VBN VDD VSS
 
-* bias diode: 10 uA, the mirror unit of the tail and the sink; L = 2.64 past the
-* length where the halo implant flattens gds/ID (sizer, build/sizing/sizes.json)
-XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.065 l=2.64 ad=0.8888 as=0.8888 pd=6.71 ps=6.71
+* bias diode
+* 10 uA, the mirror unit of the tail and the sink. L = 2.635 is past the length where the
+* halo implant flattens gds/ID.
+XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.075 l=2.635 ad=0.8918 as=0.8918 pd=6.73 ps=6.73
 
 * diode switch, open in power-down
-* It closes the diode's gate to its drain instead of carrying the IBIAS current, so it
-* drops nothing, the pin sits at VBN and 9.96 to 10.00 uA reach the diode at every corner
-* and crossing (supply bench, doc/crossings.rst). lvt devices, because at 1.62 V and -40 C an
-* nfet_01v8 with its source near 0.85 V has no overdrive. The pfet is 1 um long, because
-* at 0.35 um it leaks 1.5 uA into the pin in power-down at fs, 1.98 V and 85 C.
+* It closes the diode's gate to its drain and carries none of the IBIAS current, so its
+* resistance drops nothing. lvt devices, because an nfet_01v8 with its source near 0.85 V
+* has no overdrive at 1.62 V and -40 C. The pfet is 1 um long, because a short one leaks
+* into the pin in power-down with the fast pfet at 1.98 V and 85 C.
 XMSN IBIAS BIASON VBN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSP IBIAS BIASOFF VBN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -37,7 +37,9 @@ XMBN2 Y1 PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 p
 XMOP BIASOFF BIASON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMON BIASOFF BIASON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* release timer: precharged in power-down, discharged by a bias mirror once the bias is up
+* release timer
+* Precharged in power-down and discharged by a long bias mirror once the bias is up. About
+* 1 pF, so the release follows the bias settling by well over its 30 ns.
 XMTP T BIASON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -1,27 +1,29 @@
-* gs_input_stage: nfet_01v8_lvt pair, pfet_01v8_lvt mirror load, nfet_01v8 tail.
-* Sizes are the sizer's (python3 -m sizing, build/sizing/sizes.json) on the 5 nm grid.
+* gs_input_stage
 .subckt gs_input_stage INP INN N1 VBN PARK PARKB VDD VSS
 
-* pair: gm1 = 170 uS at 10 uA a side sets 20 nV/rtHz white; L = 2.46 for 41 dB first-stage
-* gain; two fingers a side for a common-centroid quad. INN drives the diode side, so the
-* loop through the inverting resistors closes with negative feedback.
-XM1A N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
-XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
-XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
-XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=11.16 l=2.46 ad=3.2364 as=3.2364 pd=22.9 ps=22.9
+* input pair
+* gm1 = 170 uS at 10 uA a side for 20 nV/rtHz white, and the length for 41 dB of first-stage
+* gain. Two fingers a side for a common-centroid quad. INN drives the diode side, so the loop
+* through the inverting string closes with negative feedback.
+XM1A N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
+XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
+XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
+XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
 
-* mirror load: long (3.495) for low gds and a 5.4 kHz flicker corner; two fingers a side for the
-* common-centroid row; its VSG is the balance reference for M6 (lvt keeps N1 high enough for
-* the pair at 1.62 V and -40 C)
-XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
-XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
-XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
-XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.555 l=3.495 ad=4.8009 as=4.8009 pd=33.69 ps=33.69
+* mirror load
+* Long for low gds and a flicker corner near 5 kHz, two fingers a side for the common-centroid
+* row. Its VSG is the balance reference for M6, and lvt keeps N1 high enough for the pair at
+* 1.62 V and -40 C.
+XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
+XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
+XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
+XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
 
-* tail: 20 uA, about twice the bias diode's W at its length; vdsat plus VGS1 leaves 50 mV
-* of margin under VCM at 1.62 V and 85 C with the slow nfet (fs), its thinnest corner
-XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.175 l=2.64 ad=0.9207 as=0.9207 pd=6.93 ps=6.93
-XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.175 l=2.64 ad=0.9207 as=0.9207 pd=6.93 ps=6.93
+* tail
+* 20 uA, about twice the bias diode's width at its length. Its vdsat plus VGS1 keeps 50 mV
+* under VCM at 1.62 V and 85 C with the slow nfet, its thinnest corner.
+XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.185 l=2.635 ad=0.9237 as=0.9237 pd=6.95 ps=6.95
+XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.185 l=2.635 ad=0.9237 as=0.9237 pd=6.95 ps=6.95
 
 * first-stage short, on until the release
 * It ties N1 to the mirror's diode while the amplifier wakes, so M6 follows the tail

@@ -54,13 +54,16 @@ class Spec:
     gain_db: float = 70.0
     ugf: float = 10e6
     slew: float = 8e6
-    phase_margin: float = 65.0
+    phase_margin: float = 70.0
     beta: float = 1.0 / 3.0
     load_capacitance: float = 2.3e-12
     load_resistance: float = 60.1e3
     feedback_resistance: float = 40e3
-    source_resistance: float = 20e3 * 40e3 / 60e3
+    string_unit: float = 10e3
     inn_wire: float = 20e-15
+    tap_wire: float = 5e-15
+    # side of the square lead MIM across Rf, um
+    lead_side: float = 7.0
     n1_wire: float = 15e-15
     vbn_wire: float = 20e-15
     vbn_charge: float = 50e-9
@@ -122,6 +125,76 @@ NOMINAL = {
     "W6": 100e-6, "L6": 1.3e-6, "W7": 25e-6, "L7": 3e-6, "WB": 2.5e-6, "LB": 3e-6,
     "Cc": 1.2e-12, "Rz": 2e3, "I5": 20e-6, "I7": 100e-6,
 }
+
+
+@dataclass(frozen=True)
+class Setting:
+    """String units from VIN to the tap and from the tap to OUT, and shunt units to VCM."""
+
+    name: str
+    input_units: int
+    feedback_units: int
+    shunt_units: int = 0
+
+
+SETTINGS = (Setting("gain2", 2, 4), Setting("gain1", 3, 3, 3))
+
+
+@dataclass(frozen=True)
+class InnNetwork:
+    """What loads INN: the tap's Thevenin resistance, the tap switch, Rf and the capacitors."""
+
+    source: float
+    switch: float
+    feedback: float
+    tap: float
+    inn: float
+    lead: float
+
+    def pole(self, pair):
+        """Open-circuit time constant of the tap and INN with OUT grounded, pair gate added to INN."""
+        inn = self.inn + pair + self.lead
+        return self.source * (self.tap + inn) + self.switch * inn
+
+    def zero(self):
+        return self.feedback * self.lead * (1 + self.switch / self.source)
+
+    def beta(self, s, pair):
+        """V(INN) / V(OUT) of the two nodes, the tap and INN."""
+        tap = 1 / self.source + 1 / self.switch + s * self.tap
+        inn = 1 / self.switch + s * (self.inn + pair + self.lead)
+        return (tap * s * self.lead + 1 / (self.switch * self.feedback)) / (tap * inn - 1 / self.switch**2)
+
+
+def lead_capacitance(spec, extras):
+    capacitor = extras["cap_mim_m3_1"]
+    return (capacitor["area"] * spec.lead_side**2 + 4 * capacitor["perimeter"] * spec.lead_side) * 1e-15
+
+
+def inn_network(spec, setting, extras):
+    unit = spec.string_unit
+    switch = extras["switch"]
+    conductance = 1 / (setting.input_units * unit) + 1 / (setting.feedback_units * unit)
+    tap = switch["tap"]["on"] + spec.tap_wire
+    if setting.shunt_units:
+        conductance += 1 / (setting.shunt_units * unit + switch["shunt"]["resistance"])
+        tap += switch["shunt"]["on"]
+    # the selected tap switch, and the other one and the input short, both open
+    inn = spec.inn_wire + switch["tap"]["on"] + 2 * switch["tap"]["off"]
+    return InnNetwork(
+        source=1 / conductance,
+        switch=switch["tap"]["resistance"],
+        feedback=setting.feedback_units * unit,
+        tap=tap,
+        inn=inn,
+        lead=lead_capacitance(spec, extras),
+    )
+
+
+def pair_gate(cgg):
+    """INN's share of the pair's gate: INP is at AC ground and the tail follows half of INN,
+    so cgs charges through half the swing."""
+    return cgg / 2
 
 
 def make_variables():
@@ -295,8 +368,8 @@ def device_monomials(variables, point, corner, spec):
     return result
 
 
-def loop_terms(devices, symbol, spec):
-    """Crossover over each of the three poles, as posynomials."""
+def loop_terms(devices, symbol, spec, network):
+    """Crossover over each pole as posynomials, and over the lead zero as a monomial."""
     gm1, gm6 = devices["M1"]["gm"], devices["M6"]["gm"]
     cc, rz = symbol["Cc"], symbol["Rz"]
     crossover = spec.beta * gm1 / cc
@@ -304,8 +377,20 @@ def loop_terms(devices, symbol, spec):
     c2 = spec.load_capacitance
     second = crossover * (c1 * c2 / cc + c1 + c2) / gm6
     nulling = crossover * rz * c1
-    inn = crossover * spec.source_resistance * (devices["M1"]["cgg"] + spec.inn_wire)
-    return crossover, second, nulling, inn
+    inn = crossover * network.pole(devices["M1"]["cgg"])
+    lead = crossover * network.zero()
+    return crossover, second, nulling, inn, lead
+
+
+def margin_tangent(spec, crossover, lead, centre):
+    """tan(90 - PM + the lead's phase) as a monomial in the crossover about the centre.
+
+    The lead zero's phase cannot enter a posynomial, so it widens the target angle; its slope
+    in the crossover is kept, so a pass sees the lead fall as the crossover falls."""
+    ratio = lead.value(centre)
+    angle = math.radians(90.0 - spec.phase_margin) + math.atan(ratio)
+    slope = ratio / (1 + ratio * ratio) / (math.sin(angle) * math.cos(angle))
+    return Monomial.constant(math.tan(angle)) * (crossover / crossover.value(centre)) ** slope
 
 
 def build_problem(variables, point, spec, tables):
@@ -356,13 +441,16 @@ def build_problem(variables, point, spec, tables):
     problem.at_most_one("output_current", spec.output_floor / symbol["I7"])
     problem.at_most_one("tail_current", spec.tail_floor / symbol["I5"])
 
-    # phase margin, three poles, dropping the cubic term keeps it conservative
-    crossover, second_pole, nulling, inn = loop_terms(typical, symbol, spec)
-    tangent = math.tan(math.radians(90.0 - spec.phase_margin))
-    problem.at_most_one(
-        "phase_margin",
-        (second_pole + nulling + inn) / tangent + second_pole * nulling + nulling * inn + inn * second_pole,
-    )
+    # phase margin in each gain setting, three poles and the lead zero; dropping the cubic
+    # term and the nulling resistor's zero keeps it conservative
+    for setting in SETTINGS:
+        network = inn_network(spec, setting, tables.extras)
+        crossover, second_pole, nulling, inn, lead = loop_terms(typical, symbol, spec, network)
+        tangent = margin_tangent(spec, crossover, lead, centre)
+        problem.at_most_one(
+            f"phase_margin {setting.name}",
+            (second_pole + nulling + inn) / tangent + second_pole * nulling + nulling * inn + inn * second_pole,
+        )
     problem.at_most_one("second_pole", spec.second_pole_ratio * crossover * spec.load_capacitance / gm6)
 
     # white noise of the pair and the mirror, flicker against the pair alone
@@ -570,13 +658,32 @@ def predict(tables, point, spec):
     c1 = cgg["M6"] + spec.n1_wire
     c2 = spec.load_capacitance
     poles = {
+        "dominant": 1 / (cc * gm["M6"] / (gds["M1"] + gds["M3"]) / (gds["M6"] + gds["M7"] + 1 / spec.load_resistance)),
         "second": gm["M6"] * cc / (c1 * c2 + cc * (c1 + c2)),
         "nulling": 1 / (rz * c1),
-        "inn": 1 / (spec.source_resistance * (cgg["M1"] + spec.inn_wire)),
+        # the mirror's diode node, with the gates of both mirror devices; its zero sits an
+        # octave above, where the half of the signal that skips the mirror arrives
+        "mirror": gm["M3"] / (2 * cgg["M3"]),
     }
     zero = 1 / (cc * (rz - 1 / gm["M6"]))
-    phase = 90.0 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles.values())
-    phase += math.degrees(math.atan(crossover / zero))
+    pair = pair_gate(cgg["M1"])
+
+    def loop_gain(frequency, network):
+        s = 2j * math.pi * frequency
+        amplifier = first * second * (1 + s / zero) * (1 + s / (2 * poles["mirror"]))
+        for pole in poles.values():
+            amplifier = amplifier / (1 + s / pole)
+        return amplifier * network.beta(s, pair)
+
+    margins = {}
+    for setting in SETTINGS:
+        network = inn_network(spec, setting, tables.extras)
+        frequency = np.logspace(4, 9, 2001)
+        gain = loop_gain(frequency, network)
+        index = int(np.argmax(np.abs(gain) < 1))
+        found = brentq(lambda logf: abs(loop_gain(math.exp(logf), network)) - 1, math.log(frequency[index - 1]), math.log(frequency[index]))
+        phase = np.unwrap(np.angle(loop_gain(np.append(frequency[:index], math.exp(found)), network)))
+        margins[setting.name] = (math.exp(found), 180 + math.degrees(phase[-1]), 1 / network.pole(pair), 1 / network.zero())
 
     kt = BOLTZMANN * spec.temperature
     noise = tables.extras["noise"]
@@ -600,10 +707,17 @@ def predict(tables, point, spec):
         "second_stage_db": 20 * math.log10(second),
         "ugf_hz": gm["M1"] / (2 * math.pi * cc),
         "crossover_hz": crossover / (2 * math.pi),
-        "phase_margin_deg": phase,
+        "phase_margin_deg": margins["gain2"][1],
+        "phase_margin_gain1_deg": margins["gain1"][1],
+        "loop_crossover_hz": margins["gain2"][0],
+        "loop_crossover_gain1_hz": margins["gain1"][0],
         "second_pole_hz": poles["second"] / (2 * math.pi),
         "nulling_pole_hz": poles["nulling"] / (2 * math.pi),
-        "inn_pole_hz": poles["inn"] / (2 * math.pi),
+        "mirror_pole_hz": poles["mirror"] / (2 * math.pi),
+        "inn_pole_hz": margins["gain2"][2] / (2 * math.pi),
+        "inn_pole_gain1_hz": margins["gain1"][2] / (2 * math.pi),
+        "lead_zero_hz": margins["gain2"][3] / (2 * math.pi),
+        "lead_zero_gain1_hz": margins["gain1"][3] / (2 * math.pi),
         "zero_hz": zero / (2 * math.pi),
         "slew_v_per_us": sizes["I5"] / cc * 1e-6,
         "noise_white_nv": math.sqrt(white) * 1e9,
