@@ -1,26 +1,43 @@
 # giant-swing
 
 giant-swing is a power-gated inverting ADC driver for the SAR input of a SKY130
-microcontroller. It amplifies VIN about VCM by −2 and drives the SAR's sampling
-gate and its 2 pF capacitor. A two-stage Miller op-amp with an nfet_01v8_lvt
-input pair closes the loop through res_high_po resistors (Rin 20 kΩ, Rf 40 kΩ).
+microcontroller. It amplifies VIN about VCM by −2, or by −1 with GAIN high, and
+drives the SAR's sampling gate and its 2 pF capacitor. A two-stage Miller op-amp
+with an nfet_01v8_lvt input pair closes the loop through a string of six equal
+res_high_po units. GAIN selects the tap that reaches the inverting input (two
+units from VIN for −2, three for −1), and at −1 a shunt of three more units to
+VCM keeps the feedback factor at 1/3, so one compensation serves both settings.
 The non-inverting input sits at VCM, so the pair sees only the loop error. While
 PD is high the bias is cut off and a transmission gate parks VOUT at VCM. After
 PD falls the output stays parked until a timer that runs on the bias current
 releases it, so VOUT moves straight from VCM to its value.
 
+## Quick start
+
 ```
-            Rin 20k            Rf 40k
- VIN o----/\/\/----+---------/\/\/----------+---------o VOUT --[TG]--||-- 2 pF (SAR, bench side)
-                   | INN                     |
-                   +---|-\   N1       ___    |
-                   |   |  >---+--Rz--|Cc|----+
- VCM o--+----------|---|+/    |              |
-        |          |  input   +---[M6 PMOS CS, M7 NMOS sink]
-        |          |  stage (N1 tied to N1M until release)
-        +--[input short, INN to VCM]         |
-        +--[park TG, OUT to VCM]-------------+
- IBIAS o---[gs_bias: diode, diode switch, VBN clamp, release timer]--- VBN, PARK, PARKB
+python3 -m pip install -r requirements.txt
+make
+make test
+```
+
+QUICKSTART_TIMES
+
+## Circuit
+
+```
+            u1    u2  T2   u3  T3   u4    u5    u6
+ VIN o----/\/\--/\/\--+--/\/\--+--/\/\--/\/\--/\/\--+-----o VOUT --[TG]--||-- 2 pF (SAR, bench side)
+                      |        |                    |
+                   [SG2]    [SG3]--[SSH]--3 units--o VCM   GAIN low: SG2 on, gain -2
+                      |        |                    |      GAIN high: SG3 and SSH on, gain -1
+                      +---+----+---||-- Clead ------+
+                          | INN        N1     ___   |
+                          +---|-\  +--Rz--|Cc|-----+
+ VCM o--+---------------------|+/--+                |
+        |                        [M6 PMOS CS, M7 NMOS sink]
+        +--[input short, INN to VCM]                |
+        +--[park gate, OUT to VCM]------------------+
+ IBIAS o---[gs_bias: diode, diode switch, VBN clamp, PARK gate, release timer]--- VBN, PARK, PARKB
  PD o------'
 ```
 
