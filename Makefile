@@ -5,7 +5,6 @@ GDS := build/gds/gs_core.gds
 CORE_CELLS := cells/gs_input_stage.spice cells/gs_output_stage.spice cells/gs_compensation.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function supply pd_current wakeup settle thd gain_change loop loop_schematic noise offset
-GAIN_BENCHES := function pd_current settle thd loop loop_schematic noise
 
 .PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves datasheet records
 
@@ -29,13 +28,11 @@ oppoint:
 sizer-table: size
 	$(PYTHON) benches/sizer_table.py --out build/sizer_table --table doc/sizer_table.rst
 
-# typical-corner figures, one bench at a time, with gs_core from its layout, then at gain -1
+# typical-corner figures, one bench at a time, with gs_core from its layout; the gain -1 rows
+# run their own setting
 figures: $(GDS)
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/giant_swing.toml $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(GAIN_BENCHES); do \
-		signoff sim signoff/giant_swing.toml $$bench --corner tt --at gain=1 || exit 1; \
 	done
 
 test: unit signoff

@@ -27,6 +27,7 @@ set wr_vecnames
 * VIN of 1.1, 0.9 and 0.7 V at gain -2 (1.3, 0.9 and 0.5 V at gain -1) puts VOUT at 0.5, 0.9
 * and 1.3 V; each level keeps its gain -2 name in the files it writes
 set gain_read = "$&@vgainvalue[dc]"
+echo "gain_setting = $gain_read"
 foreach level 1.1 0.9 0.7
   let vin_level = 0.9 + ($level - 0.9) * 2 / $gain_read
   alter VIN dc = $&vin_level

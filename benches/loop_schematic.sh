@@ -40,4 +40,4 @@ if [ "$count" -ne 3 ]; then
     echo "loop_schematic: expected 3 phase margins, found $count" >&2
     exit 1
 fi
-grep -E '^(pm_deg|crossover_mhz) = ' loop_schematic.log
+grep -E '^(pm_deg|crossover_mhz|gain_setting) = ' loop_schematic.log
