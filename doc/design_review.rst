@@ -387,3 +387,216 @@ a wrong column fails the row by 79 dB; the fits accept every corner with wide
 margin and refuse garbage; the SNR, SNDR and SFDR arithmetic; and the planted
 fault rf_three_units moves the model's gain to −1.498 and its feedback factor
 to 0.400 at tt while the function row catches it at every corner.
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landed design was measured from outside: a reading and simulation of the
+netlists and benches with VCM from weaker sources, PD pulses, a missing IBIAS
+and the SAR's charge kick, the model at twelve points that it was never
+fitted on, and a run of the README on a fresh clone. The plan's changes for
+the second gain setting, the quiet VCM and the drawn macro were then read with
+short schematic runs of the loop at the new taps. Findings 39, 40, 47 and 48
+(the power-down sequence and the VCM pin) and 49 (the whole macro drawn) are
+not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Wake-up at ff_1v62_m40c, VIN 0.7 V: the sink is up about 50 ns
+       before M6 and the park gate carries 127 to 133 uA from VCM, then
+       17 uA until the release. With VCM from 1 kOhm the output leaves its
+       span by 123 mV.
+     - high
+     - Open: M6 and M7 brought up together, the park gate at most about
+       15 uA.
+     - signoff/pending (vcm_kick, wake_excursion_weak_vcm)
+   * - 40
+     - Entry into power-down with the output at 1.3 or 0.5 V dumps about
+       1.3 pC into VCM (700 uA peak, 210 mV with 1 kOhm).
+     - medium
+     - Open: an ordered entry.
+     - signoff/pending (vcm_kick)
+   * - 41
+     - fs_1v98_85c, PD high, VIN at 0.7 or 1.1 V: 9.3 uA flow from VIN
+       through Rin and the input short into VCM, and pd_current held VIN at
+       VCM, so it never showed.
+     - medium
+     - pd_current runs VIN at VCM and at both ends of its range (0.5 and
+       1.3 V at gain −1) and prints the VIN pin's current. The datasheet's
+       pin table states it. Opening the tap switches while parked is part
+       of finding 48.
+     - reported own rows pd_vin_current and pd_vin_current_g1;
+       test_pd_current_reads_the_vin_pin in tests/test_benches.py
+   * - 42
+     - The records' noise stopped at 1 MHz, while the closed loop's density
+       stays flat to about 6 MHz, and a sample folds all of it.
+     - medium
+     - The noise bench also integrates to 100 MHz and keeps that density,
+       and the records fold it into their band. The datasheet's SNR and
+       SNDR name their band.
+     - reported own row noise_wideband; doc/records.rst
+   * - 43
+     - On a fresh clone `make` failed for want of the layout, the README
+       had no install step, `make tables` ran silently with a stamp that
+       survived a deleted table, and the layout script ended in a traceback
+       or exited 0 over its budget.
+     - medium
+     - The figures depend on the GDS, the README opens with a quick start
+       and its times, the sweep prints its progress and the stamp holds a
+       digest of every table, the layout script names the missing folder or
+       device in one line and exits 1 over its budget.
+     - tests/test_tables_stamp.py, tests/test_layout.py, a clean-clone run
+       of `make` and `make test`
+   * - 44
+     - About a tenth of the comment blocks were bare labels, and cells
+       carried verification results that go stale.
+     - low
+     - Cell comments are labels or the reason for a size, and figures are
+       kept in the documents with their run. The shared runner and parser
+       of the report drivers are not merged yet.
+     - reading of the cells
+   * - 45
+     - A plain tap at three units gives β = 1/2 at gain −1, and 44.4 to 49.1
+       degrees with its switches.
+     - high
+     - At gain −1 a shunt of three units from T3 to VCM holds β at 1/3.
+     - pm_g1 and pm_g1_schematic at every corner
+   * - 46
+     - The tap switch costs the binding β = 1/3 row about 2.4 degrees
+       (58.5 to 56.1 at ff_1v62_m40c on the schematic), whatever its size,
+       and the sizer read the margin 4.5 degrees high.
+     - high
+     - A lead capacitor across Rf (7 × 7 um MIM, about 100 fF) returns
+       about 6 degrees. The sizer's phase-margin posynomial holds the
+       string at the tap, the tap switch, the pair's gate, the junctions,
+       the wire and the lead zero, for both settings.
+     - pm, pm_schematic, pm_g1 and pm_g1_schematic at the five corners and
+       the crossings; the sizer table at tt (doc/sizer_table.rst)
+   * - 47
+     - With PARK = PD or T the bias dies within gate delays of PD rising, so
+       the loop cannot bring VOUT to VCM first.
+     - high
+     - Open: bias held on a second timer, M6 and M7 off together, then the
+       hard park.
+     - signoff/pending (ordered_power_down)
+   * - 48
+     - With VCM from 1 kOhm the input short carries the VIN current while
+       parked, 25.7 and 29.4 mV of kick at the two gains against 20 mV.
+     - medium
+     - Open: tap and shunt switches open while PARK is high.
+     - signoff/pending (switches_open_while_parked)
+   * - 49
+     - A flat extraction of the whole macro has no point between the core's
+       output and VOUT for the loop bench.
+     - medium
+     - Open with the macro's layout: each block listed with its own layout,
+       the top judged in its own configuration.
+     - signoff/pending (macro_layout)
+
+Review of the second gain setting
+---------------------------------
+
+The change that adds GAIN (ports, the tap and shunt switches, the GAIN
+inverter, the lead capacitor, the fixture's gain parameter and the benches
+that use it) was read against the specification and the architecture before
+it landed, with short runs of the schematic at tt, ss_1v62_m40c, ss_1v62_85c,
+ff_1v98_85c, ff_1v62_m40c and fs_1v62_85c. It did not run the extracted core,
+mismatch, the crossings or a whole signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - pm_g1_schematic ran at gain −2: loop_schematic.sh writes the run's
+       header ahead of the fixture, whose default gain then wins. At
+       ff_1v62_m40c the row read 61.54 degrees, the gain −2 figure, against
+       61.29 at gain −1.
+     - high
+     - The script states the run's gain again ahead of .end, and the deck
+       prints the gain it ran. Deck benches need no such step, because
+       signoff writes the run's parameters after the deck as well.
+     - own rows gain_setting and gain_setting_g1 on loop_schematic
+   * - 51
+     - The settle bench stepped the output by 0.25 V in both settings, and
+       the post's 0.1 V minimum step could not see it.
+     - high
+     - VIN steps by 0.25 V over the gain, and the post refuses a step under
+       0.45 V.
+     - settle and settle_g1 rows
+   * - 52
+     - The model bench stopped on the old gs_feedback ports, on decks that
+       dropped VGAIN and on VIN levels that are now expressions, so
+       model_thd had no value.
+     - high
+     - The model bench drives GAIN in every deck, resolves the benches'
+       parameters, and fits each gain setting from its own runs.
+     - model_thd and model_thd_g1 at tt
+   * - 53
+     - The planted circuit fault rf_three_units no longer applied to the
+       six-unit string.
+     - high
+     - Rewritten on the string (XU5 straight to OUT, gain −1.5 and −0.67).
+       A second fault ties the shunt switch to T2, which only gain −1
+       shows.
+     - faults circuit_fault_model (function) and shunt_on_wrong_tap
+       (function_g1)
+   * - 54
+     - The resistor-load stub of the supply tests kept seven ports, and the
+       device-type test refused the GAIN inverter's standard devices.
+     - medium
+     - GAIN added to the stub, and the test holds every switch of
+       gs_feedback to lvt devices and the inverter to standard ones.
+     - tests/test_benches.py, tests/test_netlists.py
+   * - 55
+     - The sizer modelled neither the switches nor the lead capacitor, and
+       agreed with the bench only because the two omissions cancel.
+     - medium
+     - As finding 46.
+     - the sizer table at tt, both settings
+   * - 56
+     - pd_vin_current showed its smallest value (VIN at VCM, 0.16 nA)
+       against 10.4 and 14.3 uA at the ends of the range, and ran gain −2
+       twice.
+     - medium
+     - The level at VCM prints under its own name, and each setting has its
+       own reported row.
+     - pd_vin_current and pd_vin_current_g1
+   * - 57
+     - The shunt switch's comment claimed under 2% on the feedback factor.
+       At ss_1v62_m40c its 5.45 kOhm raises β by 5.4%, which only adds
+       margin (70.4 degrees there).
+     - low
+     - Comment corrected.
+     - pm_g1 at ss_1v62_m40c
+   * - 58
+     - The wakeup bench's first two gain −1 slots put the output 125 mV,
+       not 250 mV, from VCM, and no bench toggled GAIN while the amplifier
+       wakes (15 to 26 mV beyond the span in a separate deck).
+     - low
+     - VIN of 0.65 and 1.15 V in those slots, and a GAIN edge 0.3 us after
+       PD falls in the gain_change bench.
+     - wakeup, gain_change_excursion
+
+Found sound in that review: the switch polarities (function error at gain −1
+within −0.97 to +0.73 mV at tt, ss_1v62_m40c and ff_1v98_85c), no signal
+current in SG2, SG3 or the shunt switch, the tap gate's resistance at VCM
+(2.61 kOhm at ss_1v62_m40c), the inverter's trip point (0.57 to 0.76 V), the
+open tap's leakage (1.2 pA at 85 C), the lead capacitor's orientation (top
+plate on INN), THD at gain −1 (−80.6 dBc at fs_1v62_85c), noise at tt (77.6
+and 73.2 uVrms to 1 MHz at the two gains), a slow or mid-level GAIN that
+never opens the loop, and a power-down current that the inverter leaves at
+0.068 uA at ff_1v98_85c.
