@@ -1,5 +1,7 @@
+import ast
 import json
 import math
+import operator
 import os
 import re
 import shlex
@@ -23,42 +25,53 @@ THD_FREQUENCY = 10e3
 THD_STOP = 300e-6
 THD_STEP = 20e-9
 HIGH_FREQUENCY = 100e3
+WIDE_BAND = (100.0, 100e6)
 
 # agreement of the linear part with the transistors, which the THD row cannot see
 DC_LIMIT = 1e-6
 MARGIN_LIMIT = 2.0
 CROSSOVER_LIMIT = 0.05
 SETTLE_LIMIT = 0.10
+GAIN_LIMIT = 0.01
 
 OPTIONS = """set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=14"""
 
+# VIN follows VOUT on the closed-loop line, then 2 mV off it both ways. Off the line the shunt
+# switch carries current at gain -1, and its resistance bends the network (250 uV at 0.2 V from
+# the line, 0.44 uV at 20 mV) where the loop never takes it, because the loop holds T3 at VCM.
 FEEDBACK = """giant_swing model: feedback network alone
 .include {header}
 .include {netlist}
-XFEEDBACK vin inn out vcm park parkb vdd vss gs_feedback
+XFEEDBACK vin inn out vcm gain park parkb vdd vss gs_feedback
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 VCM vcm 0 {vcm}
 VPARK park 0 0
 VPARKB parkb 0 {{vdd}}
-VVIN vin 0 {vcm}
+VGAIN gain 0 {{vdd * {select}}}
 VOUT out 0 {vcm}
+ELINE line vcm out vcm {follow}
+VAWAY vin line 0
 
 .control
 {options}
 option reltol=1e-9 vntol=1e-12 abstol=1e-15
-dc VOUT 0.4 1.4 0.25
-wrdata feedback_out.txt v(vin) v(out) v(inn)
-alter VOUT dc = 1.0
-dc VVIN 0.7 1.1 0.1
-wrdata feedback_in.txt v(vin) v(out) v(inn)
+dc VOUT 0.5 1.3 0.1
+wrdata feedback_on.txt v(vin) v(out) v(inn)
+alter VAWAY dc = 2m
+dc VOUT 0.5 1.3 0.1
+wrdata feedback_above.txt v(vin) v(out) v(inn)
+alter VAWAY dc = -2m
+dc VOUT 0.5 1.3 0.1
+wrdata feedback_below.txt v(vin) v(out) v(inn)
 quit
 .endc
 .end
 """
+FEEDBACK_FILES = ("feedback_on.txt", "feedback_above.txt", "feedback_below.txt")
 
 # a 1 mV drop held across the closed gate, and the sampler's AC current at 1 kHz
 GATE = """giant_swing model: sampling gate and capacitor alone
@@ -94,6 +107,7 @@ quit
 SWEEP = """
 VIN vin_src 0 {vcm}
 VPD pd_src 0 0
+VGAIN gain_src 0 {{vdd * (2 - gain)}}
 VTRACK track_src 0 {{vdd}}
 VTRACKB trackb_src 0 0
 
@@ -101,7 +115,7 @@ VTRACKB trackb_src 0 0
 {options}
 option reltol=1e-9 vntol=1e-12 abstol=1e-15
 save v(vin) v(xdut.inn) v(vcm) v(vout)
-dc VIN 0.64 1.16 1m
+dc VIN {low:.6g} {high:.6g} {step:.6g}
 wrdata sweep.txt v(vin) v(xdut.inn) v(vcm) v(vout)
 quit
 .endc
@@ -110,8 +124,9 @@ quit
 
 # steps far past the range, so the pair switches fully and the output slews both ways
 SLEW = """
-VIN vin_src 0 PWL(0 1.3 1u 1.3 1.01u 0.5 3u 0.5 3.01u 1.3)
+VIN vin_src 0 PWL(0 {high:.6g} 1u {high:.6g} 1.01u {low:.6g} 3u {low:.6g} 3.01u {high:.6g})
 VPD pd_src 0 0
+VGAIN gain_src 0 {{vdd * (2 - gain)}}
 VTRACK track_src 0 {{vdd}}
 VTRACKB trackb_src 0 0
 
@@ -126,6 +141,13 @@ quit
 .end
 """
 SLEW_LEVELS = (0.6, 1.2)
+
+# output about VCM, taken back to VIN by the gain of the run
+SWEEP_SPAN = 0.52
+SWEEP_STEP = 2e-3
+SLEW_SPAN = 0.8
+GAINS = (2.0, 1.0)
+FIXTURE = ROOT / "benches" / "fixture.spice"
 SLEW_EDGES = ((1e-6, 3e-6), (3e-6, 5e-6))
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -142,6 +164,25 @@ def replace(text, old, new):
     if old not in text:
         raise ModelError(f"deck no longer holds {old!r}")
     return text.replace(old, new)
+
+
+def gain_setting(header, fixture=FIXTURE):
+    """Gain magnitude of the run: the header's .param gain where a row sets it, else the fixture's."""
+    for path in (header, fixture):
+        try:
+            value = decks.parameters(Path(path).read_text()).get("gain")
+        except OSError as error:
+            raise ModelError(f"{path}: {error.strerror}") from None
+        if value is None:
+            continue
+        try:
+            gain = spice_number(value)
+        except (MeasureError, ValueError):
+            raise ModelError(f"{path}: gain {value!r} is not a number") from None
+        if gain not in GAINS:
+            raise ModelError(f"{path}: gain {value} is neither of the settings {', '.join(f'{g:g}' for g in GAINS)}")
+        return gain
+    raise ModelError(f"neither {header} nor {fixture} sets .param gain")
 
 
 def bench_entry(name):
@@ -161,9 +202,10 @@ def run_post(command, folder):
     return result.stdout
 
 
-def measure_feedback(folder, header, netlist):
-    decks.run(folder, "feedback", FEEDBACK.format(header=header, netlist=netlist, vcm=VCM, options=OPTIONS))
-    columns = [waveform.read(folder / name, minimum_points=3) for name in ("feedback_out.txt", "feedback_in.txt")]
+def measure_feedback(folder, header, netlist, gain):
+    deck = FEEDBACK.format(header=header, netlist=netlist, vcm=VCM, options=OPTIONS, select=f"{2 - gain:g}", follow=f"{-1 / gain:.12g}")
+    decks.run(folder, "feedback", deck)
+    columns = [waveform.read(folder / name, minimum_points=3) for name in FEEDBACK_FILES]
     vin, vout, inn = (np.concatenate([record.column(name) for record in columns]) for name in ("v(vin)", "v(out)", "v(inn)"))
     return fit.feedback(vin, vout, inn, VCM)
 
@@ -177,8 +219,9 @@ def measure_gate(folder, header, netlist):
     return level, resistance, fit.capacitance(1e3, complex(real, imaginary))
 
 
-def measure_sweep(folder, header, netlist):
-    body = SWEEP.format(vcm=VCM, options=OPTIONS)
+def measure_sweep(folder, header, netlist, gain):
+    half = SWEEP_SPAN / gain
+    body = SWEEP.format(vcm=VCM, options=OPTIONS, low=VCM - half, high=VCM + half, step=SWEEP_STEP / gain)
     decks.run(folder, "sweep", decks.assemble("thd.sp", header, netlist, body))
     record = waveform.read(folder / "sweep.txt", minimum_points=100)
     vout = record.column("v(vout)") - record.column("v(vcm)")
@@ -186,8 +229,8 @@ def measure_sweep(folder, header, netlist):
 
     # the fit wants the output rising
     result = fit.nonlinearity(vout[::-1], error[::-1])
-    result["vin"] = record.column("v(vin)")
-    result["vout"] = record.column("v(vout)")
+    result["vin"] = record.column("v(vin)") - record.column("v(vcm)")
+    result["vout"] = vout
     return result
 
 
@@ -205,12 +248,17 @@ def measure_loop(folder, header, netlist):
 def measure_noise(folder, header, netlist):
     log = decks.run(folder, "noise", decks.assemble("noise.sp", header, netlist))
     totals = printed(log, "noise_uv", 3)
+    wide = printed(log, "noise_wideband_uv", 3)
     record = waveform.read(folder / "noise_0.9.txt", minimum_points=20)
-    return record.time, record.column("onoise_spectrum"), totals[1]
+    if record.time[-1] < WIDE_BAND[1] * (1 - 1e-9):
+        raise ModelError(f"noise_0.9.txt stops at {record.time[-1]:g} Hz, short of {WIDE_BAND[1]:g} Hz")
+    return record.time, record.column("onoise_spectrum"), totals[1], wide[1]
 
 
-def measure_slew(folder, header, netlist):
-    decks.run(folder, "slew", decks.assemble("thd.sp", header, netlist, SLEW.format(options=OPTIONS)))
+def measure_slew(folder, header, netlist, gain):
+    half = SLEW_SPAN / gain
+    body = SLEW.format(options=OPTIONS, low=VCM - half, high=VCM + half)
+    decks.run(folder, "slew", decks.assemble("thd.sp", header, netlist, body))
     record = waveform.read(folder / "slew.txt", minimum_points=100, stop=5e-6)
     return fit.slew(record.time, record.column("v(vout)"), *SLEW_LEVELS, SLEW_EDGES)
 
@@ -218,7 +266,7 @@ def measure_slew(folder, header, netlist):
 def measure_thd(folder, header, netlist, frequency=THD_FREQUENCY):
     """The thd bench's deck and post on this netlist, at 10 kHz or retimed to another tone.
 
-    The deck keeps its 0.2 V amplitude and its three periods with 50 steps a period or more.
+    The deck keeps its amplitude and its three periods with 50 steps a period or more.
     """
     entry = bench_entry("thd")
     deck = decks.assemble(Path(entry["deck"]).name, header, netlist)
@@ -227,7 +275,7 @@ def measure_thd(folder, header, netlist, frequency=THD_FREQUENCY):
     if frequency != THD_FREQUENCY:
         scale = THD_FREQUENCY / frequency
         stop, step = THD_STOP * scale, min(THD_STEP, THD_STEP * scale)
-        deck = replace(deck, "SIN(0.9 0.2 10k)", f"SIN(0.9 0.2 {frequency:g})")
+        deck = replace(deck, "SIN(0.9 {0.4 / gain} 10k)", f"SIN(0.9 {{0.4 / gain}} {frequency:g})")
         deck = replace(deck, "tran 20n 300u 0 20n", f"tran {step:g} {stop:g} 0 {step:g}")
         name = f"thd_{frequency / 1e3:g}k"
         deck = replace(deck, "wrdata thd.txt", f"wrdata {name}.txt")
@@ -246,20 +294,60 @@ def measure_settle(folder, header, netlist):
     return printed(output, "settle_us", 1)[0], deck
 
 
-def steps(deck):
-    """Corners of the settle deck's VIN source, its PWL list."""
-    match = re.search(r"^VIN vin_src 0 PWL\(([^)]*)\)", deck, re.MULTILINE | re.IGNORECASE)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def evaluate(text, names):
+    """A SPICE number, or a braced expression of numbers and names under + - * / and parentheses."""
+    text = text.strip()
+    if not (text.startswith("{") and text.endswith("}")):
+        return spice_number(text)
+
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in names:
+            return names[node.id.lower()]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        raise ModelError(f"cannot evaluate {text} in the deck")
+
+    try:
+        tree = ast.parse(text[1:-1], mode="eval")
+    except SyntaxError:
+        raise ModelError(f"cannot evaluate {text} in the deck") from None
+    return value(tree.body)
+
+
+def steps(deck, gain):
+    """Corners of the settle deck's VIN source, its PWL list, with the deck's parameters at this gain."""
+    match = re.search(r"^VIN vin_src 0 PWL\(((?:[^()]|\([^()]*\))*)\)", deck, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise ModelError("settle deck has no PWL source on vin_src")
-    values = [spice_number(token) for token in match.group(1).split()]
+    names = {"gain": gain}
+    for name, text in decks.parameters(deck).items():
+        if name == "gain":
+            continue
+
+        # a parameter that the PWL list does not use may rest on names set elsewhere
+        try:
+            names[name] = evaluate(text, names)
+        except (ModelError, MeasureError):
+            pass
+    try:
+        values = [evaluate(token, names) for token in re.findall(r"\{[^}]*\}|[^\s{}]+", match.group(1))]
+    except MeasureError as error:
+        raise ModelError(f"settle deck's PWL list: {error}") from None
     if len(values) < 4 or len(values) % 2:
         raise ModelError("settle deck's PWL list is not pairs of time and level")
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def model_settle(amplifier, deck, stop=9e-6, step=1e-9):
+def model_settle(amplifier, deck, gain, stop=9e-6, step=1e-9):
     """Worse settling to 1 mV of the model on the settle deck's steps, as the settle bench reads it."""
-    corners, levels = steps(deck)
+    corners, levels = steps(deck, gain)
     time = np.arange(0, stop + step / 2, step)
     _, vcap = amplifier.simulate(time, np.interp(time, corners, levels))
     edges = [corner for corner, before, after in zip(corners[:-1], levels[:-1], levels[1:]) if after != before]
@@ -280,9 +368,13 @@ def model_thd(amplifier, vpp, frequency=THD_FREQUENCY):
 
 
 def dc_error(amplifier, vin, vout, points=27):
-    """Largest gap between the model's DC transfer and the sweep's, over points spread inside the sweep."""
+    """Largest gap between the model's DC transfer and the sweep's, both about VCM, over points inside the sweep.
+
+    The sweep is taken about the VCM pin, which the shunt's current moves by up to 0.8 uV through the
+    bench's 50 ohm at gain -1, so the fixed 0.9 V would read as a gain error.
+    """
     picks = np.linspace(0.05 * (len(vin) - 1), 0.95 * (len(vin) - 1), points).astype(int)
-    gaps = [abs(amplifier.steady(vin[index] - VCM) + VCM - vout[index]) for index in picks]
+    gaps = [abs(amplifier.steady(vin[index]) - vout[index]) for index in picks]
     return float(max(gaps))
 
 
@@ -292,14 +384,15 @@ def check(name, value, limit):
 
 
 def build(folder, header, netlist):
-    """Every block run, then the fits, then the model's figures beside the transistors'."""
+    """Every block run at the run's gain, then the fits, then the model's figures beside the transistors'."""
     folder = Path(folder)
-    gain_in, beta = measure_feedback(folder, header, netlist)
+    gain_magnitude = gain_setting(header)
+    gain_in, beta = measure_feedback(folder, header, netlist, gain_magnitude)
     gate_level, gate_ohm, cs = measure_gate(folder, header, netlist)
-    sweep = measure_sweep(folder, header, netlist)
+    sweep = measure_sweep(folder, header, netlist, gain_magnitude)
     loop, cross_measured, margin_measured = measure_loop(folder, header, netlist)
-    noise_hz, noise_density, noise_total = measure_noise(folder, header, netlist)
-    slew_rise, slew_fall = measure_slew(folder, header, netlist)
+    noise_hz, noise_density, noise_total, noise_wideband = measure_noise(folder, header, netlist)
+    slew_rise, slew_fall = measure_slew(folder, header, netlist, gain_magnitude)
     thd_transistor, vpp = measure_thd(folder, header, netlist)
     thd_transistor_high, vpp_high = measure_thd(folder, header, netlist, HIGH_FREQUENCY)
     settle_transistor, settle_deck = measure_settle(folder, header, netlist)
@@ -315,13 +408,19 @@ def build(folder, header, netlist):
         noise_hz=noise_hz.tolist(), noise_density=noise_density.tolist())
     amplifier = Amplifier(parameters)
 
+    # the wrong tap or a stale fixture shows here before it shows in THD
+    if abs(amplifier.dc_gain() + gain_magnitude) > GAIN_LIMIT * gain_magnitude:
+        raise ModelError(f"closed-loop gain {amplifier.dc_gain():.4f} at the setting for -{gain_magnitude:g}")
+
     noise = amplifier.integrated_noise()
-    if abs(noise * 1e6 / noise_total - 1) > 0.02:
-        raise ModelError(f"integrated noise {noise * 1e6:.4g} uV against ngspice's {noise_total:.4g} uV")
+    noise_wide = amplifier.integrated_noise(*WIDE_BAND)
+    for name, model_value, ngspice_value in (("noise", noise, noise_total), ("wide-band noise", noise_wide, noise_wideband)):
+        if abs(model_value * 1e6 / ngspice_value - 1) > 0.02:
+            raise ModelError(f"integrated {name} {model_value * 1e6:.4g} uV against ngspice's {ngspice_value:.4g} uV")
     cross, margin = amplifier.crossover()
     distortion = model_thd(amplifier, vpp)
     distortion_high = model_thd(amplifier, vpp_high, HIGH_FREQUENCY)
-    settle_model = model_settle(amplifier, settle_deck)
+    settle_model = model_settle(amplifier, settle_deck, gain_magnitude)
 
     # the THD row sees the static part only, so the linear part is held to the transistors here
     dc_gap = dc_error(amplifier, sweep["vin"], sweep["vout"])
@@ -331,6 +430,7 @@ def build(folder, header, netlist):
     check("settling against the settle bench (share)", abs(settle_model * 1e6 / settle_transistor - 1), SETTLE_LIMIT)
 
     figures = {
+        "gain_setting": gain_magnitude,
         "gain": amplifier.dc_gain(),
         "gain_in": gain_in,
         "beta": beta,
@@ -350,6 +450,7 @@ def build(folder, header, netlist):
         "cs_pf": cs * 1e12,
         "sweep_residual_uv": sweep["residual"] * 1e6,
         "noise_uv": noise * 1e6,
+        "noise_wideband_uv": noise_wide * 1e6,
         "thd_transistor_dbc": thd_transistor,
         "thd_model_dbc": distortion.thd_dbc,
         "hd2_model_dbc": distortion.hd_dbc(2),

@@ -7,6 +7,7 @@ BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S.*?)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 # an ngspice log holds these only when a run went wrong, although ngspice still exits 0
@@ -19,6 +20,21 @@ class SimulationError(Exception):
 
 def defined(netlist):
     return {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+
+
+def parameters(text):
+    """Names and values of the one-per-line .param statements of a deck or header, the last one winning."""
+    values = {}
+    for line in text.splitlines():
+        match = PARAM.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = match.group(2)
+    return values
+
+
+def overridden(line, given):
+    match = PARAM.match(line.strip())
+    return bool(match) and match.group(1).lower() in given
 
 
 def expand(path, blocks, seen=None):
@@ -55,6 +71,13 @@ def assemble(bench, header, netlist, body=None):
     instance of the macro), so a deck can share the fixture and change the analysis.
     """
     blocks = defined(netlist)
+
+    # ngspice keeps the last .param of a name, so the fixture's default gain would win over the
+    # header's. The deck's own .param of a name that the header sets is dropped.
+    try:
+        given = set(parameters(Path(header).read_text()))
+    except OSError:
+        given = set()
     source = (BENCHES / bench).read_text().splitlines()
     title, rest = source[0], source[1:]
     if body is not None:
@@ -68,6 +91,7 @@ def assemble(bench, header, netlist, body=None):
             lines += expand(BENCHES / match.group(1), blocks)
         else:
             lines.append(line)
+    lines = [line for line in lines if not overridden(line, given)]
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,7 @@ from numpy.polynomial import Chebyshev, Polynomial
 
 from measure import thd
 from model import bench, decks, fit
-from model.amplifier import Amplifier, ModelError, Parameters, band_power
+from model.amplifier import Amplifier, ModelError, Parameters, band_power, folded_density, folded_power
 
 A0 = 1e4
 CUBIC = 2e-4
@@ -21,7 +21,7 @@ def parameters(**changes):
         vcm=0.9, gain_in=2 / 3, beta=1 / 3, a0=A0, gbw_hz=20e6, p2_hz=30e6, zero_inverse_s=0.0,
         slew_rise=10e6, slew_fall=12e6, offset=0.0, nonlinear_coef=curve.coef.tolist(), nonlinear_domain=DOMAIN,
         gate_level=level.tolist(), gate_ohm=[100.0] * len(level), cs=2e-12,
-        noise_hz=[10.0, 1e7], noise_density=[100e-9, 100e-9])
+        noise_hz=[10.0, 1e8], noise_density=[100e-9, 100e-9])
     values.update(changes)
     return Parameters(**values)
 
@@ -174,15 +174,61 @@ def test_band_power_of_known_densities():
     assert flicker == pytest.approx(1e-12 * math.log(1e4), rel=1e-9)
 
 
-def test_noise_record_holds_the_density():
+def test_noise_record_holds_the_folded_density():
     amplifier = Amplifier(parameters())
     count, rate = 65536, 4e6
     record = amplifier.noise_record(count, rate, seed=1)
     power = 2 * np.abs(np.fft.rfft(record)) ** 2 / count ** 2
     frequency = np.fft.rfftfreq(count, 1 / rate)
-    band = (frequency >= 100) & (frequency <= 1e6)
-    assert math.sqrt(power[band].sum()) == pytest.approx(amplifier.integrated_noise(), rel=0.03)
+    band = (frequency >= 100) & (frequency <= rate / 2)
+    assert math.sqrt(power[band].sum()) == pytest.approx(amplifier.folded_noise(rate), rel=0.03)
     assert amplifier.integrated_noise() == pytest.approx(100e-9 * math.sqrt(1e6 - 100), rel=1e-9)
+
+
+# folding the density into a record's band
+FLAT = 1e-14
+
+
+def test_flat_density_folds_whole_into_the_first_zone():
+    # 25 zones of 4 MHz to 100 MHz; only the images within 100 Hz of each multiple of fs fall below the band
+    frequency, power = np.array([100.0, 1e8]), np.array([FLAT, FLAT])
+    assert folded_power(frequency, power, 4e6, 100.0) == pytest.approx(FLAT * (1e8 - 50 * 100.0), rel=1e-9)
+    assert folded_power(frequency, power, 4e6, 100.0, 1e6) == pytest.approx(FLAT * 50 * (1e6 - 100.0), rel=1e-9)
+    assert folded_density(frequency, power, 4e6, [1e3, 1.5e6]) == pytest.approx([50 * FLAT, 50 * FLAT], rel=1e-9)
+    amplifier = Amplifier(parameters(noise_hz=[100.0, 1e8], noise_density=[1e-7, 1e-7]))
+    assert amplifier.folded_noise(4e6) == pytest.approx(1e-7 * math.sqrt(1e8 - 5000.0), rel=1e-9)
+
+
+def test_a_band_above_the_sample_rate_lands_on_its_alias():
+    # 5.0 to 5.5 MHz sampled at 4 MHz lands on 1.0 to 1.5 MHz
+    frequency = np.array([100.0, 4.999e6, 5.0e6, 5.5e6, 5.501e6, 1e8])
+    power = np.array([1e-30, 1e-30, FLAT, FLAT, 1e-30, 1e-30])
+    assert folded_power(frequency, power, 4e6, 1.0e6, 1.5e6) == pytest.approx(FLAT * 0.5e6, rel=1e-3)
+    assert folded_power(frequency, power, 4e6, 100.0, 0.99e6) < 1e-6 * FLAT * 0.5e6
+    assert folded_power(frequency, power, 4e6, 1.51e6) < 1e-6 * FLAT * 0.5e6
+
+
+@pytest.mark.parametrize("frequency, power, message", [
+    ([100.0, 1e6], [FLAT, FLAT], "short of"),
+    ([100.0, 1e8], [FLAT, math.nan], "positive and finite"),
+    ([100.0, 1e8], [FLAT, -FLAT], "positive and finite"),
+    ([1e8, 100.0], [FLAT, FLAT], "rising"),
+    ([100.0, 1e4, 1e8], [FLAT, FLAT], "pair"),
+    ([1e3, 1e8], [FLAT, FLAT], "starts at"),
+])
+def test_garbled_or_short_density_is_refused(frequency, power, message):
+    with pytest.raises(ModelError, match=message):
+        folded_power(np.array(frequency), np.array(power), 4e6, 100.0)
+
+
+def test_band_outside_the_first_zone_is_refused():
+    frequency, power = np.array([100.0, 1e8]), np.array([FLAT, FLAT])
+    for low, high in ((100.0, 2.5e6), (1e6, 1e3), (0.0, 1e6)):
+        with pytest.raises(ModelError):
+            folded_power(frequency, power, 4e6, low, high)
+    amplifier = Amplifier(parameters(noise_hz=[10.0, 1e6], noise_density=[1e-7, 1e-7]))
+    with pytest.raises(ModelError, match="short of"):
+        amplifier.noise_record(4096, 4e6, seed=1)
 
 
 # files and runs
@@ -222,12 +268,13 @@ def test_failed_simulation_raises(tmp_path):
 
 
 def test_bench_fails_when_a_run_leaves_no_record(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n.param gain=1.0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(decks, "run", lambda folder, name, deck: "")
     assert bench.main() == 1
-    assert "feedback_out.txt" in capsys.readouterr().err
+    assert "feedback_on.txt" in capsys.readouterr().err
 
 
 def test_bench_needs_the_signoff_environment(monkeypatch):
@@ -242,12 +289,81 @@ def test_printed_counts_its_figures():
 
 
 def test_settle_steps_are_read_from_the_deck():
-    corners, levels = bench.steps("x\nVIN vin_src 0 PWL(0 0.775 3u 0.775 3.01u 1.025)\n")
+    corners, levels = bench.steps("x\nVIN vin_src 0 PWL(0 0.775 3u 0.775 3.01u 1.025)\n", 2.0)
     assert corners == pytest.approx([0, 3e-6, 3.01e-6])
     assert levels == pytest.approx([0.775, 0.775, 1.025])
-    for deck in ("VIN vin_src 0 SIN(0.9 0.2 10k)\n", "VIN vin_src 0 PWL(0 0.775 3u)\n"):
+    for deck in ("VIN vin_src 0 SIN(0.9 0.2 10k)\n", "VIN vin_src 0 PWL(0 0.775 3u)\n",
+                 "VIN vin_src 0 PWL(0 {0.9 - width} 3u 0.8)\n", "VIN vin_src 0 PWL(0 {__import__('os')} 3u 0.8)\n"):
         with pytest.raises(ModelError):
-            bench.steps(deck)
+            bench.steps(deck, 2.0)
+
+
+# per-gain settings of the bench
+SETTLE = """x
+.param gain=2
+.param half = {0.125 / gain}
+VIN vin_src 0 PWL(0 {0.9 - half} 3u {0.9 - half} 3.01u {0.9 + half})
+"""
+
+
+@pytest.mark.parametrize("gain, low, high", [(2.0, 0.8375, 0.9625), (1.0, 0.775, 1.025)])
+def test_settle_steps_follow_the_gain(gain, low, high):
+    corners, levels = bench.steps(SETTLE, gain)
+    assert corners == pytest.approx([0, 3e-6, 3.01e-6])
+    assert levels == pytest.approx([low, low, high], abs=1e-12)
+
+
+def test_gain_comes_from_the_header_before_the_fixture(tmp_path):
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text("* fixture\n.param gain=2\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param gain=1.0\n")
+    assert bench.gain_setting(header, fixture) == 1.0
+    header.write_text(".param vdd=1.8\n")
+    assert bench.gain_setting(header, fixture) == 2.0
+    assert bench.gain_setting(header) == 2.0
+    for text in (".param gain=3\n", ".param gain=high\n"):
+        header.write_text(text)
+        with pytest.raises(ModelError):
+            bench.gain_setting(header, fixture)
+    fixture.write_text("* fixture\n")
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(ModelError, match="sets .param gain"):
+        bench.gain_setting(header, fixture)
+    with pytest.raises(ModelError):
+        bench.gain_setting(tmp_path / "missing.spice", fixture)
+
+
+def test_assembled_deck_takes_the_gain_of_the_header(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} A B\n.ends\n" for name in ("gs_bias", "gs_core", "gs_feedback")))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param gain=1.0\n")
+    deck = decks.assemble("thd.sp", header, netlist)
+    assert decks.parameters(deck).get("gain") is None
+    header.write_text(".param vdd=1.8\n")
+    assert decks.parameters(decks.assemble("thd.sp", header, netlist))["gain"] == "2"
+
+
+# a plain divider in place of gs_feedback: INN = VIN / 3 + 2 VOUT / 3 about VCM
+DIVIDER = """.subckt gs_feedback VIN INN OUT VCM GAIN PARK PARKB VDD VSS
+RIN VIN INN 20k
+RF INN OUT 10k
+RGAIN GAIN VSS 1meg
+.ends
+"""
+
+
+@pytest.mark.parametrize("gain", [2.0, 1.0])
+def test_feedback_deck_recovers_a_divider_at_each_gain(tmp_path, gain):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(DIVIDER)
+    assert bench.measure_feedback(tmp_path, header, netlist, gain) == pytest.approx((1 / 3, 2 / 3), rel=1e-7)
+    deck = (tmp_path / "feedback.sp").read_text()
+    assert f"VGAIN gain 0 {{vdd * {2 - gain:g}}}" in deck
+    assert f"ELINE line vcm out vcm {-1 / gain:g}" in deck
 
 
 def test_non_finite_parameters_are_refused():
