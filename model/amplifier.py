@@ -8,6 +8,10 @@ from scipy.interpolate import CubicSpline
 from scipy.linalg import expm
 
 
+# a sample folds the whole closed-loop density, which .noise takes to here
+FOLD_TOP = 100e6
+
+
 class ModelError(Exception):
     pass
 
@@ -260,13 +264,18 @@ class Amplifier:
             raise ModelError("noise spectrum does not cover the band")
         return math.sqrt(band_power(frequency, density ** 2, low, high))
 
-    def noise_record(self, count, sample_rate, seed):
-        """A seeded noise record on the capacitor with the .noise density inside its band and none outside."""
+    def folded_noise(self, sample_rate, low=100.0, high=None, top=FOLD_TOP):
+        """RMS noise in [low, high] of a record sampled at sample_rate, with the density to top folded in."""
+        return math.sqrt(folded_power(self.p.noise_hz, np.square(self.p.noise_density), sample_rate, low, high, top))
+
+    def noise_record(self, count, sample_rate, seed, top=FOLD_TOP):
+        """A seeded noise record on the capacitor that holds the .noise density to top, folded by the sampling."""
         frequency = np.fft.rfftfreq(count, 1 / sample_rate)
-        power = np.zeros_like(frequency)
+
         # the Nyquist bin holds no sine part, so it carries no noise
-        inside = (frequency >= self.p.noise_hz[0]) & (frequency <= self.p.noise_hz[-1]) & (frequency < sample_rate / 2)
-        power[inside] = np.exp(np.interp(np.log(frequency[inside]), np.log(self.p.noise_hz), np.log(np.square(self.p.noise_density))))
+        inside = (frequency > 0) & (frequency < sample_rate / 2)
+        power = np.zeros_like(frequency)
+        power[inside] = folded_density(self.p.noise_hz, np.square(self.p.noise_density), sample_rate, frequency[inside], top)
         generator = np.random.default_rng(seed)
         bin_width = sample_rate / count
 
@@ -286,6 +295,55 @@ def converge(update, start, tolerance, iterations, name):
         if change < tolerance:
             return value
     raise ModelError(f"{name} did not converge in the periodic solution")
+
+
+def _density(frequency, power, top):
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != power.shape or len(frequency) < 2:
+        raise ModelError("noise density must pair its frequencies and values, two or more of them")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power)) and np.all(power > 0) and np.all(np.diff(frequency) > 0)):
+        raise ModelError("noise density must be positive and finite over rising frequencies")
+    if frequency[-1] < top * (1 - 1e-9):
+        raise ModelError(f"noise density stops at {frequency[-1]:g} Hz, short of the {top:g} Hz that a sample folds")
+    return frequency, power
+
+
+def folded_power(frequency, power, sample_rate, low, high=None, top=FOLD_TOP):
+    """Power in [low, high] of the first Nyquist zone after sampling a one-sided density known from low to top.
+
+    Every image k fs + f and k fs - f of a frequency f in the band adds its power, up to top.
+    high defaults to the Nyquist frequency.
+    """
+    frequency, power = _density(frequency, power, top)
+    nyquist = sample_rate / 2
+    high = nyquist if high is None else high
+    if not (math.isfinite(sample_rate) and 0 < low < high <= nyquist * (1 + 1e-12)):
+        raise ModelError(f"band {low:g} to {high:g} Hz does not lie in the first Nyquist zone of {sample_rate:g} Hz")
+    if frequency[0] > low * (1 + 1e-9):
+        raise ModelError(f"noise density starts at {frequency[0]:g} Hz, above the band's {low:g} Hz")
+    total = 0.0
+    for k in range(int(top // sample_rate) + 2):
+        centre = k * sample_rate
+        total += band_power(frequency, power, centre + low, min(centre + high, top))
+        if k:
+            total += band_power(frequency, power, centre - high, min(centre - low, top))
+    return total
+
+
+def folded_density(frequency, power, sample_rate, at, top=FOLD_TOP):
+    """Folded one-sided power density at frequencies inside the first Nyquist zone, power law between points."""
+    frequency, power = _density(frequency, power, top)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < 0) or np.any(at > sample_rate / 2 * (1 + 1e-12)):
+        raise ModelError("folded density is asked outside the first Nyquist zone")
+    total = np.zeros_like(at)
+    for k in range(int(top // sample_rate) + 2):
+        for image in ((k * sample_rate + at, -k * sample_rate + at) if k else (at,)):
+            image = np.abs(image)
+            inside = (image >= frequency[0]) & (image <= top)
+            total[inside] += np.exp(np.interp(np.log(image[inside]), np.log(frequency), np.log(power)))
+    return total
 
 
 def band_power(frequency, power, low, high):

@@ -16,7 +16,7 @@ import numpy as np
 from measure import spectrum, thd
 from measure.common import MeasureError
 
-from .amplifier import Amplifier, ModelError, Parameters
+from .amplifier import FOLD_TOP, Amplifier, ModelError, Parameters, folded_density
 from .decks import ROOT
 
 CONFIGURATION = "signoff/giant_swing.toml"
@@ -30,8 +30,14 @@ RATE = 4e6
 FREQUENCY = 10e3
 VPP = 0.8
 SEED = 1
-BAND = (100.0, 1e6)
+LOW = 100.0
 HARMONICS = 9
+
+# gain magnitudes, each recorded in its own folder
+# Every run names its gain with --at, because a plain run of the model bench also runs the gain -1
+# row's setting and would simulate that twice.
+SETTINGS = (2, 1)
+DEFAULT_GAIN = 2
 
 # the static curve is of degree 13, so 13 times the tone must lie under Nyquist or its top harmonics alias
 DEGREE = 13
@@ -39,7 +45,7 @@ AMPLITUDES = np.geomspace(0.05, 1.0, 12)
 FREQUENCIES = np.geomspace(1e3, 1e5, 10)
 
 BENCH_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db", "settle_model_us", "settle_transistor_us",
-                 "thd_100k_model_dbc", "thd_100k_transistor_dbc", "thd_100k_error_db")
+                 "thd_100k_model_dbc", "thd_100k_transistor_dbc", "thd_100k_error_db", "gain_setting")
 
 # the periodic record against the bench's time-domain THD of the same model, a check of the solver
 SOLVER_LIMIT_DB = 0.3
@@ -73,8 +79,13 @@ def corners(configuration=CONFIGURATION):
     return names
 
 
-def run_folder(runs, corner):
-    return Path(runs) / "model" / corner / "spec" / BENCH / corner
+def setting_folder(out, gain):
+    return Path(out) / f"gain_{gain}"
+
+
+def run_folder(runs, corner, gain=DEFAULT_GAIN):
+    """Where signoff leaves the model bench's files of one corner, inside a setting's folder."""
+    return Path(runs) / "model" / corner / "spec" / BENCH / f"{corner}_gain_{float(gain):.1f}"
 
 
 def shown(path):
@@ -89,9 +100,9 @@ def last_line(text):
 
 # run step
 
-def simulate(corner, out):
+def simulate(corner, out, gain=DEFAULT_GAIN):
     folder = Path(out) / "model" / corner
-    command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--out", shown(folder)]
+    command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--at", f"gain={gain}", "--out", shown(folder)]
     entry = {"corner": corner, "command": shlex.join(command), "seconds": 0.0, "status": "ok", "reason": ""}
     start = time.monotonic()
     try:
@@ -106,7 +117,7 @@ def simulate(corner, out):
         return entry
 
     # the records state the extracted core, so a run that fell back to its schematic fails
-    cells = run_folder(out, corner) / "cells.spice"
+    cells = run_folder(out, corner, gain) / "cells.spice"
     try:
         extracted = EXTRACTED in cells.read_text()
     except OSError:
@@ -122,26 +133,31 @@ def revision():
     return head.stdout.strip() or "unknown", bool(state.stdout.strip())
 
 
-def run(out):
-    out = Path(out)
-    (out / "model").mkdir(parents=True, exist_ok=True)
+def run(out, settings=SETTINGS):
+    """The model bench at every corner and gain setting, two runs at a time, each setting in its own folder."""
     names = corners()
+    for gain in settings:
+        (setting_folder(out, gain) / "model").mkdir(parents=True, exist_ok=True)
     head, dirty = revision()
     started = datetime.now(timezone.utc)
+    jobs = [(gain, corner) for gain in settings for corner in names]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        entries = list(pool.map(lambda corner: simulate(corner, out), names))
+        entries = list(pool.map(lambda job: simulate(job[1], setting_folder(out, job[0]), job[0]), jobs))
 
-    for entry in entries:
-        state = "ok" if entry["status"] == "ok" else f"FAILED: {entry['reason']}"
-        print(f"{entry['command']}  ({entry['seconds']:.0f} s) {state}")
-    summary = {"configuration": CONFIGURATION, "bench": BENCH, "date": started.strftime("%Y-%m-%d %H:%M UTC"),
-               "head": head, "dirty": dirty, "corners": entries}
-    (out / "runs.json").write_text(json.dumps(summary, indent=1) + "\n")
-    failed = [entry["corner"] for entry in entries if entry["status"] != "ok"]
-    if failed:
-        print(f"model bench failed at {', '.join(failed)}", file=sys.stderr)
-        return 1
-    return 0
+    status = 0
+    for gain in settings:
+        done = [entry for (setting, _), entry in zip(jobs, entries) if setting == gain]
+        for entry in done:
+            state = "ok" if entry["status"] == "ok" else f"FAILED: {entry['reason']}"
+            print(f"{entry['command']}  ({entry['seconds']:.0f} s) {state}")
+        summary = {"configuration": CONFIGURATION, "bench": BENCH, "gain": gain, "date": started.strftime("%Y-%m-%d %H:%M UTC"),
+                   "head": head, "dirty": dirty, "corners": done}
+        (setting_folder(out, gain) / "runs.json").write_text(json.dumps(summary, indent=1) + "\n")
+        failed = [entry["corner"] for entry in done if entry["status"] != "ok"]
+        if failed:
+            print(f"model bench failed at gain -{gain}, {', '.join(failed)}", file=sys.stderr)
+            status = 1
+    return status
 
 
 # reading a run
@@ -152,9 +168,9 @@ def finite_numbers(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def load_run(runs, corner):
+def load_run(runs, corner, gain=DEFAULT_GAIN):
     """The corner's fitted parameters and the model bench's figures, checked."""
-    folder = run_folder(runs, corner)
+    folder = run_folder(runs, corner, gain)
     try:
         parameters = Parameters.load(folder / "model.json")
     except ModelError as error:
@@ -170,6 +186,8 @@ def load_run(runs, corner):
     for name in BENCH_FIGURES:
         if not finite_numbers(figures.get(name)):
             raise RecordError(f"{path}: {name} is missing or not finite")
+    if figures["gain_setting"] != gain:
+        raise RecordError(f"{path}: a run at gain -{figures['gain_setting']:g}, filed under gain -{gain}")
     return parameters, {name: figures[name] for name in BENCH_FIGURES}
 
 
@@ -194,8 +212,12 @@ def record(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED):
     return cycles, sample_rate, 2 * amplitude, vcap, vcap + noise
 
 
-def measure_point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, band=BAND):
-    """Figures of one record and the record; a record that the model refuses is kept with its reason."""
+def measure_point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, low=LOW):
+    """Figures of one record and the record; a record that the model refuses is kept with its reason.
+
+    Noise, SNR and SNDR hold the band from low to the record's Nyquist frequency, into which the
+    sampling folds the .noise density up to FOLD_TOP.
+    """
     entry = {"frequency_hz": float(frequency), "vpp": float(vpp)}
     try:
         cycles, sample_rate, vin_vpp, clean, noisy = record(amplifier, frequency, vpp, count, rate, seed)
@@ -204,8 +226,8 @@ def measure_point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, 
     try:
         distortion = thd.distortion(clean, cycles, HARMONICS)
         tone = spectrum.tone(clean, cycles, HARMONICS)
-        noise = amplifier.integrated_noise(*band)
-        reading = spectrum.read(noisy, cycles, sample_rate, *band, HARMONICS)
+        noise = amplifier.folded_noise(sample_rate, low)
+        reading = spectrum.read(noisy, cycles, sample_rate, low, sample_rate / 2, HARMONICS)
         entry.update(
             status="ok", cap_vpp=distortion.vpp, vin_vpp=vin_vpp, cycles=cycles, sample_rate_hz=sample_rate,
             thd_dbc=distortion.thd_dbc, hd2_dbc=distortion.hd_dbc(2), hd3_dbc=distortion.hd_dbc(3),
@@ -218,20 +240,19 @@ def measure_point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, 
     return entry, (cycles, sample_rate, clean, noisy)
 
 
-def point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, band=BAND):
-    return measure_point(amplifier, frequency, vpp, count, rate, seed, band)[0]
+def point(amplifier, frequency, vpp, count=COUNT, rate=RATE, seed=SEED, low=LOW):
+    return measure_point(amplifier, frequency, vpp, count, rate, seed, low)[0]
 
 
 def write_spectrum(path, amplifier, cycles, sample_rate, clean, noisy):
-    """Bins of both records in dBc, beside the floor that the .noise density puts in one bin."""
+    """Bins of both records in dBc, beside the floor that the folded .noise density puts in one bin."""
     signal = spectrum.tone(clean, cycles, HARMONICS).signal
     count = len(clean)
     frequency = np.arange(count // 2 + 1) * sample_rate / count
     p = amplifier.p
     floor = np.full(len(frequency), np.nan)
-    inside = (frequency >= p.noise_hz[0]) & (frequency <= p.noise_hz[-1])
-    density = np.exp(np.interp(np.log(frequency[inside]), np.log(p.noise_hz), np.log(p.noise_density)))
-    floor[inside] = density ** 2 * sample_rate / count
+    inside = frequency >= LOW
+    floor[inside] = folded_density(p.noise_hz, np.square(p.noise_density), sample_rate, frequency[inside]) * sample_rate / count
 
     bottom = 10 ** (thd.FLOOR_DBC / 10) * signal
     clean_dbc = 10 * np.log10(np.maximum(spectrum.powers(clean), bottom) / signal)
@@ -274,19 +295,22 @@ def read_runs(runs):
     try:
         summary = json.loads(path.read_text())
         entries = {entry["corner"]: entry for entry in summary["corners"]}
+        gain = summary["gain"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise RecordError(f"{path}: not a record of the run step ({error})") from None
+    if gain not in SETTINGS:
+        raise RecordError(f"{path}: gain {gain!r} is none of the settings {SETTINGS}")
     return summary, entries
 
 
-def corner_record(runs, corner, entry, count=COUNT):
+def corner_record(runs, corner, entry, count=COUNT, gain=DEFAULT_GAIN):
     """The corner's figures at 10 kHz, 0.8 Vpp, its amplifier and its record, or the reason it has none."""
     if entry is None:
         return {"status": "failed", "reason": "not in the run step's record"}, None, None
     if entry.get("status") != "ok":
         return {"status": "failed", "reason": entry.get("reason") or "run failed"}, None, None
     try:
-        parameters, bench = load_run(runs, corner)
+        parameters, bench = load_run(runs, corner, gain)
         amplifier = Amplifier(parameters)
     except (RecordError, ModelError) as error:
         return {"status": "failed", "reason": str(error)}, None, None
@@ -307,8 +331,10 @@ def sweep(amplifier, count=COUNT):
 
 
 def records(runs, count=COUNT, document_path=None):
+    """The records of one gain setting's folder; the document, when given, gets this setting's tables alone."""
     runs = Path(runs)
     summary, entries = read_runs(runs)
+    gain = summary["gain"]
     names = corners()
     if TYPICAL not in names:
         raise RecordError(f"{CONFIGURATION} has no corner {TYPICAL}")
@@ -320,14 +346,14 @@ def records(runs, count=COUNT, document_path=None):
     results = {}
     amplifiers = {}
     for corner in names:
-        results[corner], amplifiers[corner], data = corner_record(runs, corner, entries.get(corner), count)
+        results[corner], amplifiers[corner], data = corner_record(runs, corner, entries.get(corner), count, gain)
         result = results[corner]
         if result["status"] != "ok":
-            print(f"{corner}: FAILED, {result['reason']}")
+            print(f"gain -{gain}, {corner}: FAILED, {result['reason']}")
             continue
         write_spectrum(runs / f"spectrum_{corner}.csv", amplifiers[corner], *data)
         figures = result["figures"]
-        print(f"{corner}: THD {figures['thd_dbc']:.1f} dBc, SFDR {figures['sfdr_db']:.1f} dB, "
+        print(f"gain -{gain}, {corner}: THD {figures['thd_dbc']:.1f} dBc, SFDR {figures['sfdr_db']:.1f} dB, "
               f"SNR {figures['snr_db']:.2f} dB (FFT {figures['snr_fft_db']:.2f}), "
               f"SNDR {figures['sndr_db']:.2f} dB (FFT {figures['sndr_fft_db']:.2f})")
 
@@ -341,14 +367,14 @@ def records(runs, count=COUNT, document_path=None):
     for corner in dict.fromkeys(name for name in (TYPICAL, worst) if name is not None):
         if results[corner]["status"] != "ok":
             sweeps[corner] = {"status": "failed", "reason": results[corner]["reason"]}
-            print(f"{corner} sweeps: FAILED, {results[corner]['reason']}")
+            print(f"gain -{gain}, {corner} sweeps: FAILED, {results[corner]['reason']}")
             continue
         sweeps[corner] = sweep(amplifiers[corner], count)
         for name in ("amplitude", "frequency"):
             points = sweeps[corner][name]
             write_csv(runs / f"{name}_{corner}.csv", POINT_COLUMNS, points)
             others = [entry for entry in points if entry["status"] != "ok"]
-            print(f"{corner} {name} sweep: {len(points) - len(others)} of {len(points)} points")
+            print(f"gain -{gain}, {corner} {name} sweep: {len(points) - len(others)} of {len(points)} points")
             for entry in others:
                 print(f"  {entry['frequency_hz']:g} Hz, {entry['vpp']:g} Vpp {entry['status']}: {entry['reason']}")
 
@@ -360,9 +386,9 @@ def records(runs, count=COUNT, document_path=None):
     write_csv(runs / "corners.csv", CORNER_COLUMNS, rows)
 
     document = {
-        "date": summary.get("date"), "head": summary.get("head"), "dirty": summary.get("dirty"),
+        "gain": gain, "date": summary.get("date"), "head": summary.get("head"), "dirty": summary.get("dirty"),
         "runs": [entries[name] for name in names if name in entries], "count": count, "seed": SEED,
-        "band_hz": list(BAND), "harmonics": HARMONICS, "frequency_hz": FREQUENCY, "vpp": VPP, "typical": TYPICAL,
+        "low_hz": LOW, "fold_top_hz": FOLD_TOP, "harmonics": HARMONICS, "frequency_hz": FREQUENCY, "vpp": VPP, "typical": TYPICAL,
         "corners": results,
         "worst": {"corner": worst, "by": "lowest SNDR at 10 kHz, 0.8 Vpp", "reason": worst_reason},
         "sweeps": sweeps,
@@ -371,13 +397,31 @@ def records(runs, count=COUNT, document_path=None):
     (runs / "tables.rst").write_text(tables(document))
     if document_path is not None:
         write_document(document_path, tables(document))
-    print(f"worst corner: {worst or 'none, ' + worst_reason}")
+    print(f"gain -{gain}, worst corner: {worst or 'none, ' + worst_reason}")
 
     failed = [corner for corner, result in results.items() if result["status"] != "ok"]
     if failed:
-        print(f"records failed at {', '.join(failed)}", file=sys.stderr)
+        print(f"records failed at gain -{gain}, {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
+
+
+def record_settings(runs, count=COUNT, document_path=None, settings=SETTINGS):
+    """Records of every gain setting under runs, and the document's tables for all of them."""
+    status, text = 0, ""
+    for gain in settings:
+        folder = setting_folder(runs, gain)
+        try:
+            status |= records(folder, count)
+            body = (folder / "tables.rst").read_text()
+        except RecordError as error:
+            print(f"model.records: {error}", file=sys.stderr)
+            status, body = 1, f"No records: {error}\n"
+        title = f"Gain −{gain}"
+        text += ("\n" if text else "") + f"{title}\n{'~' * len(title)}\n\n{body}"
+    if document_path is not None:
+        write_document(document_path, text)
+    return status
 
 
 # tables for doc/records.rst
@@ -452,14 +496,14 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="model.records", description="the model's long records at every corner")
     steps = parser.add_subparsers(dest="step", required=True)
     steps.add_parser("run", help="the model bench at every corner").add_argument("--out", required=True)
-    step = steps.add_parser("records", help="spectra and sweeps from the runs")
+    step = steps.add_parser("records", help="spectra and sweeps from the runs of every gain setting")
     step.add_argument("--runs", required=True)
     step.add_argument("--doc", help="document whose marked tables are rewritten, e.g. doc/records.rst")
     options = parser.parse_args(arguments)
     try:
         if options.step == "run":
             return run(options.out)
-        return records(options.runs, document_path=options.doc)
+        return record_settings(options.runs, document_path=options.doc)
     except RecordError as error:
         print(f"model.records: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ def parameters(hd3_dbc=HD3_DBC, density=DENSITY, domain=0.6, slew=1e7):
     cubic = 4 * BETA * 10 ** (hd3_dbc / 20) / 0.4 ** 2
     curve = Polynomial([0.0, -1e-4, 0.0, cubic]).convert(kind=Chebyshev, domain=[-domain, domain])
     levels = np.linspace(-0.7, 0.7, 15)
-    noise_hz = np.geomspace(100.0, 1e6, 41)
+    noise_hz = np.geomspace(100.0, 1e8, 61)
     return Parameters(
         vcm=0.9, gain_in=2 / 3, beta=BETA, a0=1e4, gbw_hz=20e6, p2_hz=60e6, zero_inverse_s=0.0,
         slew_rise=slew, slew_fall=slew, offset=0.0, nonlinear_coef=curve.coef.tolist(),
@@ -33,7 +33,8 @@ def parameters(hd3_dbc=HD3_DBC, density=DENSITY, domain=0.6, slew=1e7):
 
 
 def expected_snr(density=DENSITY, vpp=0.8):
-    return 10 * math.log10((vpp / 2) ** 2 / 2 / (density ** 2 * (1e6 - 100.0)))
+    # a flat density to 100 MHz folds whole into the record's band, less 100 Hz at each image of 100 Hz
+    return 10 * math.log10((vpp / 2) ** 2 / 2 / (density ** 2 * (1e8 - 100.0)))
 
 
 # one record
@@ -64,7 +65,7 @@ def test_record_of_a_known_cubic_and_white_noise():
     assert entry["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.2)
     assert entry["hd2_dbc"] < -200
     assert entry["sfdr_db"] == pytest.approx(-HD3_DBC, abs=0.2)
-    assert entry["noise_uv"] == pytest.approx(DENSITY * math.sqrt(1e6 - 100.0) * 1e6, rel=1e-6)
+    assert entry["noise_uv"] == pytest.approx(DENSITY * math.sqrt(1e8) * 1e6, rel=1e-4)
     assert entry["snr_db"] == pytest.approx(expected_snr(), abs=0.02)
     distortion = 10 ** (HD3_DBC / 10)
     assert entry["sndr_db"] == pytest.approx(-10 * math.log10(10 ** (-expected_snr() / 10) + distortion), abs=0.02)
@@ -122,13 +123,13 @@ def test_worst_corner_refuses_bad_figures(sndr):
 
 # run folders
 
-FIGURES = {"thd_model_dbc": -80.2, "thd_transistor_dbc": -80.0, "thd_error_db": 0.2, "settle_model_us": 0.18,
+FIGURES = {"gain_setting": 2.0, "thd_model_dbc": -80.2, "thd_transistor_dbc": -80.0, "thd_error_db": 0.2, "settle_model_us": 0.18,
            "thd_100k_model_dbc": -70.5, "thd_100k_transistor_dbc": -70.0, "thd_100k_error_db": 0.5,
            "settle_transistor_us": 0.19, "zero_mhz": math.inf}
 
 
-def write_run(runs, corner, model=None, figures=None):
-    folder = records.run_folder(runs, corner)
+def write_run(runs, corner, model=None, figures=None, gain=2):
+    folder = records.run_folder(runs, corner, gain)
     folder.mkdir(parents=True, exist_ok=True)
     (model or parameters()).save(folder / "model.json")
     (folder / "figures.json").write_text(json.dumps(FIGURES if figures is None else figures))
@@ -174,11 +175,12 @@ import pathlib, sys
 arguments = sys.argv[1:]
 corner = arguments[arguments.index("--corner") + 1]
 out = pathlib.Path(arguments[arguments.index("--out") + 1])
+name = corner + "_gain_" + str(float(arguments[arguments.index("--at") + 1].split("=")[1]))
 if corner == "ss_1v62_85c":
     print("model ss_1v62_85c: started", flush=True)
     print("ngspice done\\nmodel: sweep: no convergence", file=sys.stderr)
     sys.exit(1)
-folder = out / "spec" / "model" / corner
+folder = out / "spec" / "model" / name
 folder.mkdir(parents=True)
 text = "* schematic" if corner == "ff_1v62_m40c" else "* gs_core, extracted by Magic"
 (folder / "cells.spice").write_text(text + "\\n")
@@ -194,21 +196,23 @@ def test_run_step_records_a_failed_corner_and_runs_the_rest(tmp_path, monkeypatc
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
     assert records.run(tmp_path / "out") == 1
-    summary = json.loads((tmp_path / "out" / "runs.json").read_text())
-    entries = {entry["corner"]: entry for entry in summary["corners"]}
-    assert list(entries) == CORNERS
-    assert entries["ss_1v62_85c"]["status"] == "failed"
-    assert entries["ss_1v62_85c"]["reason"] == "model: sweep: no convergence"
-    assert entries["ff_1v62_m40c"]["status"] == "failed"
-    assert "extracted" in entries["ff_1v62_m40c"]["reason"]
-    for corner in ("tt", "ss_1v62_m40c", "ff_1v98_85c"):
-        assert entries[corner]["status"] == "ok"
-        assert entries[corner]["command"].startswith("signoff sim signoff/giant_swing.toml model --corner " + corner)
+    for gain in (2, 1):
+        summary = json.loads((tmp_path / "out" / f"gain_{gain}" / "runs.json").read_text())
+        assert summary["gain"] == gain
+        entries = {entry["corner"]: entry for entry in summary["corners"]}
+        assert list(entries) == CORNERS
+        assert entries["ss_1v62_85c"]["status"] == "failed"
+        assert entries["ss_1v62_85c"]["reason"] == "model: sweep: no convergence"
+        assert entries["ff_1v62_m40c"]["status"] == "failed"
+        assert "extracted" in entries["ff_1v62_m40c"]["reason"]
+        for corner in ("tt", "ss_1v62_m40c", "ff_1v98_85c"):
+            assert entries[corner]["status"] == "ok"
+            assert entries[corner]["command"].startswith(f"signoff sim signoff/giant_swing.toml model --corner {corner} --at gain={gain} --out")
 
 
 # records step
 
-def write_runs(runs, failed=None, damaged=None):
+def write_runs(runs, failed=None, damaged=None, gain=2):
     entries = []
     for corner in CORNERS:
         entry = {"corner": corner, "command": f"signoff sim ... {corner}", "seconds": 1.0, "status": "ok", "reason": ""}
@@ -217,11 +221,12 @@ def write_runs(runs, failed=None, damaged=None):
         else:
             # the noisiest corner and a narrow fitted range at tt, so the top amplitude is refused there
             density = 2 * DENSITY if corner == "ss_1v62_85c" else DENSITY
-            folder = write_run(runs, corner, parameters(density=density, domain=0.48 if corner == "tt" else 0.6))
+            folder = write_run(runs, corner, parameters(density=density, domain=0.48 if corner == "tt" else 0.6),
+                               dict(FIGURES, gain_setting=float(gain)), gain)
             if corner == damaged:
                 (folder / "model.json").write_text("garbled")
         entries.append(entry)
-    (runs / "runs.json").write_text(json.dumps({"date": "2026-01-01 00:00 UTC", "head": "0" * 40, "dirty": False,
+    (runs / "runs.json").write_text(json.dumps({"gain": gain, "date": "2026-01-01 00:00 UTC", "head": "0" * 40, "dirty": False,
                                                 "corners": entries}))
 
 
@@ -246,11 +251,33 @@ def test_records_step_end_to_end(tmp_path):
     assert len((tmp_path / "spectrum_tt.csv").read_text().splitlines()) == SHORT // 2 + 1
     assert "refused" in (tmp_path / "tables.rst").read_text()
 
+
+def test_both_settings_reach_the_document_and_the_plots(tmp_path):
+    for gain in records.SETTINGS:
+        folder = records.setting_folder(tmp_path, gain)
+        folder.mkdir()
+        write_runs(folder, gain=gain)
+    document = tmp_path / "records.rst"
+    document.write_text(f"intro\n{records.BEGIN}\n{records.END}\n")
+    assert records.record_settings(tmp_path, count=SHORT, document_path=document) == 0
+    text = document.read_text()
+    assert text.index("Gain −2") < text.index("Gain −1")
+    assert text.count("tt, amplitude sweep") == 2
+
     doc = tmp_path / "doc"
     doc.mkdir()
     assert plots.main(["--records", str(tmp_path), "--doc", str(doc)]) == 0
     for name in ("thd_amplitude.png", "thd_frequency.png", "spectrum.png"):
         assert 0 < (doc / name).stat().st_size < plots.LIMIT_BYTES
+
+
+def test_a_run_filed_under_the_other_gain_fails(tmp_path):
+    write_run(tmp_path, "tt", figures=dict(FIGURES, gain_setting=1.0))
+    with pytest.raises(RecordError, match="filed under gain -2"):
+        records.load_run(tmp_path, "tt")
+    write_run(tmp_path, "tt", figures=FIGURES, gain=1)
+    with pytest.raises(RecordError, match="filed under gain -1"):
+        records.load_run(tmp_path, "tt", 1)
 
 
 @pytest.mark.parametrize("failed, damaged", [("ss_1v62_m40c", None), (None, "ff_1v98_85c"), ("tt", None)])
