@@ -3,11 +3,38 @@ Model records
 
 The closed-loop model (model/amplifier.py) carries the records that are too
 long for the transistors: 64k-point spectra at every corner and dynamic-range
-sweeps at two of them. Its parameters at each corner come from that corner's
-run of the model bench, which simulates the blocks through the sign-off header
-and netlist and fits them (model/fit.py, model/bench.py). In those runs gs_core
-is its layout as extracted by Magic (capacitance only), and gs_bias and
-gs_feedback are their schematics. Every figure in this file is a model figure.
+sweeps at two of them, at both gain settings. Its parameters at each corner
+and gain come from that corner's run of the model bench at that gain, which
+simulates the blocks through the sign-off header and netlist and fits them
+(model/fit.py, model/bench.py). In those runs gs_core is its layout as
+extracted by Magic (capacitance only), and gs_bias and gs_feedback are their
+schematics. Every figure in this file is a model figure.
+
+Gain settings
+-------------
+
+The bench reads the gain from the ``.param gain`` line of the sign-off header,
+which signoff writes for a row with ``at = {gain = 1}`` and for ``--at
+gain=1`` (it also sets SIGNOFF_GAIN). Without it the fixture's default of 2
+holds. The fixture's own ``.param gain`` is dropped from the bench's decks
+where the header sets one, because ngspice keeps the last definition. Every
+block run then takes that gain: the feedback network with GAIN driven, the
+closed-loop sweep over the same output span (VIN over ±0.26 V at gain −2 and
+±0.52 V at gain −1), the slew steps, the loop, the noise, the thd deck at 10
+and 100 kHz and the settle deck. The feedback network is measured along the
+closed-loop line, with VIN following VOUT so that T3 stays at VCM, and 2 mV to
+either side of it. Off that line the shunt switch carries current at gain −1,
+and its resistance would tilt the fitted ratios by a fraction of a microvolt
+at INN, which the DC check below would see. At gain −1 both ratios read
+0.3403, a little over 1/3, because the shunt switch adds to the shunt's
+30 kΩ.
+
+Besides the THD row, the bench holds the fitted linear part to the
+transistors. The model's DC transfer must lie within 1 uV of the closed-loop
+sweep (both taken about the VCM pin), its phase margin within 2 degrees and
+its crossover within 5% of the loop bench, its settling within 10% of the
+settle bench, its closed-loop gain within 1% of the setting, and its noise
+from 100 Hz to 1 MHz and to 100 MHz within 2% of ngspice's.
 
 Records
 -------
@@ -25,11 +52,19 @@ slew, and ``Amplifier.error`` refuses an output outside the swept range of the
 closed-loop DC sweep (about ±0.517 V about VCM). A refused point stays in its
 sweep with the model's reason.
 
-Noise is the .noise density of the closed loop on the capacitor at VOUT = VCM
-(100 Hz to 1 MHz), made into a record by ``Amplifier.noise_record`` with seed 1
-and added to the capacitor voltage. ngspice devices are silent in transient,
-so nothing else adds noise. The band stops at 1 MHz, so the noise figures do
-not hold the sampled kT/C of the 2 pF capacitor (about 45 uVrms at 27 C).
+Noise is the .noise density of the closed loop on the capacitor at VOUT = VCM,
+from 100 Hz to 100 MHz. The closed loop's density stays flat to about 6 MHz,
+and a sample folds all of it into the record's first Nyquist zone, so every
+image k·fs ± f of a frequency f in the band adds to it (``folded_power`` and
+``folded_density`` in model/amplifier.py). ``Amplifier.noise_record`` makes the
+folded density into a record with seed 1, which is added to the capacitor
+voltage. ngspice devices are silent in transient, so nothing else adds noise.
+The noise, SNR and SNDR of every record hold the band from 100 Hz to the
+record's Nyquist frequency (2.01 MHz for the 10 kHz record), with the density
+to 100 MHz folded into it. The gate and capacitor corner lies near 125 MHz
+(619 Ω and 2.08 pF at tt), so the gate's own noise above 100 MHz, about
+33 uVrms of the 45 uVrms of kT/C, is left out, which reads the SNR under
+0.1 dB high.
 
 .. list-table::
    :header-rows: 1
@@ -43,20 +78,20 @@ not hold the sampled kT/C of the 2 pF capacitor (about 45 uVrms at 27 C).
      - Fundamental over the largest of harmonics 2 to 9, on the noise-free
        record
    * - Noise
-     - The .noise density integrated from 100 Hz to 1 MHz
-       (``Amplifier.integrated_noise``)
+     - The .noise density to 100 MHz folded into 100 Hz to the record's
+       Nyquist frequency (``Amplifier.folded_noise``)
    * - SNR
      - Signal power over that noise
    * - SNDR
      - Signal power over that noise plus harmonics 2 to 9
    * - SNR, FFT and SNDR, FFT
-     - The same two read from the FFT of the noisy record over 100 Hz to
-       1 MHz, a check on the noise record (measure/spectrum.py)
+     - The same two read from the FFT of the noisy record over 100 Hz to the
+       Nyquist frequency, a check on the noise record (measure/spectrum.py)
 
 The sweeps run at tt and at the corner of lowest SNDR at 10 kHz and 0.8 Vpp,
-a tie going to the first corner in the configuration. Noise sets the SNDR at
-every corner, with the harmonics at least 10 dB under it, so that corner has
-the least dynamic range. The amplitude sweep takes 12 points from 0.05 to
+a tie going to the first corner in the configuration, each gain setting on
+its own. Noise sets the SNDR at every corner, with the harmonics at least
+20 dB under it, so that corner has the least dynamic range. The amplitude sweep takes 12 points from 0.05 to
 1.0 Vpp on the capacitor, evenly spaced in log, at 10 kHz. The frequency sweep
 takes 10 points from 1 kHz to 100 kHz, evenly spaced in log, at 0.8 Vpp.
 
@@ -72,24 +107,27 @@ step so that its failure is recorded, after which the target exits non-zero.
    * - Step
      - Does
    * - ``python3 -m model.records run --out build/records``
-     - ``signoff sim signoff/giant_swing.toml model --corner CORNER --out
-       build/records/model/CORNER`` at every corner of the configuration, two
-       at once. A failed corner is recorded with the last line of its stderr,
-       and so is a run whose gs_core is not the extracted layout.
-   * - ``python3 -m model.records records --runs build/records``
-     - The records, from each run's model.json and figures.json alone
-       (build/records/model/CORNER/spec/model/CORNER/)
+     - ``signoff sim signoff/giant_swing.toml model --corner CORNER --at
+       gain=GAIN --out build/records/gain_GAIN/model/CORNER`` at every corner
+       of the configuration and both gains, two runs at once. A failed run is
+       recorded with the last line of its stderr, and so is a run whose
+       gs_core is not the extracted layout.
+   * - ``python3 -m model.records records --runs build/records --doc
+       doc/records.rst``
+     - The records of each gain, from each run's model.json and figures.json
+       alone (build/records/gain_GAIN/model/CORNER/spec/model/CORNER_gain_GAIN.0/),
+       and the tables of this file
    * - ``python3 -m model.plots --records build/records --doc doc``
      - The three plots below, from build/records alone
 
 .. list-table::
    :header-rows: 1
 
-   * - File under build/records
+   * - File under build/records/gain_GAIN
      - Contents
    * - runs.json
-     - Command, wall time and state of each corner's run, with the date and
-       the commit
+     - Gain, and the command, wall time and state of each corner's run, with
+       the date and the commit
    * - model/CORNER.log
      - Output of each ``signoff sim``
    * - records.json
@@ -115,12 +153,15 @@ and date of the run. The second table sets the model bench's own figures beside
 the transistors' at each corner, THD on the thd bench's record and settling on
 the settle bench's steps, with the thd and settle benches' own measurements.
 
-THD is worst at the top of the amplitude sweep and of the frequency sweep at
-both corners. At ss_1v62_85c the output nears the ends of its swept range at
-1.0 Vpp, where the static curve bends, so the THD rises steeply above 0.76 Vpp
-and the SNDR peaks there. The rise with frequency comes from the sampling
-gate, whose on-resistance follows the level while the capacitor's current
-grows with frequency, so HD2 rises by about 20 dB a decade. With the gate's
+The folded noise is largest at ff_1v98_85c (343 uVrms at gain −2 and
+330 uVrms at gain −1), which is therefore the corner of lowest SNDR at both
+gains. Gain −1 has slightly less noise than gain −2, because its resistors
+are quieter at the same noise gain, and slightly more distortion at tt and
+ff_1v98_85c. THD is worst at the top of the amplitude sweep and of the
+frequency sweep at both corners and both gains. The rise with frequency comes
+from the sampling gate, whose on-resistance follows the level while the
+capacitor's current grows with frequency, so HD2 rises by about 20 dB a
+decade. With the gate's
 resistance held at its value at VCM, a one-off record at tt gave −96.0 dBc at
 both 10 kHz and 100 kHz (not part of ``make records``).
 
@@ -128,31 +169,35 @@ The static error at the amplifier's input holds while the Miller loop keeps
 the second stage's distortion flat, up to about 100 kHz, so the top of the
 frequency sweep is checked against the transistors. The model bench also runs
 the thd deck retimed to 100 kHz (three periods, 2 ns steps) and the model on
-the same record. The second table holds both. The model lies within 1.6 dB of
-the transistors at four corners and reads 3.9 dB low at ff_1v98_85c.
+the same record. The second table of each gain holds both. The model lies
+within 1.6 dB of the transistors at four corners at both gains, and reads
+3.9 dB low at gain −2 and 4.5 dB low at gain −1 at ff_1v98_85c.
 
 .. records tables, written by make records; edits are lost
 
-Run on 2026-12-25 09:59 UTC at commit 2fe9080f594546b05d0ed779d782e250254bb2a5 (clean).
+Gain −2
+~~~~~~~
+
+Run on 2026-12-25 11:36 UTC at commit 3bf3801c76852b845fd7472def37c916ee8450af (with uncommitted changes).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
-tt            -93.5      94.2       76.9           71.31     71.28      71.30          71.27           ok
-ss_1v62_m40c  -82.9      86.8       65.0           72.78     72.37      72.76          72.37           ok
-ss_1v62_85c   -83.2      85.4       91.4           69.81     69.62      69.81          69.61           ok
-ff_1v98_85c   -86.9      87.1       86.3           70.31     70.22      70.30          70.20           ok
-ff_1v62_m40c  -89.9      93.0       61.0           73.33     73.23      73.32          73.22           ok
+tt            -93.5      94.2       290.4          59.77     59.77      59.80          59.80           ok
+ss_1v62_m40c  -82.9      86.8       229.5          61.81     61.78      61.85          61.81           ok
+ss_1v62_85c   -83.2      85.4       297.4          59.56     59.54      59.60          59.58           ok
+ff_1v98_85c   -86.9      87.1       342.8          58.33     58.32      58.36          58.36           ok
+ff_1v62_m40c  -89.9      93.0       273.5          60.29     60.29      60.33          60.32           ok
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
-tt            -93.59         -93.21              0.38          -77.20              -76.31                   0.88               0.179            0.182
-ss_1v62_m40c  -82.91         -83.36              0.46          -63.33              -63.85                   0.51               0.134            0.137
-ss_1v62_85c   -83.36         -83.77              0.41          -68.68              -70.21                   1.53               0.166            0.171
-ff_1v98_85c   -86.96         -86.77              0.19          -81.50              -77.57                   3.93               0.191            0.196
-ff_1v62_m40c  -90.12         -90.47              0.36          -75.61              -76.92                   1.31               0.153            0.155
+tt            -93.59         -93.20              0.39          -77.20              -76.30                   0.89               0.131            0.137
+ss_1v62_m40c  -82.91         -83.36              0.45          -63.33              -63.84                   0.51               0.125            0.128
+ss_1v62_85c   -83.36         -83.76              0.41          -68.68              -70.20                   1.51               0.158            0.164
+ff_1v98_85c   -86.96         -86.77              0.19          -81.51              -77.57                   3.94               0.170            0.175
+ff_1v62_m40c  -90.12         -90.47              0.35          -75.61              -76.91                   1.29               0.135            0.139
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 
 tt, amplitude sweep
@@ -160,18 +205,18 @@ tt, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -117.7     117.7      47.23      47.22           ok
-0.0657        -115.3     115.3      49.59      49.58           ok
-0.0862        -112.9     112.9      51.96      51.95           ok
-0.113         -110.6     110.6      54.32      54.31           ok
-0.149         -108.2     108.2      56.69      56.68           ok
-0.195         -105.8     105.8      59.05      59.04           ok
-0.256         -103.5     103.5      61.42      61.41           ok
-0.336         -101.1     101.1      63.78      63.77           ok
-0.442         -98.7      98.8       66.15      66.14           ok
-0.58          -96.3      96.5       68.51      68.50           ok
-0.762         -94.0      94.5       70.86      70.85           ok
-1             -91.0      93.5       73.17      73.16           ok
+0.05          -117.7     117.7      35.69      35.72           ok
+0.0657        -115.3     115.3      38.05      38.09           ok
+0.0862        -112.9     112.9      40.42      40.45           ok
+0.113         -110.6     110.6      42.78      42.82           ok
+0.149         -108.2     108.2      45.15      45.18           ok
+0.195         -105.8     105.8      47.52      47.55           ok
+0.256         -103.5     103.5      49.88      49.92           ok
+0.336         -101.1     101.1      52.25      52.28           ok
+0.442         -98.7      98.8       54.61      54.65           ok
+0.58          -96.3      96.5       56.98      57.01           ok
+0.762         -94.0      94.5       59.34      59.38           ok
+1             -91.0      93.5       61.70      61.74           ok
 ============  =========  =========  =========  ==============  ======
 
 tt, frequency sweep
@@ -179,66 +224,166 @@ tt, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -95.9      97.1       71.29      71.29           ok
-1.67             -95.9      97.0       71.29      71.29           ok
-2.78             -95.7      96.8       71.29      71.28           ok
-4.64             -95.3      96.3       71.29      71.29           ok
-7.74             -94.4      95.2       71.29      71.28           ok
-12.9             -92.4      93.0       71.27      71.28           ok
-21.5             -89.5      89.8       71.24      71.23           ok
-35.9             -85.7      85.9       71.15      71.16           ok
-59.9             -81.5      81.6       70.91      70.90           ok
-100              -77.2      77.3       70.30      70.29           ok
+1                -95.9      97.1       59.77      59.80           ok
+1.67             -95.9      97.0       59.77      59.80           ok
+2.78             -95.7      96.8       59.77      59.80           ok
+4.64             -95.3      96.3       59.77      59.80           ok
+7.74             -94.4      95.2       59.77      59.80           ok
+12.9             -92.4      93.0       59.77      59.80           ok
+21.5             -89.5      89.8       59.77      59.80           ok
+35.9             -85.7      85.9       59.76      59.80           ok
+59.9             -81.5      81.6       59.74      59.78           ok
+100              -77.2      77.3       59.69      59.72           ok
 ===============  =========  =========  =========  ==============  ======
 
-ss_1v62_85c, amplitude sweep
+ff_1v98_85c, amplitude sweep
 
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -111.7     111.7      45.73      45.72           ok
-0.0657        -109.4     109.4      48.10      48.09           ok
-0.0862        -107.0     107.0      50.46      50.45           ok
-0.113         -104.6     104.6      52.83      52.82           ok
-0.149         -102.2     102.2      55.19      55.19           ok
-0.195         -99.8      99.9       57.56      57.55           ok
-0.256         -97.4      97.5       59.92      59.92           ok
-0.336         -95.0      95.1       62.29      62.28           ok
-0.442         -92.5      92.8       64.65      64.64           ok
-0.58          -89.7      90.3       67.00      66.99           ok
-0.762         -84.7      86.6       69.26      69.25           ok
-1             -72.4      75.6       69.07      69.05           ok
+0.05          -112.0     112.0      34.25      34.28           ok
+0.0657        -109.6     109.6      36.61      36.65           ok
+0.0862        -107.2     107.2      38.98      39.01           ok
+0.113         -104.9     104.9      41.34      41.38           ok
+0.149         -102.5     102.5      43.71      43.74           ok
+0.195         -100.1     100.1      46.08      46.11           ok
+0.256         -97.7      97.7       48.44      48.47           ok
+0.336         -95.3      95.3       50.81      50.84           ok
+0.442         -92.8      92.8       53.17      53.21           ok
+0.58          -90.2      90.3       55.54      55.57           ok
+0.762         -87.4      87.6       57.90      57.93           ok
+1             -83.8      84.2       60.25      60.28           ok
 ============  =========  =========  =========  ==============  ======
 
-ss_1v62_85c, frequency sweep
+ff_1v98_85c, frequency sweep
 
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -84.6      87.9       69.67      69.66           ok
-1.67             -84.5      87.9       69.67      69.66           ok
-2.78             -84.5      87.7       69.67      69.66           ok
-4.64             -84.2      87.2       69.66      69.66           ok
-7.74             -83.7      86.2       69.64      69.63           ok
-12.9             -82.4      84.2       69.58      69.61           ok
-21.5             -80.2      81.2       69.43      69.41           ok
-35.9             -76.8      77.3       69.03      69.06           ok
-59.9             -72.9      73.1       68.08      68.07           ok
-100              -68.7      68.8       66.18      66.17           ok
+1                -87.0      87.2       58.32      58.36           ok
+1.67             -87.0      87.2       58.32      58.36           ok
+2.78             -87.0      87.2       58.32      58.36           ok
+4.64             -87.0      87.1       58.32      58.36           ok
+7.74             -86.9      87.1       58.32      58.36           ok
+12.9             -86.8      87.0       58.32      58.36           ok
+21.5             -86.5      86.7       58.32      58.36           ok
+35.9             -85.7      85.9       58.32      58.36           ok
+59.9             -84.1      84.3       58.32      58.35           ok
+100              -81.4      81.5       58.31      58.34           ok
+===============  =========  =========  =========  ==============  ======
+
+Gain −1
+~~~~~~~
+
+Run on 2026-12-25 11:36 UTC at commit 3bf3801c76852b845fd7472def37c916ee8450af (with uncommitted changes).
+
+============  =========  =========  =============  ========  =========  =============  ==============  ======
+Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
+============  =========  =========  =============  ========  =========  =============  ==============  ======
+tt            -91.1      91.5       279.0          60.12     60.11      60.15          60.15           ok
+ss_1v62_m40c  -83.0      87.1       217.9          62.27     62.23      62.30          62.26           ok
+ss_1v62_85c   -83.6      86.2       285.5          59.92     59.90      59.95          59.93           ok
+ff_1v98_85c   -83.7      83.8       330.4          58.65     58.64      58.68          58.67           ok
+ff_1v62_m40c  -90.4      92.6       261.8          60.67     60.67      60.71          60.70           ok
+============  =========  =========  =============  ========  =========  =============  ==============  ======
+
+============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
+Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
+============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
+tt            -91.12         -90.67              0.45          -77.13              -75.53                   1.59               0.129            0.135
+ss_1v62_m40c  -83.00         -83.41              0.40          -63.34              -63.78                   0.44               0.122            0.126
+ss_1v62_85c   -83.73         -84.07              0.34          -68.70              -69.90                   1.20               0.155            0.160
+ff_1v98_85c   -83.74         -83.58              0.16          -80.36              -75.91                   4.45               0.165            0.170
+ff_1v62_m40c  -90.58         -90.77              0.20          -75.63              -76.29                   0.65               0.132            0.136
+============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
+
+tt, amplitude sweep
+
+============  =========  =========  =========  ==============  ======
+Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+============  =========  =========  =========  ==============  ======
+0.05          -115.1     115.1      36.04      36.07           ok
+0.0657        -112.8     112.8      38.40      38.43           ok
+0.0862        -110.4     110.4      40.77      40.80           ok
+0.113         -108.0     108.0      43.13      43.17           ok
+0.149         -105.7     105.7      45.50      45.53           ok
+0.195         -103.3     103.3      47.86      47.90           ok
+0.256         -100.9     100.9      50.23      50.26           ok
+0.336         -98.6      98.6       52.59      52.63           ok
+0.442         -96.2      96.2       54.96      54.99           ok
+0.58          -93.8      93.9       57.32      57.36           ok
+0.762         -91.5      91.8       59.69      59.72           ok
+1             -88.9      90.5       62.05      62.08           ok
+============  =========  =========  =========  ==============  ======
+
+tt, frequency sweep
+
+===============  =========  =========  =========  ==============  ======
+Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+===============  =========  =========  =========  ==============  ======
+1                -92.3      92.8       60.11      60.15           ok
+1.67             -92.3      92.8       60.11      60.15           ok
+2.78             -92.2      92.7       60.11      60.15           ok
+4.64             -92.0      92.5       60.11      60.15           ok
+7.74             -91.5      92.0       60.11      60.15           ok
+12.9             -90.4      90.8       60.11      60.15           ok
+21.5             -88.3      88.6       60.11      60.14           ok
+35.9             -85.2      85.4       60.10      60.14           ok
+59.9             -81.3      81.5       60.08      60.12           ok
+100              -77.1      77.2       60.03      60.06           ok
+===============  =========  =========  =========  ==============  ======
+
+ff_1v98_85c, amplitude sweep
+
+============  =========  =========  =========  ==============  ======
+Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+============  =========  =========  =========  ==============  ======
+0.05          -108.6     108.6      34.57      34.60           ok
+0.0657        -106.2     106.2      36.93      36.97           ok
+0.0862        -103.8     103.8      39.30      39.33           ok
+0.113         -101.5     101.5      41.66      41.70           ok
+0.149         -99.1      99.1       44.03      44.06           ok
+0.195         -96.7      96.7       46.40      46.43           ok
+0.256         -94.3      94.3       48.76      48.79           ok
+0.336         -91.9      91.9       51.13      51.16           ok
+0.442         -89.4      89.5       53.49      53.52           ok
+0.58          -86.9      87.0       55.85      55.89           ok
+0.762         -84.2      84.3       58.21      58.24           ok
+1             -80.8      81.1       60.55      60.58           ok
+============  =========  =========  =========  ==============  ======
+
+ff_1v98_85c, frequency sweep
+
+===============  =========  =========  =========  ==============  ======
+Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
+===============  =========  =========  =========  ==============  ======
+1                -83.7      83.9       58.64      58.67           ok
+1.67             -83.7      83.9       58.64      58.67           ok
+2.78             -83.7      83.8       58.64      58.67           ok
+4.64             -83.7      83.8       58.64      58.67           ok
+7.74             -83.7      83.8       58.64      58.67           ok
+12.9             -83.6      83.8       58.64      58.67           ok
+21.5             -83.5      83.6       58.64      58.67           ok
+35.9             -83.1      83.2       58.63      58.67           ok
+59.9             -82.2      82.3       58.63      58.66           ok
+100              -80.3      80.4       58.62      58.65           ok
 ===============  =========  =========  =========  ==============  ======
 
 .. end of records tables
 
 .. figure:: thd_amplitude.png
 
-   THD and SNDR against the amplitude on the capacitor at 10 kHz (model).
+   THD and SNDR against the amplitude on the capacitor at 10 kHz, at tt and
+   the corner of lowest SNDR, gain −2 solid and gain −1 dashed (model).
 
 .. figure:: thd_frequency.png
 
-   THD and SNDR against frequency at 0.8 Vpp on the capacitor (model).
+   THD and SNDR against frequency at 0.8 Vpp on the capacitor, at tt and the
+   corner of lowest SNDR, gain −2 solid and gain −1 dashed (model).
 
 .. figure:: spectrum.png
 
-   The 64k-point spectrum at tt, 10 kHz and 0.8 Vpp, with the seeded noise
-   record, the harmonics of the noise-free record and the .noise floor in one
-   bin (model).
+   The 64k-point spectrum at tt and gain −2, 10 kHz and 0.8 Vpp, with the
+   seeded noise record, the harmonics of the noise-free record and the folded
+   .noise floor in one bin, from 100 Hz to the record's Nyquist frequency
+   (model).
