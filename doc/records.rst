@@ -178,7 +178,7 @@ within 1.6 dB of the transistors at four corners at both gains, and reads
 Gain −2
 ~~~~~~~
 
-Run on 2026-12-25 11:36 UTC at commit 3bf3801c76852b845fd7472def37c916ee8450af (with uncommitted changes).
+Run on 2026-12-25 11:41 UTC at commit 389a0a2fbef1e2c12042ca2e0d6addce695dc0c1 (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
@@ -275,7 +275,7 @@ Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 Gain −1
 ~~~~~~~
 
-Run on 2026-12-25 11:36 UTC at commit 3bf3801c76852b845fd7472def37c916ee8450af (with uncommitted changes).
+Run on 2026-12-25 11:41 UTC at commit 389a0a2fbef1e2c12042ca2e0d6addce695dc0c1 (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
