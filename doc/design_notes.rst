@@ -86,6 +86,68 @@ Body of the nulling resistor
    res_high_po has a body terminal. gs_compensation has a VSS port for it
    instead of leaving it floating.
 
+Second gain setting
+-------------------
+
+These were met while adding GAIN (the tap and shunt switches, the lead
+capacitor and the rows at gain −1).
+
+Tap switch took the margin
+   With SG2 in the INN path the loop bench read 55.55 to 57.51 degrees at
+   gain −2 and 57.13 to 57.88 at gain −1 at ff_1v62_m40c (schematic feedback
+   network, extracted core), against 58.4 without the switch. The switch's
+   resistance and junctions add to the INN pole, and no size avoids it. An
+   ideal capacitor across Rf in a prototype of the network gave 59.5 to 61.4
+   degrees at 60 fF, 63.2 to 65.1 at 120 fF and 67.7 to 69.5 at 200 fF, with
+   the crossover moved by under 0.5 MHz. A 7 × 7 um MIM (about 100 fF) is
+   drawn across Rf, with its bottom plate on OUT.
+
+Fixture default overrode the run's gain
+   loop_schematic.sh writes the run's header ahead of the bench deck, and
+   the fixture's default ``.param gain=2`` then came last and won, so the
+   gain −1 schematic rows measured gain −2. The script states the run's gain
+   again ahead of ``.end``, the deck prints the gain that it ran, and own
+   rows hold that figure in each setting. The model bench met the same trap
+   in its assembled decks and drops a deck's parameter that the header sets.
+
+Settle bench stepped by half
+   With the VIN step written as 0.125 V over the gain magnitude the output
+   stepped 0.25 V, and the post's 0.1 V minimum step could not see it. The
+   step is 0.25 V over the gain, and the post refuses a step under 0.45 V.
+
+Reported VIN current showed its smallest value
+   The power-down VIN current at VCM (a fraction of a nA) stood beside the
+   currents at the ends of the range under one name, and the reported row
+   showed the smallest. The level at VCM now prints as pd_vin_mid_ua, and
+   each setting has its own row.
+
+Sizer spent the lead capacitor's margin
+   Once the lead zero entered the phase-margin constraint, sizing to the
+   old target of 65 degrees cut Cc from 1.33 to 0.95 pF and the predicted
+   margin fell to 56.7 degrees. The lead loosens the constraint and the
+   solver traded it for area and current. The target is now 70 degrees,
+   where the constraint keeps Cc where it was.
+
+Half the pair's gate made the pair look cheap
+   Counting half of M1's gate capacitance at INN in the constraint (the
+   share that a differential pair presents) let the pair grow by 11% in W
+   and 9% in L. The constraint counts the whole gate, as a conservative
+   bound, and only the prediction counts half.
+
+The old 4.5 degrees were mostly the mirror
+   The sizer read the margin 4.5 degrees high before any switch was added,
+   and most of that was the mirror's diode node (about 1.09 pF against gm3
+   = 84 uS, a pole near 12 MHz), not the INN pole. The prediction now holds
+   the mirror's pole and zero. On the schematic loop at tt, 1.09 pF more on
+   N1M cost 4.7 degrees against 3.7 in the model, 100 fF on INN 2.7 against
+   2.8, and removing the lead capacitor 6.1 and 4.6 degrees at the two gains
+   against 6.9 and 5.4.
+
+Model fit at gain −1 bent by the shunt switch
+   With INN left open the shunt switch carried current and its resistance
+   bent the feedback network's fit by 250 uV. The fit is taken along the
+   closed-loop line, where T3 stays at VCM, with ±2 mV offsets.
+
 Benches and measurement
 -----------------------
 
@@ -99,6 +161,12 @@ Unquoted waveform column in a post command
 Waveform reader
    A blank header line crashed the reader, and a file without a time scale
    was accepted. Both now stop with a clear error and a non-zero exit.
+
+GAIN edge past the end of the record
+   measure/gain_change.py sorted the window end in among the GAIN edges and
+   cuts, so an edge given after the end crashed with an index error instead
+   of a plain refusal. The end is now placed last, and an edge or cut at or
+   past it is refused.
 
 Waveform record cut short
    A wrdata line cut inside its last number, but ended with a newline, was
@@ -315,10 +383,10 @@ vds - vdsat of each core device, schematic.
 Device          Worst margin (mV)      Corner                 VOUT (V)
 ==============  =====================  =====================  ====================
 M1, M2          388                    ss_1v62_m40c           1.3
-M3, M4          212                    fs_1v62_85c            0.5
+M3, M4          213                    fs_1v62_85c            0.5
 M5              53.8                   fs_1v62_85c            1.3
-M6              40.3                   fs_1v62_85c            1.3
-M7              216                    ss_1v62_85c            0.5
+M6              40.2                   fs_1v62_85c            1.3
+M7              217                    ss_1v62_85c            0.5
 ==============  =====================  =====================  ====================
 
 M6 stays under the 50 mV target at fs_1v62_85c (55.3 mV at ff_1v62_85c), for
