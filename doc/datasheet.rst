@@ -324,9 +324,9 @@ stands 40.3 mV out of triode at fs, 1.62 V, 85 C and VOUT 1.3 V on the
 schematic (``make oppoint``), against the 50 mV that the plan asks of the
 sizer. Three attempts are recorded in the design notes. THD at that crossing is
 −80.03 dBc (``make crossings``, doc/crossings.rst), inside the −70 dBc row and
-the −80 dBc stretch row. The sizer misses its 2% agreement from two of its
-random starts on the specifications of tests/cases (listed misses of
-tests/test_sizing.py).
+the −80 dBc stretch row. The sizer misses its 2% agreement from three of its
+random starts, two on the default targets and one on a specification of
+tests/cases (listed misses of tests/test_sizing.py).
 
 Typical curves
 --------------

@@ -397,13 +397,19 @@ Sizer starts that miss
 
 tests/test_sizing.py sizes each specification from its nominal, small and
 large starts and from random starts with fixed seeds (20 for the default
-targets, 5 for each case in tests/cases). The default targets agree within
-0.15% in 4 to 8 passes from every start, and the two cases agree within
-0.18% from the rest. These starts stay in as listed misses:
+targets, 5 for each case in tests/cases). The other starts agree within
+0.20% in 4 to 8 passes. These starts stay in as listed misses:
 
 =====================  ===========  ==========================================
 Case                   Start        Outcome
 =====================  ===========  ==========================================
-sizing_ugf_binds       random 3     not converged, M6 4x too wide
-sizing_low_gain        random 3     not converged, 3.0% away on the pair width
+default targets        random 6     not converged, 187% away, M6 2.9x too wide
+default targets        random 9     not converged, 282% away, no pass solved
+sizing_ugf_binds       random 3     not converged, 137% away, M6 2.4x too wide
 =====================  ===========  ==========================================
+
+Random start 9 begins with a crossover of 118 MHz, 3.2 times the lead zero at
+gain −2. The lead's phase then carries the target angle of the margin
+posynomial past 90 degrees, its tangent turns negative, and every pass's solve
+fails, so the start never moves. The other two wander to a wide M6 while the
+trust region rejects every other pass.

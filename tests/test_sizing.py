@@ -7,8 +7,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sizing.amplifier import MAX_PASSES, Spec, SpecError, build_problem, make_variables, size
-from sizing.gp import Problem, Variables
+from sizing.amplifier import (
+    MAX_PASSES,
+    SETTINGS,
+    InnNetwork,
+    Spec,
+    SpecError,
+    build_problem,
+    inn_network,
+    loop_terms,
+    make_variables,
+    margin_tangent,
+    pair_gate,
+    size,
+)
+from sizing.gp import Monomial, Problem, Variables
 from tests.conftest import CASE_STARTS, CASES, DEFAULT_STARTS, SIZING_PASSES, TABLES, case_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,8 +30,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # passes. They stay in as listed misses; one that starts to agree fails the run, so the list
 # is kept true.
 MISSES = {
-    ("sizing_ugf_binds", "random", 3): "wanders to a 4x larger M6 and stalls with the trust region rejecting",
-    ("sizing_low_gain", "random", 3): "ends 3.0% away on the pair width, not converged after eight passes",
+    ("default", "random", 6): "not converged, 187% away: M6 wanders to 2.9x its width and every other pass is rejected",
+    ("default", "random", 9): (
+        "not converged, 282% away: the start's crossover (118 MHz) is 3.2 times the lead zero at gain -2, "
+        "the margin angle passes 90 degrees and every pass's solve fails"
+    ),
+    ("sizing_ugf_binds", "random", 3): "not converged, 137% away: M6 wanders to 2.4x its width and every other pass is rejected",
 }
 
 
@@ -85,6 +102,93 @@ def test_margins_hold_at_every_headroom_corner(nominal):
 def test_every_pass_of_the_nominal_start_solved(nominal):
     assert all("failed" not in record for record in nominal.history)
     assert nominal.history[-1]["move"] < math.log(1.005)
+
+
+# INN network by hand
+#
+# With no capacitance at the tap, the tap's source and the switch are one resistor of
+# 10 + 2.5 = 12.5 kohm into INN, so V(INN)/V(OUT) is exactly (1/3) (1 + s tz) / (1 + s tp):
+#   tp = 12.5 kohm * (40 + 40 + 20) fF = 1.25 ns
+#   tz = Rf Clead (1 + Rsw/Rs) = 30 kohm * 20 fF * 1.25 = 0.75 ns
+# At 1e8 rad/s the lead zero gives atan(0.075) = +4.289 deg and the INN pole
+# atan(0.125) = -7.125 deg, -2.836 deg in all. A lead pole in place of the zero would
+# read -11.41 deg and a doubled tp -9.75 deg.
+HAND_NETWORK = InnNetwork(source=10e3, switch=2.5e3, feedback=30e3, tap=0.0, inn=40e-15, lead=20e-15)
+HAND_PAIR = 40e-15
+HAND_CROSSOVER = 1e8
+# open-circuit time constants once the tap has 30 fF:
+# 10 kohm * (30 + 100) fF + 2.5 kohm * 100 fF = 1.55 ns
+TAPPED_NETWORK = InnNetwork(source=10e3, switch=2.5e3, feedback=30e3, tap=30e-15, inn=40e-15, lead=20e-15)
+
+
+def test_inn_network_phase_by_hand():
+    beta = HAND_NETWORK.beta(1j * HAND_CROSSOVER, HAND_PAIR)
+    assert math.degrees(np.angle(beta)) == pytest.approx(-2.836, abs=0.002)
+    assert abs(beta) == pytest.approx(1 / 3 * math.sqrt(1.005625 / 1.015625), rel=1e-6)
+    assert HAND_NETWORK.beta(0.0, HAND_PAIR).real == pytest.approx(1 / 3, rel=1e-12)
+    assert 1e9 * HAND_NETWORK.pole(HAND_PAIR) == pytest.approx(1.25, rel=1e-9)
+    assert 1e9 * HAND_NETWORK.zero() == pytest.approx(0.75, rel=1e-9)
+
+    assert 1e9 * TAPPED_NETWORK.pole(HAND_PAIR) == pytest.approx(1.55, rel=1e-9)
+    assert 1e15 * pair_gate(80e-15) == pytest.approx(40, rel=1e-9)
+
+
+def test_phase_margin_terms_by_hand():
+    # crossover beta gm1 / Cc = 300 uS / 3 / 1 pF = 1e8 rad/s. The constraint takes the
+    # pair's whole gate (40 fF here) where the prediction takes half of it.
+    constant = Monomial.constant
+    devices = {
+        "M1": {"gm": constant(300e-6), "cgg": constant(HAND_PAIR)},
+        "M6": {"gm": constant(1e-3), "cgg": constant(100e-15)},
+    }
+    symbol = {"Cc": constant(1e-12), "Rz": constant(1e3)}
+    centre = np.zeros(0)
+    crossover, _, _, inn, lead = loop_terms(devices, symbol, Spec(), TAPPED_NETWORK)
+    assert crossover.value(centre) == pytest.approx(1e8, rel=1e-9)
+    assert inn.value(centre) == pytest.approx(0.155, rel=1e-9)
+    assert lead.value(centre) == pytest.approx(0.075, rel=1e-9)
+
+    # tan(90 - 70 + 4.289 deg) = tan(24.289 deg) = 0.4513; the lead subtracted would give
+    # tan(15.711 deg) = 0.2813
+    assert margin_tangent(Spec(), crossover, lead, centre).value(centre) == pytest.approx(0.4513, abs=2e-4)
+
+    # the tangent follows the crossover with exponent ratio / (1 + ratio^2) / (sin a cos a),
+    # 0.07458 / 0.3750 = 0.1989 at a = 24.289 deg
+    variables = Variables()
+    variables.add("w", 1.0, 1e7, 1e9)
+    moving = variables.monomial("w")
+    tangent = margin_tangent(Spec(), moving, 0.75e-9 * moving, np.array([math.log(1e8)]))
+    assert tangent.exponents[0] == pytest.approx(0.1989, abs=2e-4)
+
+
+def test_inn_network_of_each_setting_by_hand():
+    extras = {
+        "switch": {
+            "tap": {"resistance": 1e3, "on": 25e-15, "off": 5e-15},
+            "shunt": {"resistance": 3e3, "on": 10e-15, "off": 2e-15},
+        },
+        "cap_mim_m3_1": {"area": 2.0, "perimeter": 0.5},
+    }
+    networks = {setting.name: inn_network(Spec(), setting, extras) for setting in SETTINGS}
+
+    # gain -2: 20 kohm || 40 kohm; tap 25 + 5 fF of wire; INN 20 fF of wire, the closed
+    # switch, two open ones; lead 2 fF/um2 * 49 um2 + 0.5 fF/um * 28 um = 112 fF
+    gain2 = networks["gain2"]
+    assert gain2.source == pytest.approx(40e3 / 3, rel=1e-9)
+    assert (gain2.switch, gain2.feedback) == (1e3, 40e3)
+    assert 1e15 * gain2.tap == pytest.approx(30, rel=1e-9)
+    assert 1e15 * gain2.inn == pytest.approx(55, rel=1e-9)
+    assert 1e15 * gain2.lead == pytest.approx(112, rel=1e-9)
+    # 13.33 kohm * 237 fF + 1 kohm * 207 fF = 3.367 ns; 40 kohm * 112 fF * 1.075 = 4.816 ns
+    assert 1e9 * gain2.pole(40e-15) == pytest.approx(3.367, rel=1e-6)
+    assert 1e9 * gain2.zero() == pytest.approx(4.816, rel=1e-6)
+
+    # gain -1: 30 kohm || 30 kohm || (30 + 3) kohm = 330 / 32 kohm, the shunt switch on the tap
+    gain1 = networks["gain1"]
+    assert gain1.source == pytest.approx(10.3125e3, rel=1e-9)
+    assert gain1.feedback == 30e3
+    assert 1e15 * gain1.tap == pytest.approx(40, rel=1e-9)
+    assert 1e15 * gain1.inn == pytest.approx(55, rel=1e-9)
 
 
 def hand_problem():

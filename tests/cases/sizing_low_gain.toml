@@ -1,9 +1,10 @@
-# A gain of 65 dB. The lengths shorten, the output stage's gate charge on VBN no longer
-# binds and the mirror length is set by the tail's saturation margin alone.
+# A gain of 65 dB. The lengths shorten, the mirror length falls to its 2 um floor and the
+# output stage's gate charge on VBN no longer binds. The margin binds at gain -1, whose tap
+# carries the shunt switch, and gain -2 keeps 3% of slack.
 
 [spec]
 gain_db = 65.0
 
 [expect]
-binds = ["gain", "tail_saturation fs_1v62_85c"]
-slack = ["vbn_charge"]
+binds = ["gain", "tail_saturation fs_1v62_85c", "phase_margin gain1"]
+slack = ["vbn_charge", "phase_margin gain2"]
