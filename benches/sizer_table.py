@@ -28,8 +28,10 @@ TABLE = "doc/sizer_table.rst"
 CORNER = "tt"
 JOBS = 2
 
-# the loop and noise benches name their files by the VIN level; 0.9 V puts VOUT at VCM
+# the loop and noise benches name their files by the VIN level; 0.9 V puts VOUT at VCM, and the
+# loop bench keeps the gain -2 names at gain -1
 LEVEL = "0.9"
+GAIN1 = ("gain", 1)
 BETA = 1.0 / 3.0
 LOOP_SPAN = (10.0, 1e9)
 NOISE_SPAN = (10.0, 10e6)
@@ -56,15 +58,21 @@ class Run:
     config: str
     bench: str
     schematic: bool
+    # a parameter and its value for --at, as (name, value)
+    at: tuple = ()
 
     def command(self, out):
         command = ["signoff", "sim", self.config, self.bench, "--corner", CORNER]
         if self.schematic:
             command.append("--schematic")
+        if self.at:
+            command += ["--at", f"{self.at[0]}={self.at[1]:g}"]
         return command + ["--out", f"{out}/runs/{self.name}"]
 
     def folder(self, out):
-        return ROOT / out / "runs" / self.name / "spec" / self.bench / CORNER
+        # signoff names a run with --at by the corner, the parameter and its value as a float
+        point = CORNER if not self.at else f"{CORNER}_{self.at[0]}_{float(self.at[1])}"
+        return ROOT / out / "runs" / self.name / "spec" / self.bench / point
 
 
 def scratch_config(out):
@@ -107,6 +115,8 @@ def plan(out, model):
         ("loop", "extracted"): Run("loop_extracted", CONFIG, "loop", False),
         # the schematic loop carries the core's estimated wire capacitors, as pm_schematic does
         ("loop", "schematic"): Run("loop_schematic", CONFIG, "loop_schematic", True),
+        ("loop_gain1", "extracted"): Run("loop_gain1_extracted", CONFIG, "loop", False, GAIN1),
+        ("loop_gain1", "schematic"): Run("loop_gain1_schematic", CONFIG, "loop_schematic", True, GAIN1),
         ("amplifier_noise", "extracted"): Run("amplifier_noise_extracted", scratch, "amplifier_noise", False),
         ("amplifier_noise", "schematic"): Run("amplifier_noise_schematic", scratch, "amplifier_noise", True),
         ("supply", "extracted"): Run("supply_extracted", CONFIG, "supply", False),
@@ -272,7 +282,13 @@ def model_figures(folder):
     }
 
 
-MEASURES = {"loop": loop_figures, "amplifier_noise": noise_figures, "supply": supply_figures, "model": model_figures}
+MEASURES = {
+    "loop": loop_figures,
+    "loop_gain1": loop_figures,
+    "amplifier_noise": noise_figures,
+    "supply": supply_figures,
+    "model": model_figures,
+}
 
 
 # rows
@@ -293,8 +309,10 @@ FIGURES = (
     Figure("DC gain, loop bench", "dB", "gain_db", "loop", "gain_db", 1, 2, "dB"),
     Figure("DC gain, closed-loop DC sweep", "dB", "gain_db", "model", "a0_db", 1, 2, "dB"),
     Figure("Unity-gain frequency", "MHz", "ugf_hz", "loop", "ugf_hz", 1e-6, 2, "%"),
-    Figure("Loop crossover at β = 1/3", "MHz", "crossover_hz", "loop", "crossover_hz", 1e-6, 2, "%"),
-    Figure("Phase margin", "deg", "phase_margin_deg", "loop", "phase_margin_deg", 1, 1, "deg"),
+    Figure("Loop crossover, gain −2", "MHz", "loop_crossover_hz", "loop", "crossover_hz", 1e-6, 2, "%"),
+    Figure("Loop crossover, gain −1", "MHz", "loop_crossover_gain1_hz", "loop_gain1", "crossover_hz", 1e-6, 2, "%"),
+    Figure("Phase margin, gain −2", "deg", "phase_margin_deg", "loop", "phase_margin_deg", 1, 1, "deg"),
+    Figure("Phase margin, gain −1", "deg", "phase_margin_gain1_deg", "loop_gain1", "phase_margin_deg", 1, 1, "deg"),
     Figure("Slew rate, rising", "V/us", "slew_v_per_us", "model", "slew_rise", 1, 1, "%"),
     Figure("Slew rate, falling", "V/us", "slew_v_per_us", "model", "slew_fall", 1, 1, "%"),
     Figure("Input-referred white noise", "nV/√Hz", "noise_white_nv", "amplifier_noise", "noise_white_nv", 1, 2, "%"),
@@ -370,9 +388,12 @@ def notes(predicted, measured, absent):
         "The DC gain of the amplifier is \\|T(10 Hz)\\| / β and its unity-gain frequency is where \\|T\\| = β, from the loop "
         "bench's return ratio T with β = 1/3. The crossover is where \\|T\\| = 1 and the phase margin is the bench's ``pm_deg``. "
         f"The bench's own β is {bench_beta:.4f} with the 100 Ω source of the VIN pin, so the gain reads "
-        f"{20 * math.log10(bench_beta / BETA):.2f} dB high. The sizer's "
-        "unity-gain frequency and crossover are gm1/(2π Cc) and β gm1/(2π Cc), with no other pole, while the bench's also "
-        "hold the second, nulling and INN poles.",
+        f"{20 * math.log10(bench_beta / BETA):.2f} dB high. The sizer's unity-gain frequency is gm1/(2π Cc) with no other "
+        "pole. Its crossover and phase margin come from its own loop gain in each setting, which holds the second, nulling, "
+        "mirror and INN poles, the nulling and mirror zeros and the lead zero of XCLEAD, with the tap's resistance, the "
+        "tap switch and the capacitors at INN.",
+        "The gain −1 rows come from the same loop benches run with ``--at gain=1``, where the shunt holds β at 1/3 and "
+        "VIN = 0.9 V again puts VOUT at VCM.",
         f"The sizer loads OUT with Rf + Rin + 100 Ω ({spec.load_resistance / 1e3:.1f} kΩ) and "
         f"{spec.load_capacitance * 1e12:.1f} pF. The loop bench loads OUT with the same feedback network through the VIN "
         "pin's source and with the SAR's sampling gate and its 2 pF capacitor, so the resistive loads agree and the "
@@ -431,11 +452,11 @@ def render(table, paragraphs, commands, sizes):
     return "\n".join(lines)
 
 
-def build(out, sizes, model):
+def build(out, sizes, model, reason=NO_MODEL):
     """The table's text from sizes.json and the run folders, which must all be there."""
     predicted = read_predicted(ROOT / sizes)
     runs = plan(out, model)
-    absent = {} if model else {"model": NO_MODEL}
+    absent = {} if model else {"model": reason}
     measured = {key: MEASURES[key[0]](run.folder(out)) for key, run in runs.items()}
     commands = [run.command(out) for run in runs.values()]
     return render(rows(predicted, measured, absent), notes(predicted, measured, absent), commands, sizes)
@@ -447,14 +468,15 @@ def main(argv=None):
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--table", default=TABLE)
     parser.add_argument("--no-runs", action="store_true", help="write the table from the runs already in --out")
+    parser.add_argument("--no-model", metavar="REASON", help="leave the model bench out, with this reason in the table")
     arguments = parser.parse_args(argv)
 
     try:
-        model = "model" in bench_names(CONFIG)
+        model = "model" in bench_names(CONFIG) and arguments.no_model is None
         if not arguments.no_runs:
             write_scratch_config(arguments.out)
             simulate_all(plan(arguments.out, model), arguments.out)
-        text = build(arguments.out, arguments.sizes, model)
+        text = build(arguments.out, arguments.sizes, model, arguments.no_model or NO_MODEL)
     except TableError as error:
         print(f"sizer_table: {error}", file=sys.stderr)
         return 1

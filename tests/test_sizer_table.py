@@ -15,7 +15,10 @@ PREDICTED = {
     "gain_db": 70.0,
     "ugf_hz": 20e6,
     "crossover_hz": 6.8e6,
-    "phase_margin_deg": 67.4,
+    "loop_crossover_hz": 6.05e6,
+    "loop_crossover_gain1_hz": 6.15e6,
+    "phase_margin_deg": 64.9,
+    "phase_margin_gain1_deg": 64.2,
     "slew_v_per_us": 15.0,
     "noise_white_nv": 20.0,
     "flicker_corner_hz": 5e3,
@@ -62,8 +65,10 @@ def supply_run(folder, idd=141.4):
 def all_runs(out, model=False):
     for (source, _), run in sizer_table.plan(str(out), model).items():
         folder = run.folder(str(out))
-        if source == "loop":
-            loop_run(folder, log="command.log" if run.bench == "loop_schematic" else "run.log")
+        if source in ("loop", "loop_gain1"):
+            # the gain -1 runs read 3 degrees above the gain -2 ones
+            pm = (61.0, 62.5, 63.0) if source == "loop" else (64.0, 65.5, 66.0)
+            loop_run(folder, log="command.log" if run.bench == "loop_schematic" else "run.log", pm=pm)
         elif source == "amplifier_noise":
             noise_run(folder)
         elif source == "supply":
@@ -121,11 +126,45 @@ def test_full_table_without_the_model(tmp_path):
     assert "\n     - \n" not in text
 
 
+def test_model_left_out_with_its_reason(tmp_path):
+    all_runs(tmp_path / "out")
+    sizes = sizes_file(tmp_path)
+    table = tmp_path / "sizer_table.rst"
+    reason = "the model bench fails on this netlist"
+    code = sizer_table.main(["--no-runs", "--out", str(tmp_path / "out"), "--sizes", str(sizes), "--table", str(table), "--no-model", reason])
+    assert code == 0
+    text = table.read_text()
+    assert f"closed-loop dc sweep, slew rate, rising, slew rate, falling): {reason}." in text
+    assert "model --corner" not in text
+
+
 def test_full_table_with_the_model(tmp_path):
     all_runs(tmp_path / "out", model=True)
     text = sizer_table.build(str(tmp_path / "out"), str(sizes_file(tmp_path)), model=True)
     assert "not measured" not in text
     assert "   * - Slew rate, falling (V/us)\n     - 15.0\n     - 14.0\n     - 14.0\n     - −6.7%\n" in text
+
+
+def test_phase_margin_rows_of_both_gains(tmp_path):
+    all_runs(tmp_path / "out")
+    text = sizer_table.build(str(tmp_path / "out"), str(sizes_file(tmp_path)), model=False)
+    assert "   * - Phase margin, gain −2 (deg)\n     - 64.9\n     - 62.5\n     - 62.5\n     - −2.4 deg\n     - −2.4 deg\n" in text
+    assert "   * - Phase margin, gain −1 (deg)\n     - 64.2\n     - 65.5\n     - 65.5\n     - +1.3 deg\n     - +1.3 deg\n" in text
+    crossover = LOOP_POLE * math.sqrt(LOOP_T0**2 - 1)
+    assert f"   * - Loop crossover, gain −1 (MHz)\n     - 6.15\n     - {crossover / 1e6:.2f}\n" in text
+
+
+def test_gain1_runs_carry_the_gain_setting(tmp_path):
+    runs = sizer_table.plan("out", model=False)
+    for netlist in sizer_table.NETLISTS:
+        run = runs[("loop_gain1", netlist)]
+        command = run.command("out")
+        assert command[command.index("--at") + 1] == "gain=1"
+        assert run.folder("out").name == "tt_gain_1.0"
+        plain = runs[("loop", netlist)]
+        assert "--at" not in plain.command("out")
+        assert plain.folder("out").name == "tt"
+        assert run.bench == plain.bench
 
 
 def test_model_bench_is_found_through_includes(tmp_path):
@@ -143,10 +182,11 @@ def test_missing_figure_fails(tmp_path):
     with pytest.raises(sizer_table.TableError, match="idd_ua is not printed"):
         sizer_table.supply_figures(folder)
 
-    predicted = dict(PREDICTED)
-    del predicted["phase_margin_deg"]
-    with pytest.raises(sizer_table.TableError, match="phase_margin_deg is missing"):
-        sizer_table.read_predicted(sizes_file(tmp_path, predicted))
+    for name in ("phase_margin_deg", "phase_margin_gain1_deg"):
+        predicted = dict(PREDICTED)
+        del predicted[name]
+        with pytest.raises(sizer_table.TableError, match=f"predicted {name} is missing"):
+            sizer_table.read_predicted(sizes_file(tmp_path, predicted))
 
 
 def test_missing_run_fails(tmp_path):
