@@ -403,13 +403,16 @@ targets, 5 for each case in tests/cases). The other starts agree within
 =====================  ===========  ==========================================
 Case                   Start        Outcome
 =====================  ===========  ==========================================
-default targets        random 6     not converged, 187% away, M6 2.9x too wide
-default targets        random 9     not converged, 282% away, no pass solved
 sizing_ugf_binds       random 3     not converged, 137% away, M6 2.4x too wide
 =====================  ===========  ==========================================
 
-Random start 9 begins with a crossover of 118 MHz, 3.2 times the lead zero at
-gain −2. The lead's phase then carries the target angle of the margin
-posynomial past 90 degrees, its tangent turns negative, and every pass's solve
-fails, so the start never moves. The other two wander to a wide M6 while the
-trust region rejects every other pass.
+It wanders to a wide M6 while the trust region rejects every other pass.
+
+Margin angle past 90 degrees
+   Random starts 6 and 9 of the default targets also missed once the lead
+   zero entered the margin. Start 9 begins with a crossover of 118 MHz, 3.2
+   times the lead zero at gain −2, so the lead's phase carried the target
+   angle of the margin posynomial past 90 degrees, its tangent turned
+   negative and every pass's solve failed. The angle is now held at 80
+   degrees at most, which only tightens the bound far from the optimum, and
+   both starts converge within 0.05% in 5 and 6 passes.

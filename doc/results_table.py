@@ -17,8 +17,8 @@ SIZER_BEGIN = ".. sizer table, copied by make datasheet from doc/sizer_table.rst
 SIZER_END = ".. end of sizer table"
 
 # rows that do not run the configuration's netlists as they are
-SCHEMATIC_ROWS = ("pm_schematic",)
-MODEL_ROWS = ("model_thd",)
+SCHEMATIC_ROWS = ("pm_schematic", "pm_g1_schematic", "gain_setting", "gain_setting_g1")
+MODEL_ROWS = ("model_thd", "model_thd_g1")
 EXTRACTED = "* gs_core, extracted by Magic"
 
 
@@ -106,6 +106,11 @@ def report(runs, configuration):
     return verdict, status, extracted, when
 
 
+def corner(where):
+    """The corner of a place such as 'tt', 'tt, sample 3' or 'tt gain=1'."""
+    return where.split(",")[0].split()[0]
+
+
 def source(name, extracted):
     core = "gs_core extracted, others schematic" if extracted else "schematic"
     if name in SCHEMATIC_ROWS:
@@ -125,11 +130,11 @@ def table(runs):
             name = row["name"]
             if name not in values:
                 raise TableError(f"{configuration}: no values for row {name}")
-            typical = [item for item in values[name] if item[0].split(",")[0] == TYPICAL]
+            typical = [item for item in values[name] if corner(item[0]) == TYPICAL]
             if not typical:
                 raise TableError(f"{configuration}: row {name} has no value at {TYPICAL}")
             where, value = worst(values[name], row)
-            corners = sorted({item[0].split(",")[0] for item in values[name]})
+            corners = sorted({corner(item[0]) for item in values[name]})
             if row.get("stretch"):
                 # signoff prints a stretch row and gates nothing on it, so its state is read here
                 if "min" not in row and "max" not in row:

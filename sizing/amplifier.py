@@ -382,6 +382,8 @@ def loop_terms(devices, symbol, spec, network):
     return crossover, second, nulling, inn, lead
 
 
+MAXIMUM_MARGIN_ANGLE = math.radians(80.0)
+
 def margin_tangent(spec, crossover, lead, centre):
     """tan(90 - PM + the lead's phase) as a monomial in the crossover about the centre.
 
@@ -389,6 +391,12 @@ def margin_tangent(spec, crossover, lead, centre):
     in the crossover is kept, so a pass sees the lead fall as the crossover falls."""
     ratio = lead.value(centre)
     angle = math.radians(90.0 - spec.phase_margin) + math.atan(ratio)
+
+    # a start far above the lead zero would take the angle past 90 degrees, where the tangent
+    # turns negative and its log undefined, so the angle is held below that and the bound only
+    # tightens; the optimum lies far under the cap
+    if angle > MAXIMUM_MARGIN_ANGLE:
+        return Monomial.constant(math.tan(MAXIMUM_MARGIN_ANGLE))
     slope = ratio / (1 + ratio * ratio) / (math.sin(angle) * math.cos(angle))
     return Monomial.constant(math.tan(angle)) * (crossover / crossover.value(centre)) ** slope
 

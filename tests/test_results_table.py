@@ -70,3 +70,8 @@ def test_report_gives_verdict_status_and_netlist(tmp_path):
     (tmp_path / "giant_swing" / "report.json").write_text("{}")
     with pytest.raises(results_table.TableError):
         results_table.report(tmp_path, "giant_swing")
+
+
+@pytest.mark.parametrize("where, corner", [("tt", "tt"), ("tt gain=1", "tt"), ("ff_1v62_m40c gain=1.0", "ff_1v62_m40c"), ("tt, sample 3", "tt")])
+def test_corner_of_a_place(where, corner):
+    assert results_table.corner(where) == corner

@@ -30,11 +30,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # passes. They stay in as listed misses; one that starts to agree fails the run, so the list
 # is kept true.
 MISSES = {
-    ("default", "random", 6): "not converged, 187% away: M6 wanders to 2.9x its width and every other pass is rejected",
-    ("default", "random", 9): (
-        "not converged, 282% away: the start's crossover (118 MHz) is 3.2 times the lead zero at gain -2, "
-        "the margin angle passes 90 degrees and every pass's solve fails"
-    ),
     ("sizing_ugf_binds", "random", 3): "not converged, 137% away: M6 wanders to 2.4x its width and every other pass is rejected",
 }
 
