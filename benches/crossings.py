@@ -29,10 +29,6 @@ CROSSINGS = (
 
 BENCHES = ("supply", "pd_current", "function", "loop", "loop_schematic", "wakeup", "settle", "noise", "thd", "gain_change")
 
-# gain magnitudes; the wakeup and gain_change benches wake and toggle in both settings themselves
-GAINS = (2, 1)
-ONE_SETTING = ("supply", "wakeup", "gain_change")
-
 
 def configuration(folder):
     lines = [f'include = "{CONFIG}"', ""]
@@ -46,31 +42,30 @@ def configuration(folder):
     return path
 
 
-def limits(gain=2):
-    """Binding rows that hold at every corner at one gain setting: row name -> (min, max)."""
+def limits():
+    """Binding rows that hold at every corner, in both gain settings: row name -> (min, max)."""
     rows = {}
     for path in (ROOT / "signoff/giant_swing.limits.toml", ROOT / CONFIG):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
-            if spec.get("stretch") or "corners" in spec:
-                continue
-            if spec.get("at", {}).get("gain", 2) == gain:
+            if not spec.get("stretch") and "corners" not in spec:
                 rows[spec["name"]] = (spec.get("min"), spec.get("max"))
     return rows
 
 
 def run(job):
-    config, bench, corner, gain, folder = job
-    suffix = "" if gain == 2 else f"_g{gain}"
-    out = folder / "runs" / f"{bench}_{corner}{suffix}"
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
-    if gain != 2:
-        command += ["--at", f"gain={gain}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    """One bench at one crossing; signoff runs each row at its own gain setting and reports each
+    row's values, also when a row misses, so a miss is recorded with its figure."""
+    config, bench, corner, folder = job
+    out = folder / "runs" / f"{bench}_{corner}"
+    result = subprocess.run(
+        ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)],
+        cwd=ROOT, capture_output=True, text=True, timeout=1800,
+    )
     values = out / "spec" / "values.csv"
-    if result.returncode != 0 or not values.exists():
-        return bench + suffix, corner, None, (result.stdout + result.stderr).strip().splitlines()[-1:]
+    if not values.exists():
+        return bench, corner, None, (result.stdout + result.stderr).strip().splitlines()[-1:]
     with values.open() as handle:
-        return bench + suffix, corner, list(csv.DictReader(handle)), []
+        return bench, corner, list(csv.DictReader(handle)), []
 
 
 def margin(value, bounds):
@@ -118,18 +113,12 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     config = configuration(folder)
     corners = arguments.corner or [crossing[0] for crossing in CROSSINGS]
-    jobs = [(config, bench, corner, gain, folder) for corner in corners for bench in arguments.bench or BENCHES
-            for gain in GAINS if gain == 2 or bench not in ONE_SETTING]
+    jobs = [(config, bench, corner, folder) for corner in corners for bench in arguments.bench or BENCHES]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(run, jobs))
 
-    # a run at gain -1 also reports the gain -2 rows of its bench, which belong to the other runs
-    worst, failed = {}, []
-    for gain in GAINS:
-        picked, broken = pick_worst([result for job, result in zip(jobs, results) if job[3] == gain], limits(gain))
-        worst.update(picked)
-        failed += broken
-    bounds = {**limits(2), **limits(1)}
+    bounds = limits()
+    worst, failed = pick_worst(results, bounds)
 
     lines = ["| Row | Crossing | Worst | Unit | Limit | Margin | Netlist |", "|---|---|---|---|---|---|---|"]
     for (name, corner), (value, unit, netlist) in sorted(worst.items()):
@@ -155,7 +144,7 @@ def main(argv=None):
         corner = min((key[1] for key in worst if key[0] == name), key=lambda corner: margin(worst[(name, corner)][0], bounds[name]))
         value = worst[(name, corner)][0]
         low, high = bounds[name]
-        scale = (high - low) / 2 if low is not None and high is not None else abs(low if high is None else high)
+        scale = (high - low) / 2 if low is not None and high is not None and high > low else abs(low if high is None else high)
         print(f"  {name:16} {corner:20} {value:10.5g}  margin {100 * margin(value, bounds[name]) / scale:6.1f}% of the limit or half band")
     return 1 if failed else 0
 

@@ -41,9 +41,9 @@ def test_failed_and_garbled_runs_are_reported():
     assert failed == ["loop at ff: ngspice: error", "noise at fs: noise has no number ('n/a')"]
 
 
-def test_rows_split_by_gain_setting():
-    minus_two, minus_one = crossings.limits(2), crossings.limits(1)
-    assert {"function", "pm", "thd", "settle", "noise"} <= set(minus_two)
-    assert {"function_g1", "pm_g1", "thd_g1", "settle_g1", "noise_g1"} <= set(minus_one)
-    assert not set(minus_two) & set(minus_one)
-    assert minus_one["function_g1"] == (-5, 5)
+
+def test_rows_of_both_gain_settings_are_held():
+    bounds = crossings.limits()
+    assert {"function", "pm", "thd", "settle", "noise", "function_g1", "pm_g1", "thd_g1", "settle_g1", "noise_g1"} <= set(bounds)
+    assert bounds["function_g1"] == (-5, 5)
+    assert "thd_stretch" not in bounds and "active_current" not in bounds
