@@ -58,20 +58,18 @@ class Run:
     config: str
     bench: str
     schematic: bool
-    # a parameter and its value for --at, as (name, value)
+    # a row's parameter and its value, as (name, value): the bench's plain run also runs every
+    # row's own setting, each in a folder of its own
     at: tuple = ()
 
     def command(self, out):
         command = ["signoff", "sim", self.config, self.bench, "--corner", CORNER]
         if self.schematic:
             command.append("--schematic")
-        if self.at:
-            command += ["--at", f"{self.at[0]}={self.at[1]:g}"]
         return command + ["--out", f"{out}/runs/{self.name}"]
 
     def folder(self, out):
-        # signoff names a run with --at by the corner, the parameter and its value as a float
-        point = CORNER if not self.at else f"{CORNER}_{self.at[0]}_{float(self.at[1])}"
+        point = CORNER if not self.at else f"{CORNER}_{self.at[0]}_{self.at[1]:g}"
         return ROOT / out / "runs" / self.name / "spec" / self.bench / point
 
 
@@ -115,8 +113,8 @@ def plan(out, model):
         ("loop", "extracted"): Run("loop_extracted", CONFIG, "loop", False),
         # the schematic loop carries the core's estimated wire capacitors, as pm_schematic does
         ("loop", "schematic"): Run("loop_schematic", CONFIG, "loop_schematic", True),
-        ("loop_gain1", "extracted"): Run("loop_gain1_extracted", CONFIG, "loop", False, GAIN1),
-        ("loop_gain1", "schematic"): Run("loop_gain1_schematic", CONFIG, "loop_schematic", True, GAIN1),
+        ("loop_gain1", "extracted"): Run("loop_extracted", CONFIG, "loop", False, GAIN1),
+        ("loop_gain1", "schematic"): Run("loop_schematic", CONFIG, "loop_schematic", True, GAIN1),
         ("amplifier_noise", "extracted"): Run("amplifier_noise_extracted", scratch, "amplifier_noise", False),
         ("amplifier_noise", "schematic"): Run("amplifier_noise_schematic", scratch, "amplifier_noise", True),
         ("supply", "extracted"): Run("supply_extracted", CONFIG, "supply", False),
@@ -140,7 +138,9 @@ def simulate(run, out):
 def simulate_all(runs, out):
     failed = []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        for command, code, last, seconds in pool.map(lambda run: simulate(run, out), runs.values()):
+        # runs that differ only in the setting they read share one simulation
+        unique = list({run.name: run for run in runs.values()}.values())
+        for command, code, last, seconds in pool.map(lambda run: simulate(run, out), unique):
             print(f"{' '.join(command)}  ({seconds:.1f} s)")
             if code != 0:
                 failed.append((command[3], command[-1], code, last))
@@ -392,7 +392,7 @@ def notes(predicted, measured, absent):
         "pole. Its crossover and phase margin come from its own loop gain in each setting, which holds the second, nulling, "
         "mirror and INN poles, the nulling and mirror zeros and the lead zero of XCLEAD, with the tap's resistance, the "
         "tap switch and the capacitors at INN.",
-        "The gain −1 rows come from the same loop benches run with ``--at gain=1``, where the shunt holds β at 1/3 and "
+        "The gain −1 rows come from the same runs of the loop benches, which run their gain −1 rows at gain −1, where the shunt holds β at 1/3 and "
         "VIN = 0.9 V again puts VOUT at VCM.",
         f"The sizer loads OUT with Rf + Rin + 100 Ω ({spec.load_resistance / 1e3:.1f} kΩ) and "
         f"{spec.load_capacitance * 1e12:.1f} pF. The loop bench loads OUT with the same feedback network through the VIN "
@@ -458,7 +458,7 @@ def build(out, sizes, model, reason=NO_MODEL):
     runs = plan(out, model)
     absent = {} if model else {"model": reason}
     measured = {key: MEASURES[key[0]](run.folder(out)) for key, run in runs.items()}
-    commands = [run.command(out) for run in runs.values()]
+    commands = list({tuple(run.command(out)): run.command(out) for run in runs.values()}.values())
     return render(rows(predicted, measured, absent), notes(predicted, measured, absent), commands, sizes)
 
 

@@ -158,13 +158,13 @@ def test_gain1_runs_carry_the_gain_setting(tmp_path):
     runs = sizer_table.plan("out", model=False)
     for netlist in sizer_table.NETLISTS:
         run = runs[("loop_gain1", netlist)]
-        command = run.command("out")
-        assert command[command.index("--at") + 1] == "gain=1"
-        assert run.folder("out").name == "tt_gain_1.0"
         plain = runs[("loop", netlist)]
+        # one plain run serves both settings, and the gain -1 figures come from its own folder
+        assert run.command("out") == plain.command("out")
         assert "--at" not in plain.command("out")
+        assert run.folder("out").name == "tt_gain_1"
         assert plain.folder("out").name == "tt"
-        assert run.bench == plain.bench
+        assert run.folder("out").parent == plain.folder("out").parent
 
 
 def test_model_bench_is_found_through_includes(tmp_path):
