@@ -178,26 +178,26 @@ within 1.6 dB of the transistors at four corners at both gains, and reads
 Gain −2
 ~~~~~~~
 
-Run on 2026-12-25 11:41 UTC at commit 389a0a2fbef1e2c12042ca2e0d6addce695dc0c1 (clean).
+Run on 2026-12-25 11:56 UTC at commit 70e60f078f66a6122ec35cba19cab2a064a12b19 (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
-tt            -93.5      94.2       290.4          59.77     59.77      59.80          59.80           ok
-ss_1v62_m40c  -82.9      86.8       229.5          61.81     61.78      61.85          61.81           ok
-ss_1v62_85c   -83.2      85.4       297.4          59.56     59.54      59.60          59.58           ok
-ff_1v98_85c   -86.9      87.1       342.8          58.33     58.32      58.36          58.36           ok
-ff_1v62_m40c  -89.9      93.0       273.5          60.29     60.29      60.33          60.32           ok
+tt            -93.6      94.2       289.2          59.81     59.81      59.84          59.84           ok
+ss_1v62_m40c  -82.9      86.8       228.6          61.85     61.82      61.88          61.85           ok
+ss_1v62_85c   -83.1      85.3       296.2          59.60     59.58      59.63          59.61           ok
+ff_1v98_85c   -86.9      87.1       341.4          58.36     58.36      58.40          58.39           ok
+ff_1v62_m40c  -89.8      92.9       272.2          60.33     60.33      60.37          60.36           ok
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
-tt            -93.59         -93.20              0.39          -77.20              -76.30                   0.89               0.131            0.137
-ss_1v62_m40c  -82.91         -83.36              0.45          -63.33              -63.84                   0.51               0.125            0.128
-ss_1v62_85c   -83.36         -83.76              0.41          -68.68              -70.20                   1.51               0.158            0.164
-ff_1v98_85c   -86.96         -86.77              0.19          -81.51              -77.57                   3.94               0.170            0.175
-ff_1v62_m40c  -90.12         -90.47              0.35          -75.61              -76.91                   1.29               0.135            0.139
+tt            -93.60         -93.22              0.38          -77.20              -76.31                   0.88               0.142            0.152
+ss_1v62_m40c  -82.89         -83.35              0.46          -63.33              -63.85                   0.51               0.140            0.146
+ss_1v62_85c   -83.28         -83.68              0.40          -68.68              -70.21                   1.53               0.174            0.185
+ff_1v98_85c   -87.00         -86.81              0.19          -81.52              -77.58                   3.94               0.194            0.203
+ff_1v62_m40c  -90.02         -90.37              0.35          -75.61              -76.91                   1.30               0.155            0.162
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 
 tt, amplitude sweep
@@ -205,18 +205,18 @@ tt, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -117.7     117.7      35.69      35.72           ok
-0.0657        -115.3     115.3      38.05      38.09           ok
-0.0862        -112.9     112.9      40.42      40.45           ok
-0.113         -110.6     110.6      42.78      42.82           ok
-0.149         -108.2     108.2      45.15      45.18           ok
-0.195         -105.8     105.8      47.52      47.55           ok
-0.256         -103.5     103.5      49.88      49.92           ok
-0.336         -101.1     101.1      52.25      52.28           ok
-0.442         -98.7      98.8       54.61      54.65           ok
-0.58          -96.3      96.5       56.98      57.01           ok
-0.762         -94.0      94.5       59.34      59.38           ok
-1             -91.0      93.5       61.70      61.74           ok
+0.05          -117.7     117.7      35.73      35.76           ok
+0.0657        -115.3     115.3      38.09      38.12           ok
+0.0862        -112.9     112.9      40.46      40.49           ok
+0.113         -110.6     110.6      42.82      42.86           ok
+0.149         -108.2     108.2      45.19      45.22           ok
+0.195         -105.8     105.9      47.55      47.59           ok
+0.256         -103.5     103.5      49.92      49.95           ok
+0.336         -101.1     101.1      52.28      52.32           ok
+0.442         -98.7      98.8       54.65      54.68           ok
+0.58          -96.3      96.5       57.01      57.05           ok
+0.762         -94.0      94.5       59.38      59.41           ok
+1             -91.0      93.6       61.74      61.77           ok
 ============  =========  =========  =========  ==============  ======
 
 tt, frequency sweep
@@ -224,16 +224,16 @@ tt, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -95.9      97.1       59.77      59.80           ok
-1.67             -95.9      97.0       59.77      59.80           ok
-2.78             -95.7      96.8       59.77      59.80           ok
-4.64             -95.3      96.3       59.77      59.80           ok
-7.74             -94.4      95.2       59.77      59.80           ok
-12.9             -92.4      93.0       59.77      59.80           ok
-21.5             -89.5      89.8       59.77      59.80           ok
-35.9             -85.7      85.9       59.76      59.80           ok
-59.9             -81.5      81.6       59.74      59.78           ok
-100              -77.2      77.3       59.69      59.72           ok
+1                -96.0      97.1       59.81      59.84           ok
+1.67             -95.9      97.1       59.81      59.84           ok
+2.78             -95.8      96.9       59.81      59.84           ok
+4.64             -95.3      96.4       59.81      59.84           ok
+7.74             -94.4      95.2       59.81      59.84           ok
+12.9             -92.5      93.0       59.81      59.84           ok
+21.5             -89.5      89.8       59.80      59.84           ok
+35.9             -85.7      85.9       59.80      59.83           ok
+59.9             -81.5      81.6       59.78      59.81           ok
+100              -77.2      77.3       59.73      59.76           ok
 ===============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, amplitude sweep
@@ -241,18 +241,18 @@ ff_1v98_85c, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -112.0     112.0      34.25      34.28           ok
-0.0657        -109.6     109.6      36.61      36.65           ok
-0.0862        -107.2     107.2      38.98      39.01           ok
-0.113         -104.9     104.9      41.34      41.38           ok
-0.149         -102.5     102.5      43.71      43.74           ok
-0.195         -100.1     100.1      46.08      46.11           ok
-0.256         -97.7      97.7       48.44      48.47           ok
-0.336         -95.3      95.3       50.81      50.84           ok
-0.442         -92.8      92.8       53.17      53.21           ok
-0.58          -90.2      90.3       55.54      55.57           ok
-0.762         -87.4      87.6       57.90      57.93           ok
-1             -83.8      84.2       60.25      60.28           ok
+0.05          -112.0     112.0      34.28      34.32           ok
+0.0657        -109.6     109.6      36.65      36.68           ok
+0.0862        -107.3     107.3      39.01      39.05           ok
+0.113         -104.9     104.9      41.38      41.41           ok
+0.149         -102.5     102.5      43.74      43.78           ok
+0.195         -100.1     100.1      46.11      46.14           ok
+0.256         -97.7      97.8       48.48      48.51           ok
+0.336         -95.3      95.3       50.84      50.87           ok
+0.442         -92.8      92.9       53.21      53.24           ok
+0.58          -90.3      90.4       55.57      55.60           ok
+0.762         -87.5      87.6       57.93      57.97           ok
+1             -83.8      84.2       60.28      60.31           ok
 ============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, frequency sweep
@@ -260,41 +260,41 @@ ff_1v98_85c, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -87.0      87.2       58.32      58.36           ok
-1.67             -87.0      87.2       58.32      58.36           ok
-2.78             -87.0      87.2       58.32      58.36           ok
-4.64             -87.0      87.1       58.32      58.36           ok
-7.74             -86.9      87.1       58.32      58.36           ok
-12.9             -86.8      87.0       58.32      58.36           ok
-21.5             -86.5      86.7       58.32      58.36           ok
-35.9             -85.7      85.9       58.32      58.36           ok
-59.9             -84.1      84.3       58.32      58.35           ok
-100              -81.4      81.5       58.31      58.34           ok
+1                -87.0      87.2       58.36      58.39           ok
+1.67             -87.0      87.2       58.36      58.39           ok
+2.78             -87.0      87.2       58.36      58.39           ok
+4.64             -87.0      87.2       58.36      58.39           ok
+7.74             -87.0      87.1       58.36      58.39           ok
+12.9             -86.8      87.0       58.36      58.39           ok
+21.5             -86.5      86.7       58.36      58.39           ok
+35.9             -85.8      85.9       58.36      58.39           ok
+59.9             -84.2      84.3       58.35      58.39           ok
+100              -81.4      81.5       58.34      58.38           ok
 ===============  =========  =========  =========  ==============  ======
 
 Gain −1
 ~~~~~~~
 
-Run on 2026-12-25 11:41 UTC at commit 389a0a2fbef1e2c12042ca2e0d6addce695dc0c1 (clean).
+Run on 2026-12-25 11:56 UTC at commit 70e60f078f66a6122ec35cba19cab2a064a12b19 (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
-tt            -91.1      91.5       279.0          60.12     60.11      60.15          60.15           ok
-ss_1v62_m40c  -83.0      87.1       217.9          62.27     62.23      62.30          62.26           ok
-ss_1v62_85c   -83.6      86.2       285.5          59.92     59.90      59.95          59.93           ok
-ff_1v98_85c   -83.7      83.8       330.4          58.65     58.64      58.68          58.67           ok
-ff_1v62_m40c  -90.4      92.6       261.8          60.67     60.67      60.71          60.70           ok
+tt            -91.1      91.5       277.9          60.15     60.15      60.19          60.18           ok
+ss_1v62_m40c  -83.0      87.1       217.0          62.30     62.26      62.33          62.30           ok
+ss_1v62_85c   -83.5      86.1       284.4          59.95     59.93      59.99          59.96           ok
+ff_1v98_85c   -83.7      83.8       329.2          58.68     58.67      58.71          58.70           ok
+ff_1v62_m40c  -90.3      92.5       260.7          60.71     60.70      60.74          60.74           ok
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
-tt            -91.12         -90.67              0.45          -77.13              -75.53                   1.59               0.129            0.135
-ss_1v62_m40c  -83.00         -83.41              0.40          -63.34              -63.78                   0.44               0.122            0.126
-ss_1v62_85c   -83.73         -84.07              0.34          -68.70              -69.90                   1.20               0.155            0.160
-ff_1v98_85c   -83.74         -83.58              0.16          -80.36              -75.91                   4.45               0.165            0.170
-ff_1v62_m40c  -90.58         -90.77              0.20          -75.63              -76.29                   0.65               0.132            0.136
+tt            -91.13         -90.68              0.45          -77.13              -75.54                   1.59               0.141            0.150
+ss_1v62_m40c  -82.99         -83.40              0.40          -63.34              -63.78                   0.45               0.137            0.143
+ss_1v62_85c   -83.65         -83.99              0.34          -68.69              -69.90                   1.21               0.171            0.181
+ff_1v98_85c   -83.77         -83.61              0.16          -80.37              -75.92                   4.45               0.192            0.202
+ff_1v62_m40c  -90.50         -90.70              0.19          -75.63              -76.29                   0.66               0.153            0.159
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 
 tt, amplitude sweep
@@ -302,18 +302,18 @@ tt, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -115.1     115.1      36.04      36.07           ok
-0.0657        -112.8     112.8      38.40      38.43           ok
-0.0862        -110.4     110.4      40.77      40.80           ok
-0.113         -108.0     108.0      43.13      43.17           ok
-0.149         -105.7     105.7      45.50      45.53           ok
-0.195         -103.3     103.3      47.86      47.90           ok
-0.256         -100.9     100.9      50.23      50.26           ok
-0.336         -98.6      98.6       52.59      52.63           ok
-0.442         -96.2      96.2       54.96      54.99           ok
-0.58          -93.8      93.9       57.32      57.36           ok
-0.762         -91.5      91.8       59.69      59.72           ok
-1             -88.9      90.5       62.05      62.08           ok
+0.05          -115.1     115.1      36.07      36.10           ok
+0.0657        -112.8     112.8      38.44      38.47           ok
+0.0862        -110.4     110.4      40.80      40.83           ok
+0.113         -108.0     108.0      43.17      43.20           ok
+0.149         -105.7     105.7      45.53      45.57           ok
+0.195         -103.3     103.3      47.90      47.93           ok
+0.256         -100.9     100.9      50.26      50.30           ok
+0.336         -98.5      98.6       52.63      52.66           ok
+0.442         -96.2      96.2       54.99      55.03           ok
+0.58          -93.8      93.9       57.36      57.39           ok
+0.762         -91.5      91.9       59.72      59.76           ok
+1             -88.9      90.5       62.08      62.11           ok
 ============  =========  =========  =========  ==============  ======
 
 tt, frequency sweep
@@ -321,16 +321,16 @@ tt, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -92.3      92.8       60.11      60.15           ok
-1.67             -92.3      92.8       60.11      60.15           ok
-2.78             -92.2      92.7       60.11      60.15           ok
-4.64             -92.0      92.5       60.11      60.15           ok
-7.74             -91.5      92.0       60.11      60.15           ok
-12.9             -90.4      90.8       60.11      60.15           ok
-21.5             -88.3      88.6       60.11      60.14           ok
-35.9             -85.2      85.4       60.10      60.14           ok
-59.9             -81.3      81.5       60.08      60.12           ok
-100              -77.1      77.2       60.03      60.06           ok
+1                -92.3      92.8       60.15      60.18           ok
+1.67             -92.3      92.8       60.15      60.18           ok
+2.78             -92.2      92.7       60.15      60.18           ok
+4.64             -92.0      92.5       60.15      60.18           ok
+7.74             -91.5      92.0       60.15      60.18           ok
+12.9             -90.4      90.8       60.15      60.18           ok
+21.5             -88.3      88.6       60.15      60.18           ok
+35.9             -85.2      85.4       60.14      60.18           ok
+59.9             -81.3      81.5       60.12      60.15           ok
+100              -77.1      77.2       60.07      60.10           ok
 ===============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, amplitude sweep
@@ -338,18 +338,18 @@ ff_1v98_85c, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -108.6     108.6      34.57      34.60           ok
-0.0657        -106.2     106.2      36.93      36.97           ok
-0.0862        -103.8     103.8      39.30      39.33           ok
-0.113         -101.5     101.5      41.66      41.70           ok
-0.149         -99.1      99.1       44.03      44.06           ok
-0.195         -96.7      96.7       46.40      46.43           ok
-0.256         -94.3      94.3       48.76      48.79           ok
-0.336         -91.9      91.9       51.13      51.16           ok
-0.442         -89.4      89.5       53.49      53.52           ok
-0.58          -86.9      87.0       55.85      55.89           ok
-0.762         -84.2      84.3       58.21      58.24           ok
-1             -80.8      81.1       60.55      60.58           ok
+0.05          -108.6     108.6      34.60      34.63           ok
+0.0657        -106.2     106.2      36.96      37.00           ok
+0.0862        -103.9     103.9      39.33      39.36           ok
+0.113         -101.5     101.5      41.70      41.73           ok
+0.149         -99.1      99.1       44.06      44.09           ok
+0.195         -96.7      96.7       46.43      46.46           ok
+0.256         -94.3      94.4       48.79      48.83           ok
+0.336         -91.9      91.9       51.16      51.19           ok
+0.442         -89.5      89.5       53.52      53.56           ok
+0.58          -87.0      87.0       55.88      55.92           ok
+0.762         -84.2      84.3       58.24      58.28           ok
+1             -80.9      81.2       60.58      60.61           ok
 ============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, frequency sweep
@@ -357,16 +357,16 @@ ff_1v98_85c, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -83.7      83.9       58.64      58.67           ok
-1.67             -83.7      83.9       58.64      58.67           ok
-2.78             -83.7      83.8       58.64      58.67           ok
-4.64             -83.7      83.8       58.64      58.67           ok
-7.74             -83.7      83.8       58.64      58.67           ok
-12.9             -83.6      83.8       58.64      58.67           ok
-21.5             -83.5      83.6       58.64      58.67           ok
-35.9             -83.1      83.2       58.63      58.67           ok
-59.9             -82.2      82.3       58.63      58.66           ok
-100              -80.3      80.4       58.62      58.65           ok
+1                -83.8      83.9       58.67      58.70           ok
+1.67             -83.8      83.9       58.67      58.70           ok
+2.78             -83.8      83.9       58.67      58.70           ok
+4.64             -83.8      83.9       58.67      58.70           ok
+7.74             -83.7      83.9       58.67      58.70           ok
+12.9             -83.7      83.8       58.67      58.70           ok
+21.5             -83.5      83.6       58.67      58.70           ok
+35.9             -83.1      83.2       58.67      58.70           ok
+59.9             -82.2      82.3       58.66      58.70           ok
+100              -80.3      80.4       58.65      58.68           ok
 ===============  =========  =========  =========  ==============  ======
 
 .. end of records tables
