@@ -30,9 +30,9 @@ LEVELS = {0.5: "1.1", 0.9: "0.9", 1.3: "0.7"}
 
 SETTLE_EDGES = (3e-6, 6e-6)
 SETTLE_STOP = 9e-6
-WAKEUP_RELEASES = (3e-6, 13e-6, 23e-6, 33e-6)
-WAKEUP_ENDS = (10e-6, 20e-6, 30e-6, 40e-6)
-WAKEUP_STOP = 40e-6
+WAKEUP_RELEASES = (3e-6, 13e-6, 23e-6, 33e-6, 43e-6, 53e-6, 63e-6, 73e-6)
+WAKEUP_ENDS = (10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6, 70e-6, 80e-6)
+WAKEUP_STOP = 80e-6
 LOOP_SPAN = (10.0, 1e9)
 NOISE_SPAN = (100.0, 1e6)
 BAND = 1e-3
