@@ -2,11 +2,18 @@ giant-swing datasheet
 =====================
 
 giant-swing is a power-gated inverting ADC driver for the SAR input of a SKY130
-microcontroller. It amplifies VIN about VCM by −2 and drives the SAR's sampling
-gate and its 2 pF capacitor. The amplifier is a two-stage Miller op-amp with an
-nfet_01v8_lvt input pair, a pfet_01v8_lvt common-source output stage and a
-res_high_po nulling resistor in series with a cap_mim_m3_1 Miller capacitor.
-Rin (20 kΩ) and Rf (40 kΩ) are built from six equal res_high_po units. The
+microcontroller. It amplifies VIN about VCM by −2, or by −1 with GAIN high, and
+drives the SAR's sampling gate and its 2 pF capacitor. The amplifier is a
+two-stage Miller op-amp with an nfet_01v8_lvt input pair, a pfet_01v8_lvt
+common-source output stage and a res_high_po nulling resistor in series with a
+cap_mim_m3_1 Miller capacitor. The feedback network is a string of six equal
+10 kΩ res_high_po units from VIN to VOUT. GAIN selects the tap that reaches the
+inverting input through an lvt transmission gate: T2, two units from VIN
+(Rin 20 kΩ, Rf 40 kΩ, gain −2), or T3, three units from VIN (Rin = Rf = 30 kΩ,
+gain −1). At gain −1 a shunt of three more units from T3 to VCM puts 10 kΩ at
+the tap, as the two against four units do at gain −2, so the feedback factor
+is 1/3 in both settings and one compensation serves both. A MIM capacitor of
+about 100 fF across Rf returns the phase that the tap switch takes. The
 non-inverting input sits at VCM, so the input pair sees only the loop error.
 While PD is high the bias is cut off and a transmission gate parks VOUT at
 VCM. After PD falls a timer that runs on the bias current holds the park
@@ -14,17 +21,19 @@ until the amplifier is up, and VOUT then moves straight from VCM to its value.
 
 ::
 
-                Rin 20k            Rf 40k
-     VIN o----/\/\/----+---------/\/\/----------+---------o VOUT --[TG]--||-- 2 pF (SAR)
-                       | INN                     |
-                       +---|-\   N1       ___    |
-                       |   |  >---+--Rz--|Cc|----+
-     VCM o--+----------|---|+/    |              |
-            |          |  input   +---[M6 PMOS CS, M7 NMOS sink]
-            |          |  stage (N1 tied to N1M until release)
-            +--[input short, INN to VCM]         |
-            +--[park TG, OUT to VCM]-------------+
-     IBIAS o---[gs_bias: diode, diode switch, VBN clamp, release timer]--- VBN, PARK, PARKB
+                u1    u2  T2   u3  T3   u4    u5    u6
+     VIN o----/\/\--/\/\--+--/\/\--+--/\/\--/\/\--/\/\--+-----o VOUT --[TG]--||-- 2 pF (SAR)
+                          |        |                    |
+                       [SG2]    [SG3]--[SSH]--3 units--o VCM
+                          |        |                    |
+                          +---+----+---||-- Clead ------+
+                              | INN        N1     ___   |
+                              +---|-\  +--Rz--|Cc|-----+
+     VCM o--+---------------------|+/--+                |
+            |                        [M6 PMOS CS, M7 NMOS sink]
+            +--[input short, INN to VCM]                |
+            +--[park gate, OUT to VCM]------------------+
+     IBIAS o---[gs_bias: diode, diode switch, VBN clamp, PARK gate, release timer]--- VBN, PARK, PARKB
      PD o------'
 
 Pins
@@ -39,8 +48,12 @@ Pins
      - Function
    * - VIN
      - input
-     - 0.7 to 1.1 V
-     - Signal, through the internal 20 kΩ input resistor
+     - 0.7 to 1.1 V at gain −2, 0.5 to 1.3 V at gain −1
+     - Signal, through the internal input resistor (20 kΩ at gain −2,
+       30 kΩ at gain −1). In power-down VIN still sees the string and the
+       input short to VCM, and carries up to 10.6 uA at gain −2 and
+       14.8 uA at gain −1 at the ends of its range (pd_vin_current rows,
+       extracted core, at ff_1v62_m40c)
    * - VCM
      - input
      - 0.9 V
@@ -49,6 +62,11 @@ Pins
      - input
      - 0 or VDD
      - Power-down, active high; must be high while VDD ramps
+   * - GAIN
+     - input
+     - 0 or VDD
+     - Gain select, low for −2 and high for −1. Static, and may change at
+       any time, active or parked
    * - IBIAS
      - input
      - 10 uA into the pin
@@ -90,7 +108,8 @@ Operating conditions
 
 The rows of the macro's configuration are simulated at the five corners
 below, except those that the specification holds at tt alone (active current,
-function_tt, model_thd and the offset sigma). The drawn core's own
+function_tt, model_thd, model_thd_g1 and the offset sigma). The rows named
+with g1 run at gain −1, the others at gain −2. The drawn core's own
 configuration runs the first four. Resistors and capacitors follow the
 process, high at the slow corners and low at the fast ones. The fifth corner is
 the crossing of the specification's ranges with the thinnest phase margin
@@ -143,9 +162,10 @@ wire estimates. The typical column is the worst value at tt where a bench
 reads several (three output levels, five input levels, four releases), and
 the worst column is the worst over every corner. The thd and settle rows read
 the SAR's capacitor, so they include its sampling gate. The line under the
-table gives each run's verdict. Each run also applies its planted faults to
-a copy (a Miller capacitor on VSS, Rf drawn with three units, a pair finger on
-the wrong drain), and a row catches each of them.
+table gives each run's verdict. The rows named with g1 run at gain −1 and the
+others at gain −2. Each run also applies its planted faults to a copy (a
+Miller capacitor on VSS, Rf drawn with three units, the shunt switch on the
+wrong tap, a pair finger on the wrong drain), and a row catches each of them.
 
 .. results table, written by make datasheet from the signoff runs; edits are lost
 
@@ -163,8 +183,8 @@ the wrong drain), and a row catches each of them.
      - Status
    * - THD at 10 kHz, 0.8 Vpp output into the sampling load (extracted core)
      - -70 dBc max
-     - -93.21
-     - -83.36
+     - -93.22
+     - -83.35
      - ss_1v62_m40c
      - dBc
      - gs_core extracted, others schematic
@@ -172,8 +192,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor (extracted core)
      - 1 us max
-     - 0.1821
-     - 0.1957
+     - 0.1516
+     - 0.2034
      - ff_1v98_85c
      - us
      - gs_core extracted, others schematic
@@ -181,8 +201,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (extracted core)
      - 55 deg min
-     - 62.24
-     - 58.37
+     - 65.39
+     - 61.1
      - ff_1v62_m40c
      - deg
      - gs_core extracted, others schematic
@@ -190,8 +210,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (schematic)
      - 55 deg min
-     - 62.44
-     - 58.53
+     - 65.62
+     - 61.29
      - ff_1v62_m40c
      - deg
      - schematic
@@ -199,8 +219,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Output noise from .noise, integrated from 100 Hz to 1 MHz
      - 200 uV max
-     - 76.94
-     - 91.39
+     - 77.67
+     - 92.62
      - ss_1v62_85c
      - uV
      - gs_core extracted, others schematic
@@ -208,8 +228,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Wake-up from power-down release to within 1 mV of the settled output
      - 3 us max
-     - 1.279
-     - 1.498
+     - 1.262
+     - 1.513
      - ss_1v62_m40c
      - us
      - gs_core extracted, others schematic
@@ -217,8 +237,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Supply current with power-down high, bounded at 1.98 V, 85 C and the fast corner, held at every corner
      - 1 uA max
-     - 0.0003343
-     - 0.06755
+     - 0.0003438
+     - 0.06782
      - ff_1v98_85c
      - uA
      - gs_core extracted, others schematic
@@ -226,7 +246,7 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Active supply current
      - 260 uA max
-     - 141.4
+     - 141.3
      - 
      - 
      - uA
@@ -235,7 +255,7 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked (typical)
      - -5 to 5 mV
-     - -0.7328
+     - -0.7198
      - 
      - 
      - mV
@@ -244,8 +264,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked
      - -5 to 5 mV
-     - -0.7328
-     - -0.9767
+     - -0.7198
+     - -1.004
      - ss_1v62_85c
      - mV
      - gs_core extracted, others schematic
@@ -253,7 +273,7 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp
      - 3 dB max
-     - 0.3826
+     - 0.3848
      - 
      - 
      - dB
@@ -262,8 +282,8 @@ the wrong drain), and a row catches each of them.
      - pass
    * - THD at 10 kHz, 0.8 Vpp output (stretch, extracted core)
      - -80 dBc max (stretch)
-     - -93.21
-     - -83.36
+     - -93.22
+     - -83.35
      - ss_1v62_m40c
      - dBc
      - gs_core extracted, others schematic
@@ -271,7 +291,7 @@ the wrong drain), and a row catches each of them.
      - met (stretch)
    * - Untrimmed input offset, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
-     - 1.085
+     - 0.9217
      - 
      - 
      - mV
@@ -289,17 +309,152 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Output beyond the span between VCM and its settled level, after each PD edge both ways
      - 50 mV max
-     - 23.23
-     - 32.52
+     - 17.71
+     - 29.1
      - ff_1v98_85c
      - mV
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
      - pass
+   * - Sampled output error against VCM - (VIN - VCM), and against VCM while parked, at gain -1
+     - -5 to 5 mV
+     - -0.7936
+     - -1.059
+     - ss_1v62_85c gain=1
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - THD at 10 kHz, 0.8 Vpp output into the sampling load at gain -1 (extracted core)
+     - -70 dBc max
+     - -90.68
+     - -83.4
+     - ss_1v62_m40c gain=1
+     - dBc
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor at gain -1 (extracted core)
+     - 1 us max
+     - 0.1504
+     - 0.2016
+     - ff_1v98_85c gain=1
+     - us
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Loop phase margin at gain -1, feedback factor 1/3 through the shunt, with the real load (extracted core)
+     - 55 deg min
+     - 65.23
+     - 60.87
+     - ff_1v62_m40c gain=1
+     - deg
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Loop phase margin at gain -1, feedback factor 1/3 through the shunt, with the real load (schematic)
+     - 55 deg min
+     - 65.41
+     - 61.01
+     - ff_1v62_m40c gain=1
+     - deg
+     - schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output noise from .noise, integrated from 100 Hz to 1 MHz, at gain -1
+     - 200 uV max
+     - 73.23
+     - 86.59
+     - ss_1v62_85c gain=1
+     - uV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Gain magnitude that the loop_schematic deck ran, read back from its own parameter
+     - 2 to 2 
+     - 2
+     - 2
+     - tt
+     - 
+     - schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Gain magnitude that the loop_schematic deck ran for the gain -1 rows, read back
+     - 1 to 1 
+     - 1
+     - 1
+     - tt gain=1
+     - 
+     - schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Settling to within 1 mV after each GAIN edge while active
+     - 1 us max
+     - 0.1383
+     - 0.1748
+     - ff_1v98_85c
+     - us
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output beyond the span between its levels before and after each GAIN edge, active and parked
+     - 50 mV max
+     - 9.078
+     - 17.17
+     - ff_1v98_85c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp, gain -1
+     - 3 dB max
+     - 0.4498
+     - 
+     - 
+     - dB
+     - model against gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output noise on the capacitor from .noise, 100 Hz to 100 MHz, all of which a sample folds into its band (reported)
+     - reported
+     - 289.6
+     - 341.3
+     - ff_1v98_85c
+     - uV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - reported
+   * - THD at 10 kHz, 0.8 Vpp output at gain -1 (stretch, extracted core)
+     - -80 dBc max (stretch)
+     - -90.68
+     - -83.4
+     - ss_1v62_m40c gain=1
+     - dBc
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - met (stretch)
+   * - Current into the VIN pin with power-down high, VIN at both ends of its range (reported)
+     - reported
+     - 9.117
+     - 10.55
+     - ff_1v62_m40c
+     - uA
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - reported
+   * - Current into the VIN pin with power-down high at gain -1, VIN at both ends of its range (reported)
+     - reported
+     - 12.57
+     - 14.75
+     - ff_1v62_m40c gain=1
+     - uA
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - reported
    * - Loop phase margin at feedback factor 1/3 with the real load, extracted core
      - 55 deg min
-     - 62.24
-     - 59.2
+     - 65.39
+     - 61.2
      - ff_1v98_85c
      - deg
      - gs_core extracted, others schematic
@@ -307,7 +462,7 @@ the wrong drain), and a row catches each of them.
      - pass
    * - Untrimmed input offset of the extracted core, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
-     - 1.085
+     - 0.9217
      - 
      - 
      - mV
@@ -315,18 +470,19 @@ the wrong drain), and a row catches each of them.
      - signoff run signoff/gs_core.toml
      - reported
 
-Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 10:05 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 10:05 UTC (SIGNOFF PASS).
+Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 12:00 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 12:00 UTC (SIGNOFF PASS).
 
 .. end of results table
 
-One figure of the plan is not met and is stated here with its best value. M6
-stands 40.3 mV out of triode at fs, 1.62 V, 85 C and VOUT 1.3 V on the
-schematic (``make oppoint``), against the 50 mV that the plan asks of the
-sizer. Three attempts are recorded in the design notes. THD at that crossing is
-−80.03 dBc (``make crossings``, doc/crossings.rst), inside the −70 dBc row and
-the −80 dBc stretch row. The sizer misses its 2% agreement from three of its
-random starts, two on the default targets and one on a specification of
-tests/cases (listed misses of tests/test_sizing.py).
+Two figures of the plan are not met and are stated here with their best
+values. M6 stands 40.2 mV out of triode at fs, 1.62 V, 85 C and VOUT 1.3 V on
+the schematic (``make oppoint``), against the 50 mV that the plan asks of the
+sizer, and three attempts are recorded in the design notes. THD at that
+crossing is −79.96 dBc at gain −2 and −80.54 dBc at gain −1 (``make
+crossings``, doc/crossings.rst), inside the −70 dBc row by 10 dB and 0.04 dB
+short of the −80 dBc that the plan asks at every crossing. The sizer misses
+its 2% agreement from one random start on a specification of tests/cases (a
+listed miss of tests/test_sizing.py).
 
 Typical curves
 --------------
@@ -335,113 +491,135 @@ Typical curves
 signoff/giant_swing.toml BENCH --corner CORNER`` (gs_core extracted, gs_bias
 and gs_feedback on the schematic) and draws these plots from their data files
 (doc/curves.py). The plots and the figures in their captions come from its run
-of 2026-12-25 at commit 04a09e7, whose cells and benches are those of this
-datasheet.
+of 2026-12-25 at commit 9b032a2, whose cells and benches are those of this
+datasheet. They are at gain −2, except the wake-up, which wakes in both
+settings.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase at VOUT = 0.9 V, from the loop bench's double injection
-   at VOUT, at tt and at ff_1v62_m40c. The crossover is 5.88 MHz at tt with
-   62.6 degrees of margin and 7.63 MHz at ff_1v62_m40c with 58.9 degrees. The
-   thinnest margin of that corner, 58.4 degrees, is at VOUT = 0.5 V.
+   at VOUT, at tt and at ff_1v62_m40c. The crossover is 5.79 MHz at tt with
+   65.8 degrees of margin and 7.48 MHz at ff_1v62_m40c with 61.7 degrees. The
+   thinnest margin of that corner, 61.1 degrees, is at VOUT = 0.5 V.
 
 .. figure:: step.png
 
    The settle bench's 0.5 V output steps on the sampling capacitor at tt and
-   at ff_1v98_85c, the slowest corner, with the 1 mV band. They settle in 172
-   and 182 ns at tt and in 191 and 196 ns at ff_1v98_85c.
+   at ff_1v98_85c, the slowest corner, with the 1 mV band. They settle in 150
+   and 152 ns at tt and in 197 and 203 ns at ff_1v98_85c.
 
 .. figure:: noise_density.png
 
-   Output noise density on the capacitor from .noise, at VOUT of 0.5, 0.9 and
-   1.3 V at tt, and at 0.9 V at ss_1v62_85c, the noisiest corner. The density
-   is 77 nV/√Hz at 100 kHz at tt.
+   Output noise density on the capacitor from .noise, 100 Hz to 100 MHz, at
+   VOUT of 0.5, 0.9 and 1.3 V at tt, and at 0.9 V at ss_1v62_85c, the
+   noisiest corner. The density is 77 nV/√Hz at 100 kHz at tt.
 
 .. figure:: wakeup.png
 
    The wakeup bench at tt and ss_1v62_m40c: four releases from the park level
-   (VIN 0.775, 1.025, 0.7 and 1.1 V, the last with a 500 ns PD edge) and three
-   entries into power-down. The output is within 1 mV of its value 0.95 to
-   1.28 us after PD falls at tt and 1.17 to 1.50 us at ss_1v62_m40c.
+   at gain −2 (VIN 0.775, 1.025, 0.7 and 1.1 V, the last with a 500 ns PD
+   edge) and the same four output levels at gain −1 from 41 us (VIN 0.65,
+   1.15, 0.5 and 1.3 V), with seven entries into power-down. The output is
+   within 1 mV of its value 0.96 to 1.26 us after PD falls at tt and 1.18 to
+   1.51 us at ss_1v62_m40c.
 
 Model and long records
 ----------------------
 
 The closed-loop model in model/ takes every parameter from the model bench's
-own block runs at each corner (gs_core extracted, gs_bias and gs_feedback on
-the schematic). It is a DC gain, a gain-bandwidth, a second pole and a zero,
-slew at the measured rates, the static input error of a closed-loop DC sweep
-added at the amplifier's input, the sampling gate's resistance against level
-with the capacitor behind it, and the .noise density on the capacitor. The
-model's THD is held against the thd bench's at tt by the model_thd row above.
-The figures below are model figures from ``make records`` (doc/records.rst,
-which names the commit and date of its run), except the transistor columns,
-which the model bench measures on the same netlists.
+own block runs at each corner and gain setting (gs_core extracted, gs_bias
+and gs_feedback on the schematic). It is a DC gain, a gain-bandwidth, a
+second pole and a zero, slew at the measured rates, the static input error of
+a closed-loop DC sweep added at the amplifier's input, the sampling gate's
+resistance against level with the capacitor behind it, and the .noise density
+on the capacitor. The model's THD is held against the thd bench's at tt by the
+model_thd and model_thd_g1 rows above. The figures below are model figures
+from ``make records`` (doc/records.rst, which names the commit and date of
+its run), except the transistor columns, which the model bench measures on
+the same netlists. The worst is over the five corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, 10 kHz and 0.8 Vpp on the capacitor
-     - tt
-     - Worst
-     - Worst at
+     - tt, gain −2
+     - Worst, gain −2
+     - tt, gain −1
+     - Worst, gain −1
      - Source
    * - THD, model
-     - −93.59 dBc
-     - −82.91 dBc
-     - ss_1v62_m40c
+     - −93.60 dBc
+     - −82.89 dBc (ss_1v62_m40c)
+     - −91.13 dBc
+     - −82.99 dBc (ss_1v62_m40c)
      - model
    * - THD, transistors (the thd bench's method)
-     - −93.21 dBc
-     - −83.36 dBc
-     - ss_1v62_m40c
+     - −93.22 dBc
+     - −83.35 dBc (ss_1v62_m40c)
+     - −90.68 dBc
+     - −83.40 dBc (ss_1v62_m40c)
      - extracted
    * - Model THD against the transistors
      - 0.38 dB
-     - 0.46 dB
-     - ss_1v62_m40c
+     - 0.46 dB (ss_1v62_m40c)
+     - 0.45 dB
+     - 0.45 dB (tt)
      - model against extracted
    * - Settling of the settle bench's steps, model (transistors)
-     - 0.179 us (0.182 us)
-     - 0.191 us (0.196 us)
-     - ff_1v98_85c
+     - 0.142 us (0.152 us)
+     - 0.194 us (0.203 us) (ff_1v98_85c)
+     - 0.141 us (0.150 us)
+     - 0.192 us (0.202 us) (ff_1v98_85c)
      - model (extracted)
    * - SFDR, 64k-point record
      - 94.2 dB
-     - 85.4 dB
-     - ss_1v62_85c
+     - 85.3 dB (ss_1v62_85c)
+     - 91.5 dB
+     - 83.8 dB (ff_1v98_85c)
      - model
-   * - SNR, 100 Hz to 1 MHz
-     - 71.31 dB
-     - 69.81 dB
-     - ss_1v62_85c
+   * - Noise, 100 Hz to 2.01 MHz with the density to 100 MHz folded in
+     - 289.2 uVrms
+     - 341.4 uVrms (ff_1v98_85c)
+     - 277.9 uVrms
+     - 329.2 uVrms (ff_1v98_85c)
      - model
-   * - SNDR, 100 Hz to 1 MHz
-     - 71.28 dB
-     - 69.62 dB
-     - ss_1v62_85c
+   * - SNR, same band
+     - 59.81 dB
+     - 58.36 dB (ff_1v98_85c)
+     - 60.15 dB
+     - 58.68 dB (ff_1v98_85c)
+     - model
+   * - SNDR, same band
+     - 59.81 dB
+     - 58.36 dB (ff_1v98_85c)
+     - 60.15 dB
+     - 58.67 dB (ff_1v98_85c)
      - model
 
 The noise in these records is the .noise density of the closed loop on the
-capacitor at VOUT = VCM, which stops at 1 MHz and so holds no sampled kT/C of
-the 2 pF capacitor. Above 0.8 Vpp and above 10 kHz the THD on the capacitor
-rises, at the slow hot corner to −72.4 dBc at 1.0 Vpp and −68.7 dBc at
-100 kHz (model), the second from the sampling gate whose resistance follows
-the level while the capacitor's current grows with frequency. The thd deck
-retimed to 100 kHz gives −76.3 dBc at tt and −63.9 dBc at ss_1v62_m40c on the
-transistors (the model bench's runs behind doc/records.rst, extracted core),
-where the model reads within 1.6 dB except at ff_1v98_85c (3.9 dB low). These
-lie outside the specification's 10 kHz and 0.8 Vpp point.
+capacitor at VOUT = VCM from 100 Hz to 100 MHz, folded into the record's
+first Nyquist zone, because a sample takes all of it. The SNR and SNDR
+therefore hold the band from 100 Hz to the record's Nyquist frequency (2.01
+MHz for the 10 kHz record at 4.02 MHz), not the specification's 100 Hz to
+1 MHz, and they are some 11 dB under a figure that stops at 1 MHz. Above
+0.8 Vpp and above 10 kHz the THD on the capacitor rises, the second from the
+sampling gate whose resistance follows the level while the capacitor's
+current grows with frequency. The thd deck retimed to 100 kHz gives −76.3 dBc
+at tt and −63.9 dBc at ss_1v62_m40c on the transistors at gain −2 (the model
+bench's runs behind doc/records.rst, extracted core), where the model reads
+within 1.6 dB except at ff_1v98_85c (3.9 dB low at gain −2, 4.5 dB at gain
+−1). These lie outside the specification's 10 kHz and 0.8 Vpp point.
 
 .. figure:: thd_amplitude.png
 
    THD and SNDR against the amplitude on the capacitor at 10 kHz, at tt and
-   ss_1v62_85c, the corner of lowest SNDR (model, ``make records``).
+   ff_1v98_85c, the corner of lowest SNDR, at both gains (model, ``make
+   records``).
 
 .. figure:: thd_frequency.png
 
    THD and SNDR against frequency at 0.8 Vpp on the capacitor, at tt and
-   ss_1v62_85c (model, ``make records``).
+   ff_1v98_85c, at both gains (model, ``make records``).
 
 .. figure:: spectrum.png
 
@@ -470,7 +648,7 @@ Power-down and wake-up
      - VBN within 90% in 23 to 29 ns
      - on
      - VCM, the park gate takes the difference of M6 and M7
-   * - Timer expires, 0.64 to 1.05 us after PD falls (10 ns edge)
+   * - Timer expires, 0.64 to 1.06 us after PD falls (10 ns edge)
      - low
      - on
      - off
@@ -484,7 +662,8 @@ Power-down and wake-up
 The times in the table are read from the wakeup bench's record of PARK and
 VBN (``signoff sim signoff/giant_swing.toml wakeup --corner CORNER`` at the
 five corners, extracted core), from PD crossing VDD/2. With the bench's 500 ns
-PD edge the timer expires 0.70 to 1.13 us after that crossing.
+PD edge the timer expires 0.71 to 1.13 us after that crossing. GAIN plays no
+part in the sequence, and the times are the same in both settings.
 
 While the amplifier wakes, the input short holds INN at VCM and the first-stage
 short ties N1 to the mirror's diode, so M6 follows the tail current as M7
@@ -492,8 +671,14 @@ follows VBN and N1 starts at its balanced level when the loop closes. PD enters
 only the gate that makes PARK, and the bias is switched off by NOT(PD AND
 PARK), so a slow PD edge parks the output before the bias falls. The
 power-down current is at most 0.068 uA (ff_1v98_85c), and the output moves at
-most 32.5 mV beyond the span between VCM and its settled level on any PD edge
-(wake_excursion row).
+most 29.1 mV beyond the span between VCM and its settled level on any PD edge
+in either setting (wake_excursion row).
+
+The tap and shunt switches follow GAIN alone and stay closed in power-down, so
+the input short carries VIN's current through the input units into VCM
+(pd_vin_current rows, up to 10.6 uA at gain −2 and 14.8 uA at gain −1), and
+VCM must source it. Every current that the park gate and the input short
+carry ends in the VCM pin.
 
 PD must be held high while VDD ramps. With PD low at power-up no release is
 timed, and VOUT can fall far under its range before the supply is in range.
@@ -502,13 +687,13 @@ While VDD is below about 1 V the park gate does not hold VOUT either way.
 Offset and area
 ---------------
 
-The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 1.08
+The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 0.92
 mV over 30 fixed-seed mismatch samples at tt (offset_sigma row, extracted
-core, reported and not gating). The drawn core alone gives the same 1.08 mV
-(offset_core row of signoff/gs_core.toml).
+core, gain −2, reported and not gating). The drawn core alone gives the same
+0.92 mV (offset_core row of signoff/gs_core.toml).
 
 gs_core, the two-stage amplifier with its compensation, is drawn by
-layout/gs_core.py and measures 74.6 × 38.3 um, 2,861 um² (``make layout``).
+layout/gs_core.py and measures 75.0 × 38.4 um, 2,878 um² (``make layout``).
 The input pair and its mirror are common-centroid with dummies. gs_bias and
 gs_feedback are not drawn.
 
@@ -545,68 +730,82 @@ the schematic and on the extracted core.
      - Extracted − sizer
    * - DC gain, loop bench (dB)
      - 70.00
-     - 70.85
-     - 70.85
-     - +0.85 dB
-     - +0.85 dB
+     - 70.79
+     - 70.79
+     - +0.79 dB
+     - +0.79 dB
    * - DC gain, closed-loop DC sweep (dB)
      - 70.00
-     - 68.71
-     - 68.71
-     - −1.29 dB
-     - −1.29 dB
+     - 68.66
+     - 68.66
+     - −1.34 dB
+     - −1.34 dB
    * - Unity-gain frequency (MHz)
-     - 20.38
-     - 13.80
-     - 13.57
-     - −32.3%
-     - −33.4%
-   * - Loop crossover at β = 1/3 (MHz)
-     - 6.79
-     - 5.95
-     - 5.88
-     - −12.4%
-     - −13.5%
-   * - Phase margin (deg)
-     - 67.4
-     - 62.9
-     - 62.6
-     - −4.6 deg
-     - −4.8 deg
+     - 20.28
+     - 13.40
+     - 13.17
+     - −33.9%
+     - −35.0%
+   * - Loop crossover, gain −2 (MHz)
+     - 6.05
+     - 5.86
+     - 5.79
+     - −3.2%
+     - −4.4%
+   * - Loop crossover, gain −1 (MHz)
+     - 6.15
+     - 5.92
+     - 5.85
+     - −3.8%
+     - −5.0%
+   * - Phase margin, gain −2 (deg)
+     - 64.9
+     - 66.1
+     - 65.8
+     - +1.2 deg
+     - +0.9 deg
+   * - Phase margin, gain −1 (deg)
+     - 64.2
+     - 66.1
+     - 65.9
+     - +1.9 deg
+     - +1.7 deg
    * - Slew rate, rising (V/us)
-     - 15.1
-     - 13.8
+     - 15.0
      - 13.7
-     - −8.2%
-     - −9.0%
+     - 13.6
+     - −8.7%
+     - −9.4%
    * - Slew rate, falling (V/us)
-     - 15.1
-     - 14.2
-     - 14.0
-     - −6.2%
-     - −7.5%
+     - 15.0
+     - 14.1
+     - 13.9
+     - −6.3%
+     - −7.6%
    * - Input-referred white noise (nV/√Hz)
      - 20.00
      - 20.41
      - 20.41
-     - +2.1%
-     - +2.1%
+     - +2.0%
+     - +2.0%
    * - Flicker corner (kHz)
-     - 5.39
-     - 6.23
-     - 6.23
+     - 5.46
+     - 6.32
+     - 6.32
      - +15.7%
-     - +15.6%
+     - +15.7%
    * - Supply current (uA)
      - 130.0
-     - 141.4
-     - 141.4
+     - 141.3
+     - 141.3
      - +8.7%
      - +8.7%
 
 Every figure is taken at VIN = 0.9 V, which puts VOUT at VCM. A difference is the transistors' figure less the sizer's, in dB or degrees, or in percent of the sizer's figure.
 
-The DC gain of the amplifier is \|T(10 Hz)\| / β and its unity-gain frequency is where \|T\| = β, from the loop bench's return ratio T with β = 1/3. The crossover is where \|T\| = 1 and the phase margin is the bench's ``pm_deg``. The bench's own β is 0.3344 with the 100 Ω source of the VIN pin, so the gain reads 0.03 dB high. The sizer's unity-gain frequency and crossover are gm1/(2π Cc) and β gm1/(2π Cc), with no other pole, while the bench's also hold the second, nulling and INN poles.
+The DC gain of the amplifier is \|T(10 Hz)\| / β and its unity-gain frequency is where \|T\| = β, from the loop bench's return ratio T with β = 1/3. The crossover is where \|T\| = 1 and the phase margin is the bench's ``pm_deg``. The bench's own β is 0.3344 with the 100 Ω source of the VIN pin, so the gain reads 0.03 dB high. The sizer's unity-gain frequency is gm1/(2π Cc) with no other pole. Its crossover and phase margin come from its own loop gain in each setting, which holds the second, nulling, mirror and INN poles, the nulling and mirror zeros and the lead zero of XCLEAD, with the tap's resistance, the tap switch and the capacitors at INN.
+
+The gain −1 rows come from the same runs of the loop benches, which run their gain −1 rows at gain −1, where the shunt holds β at 1/3 and VIN = 0.9 V again puts VOUT at VCM.
 
 The sizer loads OUT with Rf + Rin + 100 Ω (60.1 kΩ) and 2.3 pF. The loop bench loads OUT with the same feedback network through the VIN pin's source and with the SAR's sampling gate and its 2 pF capacitor, so the resistive loads agree and the capacitive load is the devices themselves in place of the sizer's lumped estimate.
 
@@ -616,6 +815,6 @@ The white noise and the flicker corner come from ``benches/amplifier_noise.sp``,
 
 The model bench's ``a0_db`` is the slope of a closed-loop DC sweep. INN stays at VCM in the closed loop, so OUT is loaded by Rf alone to a virtual ground, and the amplifier's output resistance takes more gain there than under the Rf + Rin that the loop bench and the sizer put on OUT. Its slew rates are measured on the transistors by the model bench's own large step.
 
-The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +11.4 uA on the schematic and +11.4 uA on the extracted core against the sizer's 130.0 uA.
+The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +11.3 uA on the schematic and +11.3 uA on the extracted core against the sizer's 130.0 uA.
 
 .. end of sizer table

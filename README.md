@@ -58,35 +58,44 @@ low), the crossing with the thinnest margin (doc/crossings.rst).
 
 | Parameter | Limit | tt | Over the five corners | Worst at | Netlist |
 |---|---|---|---|---|---|
-| THD, 10 kHz, 0.8 Vpp at VOUT | −70 dBc max | −93.2 dBc | −93.2 to −83.4 dBc | ss_1v62_m40c | extracted core |
-| THD, stretch | −80 dBc max | −93.2 dBc | −93.2 to −83.4 dBc | ss_1v62_m40c | extracted core |
-| Settling, 0.5 V step to 1 mV | 1 us max | 0.182 us | 0.137 to 0.196 us | ff_1v98_85c | extracted core |
-| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V | 55 deg min | 62.2 deg | 58.4 to 67.3 deg | ff_1v62_m40c | extracted core |
-| Phase margin, schematic | 55 deg min | 62.4 deg | 58.5 to 67.5 deg | ff_1v62_m40c | schematic |
-| Phase margin, gs_core configuration | 55 deg min | 62.2 deg | 59.2 to 67.3 deg | ff_1v98_85c | extracted core (four corners) |
-| Output noise, 100 Hz to 1 MHz | 200 uVrms max | 76.9 uVrms | 60.9 to 91.4 uVrms | ss_1v62_85c | extracted core |
-| Wake-up to 1 mV | 3 us max | 0.95 to 1.28 us | 0.78 to 1.50 us | ss_1v62_m40c | extracted core |
-| Power-down current | 1 uA max | 0.0003 uA | 0.0001 to 0.068 uA | ff_1v98_85c | extracted core |
-| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 141.4 uA | | tt | extracted core |
-| Function error, active and parked | ±5 mV | −0.73 to 0.19 mV | −0.98 to 0.58 mV | ss_1v62_85c | extracted core |
-| Input offset, sigma of 30 mismatch samples | reported | 1.08 mV | | tt | extracted core |
-| Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 to 10.00 uA | ss_1v62_m40c | extracted core |
-| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 23.2 mV | 32.5 mV | ff_1v98_85c | extracted core |
-| Model THD against the transistors | 3 dB max at tt | 0.38 dB | 0.19 to 0.44 dB (doc/records.rst) | ss_1v62_m40c | model against extracted core |
+| THD, 10 kHz, 0.8 Vpp at VOUT, gain −2 | −70 dBc max | −93.2 dBc | −93.2 to −83.4 dBc | ss_1v62_m40c | extracted core |
+| THD, gain −1 (own row) | −70 dBc max | −90.7 dBc | −90.7 to −83.4 dBc | ss_1v62_m40c | extracted core |
+| THD, stretch, both gains | −80 dBc max | −90.7 dBc | −83.4 dBc | ss_1v62_m40c | extracted core |
+| Settling, 0.5 V step to 1 mV, gain −2 / −1 | 1 us max | 0.152 / 0.150 us | 0.203 / 0.202 us | ff_1v98_85c | extracted core |
+| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V, gain −2 / −1 | 55 deg min | 65.4 / 65.2 deg | 61.1 / 60.9 deg | ff_1v62_m40c | extracted core |
+| Phase margin, schematic, gain −2 / −1 | 55 deg min | 65.6 / 65.4 deg | 61.3 / 61.0 deg | ff_1v62_m40c | schematic |
+| Phase margin, gs_core configuration | 55 deg min | 65.4 deg | 61.2 deg | ff_1v98_85c | extracted core (four corners) |
+| Output noise, 100 Hz to 1 MHz, gain −2 / −1 | 200 uVrms max | 77.7 / 73.2 uVrms | 92.6 / 86.6 uVrms | ss_1v62_85c | extracted core |
+| Output noise, 100 Hz to 100 MHz (reported) | | 289.6 uVrms | 341.3 uVrms | ff_1v98_85c | extracted core |
+| Wake-up to 1 mV, both gains | 3 us max | 1.26 us | 1.51 us | ss_1v62_m40c | extracted core |
+| Power-down current | 1 uA max | 0.0003 uA | 0.068 uA | ff_1v98_85c | extracted core |
+| VIN pin current in power-down, gain −2 / −1 (reported) | | 9.1 / 12.6 uA | 10.6 / 14.8 uA | ff_1v62_m40c | extracted core |
+| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 141.3 uA | | tt | extracted core |
+| Function error, active and parked, gain −2 | ±5 mV | −0.72 mV | −1.00 mV | ss_1v62_85c | extracted core |
+| Function error, gain −1 (own row) | ±5 mV | −0.79 mV | −1.06 mV | ss_1v62_85c | extracted core |
+| GAIN change, settling to 1 mV (own row) | 1 us max | 0.138 us | 0.175 us | ff_1v98_85c | extracted core |
+| GAIN change, excursion beyond the span (own row) | 50 mV max | 9.1 mV | 17.2 mV | ff_1v98_85c | extracted core |
+| Input offset, sigma of 30 mismatch samples | reported | 0.92 mV | | tt | extracted core |
+| Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 uA | ss_1v62_m40c | extracted core |
+| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 17.7 mV | 29.1 mV | ff_1v98_85c | extracted core |
+| Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.38 / 0.45 dB | | tt | model against extracted core |
 
-The wake-up figure holds four releases (VIN 0.775, 1.025, 0.7 and 1.1 V, the
-last with a 500 ns PD edge) and includes the release timer. The excursion row
-also holds the three entries into power-down, with PD edges of 300 ns, 10 ns
-and 500 ns. Every row also holds at the twelve crossings of the specification's
-ranges on the same netlists (doc/crossings.rst).
+The wake-up figure holds eight releases, four at each gain, the last of each
+with a 500 ns PD edge, and includes the release timer. The excursion row also
+holds the seven entries into power-down. The GAIN change toggles GAIN with
+10 ns edges at both ends of VIN's range while active, twice while parked and
+once while the amplifier wakes. Every row also holds at the twelve crossings of
+the specification's ranges on the same netlists, in both settings
+(doc/crossings.rst).
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| VIN | input | 0.7 to 1.1 V | Signal, through the internal 20 kΩ input resistor |
+| VIN | input | 0.7 to 1.1 V at gain −2, 0.5 to 1.3 V at gain −1 | Signal, through the internal input resistor (20 kΩ or 30 kΩ); in power-down it still reaches VCM through the input short |
 | VCM | input | 0.9 V | Common-mode reference, non-inverting input and park level |
 | PD | input | 0 or VDD | Power-down, active high; must be high while VDD ramps |
+| GAIN | input | 0 or VDD | Gain select, low for −2 and high for −1; static, may change at any time |
 | IBIAS | input | 10 uA into the pin | Bias reference, opened while PD is high |
 | VOUT | output | 0.5 to 1.3 V | To the SAR sampling gate and its 2 pF capacitor |
 | VDD, VSS | supply | 1.62 to 1.98 V | −40 to 85 C |
@@ -120,7 +129,7 @@ by NOT(PD AND PARK), so a slow PD edge parks the output before the bias falls.
 | gs_input_stage | nfet_01v8_lvt pair, pfet_01v8_lvt mirror, nfet_01v8 tail, first-stage short (lvt transmission gate, N1 to N1M) |
 | gs_output_stage | pfet_01v8_lvt common source, nfet_01v8 sink |
 | gs_compensation | res_high_po Rz (1.41 um) in series with the cap_mim_m3_1 Miller capacitor, bottom plate on OUT |
-| gs_feedback | Rin and Rf from six equal 10 kΩ res_high_po units (1.41 um), park gate and input short of lvt devices |
+| gs_feedback | string of six equal 10 kΩ res_high_po units (1.41 um) with lvt tap switches to INN, a shunt of three more units with its own switch, the GAIN inverter, a MIM lead capacitor across Rf, park gate and input short of lvt devices |
 | gs_core | input stage, output stage and compensation, the drawn core |
 | giant_swing | the macro: gs_bias, gs_core and gs_feedback, INP tied to VCM |
 
@@ -141,11 +150,12 @@ common-centroid ABBA quad with a dummy at each end, and the mirror an ABBA row
 with dummies on the same axis. M5 sits between two pairs of M7 fingers on the
 pair's centre line, and M6's eight fingers form one row. A p-tap ring surrounds
 the NMOS and an n-tap ring with its n-well the PMOS. Rz is one res_high_po strip
-drawn 0.16 um shorter than its schematic length, and Cc one 25.6 um MIM plate
-beside M6 with its bottom plate on OUT. The cell is 74.6 × 38.3 um, 2,861 um²
-against the budget of 4,000 um². `signoff run signoff/gs_core.toml` gives zero
-errors in Magic's and KLayout's DRC and an LVS match. The extraction adds
-about 38 fF to N1 and to OUT. `make layout-png` redraws the picture with
+drawn 0.16 um shorter than its schematic length, and Cc one 25.7 um MIM plate
+beside M6 with its bottom plate on OUT. The cell is 75.0 × 38.4 um, 2,878 um²
+against the budget of 4,000 um², and the script exits non-zero over that
+budget. `signoff run signoff/gs_core.toml` gives zero errors in Magic's and
+KLayout's DRC and an LVS match. The extraction in `signoff run
+signoff/giant_swing.toml` adds about 39 fF to N1 and 38 fF to OUT. `make layout-png` redraws the picture with
 matplotlib.
 
 ## Sizing
@@ -161,13 +171,18 @@ point, writes the two-stage constraint set of Mandal and Visvanathan, "CMOS
 Op-Amp Sizing Using a Geometric Programming Formulation" (Section V, with the
 phase-margin posynomial of Section V-D and the balance equation of Section V-C)
 in log variables, and solves its smooth convex form with SLSQP for least current
-and area. A pass first finds the least violation, then the least objective
+and area. The phase-margin posynomial is written for each gain setting and
+holds the INN network: the string's resistance at the tap, the tap switch's
+resistance and capacitances (measured with the tables), the pair's gate, the
+wire estimates and the lead capacitor's zero. `make sizer-table` sets its
+margin beside the loop benches' at tt (doc/sizer_table.rst), within 2 degrees
+in both settings. A pass first finds the least violation, then the least objective
 within it, and a solver status other than success stops the sizing. The step
 limit follows how well the fits predicted the tables, and a sizing counts as
 converged only when a refit at its result moves no size by more than 0.5%.
 tests/test_sizing.py sizes the default targets from the small, large and 20
 random starts, and two more specifications in tests/cases from seven starts
-each. tests/test_netlists.py checks that the cells carry the sizer's sizes on
+each, and checks the INN network's terms against hand-worked values. tests/test_netlists.py checks that the cells carry the sizer's sizes on
 the 5 nm grid and that every resistor has a width that the kit characterises.
 `make oppoint` runs an operating point of the schematic cells at the headroom
 corners and prints the worst vds − vdsat of every core device beside the
@@ -183,22 +198,24 @@ its nonlinear part enters as a static error at the amplifier's input, so the
 poles shape only the linear gain. The sampling gate's resistance against
 level and the capacitor follow the output, and the .noise density on the
 capacitor is added to it. The command bench `model` makes its own block runs
-at each corner through the sign-off header and netlist (the feedback network
-and the sampling gate alone, the macro's DC sweep, its loop, .noise, a slew
-step and the thd deck with the thd bench's own measurement), fits the
-parameters and prints the model's THD beside the transistors'. `make records`
-runs it at every corner and writes the 64k-point spectra and the
-dynamic-range sweeps (doc/records.rst).
+at each corner and gain setting through the sign-off header and netlist (the
+feedback network and the sampling gate alone, the macro's DC sweep, its loop,
+.noise, a slew step and the thd deck with the thd bench's own measurement),
+fits the parameters and prints the model's THD beside the transistors'.
+`make records` runs it at every corner in both settings and writes the
+64k-point spectra and the dynamic-range sweeps (doc/records.rst). Their noise
+is the .noise density to 100 MHz folded into the record's band, so their SNR
+and SNDR hold 100 Hz to the record's Nyquist frequency.
 
 ## Build and test
 
 | Command | Does |
 |---|---|
-| `make` | builds the tables and the sizing, then prints the typical-corner figures of every bench |
+| `make` | builds the tables, the sizing and the layout, then prints the typical-corner figures of every bench, with the gain −1 rows at their own setting |
 | `make test` | runs the unit tests, draws the core and runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make size` | prints the sizer's result (a benchmark, not a timed test) |
 | `make layout` | draws build/gds/gs_core.gds and prints its area against the budget |
-| `make crossings` | runs every bench at the crossings of the specification's ranges, outside CI |
+| `make crossings` | runs every bench at the crossings of the specification's ranges in both gain settings, outside CI |
 | `make oppoint` | saturation margins of the schematic core at the headroom corners, outside CI |
 | `make records` | runs the model bench at every corner and writes the model's long records, outside CI |
 | `make curves` | runs the benches behind the datasheet's curves and draws them into doc/ |
@@ -216,8 +233,13 @@ it. The project needs these tools on PATH:
 
 ## Open items
 
-signoff/pending lists what is not met yet: the M6 headroom of the plan at fs,
-1.62 V, 85 C (40.3 mV on the schematic against 50 mV, after three recorded
-attempts), and the sizer starts that miss their 2% agreement. No signoff check
-judges either, so both configurations end in SIGNOFF PASS while they stay
-listed, and `make test` prints the list after the runs.
+signoff/pending lists what is not met or not built yet. Two figures of the
+plan are missed after three recorded attempts: M6 stands 40.2 mV out of
+triode at fs, 1.62 V, 85 C against 50 mV, and THD there is −79.96 dBc against
+the −80 dBc that the plan asks at every crossing. One sizer start misses its
+2% agreement. Not built yet: the quiet VCM power-down (an ordered entry, a
+balanced wake-up, tap switches open while parked, and the bench with VCM from
+1 kΩ with its rows), overload recovery, the power-down fault, and the drawn
+macro with its views. No signoff check judges these items, so both
+configurations end in SIGNOFF PASS while they stay listed, and `make test`
+prints the list after the runs.
