@@ -20,7 +20,11 @@ make
 make test
 ```
 
-QUICKSTART_TIMES
+On this machine (8 cores, with the EDA tools, the kit and `signoff` in place),
+on a fresh clone: the install takes about a second where the packages are
+already served, `make` 67 s (the device tables, the sizing, the layout and
+every bench at tt) and `make test` 117 s (the unit tests, then `signoff run`
+on both configurations). `make test` ends with the list in signoff/pending.
 
 ## Circuit
 
