@@ -1,4 +1,10 @@
 PYTHON ?= python3
+
+# the sizer's path from a far start, and so its listed misses, follows the floating-point
+# kernel, so every target runs on one BLAS kernel and one thread
+export OPENBLAS_CORETYPE := Haswell
+export OPENBLAS_NUM_THREADS := 1
+
 TABLES := build/tables
 SIZES := build/sizing/sizes.json
 GDS := build/gds/gs_core.gds

@@ -408,6 +408,15 @@ sizing_ugf_binds       random 3     not converged, 137% away, M6 2.4x too wide
 
 It wanders to a wide M6 while the trust region rejects every other pass.
 
+Sizer starts followed the BLAS kernel
+   With the environment stripped, OpenBLAS picked another kernel than the
+   Haswell one that this machine selects, and two starts changed their
+   outcome (sizing_ugf_binds small and sizing_low_gain random 3 no longer
+   converged) while the rest agreed. A far start's path through the passes
+   is sensitive to rounding. The Makefile fixes OPENBLAS_CORETYPE to Haswell
+   and OpenBLAS to one thread for every target, so the listed misses are the
+   same on every run.
+
 Margin angle past 90 degrees
    Random starts 6 and 9 of the default targets also missed once the lead
    zero entered the margin. Start 9 begins with a crossover of 118 MHz, 3.2
