@@ -53,19 +53,21 @@ def limits():
 
 
 def run(job):
-    """One bench at one crossing; signoff runs each row at its own gain setting and reports each
-    row's values, also when a row misses, so a miss is recorded with its figure."""
+    """One bench at one crossing; signoff runs each row at its own gain setting. The values of a
+    run that exits non-zero are kept, so a miss is recorded with its figure, and so is the exit."""
     config, bench, corner, folder = job
     out = folder / "runs" / f"{bench}_{corner}"
     result = subprocess.run(
         ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)],
         cwd=ROOT, capture_output=True, text=True, timeout=1800,
     )
+    last = (result.stdout + result.stderr).strip().splitlines()[-1:]
     values = out / "spec" / "values.csv"
     if not values.exists():
-        return bench, corner, None, (result.stdout + result.stderr).strip().splitlines()[-1:]
+        return bench, corner, None, last
     with values.open() as handle:
-        return bench, corner, list(csv.DictReader(handle)), []
+        rows = list(csv.DictReader(handle))
+    return bench, corner, rows, [f"exited {result.returncode}:", *last] if result.returncode != 0 else []
 
 
 def margin(value, bounds):
@@ -83,8 +85,9 @@ def pick_worst(results, bounds):
     worst = {}
     failed = []
     for bench, corner, rows, message in results:
-        if rows is None:
+        if message:
             failed.append(f"{bench} at {corner}: {' '.join(message)}")
+        if rows is None:
             continue
         for row in rows:
             name = row["row"]

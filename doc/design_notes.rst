@@ -168,6 +168,13 @@ GAIN edge past the end of the record
    of a plain refusal. The end is now placed last, and an edge or cut at or
    past it is refused.
 
+Crossings hid a failed run
+   To keep a missed row's figure, benches/crossings.py was changed to read
+   the values of any run that wrote them, and then no longer reported a run
+   that exited non-zero, so a bench that failed part way would have left its
+   rows out of the record without a word. A run's values are still kept, and
+   its exit status is listed among the failed runs beside them.
+
 Waveform record cut short
    A wrdata line cut inside its last number, but ended with a newline, was
    read as a valid point, and THD came out at −43.6 dBc. The reader now

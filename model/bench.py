@@ -103,13 +103,16 @@ quit
 .end
 """
 
+# the macro active at the deck's gain, the sampling gate tracking
+SOURCES = """VPD pd_src 0 0
+VGAIN gain_src 0 {vdd * (2 - gain)}
+VTRACK track_src 0 {vdd}
+VTRACKB trackb_src 0 0"""
+
 # closed-loop DC sweep over 1.04 V of output, the real load on VOUT
 SWEEP = """
 VIN vin_src 0 {vcm}
-VPD pd_src 0 0
-VGAIN gain_src 0 {{vdd * (2 - gain)}}
-VTRACK track_src 0 {{vdd}}
-VTRACKB trackb_src 0 0
+{sources}
 
 .control
 {options}
@@ -125,10 +128,7 @@ quit
 # steps far past the range, so the pair switches fully and the output slews both ways
 SLEW = """
 VIN vin_src 0 PWL(0 {high:.6g} 1u {high:.6g} 1.01u {low:.6g} 3u {low:.6g} 3.01u {high:.6g})
-VPD pd_src 0 0
-VGAIN gain_src 0 {{vdd * (2 - gain)}}
-VTRACK track_src 0 {{vdd}}
-VTRACKB trackb_src 0 0
+{sources}
 
 .control
 {options}
@@ -221,7 +221,7 @@ def measure_gate(folder, header, netlist):
 
 def measure_sweep(folder, header, netlist, gain):
     half = SWEEP_SPAN / gain
-    body = SWEEP.format(vcm=VCM, options=OPTIONS, low=VCM - half, high=VCM + half, step=SWEEP_STEP / gain)
+    body = SWEEP.format(vcm=VCM, options=OPTIONS, sources=SOURCES, low=VCM - half, high=VCM + half, step=SWEEP_STEP / gain)
     decks.run(folder, "sweep", decks.assemble("thd.sp", header, netlist, body))
     record = waveform.read(folder / "sweep.txt", minimum_points=100)
     vout = record.column("v(vout)") - record.column("v(vcm)")
@@ -257,7 +257,7 @@ def measure_noise(folder, header, netlist):
 
 def measure_slew(folder, header, netlist, gain):
     half = SLEW_SPAN / gain
-    body = SLEW.format(options=OPTIONS, low=VCM - half, high=VCM + half)
+    body = SLEW.format(options=OPTIONS, sources=SOURCES, low=VCM - half, high=VCM + half)
     decks.run(folder, "slew", decks.assemble("thd.sp", header, netlist, body))
     record = waveform.read(folder / "slew.txt", minimum_points=100, stop=5e-6)
     return fit.slew(record.time, record.column("v(vout)"), *SLEW_LEVELS, SLEW_EDGES)

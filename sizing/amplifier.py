@@ -45,6 +45,10 @@ FINAL_TOLERANCE = 0.01
 MAX_PASSES = 8
 
 
+class PredictionError(RuntimeError):
+    pass
+
+
 class SpecError(ValueError):
     pass
 
@@ -384,6 +388,7 @@ def loop_terms(devices, symbol, spec, network):
 
 MAXIMUM_MARGIN_ANGLE = math.radians(80.0)
 
+
 def margin_tangent(spec, crossover, lead, centre):
     """tan(90 - PM + the lead's phase) as a monomial in the crossover about the centre.
 
@@ -687,8 +692,10 @@ def predict(tables, point, spec):
     for setting in SETTINGS:
         network = inn_network(spec, setting, tables.extras)
         frequency = np.logspace(4, 9, 2001)
-        gain = loop_gain(frequency, network)
-        index = int(np.argmax(np.abs(gain) < 1))
+        below = np.abs(loop_gain(frequency, network)) < 1
+        if below[0] or not below.any():
+            raise PredictionError(f"{setting.name}: the predicted loop gain does not fall through 1 between 10 kHz and 1 GHz")
+        index = int(np.argmax(below))
         found = brentq(lambda logf: abs(loop_gain(math.exp(logf), network)) - 1, math.log(frequency[index - 1]), math.log(frequency[index]))
         phase = np.unwrap(np.angle(loop_gain(np.append(frequency[:index], math.exp(found)), network)))
         margins[setting.name] = (math.exp(found), 180 + math.degrees(phase[-1]), 1 / network.pole(pair), 1 / network.zero())

@@ -47,3 +47,10 @@ def test_rows_of_both_gain_settings_are_held():
     assert {"function", "pm", "thd", "settle", "noise", "function_g1", "pm_g1", "thd_g1", "settle_g1", "noise_g1"} <= set(bounds)
     assert bounds["function_g1"] == (-5, 5)
     assert "thd_stretch" not in bounds and "active_current" not in bounds
+
+
+def test_a_run_that_exits_non_zero_keeps_its_values_and_is_reported():
+    results = [("loop", "ff", rows(("pm", "54.0")), ["exited 1:", "row pm, missed"])]
+    worst, failed = crossings.pick_worst(results, BOUNDS)
+    assert worst[("pm", "ff")][0] == 54.0
+    assert failed == ["loop at ff: exited 1: row pm, missed"]
