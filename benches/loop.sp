@@ -52,12 +52,23 @@ foreach level 1.1 0.9 0.7
   let loop_im = imag(loop_gain)
   wrdata loop_{$level}.txt loop_re loop_im
   meas ac crossover when gain_db = 0 fall=1
-  meas ac phase_low find phase_deg at=10
   meas ac phase_cross find phase_deg at=crossover
-  let pm_deg = 180 + phase_cross - phase_low
-  print pm_deg
-  let crossover_mhz = crossover / 1e6
-  print crossover_mhz
+
+  * cph unwraps from 10 Hz, where a loop of the wrong sign reads 180 degrees, so the phase there
+  * is held near 0 rather than subtracted. The amplifier reads about -0.1 degree, and 5 degrees
+  * still admits a dominant loop pole down to 110 Hz. A run past it stops with no figure.
+  let low_ok = 0
+  meas ac phase_low find phase_deg at=10
+  let low_ok = abs(phase_low) lt 5
+  if low_ok
+    let pm_deg = 180 + phase_cross
+    print pm_deg
+    let crossover_mhz = crossover / 1e6
+    print crossover_mhz
+  else
+    echo "error: loop phase at 10 Hz is $&phase_low degrees, not near 0"
+    quit 1
+  end
 end
 quit
 .endc
