@@ -26,11 +26,27 @@ foreach level 1.1 0.9 0.7
   setplot previous
   wrdata noise_{$level}.txt onoise_spectrum
   setplot next
+
+  * .noise gives zero, and no error, for a node that the circuit lacks, so a total that is not
+  * positive stops the run
+  let noise_wideband_uv = 0
   let noise_wideband_uv = 1e6 * onoise_total
-  print noise_wideband_uv
+  if noise_wideband_uv gt 0
+    print noise_wideband_uv
+  else
+    echo "error: no noise reaches v(cap) from 100 Hz to 100 MHz"
+    quit 1
+  end
+
   noise v(cap) VIN dec 20 100 1meg
+  let noise_uv = 0
   let noise_uv = 1e6 * onoise_total
-  print noise_uv
+  if noise_uv gt 0
+    print noise_uv
+  else
+    echo "error: no noise reaches v(cap) from 100 Hz to 1 MHz"
+    quit 1
+  end
 end
 quit
 .endc
