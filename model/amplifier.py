@@ -77,6 +77,8 @@ class Amplifier:
             raise ModelError("feedback ratios must lie between 0 and 1")
         if len(p.noise_hz) != len(p.noise_density) or len(p.gate_level) != len(p.gate_ohm):
             raise ModelError("noise and gate tables must pair their columns")
+        if np.any(np.asarray(p.noise_density, dtype=float) <= 0):
+            raise ModelError("noise density must be positive")
         if not (p.a0 > 1 and p.gbw_hz > 0 and p.p2_hz > 0 and p.slew_rise > 0 and p.slew_fall > 0 and p.cs > 0):
             raise ModelError("gain, poles, slew and sampling capacitor must be positive")
         self.w1 = 2 * math.pi * p.gbw_hz / p.a0
@@ -258,11 +260,12 @@ class Amplifier:
     # noise
     def integrated_noise(self, low=100.0, high=1e6):
         """RMS output noise on the capacitor over [low, high], the density taken as a power law between points."""
-        frequency = np.asarray(self.p.noise_hz, dtype=float)
-        density = np.asarray(self.p.noise_density, dtype=float)
-        if len(frequency) < 2 or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        frequency, power = _density(self.p.noise_hz, np.square(self.p.noise_density))
+        if not 0 < low < high:
+            raise ModelError(f"noise band {low:g} to {high:g} Hz is empty")
+        if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
             raise ModelError("noise spectrum does not cover the band")
-        return math.sqrt(band_power(frequency, density ** 2, low, high))
+        return math.sqrt(band_power(frequency, power, low, high))
 
     def folded_noise(self, sample_rate, low=100.0, high=None, top=FOLD_TOP):
         """RMS noise in [low, high] of a record sampled at sample_rate, with the density to top folded in."""
@@ -297,14 +300,14 @@ def converge(update, start, tolerance, iterations, name):
     raise ModelError(f"{name} did not converge in the periodic solution")
 
 
-def _density(frequency, power, top):
+def _density(frequency, power, top=None):
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(power, dtype=float)
     if frequency.ndim != 1 or frequency.shape != power.shape or len(frequency) < 2:
         raise ModelError("noise density must pair its frequencies and values, two or more of them")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power)) and np.all(power > 0) and np.all(np.diff(frequency) > 0)):
         raise ModelError("noise density must be positive and finite over rising frequencies")
-    if frequency[-1] < top * (1 - 1e-9):
+    if top is not None and frequency[-1] < top * (1 - 1e-9):
         raise ModelError(f"noise density stops at {frequency[-1]:g} Hz, short of the {top:g} Hz that a sample folds")
     return frequency, power
 
