@@ -122,6 +122,7 @@ def test_thd_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert set(values) == {"thd_dbc", "hd2_dbc", "hd3_dbc", "vout_vpp"}
+    assert values["thd_dbc"] == pytest.approx(expected_thd(), abs=0.1)
     assert values["hd2_dbc"] == pytest.approx(HD2_DBC, abs=0.1)
     assert values["hd3_dbc"] == pytest.approx(HD3_DBC, abs=0.1)
     assert values["vout_vpp"] == pytest.approx(0.8, rel=1e-4)
