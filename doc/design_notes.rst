@@ -187,6 +187,27 @@ Cube of a negative voltage
    signal built that way had no odd harmonic. The measurement tests build
    their tones with explicit products.
 
+Loop of the wrong sign read a normal margin
+   The loop bench took the margin as 180 degrees plus the phase at crossover
+   less the phase at 10 Hz. ngspice's ``cph`` unwraps from 10 Hz, where a loop
+   of the wrong sign reads 180 degrees, so the subtraction hid the sign. A
+   copy of the bench with the core's output inverted at AC alone read
+   72.1 degrees at tt and met the pm row. The phase at 10 Hz is now held
+   within 5 degrees of 0 (the amplifier reads −0.04 to −0.13 degree at the
+   five corners), and the margin is 180 degrees plus the phase at crossover.
+   Past the limit the deck prints an error and exits 1, and the same copy is
+   not measured. Every margin fell by its 10 Hz phase, about 0.1 degree.
+
+Noise of a missing node read as zero
+   ``noise`` on a node that the circuit lacks gives a total of zero and no
+   error, and a copy of the noise bench that named such a node met the
+   200 uVrms row at tt with 0 uV. The deck now prints an error and exits 1
+   when either total is not positive.
+
+Comparison read as a redirect
+   In the control language ``let ok = abs(x) < 5`` takes its input from a
+   file named 5. The decks compare with ``lt`` and ``gt``.
+
 Model
 -----
 
