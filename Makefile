@@ -28,11 +28,11 @@ size: tables
 
 # saturation margins of the schematic core at the headroom corners, outside CI
 oppoint:
-	$(PYTHON) benches/oppoint.py --out build/oppoint
+	$(PYTHON) -m reports.oppoint --out build/oppoint
 
 # the sizer's predictions beside the typical-corner benches, into doc/sizer_table.rst
 sizer-table: size
-	$(PYTHON) benches/sizer_table.py --out build/sizer_table --table doc/sizer_table.rst
+	$(PYTHON) -m reports.sizer_table --out build/sizer_table --table doc/sizer_table.rst
 
 # typical-corner figures, one bench at a time, with gs_core from its layout; the gain -1 rows
 # run their own setting
@@ -65,15 +65,15 @@ layout-png: layout
 
 # each block's benches at the crossings of the specification's ranges, outside CI
 crossings:
-	$(PYTHON) benches/crossings.py --out build/crossings
+	$(PYTHON) -m reports.crossings --out build/crossings
 
 # the datasheet's results and sizer tables, from the last signoff runs and make sizer-table
 datasheet:
-	$(PYTHON) doc/results_table.py --runs build/signoff --sizer doc/sizer_table.rst --datasheet doc/datasheet.rst
+	$(PYTHON) -m reports.results_table --runs build/signoff --sizer doc/sizer_table.rst --datasheet doc/datasheet.rst
 
 curves:
-	$(PYTHON) doc/curves.py run --out build/curves
-	$(PYTHON) doc/curves.py plot --runs build/curves --doc doc
+	$(PYTHON) -m reports.curves run --out build/curves
+	$(PYTHON) -m reports.curves plot --runs build/curves --doc doc
 
 # the model's long records at every corner, and the datasheet's plots of them, outside CI; the records and
 # plots follow a failed corner so that its failure is recorded, and the target fails at the end

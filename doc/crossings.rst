@@ -4,7 +4,7 @@ Crossings
 The sign-off corners pair slow process with low supply and fast process with
 high supply. The crossings below combine the specification's ranges the other
 ways, and every bench but the offset bench was run once at each of them with
-``make crossings`` (benches/crossings.py, which writes a configuration that
+``make crossings`` (reports/crossings.py, which writes a configuration that
 includes signoff/giant_swing.toml and adds these corners, then runs ``signoff
 sim`` for each bench and crossing). gs_core is simulated from its extraction,
 gs_bias and gs_feedback from their schematics, and pm_schematic from the

@@ -490,7 +490,7 @@ Typical curves
 ``make curves`` runs the benches below with ``signoff sim
 signoff/giant_swing.toml BENCH --corner CORNER`` (gs_core extracted, gs_bias
 and gs_feedback on the schematic) and draws these plots from their data files
-(doc/curves.py). The plots and the figures in their captions come from its run
+(reports/curves.py). The plots and the figures in their captions come from its run
 of 2026-12-25 at commit 9b032a2, whose cells and benches are those of this
 datasheet. They are at gain −2, except the wake-up, which wakes in both
 settings.

@@ -169,7 +169,7 @@ GAIN edge past the end of the record
    past it is refused.
 
 Crossings hid a failed run
-   To keep a missed row's figure, benches/crossings.py was changed to read
+   To keep a missed row's figure, reports/crossings.py was changed to read
    the values of any run that wrote them, and then no longer reported a run
    that exited non-zero, so a bench that failed part way would have left its
    rows out of the record without a word. A run's values are still kept, and
@@ -381,7 +381,7 @@ Nulling resistor width
 Operating point of the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make oppoint`` (benches/oppoint.py) runs an operating point of the cells
+``make oppoint`` (reports/oppoint.py) runs an operating point of the cells
 with benches/fixture.spice at each corner below, passives nominal, with VOUT
 at 0.5 V (VIN 1.1 V) and 1.3 V (VIN 0.7 V). The figures are the worst
 vds - vdsat of each core device, schematic.

@@ -1,12 +1,6 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("crossings", ROOT / "benches" / "crossings.py")
-crossings = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(crossings)
+from reports import crossings
 
 BOUNDS = {"pm": (55, None), "noise": (None, 200), "function": (-5, 5)}
 

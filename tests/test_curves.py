@@ -1,14 +1,7 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-
-spec = importlib.util.spec_from_file_location("curves", ROOT / "doc" / "curves.py")
-curves = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(curves)
+from reports import curves
 
 # two poles, 60 dB at low frequency
 GAIN = 1000.0

@@ -1,13 +1,8 @@
-import importlib.util
 import json
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
-results_table = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(results_table)
+from reports import results_table
 
 
 @pytest.mark.parametrize("values", [[("tt", 62.0), ("ff", 58.4)], [("ff", 58.4), ("tt", 62.0)]])

@@ -1,15 +1,10 @@
-import importlib.util
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("sizer_table", ROOT / "benches" / "sizer_table.py")
-sizer_table = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(sizer_table)
+from reports import sizer_table
 
 PREDICTED = {
     "gain_db": 70.0,

@@ -6,14 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-# run as a script from the project's root, so the measure package is found there
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from measure import waveform
+from measure.common import MeasureError
+from measure.settle import settling
+from model.plots import PlotError, save
 
-from measure import waveform  # noqa: E402
-from measure.common import MeasureError  # noqa: E402
-from measure.settle import settling  # noqa: E402
-from model.plots import PlotError, save  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG = "signoff/giant_swing.toml"
 
@@ -311,7 +309,7 @@ def plot(options):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="curves.py", description="datasheet curves from signoff sim runs of the transistor benches")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.curves", description="datasheet curves from signoff sim runs of the transistor benches")
     steps = parser.add_subparsers(dest="step", required=True)
     runner = steps.add_parser("run", help="simulate each bench at its corners")
     runner.add_argument("--out", default="build/curves", help="folder of the runs, one per bench and corner")
@@ -325,7 +323,7 @@ def main(arguments=None):
         else:
             plot(options)
     except (MeasureError, PlotError) as error:
-        print(f"curves.py: {error}", file=sys.stderr)
+        print(f"curves: {error}", file=sys.stderr)
         sys.exit(1)
 
 

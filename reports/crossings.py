@@ -1,5 +1,3 @@
-"""Benches at the crossings of the specification's ranges: python3 benches/crossings.py"""
-
 import argparse
 import csv
 import subprocess
@@ -105,7 +103,7 @@ def pick_worst(results, bounds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/crossings.py")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.crossings")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--bench", action="append", choices=BENCHES)

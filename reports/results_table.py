@@ -174,7 +174,7 @@ def splice(document, begin, end, block):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="results and sizer tables of the datasheet, from the signoff runs")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.results_table", description="results and sizer tables of the datasheet, from the signoff runs")
     parser.add_argument("--runs", default="build/signoff", help="folder of the signoff runs")
     parser.add_argument("--sizer", default="doc/sizer_table.rst", help="generated sizer table")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")

@@ -1,9 +1,3 @@
-"""Saturation margins of the core on the schematic cells: python3 benches/oppoint.py --out build/oppoint
-
-Runs an operating point of the macro in benches/fixture.spice at each corner and output
-level, and prints vds - vdsat of every core device. The figures are schematic.
-"""
-
 import argparse
 import json
 import os
@@ -110,7 +104,7 @@ def run(job):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/oppoint.py")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.oppoint")
     parser.add_argument("--out", default="build/oppoint")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))

@@ -226,6 +226,9 @@ and SNDR hold 100 Hz to the record's Nyquist frequency.
 | `make sizer-table` | sets the sizer's predictions beside the benches at tt, into doc/sizer_table.rst |
 | `make datasheet` | writes the datasheet's results table from the last signoff runs and copies in the sizer table |
 
+The report targets (oppoint, sizer-table, crossings, datasheet, curves) run the
+modules of reports/ with `python3 -m reports.NAME` from the project's root.
+
 `make test` is the test command, and .ci/run installs what it needs and calls
 it. The project needs these tools on PATH:
 
