@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import settle, thd, waveform
+from measure import printed, settle, thd, waveform
 from measure.common import MeasureError, spice_number
 
 from . import decks, fit
@@ -150,16 +150,6 @@ GAINS = (2.0, 1.0)
 FIXTURE = ROOT / "benches" / "fixture.spice"
 SLEW_EDGES = ((1e-6, 3e-6), (3e-6, 5e-6))
 
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-
-
-def printed(log, name, count=None):
-    values = [float(value) for value in re.findall(rf"^{name} = {NUMBER}\s*$", log, re.MULTILINE)]
-    if count is not None and len(values) != count:
-        raise ModelError(f"expected {count} printed {name}, found {len(values)}")
-    return values
-
-
 def replace(text, old, new):
     if old not in text:
         raise ModelError(f"deck no longer holds {old!r}")
@@ -199,7 +189,7 @@ def run_post(command, folder):
     result = subprocess.run(shlex.split(command), cwd=ROOT, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"{command}: {result.stderr.strip()}")
-    return result.stdout
+    return printed.Printed(result.stdout, command)
 
 
 def measure_feedback(folder, header, netlist, gain):
@@ -211,11 +201,12 @@ def measure_feedback(folder, header, netlist, gain):
 
 
 def measure_gate(folder, header, netlist):
-    log = decks.run(folder, "gate", GATE.format(header=header, netlist=netlist, vcm=VCM, options=OPTIONS, benches=ROOT / "benches"))
+    deck = GATE.format(header=header, netlist=netlist, vcm=VCM, options=OPTIONS, benches=ROOT / "benches")
+    log = printed.Printed(decks.run(folder, "gate", deck), folder / "gate.log")
     record = waveform.read(folder / "gate.txt", minimum_points=50)
     level, resistance = fit.gate(record.time - VCM, record.column("gate_current"), 1e-3)
-    real = printed(log, r"sampler_re", 1)[0]
-    imaginary = printed(log, r"sampler_im", 1)[0]
+    real = log.value("sampler_re")
+    imaginary = log.value("sampler_im")
     return level, resistance, fit.capacitance(1e3, complex(real, imaginary))
 
 
@@ -235,20 +226,20 @@ def measure_sweep(folder, header, netlist, gain):
 
 
 def measure_loop(folder, header, netlist):
-    log = decks.run(folder, "loop", decks.assemble("loop.sp", header, netlist))
+    log = printed.Printed(decks.run(folder, "loop", decks.assemble("loop.sp", header, netlist)), folder / "loop.log")
 
     # the levels run 1.1, 0.9 and 0.7 V, so VOUT = VCM is the second of three
-    margin = printed(log, "pm_deg", 3)[1]
-    cross = printed(log, "crossover_mhz", 3)[1] * 1e6
+    margin = log.value("pm_deg", index=1, count=3)
+    cross = log.value("crossover_mhz", index=1, count=3) * 1e6
     record = waveform.read(folder / "loop_0.9.txt", minimum_points=50)
     loop_gain = record.column("loop_re") + 1j * record.column("loop_im")
     return fit.loop(record.time, loop_gain), cross, margin
 
 
 def measure_noise(folder, header, netlist):
-    log = decks.run(folder, "noise", decks.assemble("noise.sp", header, netlist))
-    totals = printed(log, "noise_uv", 3)
-    wide = printed(log, "noise_wideband_uv", 3)
+    log = printed.Printed(decks.run(folder, "noise", decks.assemble("noise.sp", header, netlist)), folder / "noise.log")
+    totals = log.values("noise_uv", 3)
+    wide = log.values("noise_wideband_uv", 3)
     record = waveform.read(folder / "noise_0.9.txt", minimum_points=20)
     if record.time[-1] < WIDE_BAND[1] * (1 - 1e-9):
         raise ModelError(f"noise_0.9.txt stops at {record.time[-1]:g} Hz, short of {WIDE_BAND[1]:g} Hz")
@@ -283,7 +274,7 @@ def measure_thd(folder, header, netlist, frequency=THD_FREQUENCY):
                        "--stop 300u", f"--stop {stop:g}")
     decks.run(folder, name, deck)
     output = run_post(post, folder)
-    return printed(output, "thd_dbc", 1)[0], printed(output, "vout_vpp", 1)[0]
+    return output.value("thd_dbc"), output.value("vout_vpp")
 
 
 def measure_settle(folder, header, netlist):
@@ -291,7 +282,7 @@ def measure_settle(folder, header, netlist):
     deck = decks.assemble(Path(entry["deck"]).name, header, netlist)
     decks.run(folder, "settle", deck)
     output = run_post(entry["post"], folder)
-    return printed(output, "settle_us", 1)[0], deck
+    return output.value("settle_us"), deck
 
 
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}

@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import re
 import subprocess
 import sys
 import time
@@ -12,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import waveform
+from measure import printed, waveform
+from measure.common import MeasureError
 from sizing.amplifier import Spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,7 +42,7 @@ NETLISTS = ("schematic", "extracted")
 NO_MODEL = "the model bench is not in the configuration yet"
 
 
-class TableError(Exception):
+class TableError(MeasureError):
     pass
 
 
@@ -148,43 +148,12 @@ def simulate_all(runs, out):
 
 # data
 
-# name = value, as ngspice's print and meas and a command's own output write it
-PRINTED = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*")
-
-
 def bench_log(folder):
     """The log that carries a run's printed figures: run.log for a deck, command.log for a command."""
     for name in ("run.log", "command.log"):
         if (folder / name).is_file():
-            return folder / name
+            return printed.read(folder / name)
     raise TableError(f"{folder}: no run here (no run.log or command.log), run make sizer-table")
-
-
-def read_printed(path):
-    """Every value printed under each name, in order."""
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        match = PRINTED.fullmatch(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if not math.isfinite(value):
-            raise TableError(f"{path}:{number}: {match.group(1)} is not finite ({match.group(2)})")
-        values.setdefault(match.group(1), []).append(value)
-    return values
-
-
-def printed(values, name, path, index=0, count=1):
-    """The index-th of exactly count values printed under name."""
-    found = values.get(name, [])
-    if not found:
-        raise TableError(f"{path}: {name} is not printed")
-    if len(found) != count:
-        raise TableError(f"{path}: {name} is printed {len(found)} times, expected {count}")
-    return found[index]
 
 
 def read_data(path, names, span):
@@ -219,10 +188,10 @@ def falling_crossing(frequency, magnitude, level, path):
 
 def loop_figures(folder):
     log = bench_log(folder)
-    values = read_printed(log)
+
     # the levels run 1.1, 0.9, 0.7, so the VCM level is the second of three
-    phase_margin = printed(values, "pm_deg", log, index=1, count=3)
-    crossover_printed = printed(values, "crossover_mhz", log, index=1, count=3) * 1e6
+    phase_margin = log.value("pm_deg", index=1, count=3)
+    crossover_printed = log.value("crossover_mhz", index=1, count=3) * 1e6
 
     path = folder / f"loop_{LEVEL}.txt"
     data = read_data(path, ("frequency", "loop_re", "loop_im"), LOOP_SPAN)
@@ -231,7 +200,7 @@ def loop_figures(folder):
     crossover = falling_crossing(frequency, magnitude, 1.0, path)
     if abs(crossover / crossover_printed - 1) > CROSSOVER_AGREEMENT:
         raise TableError(
-            f"{path}: crossover {crossover:.4g} Hz, but {log.name} prints {crossover_printed:.4g} Hz, the files are not of one run"
+            f"{path}: crossover {crossover:.4g} Hz, but {Path(log.source).name} prints {crossover_printed:.4g} Hz, the files are not of one run"
         )
     return {
         "gain_db": 20 * math.log10(magnitude[0] / BETA),
@@ -243,13 +212,12 @@ def loop_figures(folder):
 
 def noise_figures(folder):
     log = bench_log(folder)
-    values = read_printed(log)
-    vout = printed(values, "vout_v", log)
-    park = printed(values, "park_v", log)
+    vout = log.value("vout_v")
+    park = log.value("park_v")
     if abs(vout - VCM) > VOUT_TOLERANCE:
-        raise TableError(f"{log}: VOUT at {vout:.4g} V, not at VCM")
+        raise TableError(f"{log.source}: VOUT at {vout:.4g} V, not at VCM")
     if park > PARK_OPEN:
-        raise TableError(f"{log}: PARK at {park:.4g} V, the output is still parked")
+        raise TableError(f"{log.source}: PARK at {park:.4g} V, the output is still parked")
 
     path = folder / "amplifier_noise.txt"
     data = read_data(path, ("frequency", "inoise_spectrum", "onoise_spectrum"), NOISE_SPAN)
@@ -264,17 +232,15 @@ def noise_figures(folder):
 
 
 def supply_figures(folder):
-    log = bench_log(folder)
-    return {"supply_ua": printed(read_printed(log), "idd_ua", log)}
+    return {"supply_ua": bench_log(folder).value("idd_ua")}
 
 
 def model_figures(folder):
     log = bench_log(folder)
-    values = read_printed(log)
     return {
-        "a0_db": printed(values, "a0_db", log),
-        "slew_rise": abs(printed(values, "slew_rise_v_per_us", log)),
-        "slew_fall": abs(printed(values, "slew_fall_v_per_us", log)),
+        "a0_db": log.value("a0_db"),
+        "slew_rise": abs(log.value("slew_rise_v_per_us")),
+        "slew_fall": abs(log.value("slew_fall_v_per_us")),
     }
 
 
@@ -473,7 +439,7 @@ def main(argv=None):
             write_scratch_config(arguments.out)
             simulate_all(plan(arguments.out, model), arguments.out)
         text = build(arguments.out, arguments.sizes, model, arguments.no_model or NO_MODEL)
-    except TableError as error:
+    except MeasureError as error:
         print(f"sizer_table: {error}", file=sys.stderr)
         return 1
 

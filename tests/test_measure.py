@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import thd, waveform, worst
+from measure import printed, thd, waveform
 from measure.gain_change import windows
 from measure.common import MeasureError, spice_number
 from measure.settle import settling, worst_by_direction
@@ -53,11 +53,9 @@ def cli(module, *arguments, folder=None):
 
 
 def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, value = line.split("=")
-        result[name.strip()] = float(value)
-    return result
+    found = printed.Printed(stdout, "stdout")
+    assert sum(len(found.values(name)) for name in found.names()) == len(stdout.splitlines()), stdout
+    return {name: found.value(name) for name in found.names()}
 
 
 # distortion
@@ -345,7 +343,7 @@ def test_gain_change_without_a_step_is_refused(tmp_path):
     assert result.returncode != 0 and "under 100 mV" in result.stderr and result.stdout == ""
 
 
-# worst of several
+# printed figures and the worst of several
 
 @pytest.mark.parametrize("pick, values, expected", [
     ("min", [55.0, 61.0, 70.0], 55.0),
@@ -358,21 +356,64 @@ def test_gain_change_without_a_step_is_refused(tmp_path):
     ("signed", [-2.0, 3.0], 3.0),
 ])
 def test_worst(pick, values, expected):
-    assert worst.worst(values, pick) == expected
+    assert printed.worst(values, pick) == expected
 
 
-def test_worst_command_line(tmp_path):
-    (tmp_path / "pm.txt").write_text("pm_deg = 64.5\nother = 1\npm_deg = 58.25\npm_deg = 61\n")
-    result = cli("worst", "pm.txt", "--name", "pm_deg", "--pick", "min", "--count", "3", folder=tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == "pm_deg = 58.25\n"
+def test_worst_refuses_no_values_and_an_unknown_pick():
+    with pytest.raises(MeasureError, match="no values"):
+        printed.worst([], "min")
+    with pytest.raises(MeasureError, match="non-finite"):
+        printed.worst([61.0, math.nan], "min")
+    with pytest.raises(MeasureError, match="unknown pick"):
+        printed.worst([61.0], "median")
 
-    result = cli("worst", "pm.txt", "--name", "pm_deg", "--pick", "min", "--count", "4", folder=tmp_path)
-    assert result.returncode != 0 and "3 values" in result.stderr and result.stdout == ""
 
-    (tmp_path / "pm.txt").write_text("pm_deg = 64.5\npm_deg = nan\npm_deg = 61\n")
-    result = cli("worst", "pm.txt", "--name", "pm_deg", "--pick", "min", "--count", "3", folder=tmp_path)
-    assert result.returncode != 0 and "not finite" in result.stderr and result.stdout == ""
+LOG = """Doing analysis at TEMP = 27.000000
+crossover           =  5.862370e+06
+pm_deg = 6.45e+01
+title = giant swing loop
+other = 1
+  pm_deg   =  58.25
+pm_deg = 61
+"""
+
+
+def test_printed_values_keep_their_order(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    log = printed.read(tmp_path / "run.log")
+    assert log.values("pm_deg") == [64.5, 58.25, 61.0]
+    assert log.value("pm_deg", index=1, count=3) == 58.25
+    assert log.value("crossover") == 5.86237e6
+    assert printed.worst(log.values("pm_deg", count=3), "min") == 58.25
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("pm_deg = 61", "pm_deg = 6x1", r"run.log:7: pm_deg is not a number \('6x1'\)"),
+    ("pm_deg = 61", "pm_deg = nan", "run.log:7: pm_deg is not finite"),
+    ("other = 1", "other = -inf", "run.log:5: other is not finite"),
+    ("pm_deg", "pm_dg", "pm_deg is not printed"),
+])
+def test_garbled_or_missing_figure_fails(tmp_path, old, new, message):
+    (tmp_path / "run.log").write_text(LOG.replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        printed.read(tmp_path / "run.log").values("pm_deg")
+
+
+def test_a_figure_printed_too_few_times_fails():
+    with pytest.raises(MeasureError, match="pm_deg is printed 3 times, expected 4"):
+        printed.Printed(LOG, "run.log").value("pm_deg", index=3, count=4)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        printed.read(tmp_path / "run.log")
+
+
+def test_other_garbled_names_pass():
+    log = printed.Printed(LOG.replace("other = 1", "other = n/a"), "run.log")
+    assert log.value("crossover") == 5.86237e6
+    with pytest.raises(MeasureError, match="other is not a number"):
+        log.value("other")
 
 
 # reader

@@ -282,12 +282,6 @@ def test_bench_needs_the_signoff_environment(monkeypatch):
     assert bench.main() == 2
 
 
-def test_printed_counts_its_figures():
-    assert bench.printed("pm_deg = 61.5\npm_deg = 62\n", "pm_deg", 2) == [61.5, 62.0]
-    with pytest.raises(ModelError):
-        bench.printed("pm_deg = 61.5\n", "pm_deg", 3)
-
-
 def test_settle_steps_are_read_from_the_deck():
     corners, levels = bench.steps("x\nVIN vin_src 0 PWL(0 0.775 3u 0.775 3.01u 1.025)\n", 2.0)
     assert corners == pytest.approx([0, 3e-6, 3.01e-6])

@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from measure.common import MeasureError
 from reports import sizer_table
 
 PREDICTED = {
@@ -90,13 +91,6 @@ def test_differences_have_the_transistors_less_the_sizer():
     assert sizer_table.format_difference("%", 0.01) == "0.0%"
 
 
-def test_printed_values_keep_their_order(tmp_path):
-    folder = loop_run(tmp_path / "loop")
-    values = sizer_table.read_printed(folder / "run.log")
-    assert values["pm_deg"] == [61.0, 62.5, 63.0]
-    assert sizer_table.printed(values, "pm_deg", folder / "run.log", index=1, count=3) == 62.5
-
-
 def test_loop_figures_of_a_single_pole(tmp_path):
     figures = sizer_table.loop_figures(loop_run(tmp_path / "loop"))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(3 * LOOP_T0), abs=1e-4)
@@ -174,7 +168,7 @@ def test_model_bench_is_found_through_includes(tmp_path):
 def test_missing_figure_fails(tmp_path):
     folder = supply_run(tmp_path / "supply")
     (folder / "run.log").write_text("ibias_ua = 9.98\n")
-    with pytest.raises(sizer_table.TableError, match="idd_ua is not printed"):
+    with pytest.raises(MeasureError, match="idd_ua is not printed"):
         sizer_table.supply_figures(folder)
 
     for name in ("phase_margin_deg", "phase_margin_gain1_deg"):
