@@ -5,7 +5,6 @@ import math
 import shlex
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
@@ -15,6 +14,7 @@ import numpy as np
 
 from measure import spectrum, thd
 from measure.common import MeasureError
+from reports import runner
 
 from .amplifier import FOLD_TOP, Amplifier, ModelError, Parameters, folded_density
 from .decks import ROOT
@@ -93,27 +93,21 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def last_line(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1] if lines else ""
-
-
 # run step
 
 def simulate(corner, out, gain=DEFAULT_GAIN):
     folder = Path(out) / "model" / corner
-    command = ["signoff", "sim", CONFIGURATION, BENCH, "--corner", corner, "--at", f"gain={gain}", "--out", shown(folder)]
+    at = f"gain={gain}"
+    command = runner.command(CONFIGURATION, BENCH, corner, shown(folder), at=at)
     entry = {"corner": corner, "command": shlex.join(command), "seconds": 0.0, "status": "ok", "reason": ""}
-    start = time.monotonic()
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        return dict(entry, status="failed", reason=f"signoff did not start ({error})")
-    entry["seconds"] = round(time.monotonic() - start, 1)
-    (Path(out) / "model" / f"{corner}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        reason = last_line(result.stderr) or f"exit {result.returncode} with nothing on stderr"
-        entry.update(status="failed", reason=reason)
+        simulation = runner.simulate(CONFIGURATION, BENCH, corner, shown(folder), at=at)
+    except runner.RunError as error:
+        return dict(entry, status="failed", reason=str(error))
+    entry["seconds"] = round(simulation.seconds, 1)
+    (Path(out) / "model" / f"{corner}.log").write_text(simulation.stdout + simulation.stderr)
+    if simulation.returncode != 0:
+        entry.update(status="failed", reason=simulation.reason())
         return entry
 
     # the records state the extracted core, so a run that fell back to its schematic fails

@@ -1,13 +1,14 @@
 import argparse
 import csv
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import runner
+from .runner import ROOT
+
 CONFIG = "signoff/giant_swing.toml"
+TIMEOUT = 1800
 
 # name, process, supply, temperature, passives (None keeps them typical)
 CROSSINGS = (
@@ -55,17 +56,17 @@ def run(job):
     run that exits non-zero are kept, so a miss is recorded with its figure, and so is the exit."""
     config, bench, corner, folder = job
     out = folder / "runs" / f"{bench}_{corner}"
-    result = subprocess.run(
-        ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=1800,
-    )
-    last = (result.stdout + result.stderr).strip().splitlines()[-1:]
+    try:
+        simulation = runner.simulate(config, bench, corner, out, timeout=TIMEOUT)
+    except runner.RunError as error:
+        return bench, corner, None, [str(error)]
+    last = [simulation.last_line()] if simulation.last_line() else []
     values = out / "spec" / "values.csv"
     if not values.exists():
-        return bench, corner, None, last
+        return bench, corner, None, last or [f"exited {simulation.returncode} with no values"]
     with values.open() as handle:
         rows = list(csv.DictReader(handle))
-    return bench, corner, rows, [f"exited {result.returncode}:", *last] if result.returncode != 0 else []
+    return bench, corner, rows, [f"exited {simulation.returncode}:", *last] if simulation.returncode != 0 else []
 
 
 def margin(value, bounds):

@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ from measure.common import MeasureError
 from measure.settle import settling
 from model.plots import PlotError, save
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import runner
 
 CONFIG = "signoff/giant_swing.toml"
 
@@ -44,23 +43,27 @@ class CurveError(MeasureError):
 # runs
 
 def simulate(bench, corner, out):
-    folder = Path(out).absolute() / bench / corner
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return bench, corner, command, result
+    try:
+        return bench, corner, runner.simulate(CONFIG, bench, corner, Path(out).absolute() / bench / corner)
+    except runner.RunError as error:
+        return bench, corner, error
 
 
 def run(options):
     jobs = [(bench, corner) for bench, corners in RUNS.items() for corner in corners]
     failed = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for bench, corner, command, result in pool.map(lambda job: simulate(*job, options.out), jobs):
-            print(" ".join(command))
-            if result.returncode != 0:
-                print(result.stdout[-2000:] + result.stderr[-2000:], file=sys.stderr)
+        for bench, corner, simulation in pool.map(lambda job: simulate(*job, options.out), jobs):
+            if isinstance(simulation, runner.RunError):
+                print(simulation, file=sys.stderr)
                 failed.append(f"{bench} at {corner}")
                 continue
-            for line in result.stdout.splitlines():
+            print(" ".join(simulation.command))
+            if simulation.returncode != 0:
+                print(simulation.stdout[-2000:] + simulation.stderr[-2000:], file=sys.stderr)
+                failed.append(f"{bench} at {corner}")
+                continue
+            for line in simulation.stdout.splitlines():
                 if line.startswith(f"{bench} {corner}:"):
                     print(f"  {line}")
     if failed:

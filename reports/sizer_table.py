@@ -1,9 +1,7 @@
 import argparse
 import json
 import math
-import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,7 +13,9 @@ from measure import printed, waveform
 from measure.common import MeasureError
 from sizing.amplifier import Spec
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import runner
+
+ROOT = runner.ROOT
 
 CONFIG = "signoff/giant_swing.toml"
 SIZES = "build/sizing/sizes.json"
@@ -58,11 +58,11 @@ class Run:
     # row's own setting, each in a folder of its own
     at: tuple = ()
 
+    def out(self, out):
+        return f"{out}/runs/{self.name}"
+
     def command(self, out):
-        command = ["signoff", "sim", self.config, self.bench, "--corner", CORNER]
-        if self.schematic:
-            command.append("--schematic")
-        return command + ["--out", f"{out}/runs/{self.name}"]
+        return runner.command(self.config, self.bench, CORNER, self.out(out), self.schematic)
 
     def folder(self, out):
         point = CORNER if not self.at else f"{CORNER}_{self.at[0]}_{self.at[1]:g}"
@@ -123,12 +123,7 @@ def plan(out, model):
 
 
 def simulate(run, out):
-    command = run.command(out)
-    began = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - began
-    lines = (result.stderr.strip() or result.stdout.strip()).splitlines()
-    return command, result.returncode, lines[-1] if lines else "", seconds
+    return run, runner.simulate(run.config, run.bench, CORNER, run.out(out), run.schematic)
 
 
 def simulate_all(runs, out):
@@ -136,10 +131,10 @@ def simulate_all(runs, out):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         # runs that differ only in the setting they read share one simulation
         unique = list({run.name: run for run in runs.values()}.values())
-        for command, code, last, seconds in pool.map(lambda run: simulate(run, out), unique):
-            print(f"{' '.join(command)}  ({seconds:.1f} s)")
-            if code != 0:
-                failed.append((command[3], command[-1], code, last))
+        for run, simulation in pool.map(lambda run: simulate(run, out), unique):
+            print(f"{' '.join(simulation.command)}  ({simulation.seconds:.1f} s)")
+            if simulation.returncode != 0:
+                failed.append((run.bench, run.out(out), simulation.returncode, simulation.last_line()))
     if failed:
         bench, folder, code, last = failed[0]
         others = f" (and {len(failed) - 1} more)" if len(failed) > 1 else ""
@@ -439,7 +434,7 @@ def main(argv=None):
             write_scratch_config(arguments.out)
             simulate_all(plan(arguments.out, model), arguments.out)
         text = build(arguments.out, arguments.sizes, model, arguments.no_model or NO_MODEL)
-    except MeasureError as error:
+    except (MeasureError, runner.RunError) as error:
         print(f"sizer_table: {error}", file=sys.stderr)
         return 1
 

@@ -1,4 +1,6 @@
 import os
+import stat
+import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -38,6 +40,22 @@ def _run(job):
     case, kind, seed = job
     result = size(Tables(TABLES), case_spec(case), start=start_point(kind, seed))
     return {"sizes": result.sizes, "passes": result.passes, "converged": result.converged}
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """A stand-in for signoff on PATH, a Python script of the given text."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    path = folder / "signoff"
+
+    def install(text):
+        path.write_text(f"#!{sys.executable}\n{text}")
+        path.chmod(path.stat().st_mode | stat.S_IXUSR)
+        return path
+
+    return install
 
 
 @pytest.fixture(scope="session")

@@ -1,6 +1,6 @@
 import pytest
 
-from reports import crossings
+from reports import crossings, runner
 
 BOUNDS = {"pm": (55, None), "noise": (None, 200), "function": (-5, 5)}
 
@@ -35,7 +35,6 @@ def test_failed_and_garbled_runs_are_reported():
     assert failed == ["loop at ff: ngspice: error", "noise at fs: noise has no number ('n/a')"]
 
 
-
 def test_rows_of_both_gain_settings_are_held():
     bounds = crossings.limits()
     assert {"function", "pm", "thd", "settle", "noise", "function_g1", "pm_g1", "thd_g1", "settle_g1", "noise_g1"} <= set(bounds)
@@ -48,3 +47,19 @@ def test_a_run_that_exits_non_zero_keeps_its_values_and_is_reported():
     worst, failed = crossings.pick_worst(results, BOUNDS)
     assert worst[("pm", "ff")][0] == 54.0
     assert failed == ["loop at ff: exited 1: row pm, missed"]
+
+
+def test_a_run_without_values_is_reported_even_when_silent(tmp_path, monkeypatch):
+    def silent(config, bench, corner, out, timeout=None):
+        return runner.Simulation(["signoff", "sim"], 0, "", "", 1.0)
+
+    def missing(config, bench, corner, out, timeout=None):
+        raise runner.RunError("signoff did not start")
+
+    monkeypatch.setattr(runner, "simulate", silent)
+    bench, corner, rows, message = crossings.run(("crossings.toml", "loop", "ff_1v62_m40c", tmp_path))
+    assert rows is None and message == ["exited 0 with no values"]
+
+    monkeypatch.setattr(runner, "simulate", missing)
+    results = [crossings.run(("crossings.toml", "loop", "ff_1v62_m40c", tmp_path))]
+    assert crossings.pick_worst(results, BOUNDS) == ({}, ["loop at ff_1v62_m40c: signoff did not start"])

@@ -1,7 +1,9 @@
+import argparse
+
 import numpy as np
 import pytest
 
-from reports import curves
+from reports import curves, runner
 
 # two poles, 60 dB at low frequency
 GAIN = 1000.0
@@ -73,3 +75,17 @@ def test_synthetic_loop_gives_its_crossover(tmp_path):
     unity, phase_margin = curves.crossover(frequency, gain)
     assert unity == pytest.approx(expected, rel=0.01)
     assert phase_margin == pytest.approx(margin, abs=0.5)
+
+
+def test_every_failed_run_is_named(monkeypatch, capsys):
+    def simulate(config, bench, corner, out):
+        if bench == "noise":
+            raise runner.RunError("signoff did not start")
+        code = 1 if (bench, corner) == ("loop", "ff_1v62_m40c") else 0
+        return runner.Simulation(["signoff", "sim", config, bench], code, f"{bench} {corner}: done\n", "", 1.0)
+
+    monkeypatch.setattr(runner, "simulate", simulate)
+    with pytest.raises(curves.CurveError) as error:
+        curves.run(argparse.Namespace(out="build/curves"))
+    assert str(error.value) == "signoff sim failed: loop at ff_1v62_m40c, noise at tt, noise at ss_1v62_85c"
+    assert "  settle tt: done" in capsys.readouterr().out

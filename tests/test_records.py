@@ -1,8 +1,5 @@
 import json
 import math
-import os
-import stat
-import sys
 
 import numpy as np
 import pytest
@@ -170,8 +167,7 @@ def test_corners_come_from_both_files():
 
 # run step, on a stand-in for signoff
 
-FAKE = """#!{python}
-import pathlib, sys
+FAKE = """import pathlib, sys
 arguments = sys.argv[1:]
 corner = arguments[arguments.index("--corner") + 1]
 out = pathlib.Path(arguments[arguments.index("--out") + 1])
@@ -187,14 +183,8 @@ text = "* schematic" if corner == "ff_1v62_m40c" else "* gs_core, extracted by M
 """
 
 
-def test_run_step_records_a_failed_corner_and_runs_the_rest(tmp_path, monkeypatch):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    fake = folder / "signoff"
-    fake.write_text(FAKE.format(python=sys.executable))
-    fake.chmod(fake.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
+def test_run_step_records_a_failed_corner_and_runs_the_rest(tmp_path, fake_signoff):
+    fake_signoff(FAKE)
     assert records.run(tmp_path / "out") == 1
     for gain in (2, 1):
         summary = json.loads((tmp_path / "out" / f"gain_{gain}" / "runs.json").read_text())

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from reports import sizer_table
+from reports import runner, sizer_table
 
 PREDICTED = {
     "gain_db": 70.0,
@@ -215,3 +215,14 @@ def test_main_fails_in_one_line_and_writes_nothing(tmp_path, capsys):
     assert code == 1
     assert error.startswith("sizer_table: ") and error.count("\n") == 1
     assert not table.exists()
+
+
+def test_failed_runs_are_counted(monkeypatch, capsys):
+    def simulate(config, bench, corner, out, schematic=False):
+        code = 1 if bench.startswith("loop") else 0
+        return runner.Simulation(["signoff", "sim", config, bench], code, "", "row pm, missed\n" if code else "", 2.0)
+
+    monkeypatch.setattr(runner, "simulate", simulate)
+    with pytest.raises(sizer_table.TableError, match=r"signoff sim loop into out/runs/loop_extracted exited 1 \(and 1 more\): row pm, missed"):
+        sizer_table.simulate_all(sizer_table.plan("out", model=False), "out")
+    assert capsys.readouterr().out.count("(2.0 s)") == 6
