@@ -269,7 +269,9 @@ FIGURES = (
     Figure("Loop crossover, gain −2", "MHz", "loop_crossover_hz", "loop", "crossover_hz", 1e-6, 2, "%"),
     Figure("Loop crossover, gain −1", "MHz", "loop_crossover_gain1_hz", "loop_gain1", "crossover_hz", 1e-6, 2, "%"),
     Figure("Phase margin, gain −2", "deg", "phase_margin_deg", "loop", "phase_margin_deg", 1, 1, "deg"),
+    Figure("Phase-margin posynomial, gain −2", "deg", "posynomial_margin_deg", "loop", "phase_margin_deg", 1, 1, "deg"),
     Figure("Phase margin, gain −1", "deg", "phase_margin_gain1_deg", "loop_gain1", "phase_margin_deg", 1, 1, "deg"),
+    Figure("Phase-margin posynomial, gain −1", "deg", "posynomial_margin_gain1_deg", "loop_gain1", "phase_margin_deg", 1, 1, "deg"),
     Figure("Slew rate, rising", "V/us", "slew_v_per_us", "model", "slew_rise", 1, 1, "%"),
     Figure("Slew rate, falling", "V/us", "slew_v_per_us", "model", "slew_fall", 1, 1, "%"),
     Figure("Input-referred white noise", "nV/√Hz", "noise_white_nv", "amplifier_noise", "noise_white_nv", 1, 2, "%"),
@@ -349,6 +351,10 @@ def notes(predicted, measured, absent):
         "pole. Its crossover and phase margin come from its own loop gain in each setting, which holds the second, nulling, "
         "mirror and INN poles, the nulling and mirror zeros and the lead zero of XCLEAD, with the tap's resistance, the "
         "tap switch and the capacitors at INN.",
+        "The phase-margin posynomial rows give the margin of the constraint that the sizer solves, evaluated at its "
+        "result in each setting, beside the same loop bench. The constraint holds it at "
+        f"{spec.phase_margin:g} degrees or more. The phase margin rows above it come from the sizer's full loop gain at "
+        "the same sizes.",
         "The gain −1 rows come from the same runs of the loop benches, which run their gain −1 rows at gain −1, where the shunt holds β at 1/3 and "
         "VIN = 0.9 V again puts VOUT at VCM.",
         f"The sizer loads OUT with Rf + Rin + 100 Ω ({spec.load_resistance / 1e3:.1f} kΩ) and "

@@ -15,6 +15,8 @@ PREDICTED = {
     "loop_crossover_gain1_hz": 6.15e6,
     "phase_margin_deg": 64.9,
     "phase_margin_gain1_deg": 64.2,
+    "posynomial_margin_deg": 70.0,
+    "posynomial_margin_gain1_deg": 70.3,
     "slew_v_per_us": 15.0,
     "noise_white_nv": 20.0,
     "flicker_corner_hz": 5e3,
@@ -139,6 +141,10 @@ def test_phase_margin_rows_of_both_gains(tmp_path):
     text = sizer_table.build(str(tmp_path / "out"), str(sizes_file(tmp_path)), model=False)
     assert "   * - Phase margin, gain −2 (deg)\n     - 64.9\n     - 62.5\n     - 62.5\n     - −2.4 deg\n     - −2.4 deg\n" in text
     assert "   * - Phase margin, gain −1 (deg)\n     - 64.2\n     - 65.5\n     - 65.5\n     - +1.3 deg\n     - +1.3 deg\n" in text
+    assert "   * - Phase-margin posynomial, gain −2 (deg)\n     - 70.0\n     - 62.5\n     - 62.5\n     - −7.5 deg\n     - −7.5 deg\n" in text
+    assert "   * - Phase-margin posynomial, gain −1 (deg)\n     - 70.3\n     - 65.5\n     - 65.5\n     - −4.8 deg\n     - −4.8 deg\n" in text
+    assert text.index("Phase margin, gain −2") < text.index("Phase-margin posynomial, gain −2") < text.index("Phase margin, gain −1")
+    assert "The constraint holds it at 70 degrees or more." in text
     crossover = LOOP_POLE * math.sqrt(LOOP_T0**2 - 1)
     assert f"   * - Loop crossover, gain −1 (MHz)\n     - 6.15\n     - {crossover / 1e6:.2f}\n" in text
 
@@ -171,7 +177,7 @@ def test_missing_figure_fails(tmp_path):
     with pytest.raises(MeasureError, match="idd_ua is not printed"):
         sizer_table.supply_figures(folder)
 
-    for name in ("phase_margin_deg", "phase_margin_gain1_deg"):
+    for name in ("phase_margin_deg", "phase_margin_gain1_deg", "posynomial_margin_deg", "posynomial_margin_gain1_deg"):
         predicted = dict(PREDICTED)
         del predicted[name]
         with pytest.raises(sizer_table.TableError, match=f"predicted {name} is missing"):
@@ -226,3 +232,14 @@ def test_failed_runs_are_counted(monkeypatch, capsys):
     with pytest.raises(sizer_table.TableError, match=r"signoff sim loop into out/runs/loop_extracted exited 1 \(and 1 more\): row pm, missed"):
         sizer_table.simulate_all(sizer_table.plan("out", model=False), "out")
     assert capsys.readouterr().out.count("(2.0 s)") == 6
+
+
+def test_a_sizing_without_the_posynomial_margins_fails(tmp_path, capsys):
+    all_runs(tmp_path / "out")
+    predicted = {name: value for name, value in PREDICTED.items() if not name.startswith("posynomial")}
+    table = tmp_path / "sizer_table.rst"
+    code = sizer_table.main(["--no-runs", "--out", str(tmp_path / "out"), "--sizes", str(sizes_file(tmp_path, predicted)),
+                             "--table", str(table), "--no-model", "left out"])
+    assert code == 1
+    assert "predicted posynomial_margin_deg is missing" in capsys.readouterr().err
+    assert not table.exists()
