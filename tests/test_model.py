@@ -174,6 +174,43 @@ def test_band_power_of_known_densities():
     assert flicker == pytest.approx(1e-12 * math.log(1e4), rel=1e-9)
 
 
+# 10 kohm on 2 pF at 300 K, 50 points a decade over 12 decades about the corner
+BOLTZMANN = 1.380649e-23
+KT = BOLTZMANN * 300.0
+RC_OHM, RC_FARAD = 10e3, 2e-12
+RC_CORNER = 1 / (2 * math.pi * RC_OHM * RC_FARAD)
+
+
+def rc_parameters(points=601, **changes):
+    frequency = np.geomspace(RC_CORNER * 1e-6, RC_CORNER * 1e6, points)
+    density = np.sqrt(4 * KT * RC_OHM / (1 + (frequency / RC_CORNER) ** 2))
+    return parameters(noise_hz=frequency.tolist(), noise_density=density.tolist(), **changes)
+
+
+def test_resistor_on_a_capacitor_integrates_to_kt_over_c():
+    amplifier = Amplifier(rc_parameters())
+    whole = amplifier.integrated_noise(RC_CORNER * 1e-6, RC_CORNER * 1e6)
+    assert whole == pytest.approx(45.5e-6, rel=1e-3)
+    assert whole == pytest.approx(math.sqrt(KT / RC_FARAD), rel=1e-4)
+
+    for low, high in ((RC_CORNER / 3, RC_CORNER * 3), (100.0, 1e6), (RC_CORNER * 10, RC_CORNER * 1e3)):
+        band = 4 * KT * RC_OHM * RC_CORNER * (math.atan(high / RC_CORNER) - math.atan(low / RC_CORNER))
+        assert amplifier.integrated_noise(low, high) == pytest.approx(math.sqrt(band), rel=2e-4)
+
+
+def test_garbled_or_short_rc_density_fails():
+    with pytest.raises(ModelError, match="does not cover the band"):
+        Amplifier(rc_parameters()).integrated_noise(100.0, RC_CORNER * 1e7)
+    with pytest.raises(ModelError, match="does not cover the band"):
+        Amplifier(rc_parameters()).integrated_noise(RC_CORNER * 1e-7, 1e6)
+
+    # a point at 8 kHz, inside the default band
+    frequency, density = rc_parameters().noise_hz, rc_parameters().noise_density
+    for value in (math.nan, 0.0):
+        with pytest.raises(ModelError):
+            Amplifier(parameters(noise_hz=frequency, noise_density=density[:150] + [value] + density[151:])).integrated_noise()
+
+
 def test_noise_record_holds_the_folded_density():
     amplifier = Amplifier(parameters())
     count, rate = 65536, 4e6

@@ -107,6 +107,42 @@ def test_noise_figures(tmp_path):
     assert figures["flicker_corner_hz"] == pytest.approx(6e3, rel=1e-2)
 
 
+@pytest.mark.parametrize(
+    "damage",
+    [
+        lambda lines: lines[:40] + [lines[40][:-6]] + lines[41:],
+        lambda lines: lines[:40] + [" ".join(lines[40].split()[:2])] + lines[41:],
+        lambda lines: lines[:100],
+        lambda lines: [lines[0].replace("inoise_spectrum", "onoise_spectrum", 1)] + lines[1:],
+    ],
+    ids=["cut_number", "missing_field", "short_record", "wrong_header"],
+)
+def test_garbled_noise_file_fails(tmp_path, damage):
+    folder = noise_run(tmp_path / "noise")
+    path = folder / "amplifier_noise.txt"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    with pytest.raises(sizer_table.TableError, match="amplifier_noise.txt"):
+        sizer_table.noise_figures(folder)
+
+
+def test_noise_without_a_flicker_corner_fails(tmp_path):
+    with pytest.raises(sizer_table.TableError, match="no crossing to find"):
+        sizer_table.noise_figures(noise_run(tmp_path / "noise", corner=0.0))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vout_v = 8.9991e-01", "", "vout_v is not printed"),
+    ("vout_v = 8.9991e-01", "vout_v = 1.3", "not at VCM"),
+    ("park_v = 2.6e-09", "park_v = 1.8", "still parked"),
+    ("park_v = 2.6e-09", "park_v = nan", "park_v is not finite"),
+])
+def test_noise_run_off_its_operating_point_fails(tmp_path, old, new, message):
+    folder = noise_run(tmp_path / "noise")
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        sizer_table.noise_figures(folder)
+
+
 def test_full_table_without_the_model(tmp_path):
     all_runs(tmp_path / "out")
     text = sizer_table.build(str(tmp_path / "out"), str(sizes_file(tmp_path)), model=False)
