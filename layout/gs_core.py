@@ -1,5 +1,3 @@
-"""Draw gs_core on SKY130 with the device sizes of its block netlists."""
-
 import argparse
 import re
 import sys

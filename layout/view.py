@@ -1,5 +1,3 @@
-"""Plot a GDS cell's main layers to a small PNG."""
-
 import argparse
 from pathlib import Path
 

@@ -34,8 +34,8 @@ LOW = 100.0
 HARMONICS = 9
 
 # gain magnitudes, each recorded in its own folder
-# Every run names its gain with --at, because a plain run of the model bench also runs the gain -1
-# row's setting and would simulate that twice.
+# every run names its gain with --at, because a plain run of the model bench also runs the gain -1
+# row's setting and would simulate it twice
 SETTINGS = (2, 1)
 DEFAULT_GAIN = 2
 

@@ -52,8 +52,11 @@ def limits():
 
 
 def run(job):
-    """One bench at one crossing; signoff runs each row at its own gain setting. The values of a
-    run that exits non-zero are kept, so a miss is recorded with its figure, and so is the exit."""
+    """One bench at one crossing, each row at its own gain setting.
+
+    The values of a run that exits non-zero are kept, so that a miss is recorded with its figure
+    beside the exit status.
+    """
     config, bench, corner, folder = job
     out = folder / "runs" / f"{bench}_{corner}"
     try:
@@ -131,7 +134,7 @@ def main(argv=None):
     (folder / "record.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
-    # one line a crossing, the worst value of each row
+    # matrix of worst values
     names = sorted({name for name, _ in worst})
     matrix = ["crossing".ljust(20) + "".join(name.rjust(16) for name in names)]
     for corner in corners:
@@ -140,7 +143,7 @@ def main(argv=None):
     (folder / "matrix.txt").write_text("\n".join(matrix) + "\n")
     print("\n" + "\n".join(matrix))
 
-    # thinnest margin of each row over the crossings, relative to its limit
+    # thinnest crossing of each row
     print("\nthinnest crossing of each row:")
     for name in sorted({name for name, _ in worst}):
         corner = min((key[1] for key in worst if key[0] == name), key=lambda corner: margin(worst[(name, corner)][0], bounds[name]))

@@ -77,7 +77,7 @@ def data_folder(runs, bench, corner):
 
 
 def check_extracted(runs, bench, corner):
-    # the datasheet states the core's netlist, so refuse a run that fell back to its schematic
+    # the datasheet names the core's netlist, so a run that fell back to the schematic is refused
     path = data_folder(runs, bench, corner) / "cells.spice"
     try:
         text = path.read_text()

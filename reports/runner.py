@@ -41,7 +41,7 @@ def command(config, bench, corner, out, schematic=False, at=None):
 
 
 def simulate(config, bench, corner, out, schematic=False, at=None, timeout=None):
-    """One `signoff sim` from the project's root; a run that exits non-zero is returned, not raised."""
+    """One `signoff sim` from the project's root. A run that exits non-zero is returned, not raised."""
     words = command(config, bench, corner, out, schematic, at)
     began = time.monotonic()
     try:

@@ -24,8 +24,7 @@ TABLE = "doc/sizer_table.rst"
 CORNER = "tt"
 JOBS = 2
 
-# the loop and noise benches name their files by the VIN level; 0.9 V puts VOUT at VCM, and the
-# loop bench keeps the gain -2 names at gain -1
+# VIN level in the data file names, VOUT at VCM in both settings
 LEVEL = "0.9"
 GAIN1 = ("gain", 1)
 BETA = 1.0 / 3.0
@@ -54,8 +53,7 @@ class Run:
     config: str
     bench: str
     schematic: bool
-    # a row's parameter and its value, as (name, value): the bench's plain run also runs every
-    # row's own setting, each in a folder of its own
+    # a row's setting as (name, value), read from the plain run's folder of that setting
     at: tuple = ()
 
     def out(self, out):
@@ -221,7 +219,7 @@ def noise_figures(folder):
     lowest = band[np.argmin(density[band])]
     white = float(density[lowest])
 
-    # flicker corner: the density falls through sqrt(2) times the white floor
+    # flicker corner at sqrt(2) times the white floor
     corner = falling_crossing(frequency[: lowest + 1], density[: lowest + 1], math.sqrt(2) * white, path)
     return {"noise_white_nv": white * 1e9, "flicker_corner_hz": corner}
 
