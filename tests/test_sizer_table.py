@@ -107,24 +107,6 @@ def test_noise_figures(tmp_path):
     assert figures["flicker_corner_hz"] == pytest.approx(6e3, rel=1e-2)
 
 
-@pytest.mark.parametrize(
-    "damage",
-    [
-        lambda lines: lines[:40] + [lines[40][:-6]] + lines[41:],
-        lambda lines: lines[:40] + [" ".join(lines[40].split()[:2])] + lines[41:],
-        lambda lines: lines[:100],
-        lambda lines: [lines[0].replace("inoise_spectrum", "onoise_spectrum", 1)] + lines[1:],
-    ],
-    ids=["cut_number", "missing_field", "short_record", "wrong_header"],
-)
-def test_garbled_noise_file_fails(tmp_path, damage):
-    folder = noise_run(tmp_path / "noise")
-    path = folder / "amplifier_noise.txt"
-    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    with pytest.raises(sizer_table.TableError, match="amplifier_noise.txt"):
-        sizer_table.noise_figures(folder)
-
-
 def test_noise_without_a_flicker_corner_fails(tmp_path):
     with pytest.raises(sizer_table.TableError, match="no crossing to find"):
         sizer_table.noise_figures(noise_run(tmp_path / "noise", corner=0.0))
@@ -225,22 +207,25 @@ def test_missing_run_fails(tmp_path):
         sizer_table.loop_figures(tmp_path / "nothing")
 
 
-@pytest.mark.parametrize(
-    "damage",
-    [
-        lambda lines: lines[:40] + [lines[40][:-6]] + lines[41:],
-        lambda lines: lines[:40] + [" ".join(lines[40].split()[:2])] + lines[41:],
-        lambda lines: lines[:200],
-        lambda lines: [lines[0].replace("frequency", "time")] + lines[1:],
-    ],
-    ids=["cut_number", "missing_field", "short_record", "wrong_header"],
-)
-def test_garbled_loop_file_fails(tmp_path, damage):
-    folder = loop_run(tmp_path / "loop")
-    path = folder / "loop_0.9.txt"
+DAMAGES = {
+    "cut_number": lambda lines: lines[:40] + [lines[40][:-6]] + lines[41:],
+    "missing_field": lambda lines: lines[:40] + [" ".join(lines[40].split()[:2])] + lines[41:],
+    "short_record": lambda lines: lines[: len(lines) * 3 // 4],
+    "wrong_header": lambda lines: [lines[0].replace("frequency", "time")] + lines[1:],
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGES.values(), ids=DAMAGES.keys())
+@pytest.mark.parametrize("run, name, figures", [
+    (loop_run, "loop_0.9.txt", sizer_table.loop_figures),
+    (noise_run, "amplifier_noise.txt", sizer_table.noise_figures),
+], ids=["loop", "noise"])
+def test_garbled_data_file_fails(tmp_path, damage, run, name, figures):
+    folder = run(tmp_path / "run")
+    path = folder / name
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    with pytest.raises(sizer_table.TableError, match="loop_0.9.txt"):
-        sizer_table.loop_figures(folder)
+    with pytest.raises(sizer_table.TableError, match=name):
+        figures(folder)
 
 
 def test_garbled_sizes_fail(tmp_path):
