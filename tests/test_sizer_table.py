@@ -1,15 +1,11 @@
-import importlib.util
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("sizer_table", ROOT / "benches" / "sizer_table.py")
-sizer_table = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(sizer_table)
+from measure.common import MeasureError
+from reports import runner, sizer_table
 
 PREDICTED = {
     "gain_db": 70.0,
@@ -19,6 +15,8 @@ PREDICTED = {
     "loop_crossover_gain1_hz": 6.15e6,
     "phase_margin_deg": 64.9,
     "phase_margin_gain1_deg": 64.2,
+    "posynomial_margin_deg": 70.0,
+    "posynomial_margin_gain1_deg": 70.3,
     "slew_v_per_us": 15.0,
     "noise_white_nv": 20.0,
     "flicker_corner_hz": 5e3,
@@ -95,13 +93,6 @@ def test_differences_have_the_transistors_less_the_sizer():
     assert sizer_table.format_difference("%", 0.01) == "0.0%"
 
 
-def test_printed_values_keep_their_order(tmp_path):
-    folder = loop_run(tmp_path / "loop")
-    values = sizer_table.read_printed(folder / "run.log")
-    assert values["pm_deg"] == [61.0, 62.5, 63.0]
-    assert sizer_table.printed(values, "pm_deg", folder / "run.log", index=1, count=3) == 62.5
-
-
 def test_loop_figures_of_a_single_pole(tmp_path):
     figures = sizer_table.loop_figures(loop_run(tmp_path / "loop"))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(3 * LOOP_T0), abs=1e-4)
@@ -114,6 +105,24 @@ def test_noise_figures(tmp_path):
     figures = sizer_table.noise_figures(noise_run(tmp_path / "noise", white=20.5e-9, corner=6e3))
     assert figures["noise_white_nv"] == pytest.approx(20.5, rel=1e-3)
     assert figures["flicker_corner_hz"] == pytest.approx(6e3, rel=1e-2)
+
+
+def test_noise_without_a_flicker_corner_fails(tmp_path):
+    with pytest.raises(sizer_table.TableError, match="no crossing to find"):
+        sizer_table.noise_figures(noise_run(tmp_path / "noise", corner=0.0))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vout_v = 8.9991e-01", "", "vout_v is not printed"),
+    ("vout_v = 8.9991e-01", "vout_v = 1.3", "not at VCM"),
+    ("park_v = 2.6e-09", "park_v = 1.8", "still parked"),
+    ("park_v = 2.6e-09", "park_v = nan", "park_v is not finite"),
+])
+def test_noise_run_off_its_operating_point_fails(tmp_path, old, new, message):
+    folder = noise_run(tmp_path / "noise")
+    (folder / "run.log").write_text((folder / "run.log").read_text().replace(old, new))
+    with pytest.raises(MeasureError, match=message):
+        sizer_table.noise_figures(folder)
 
 
 def test_full_table_without_the_model(tmp_path):
@@ -150,6 +159,10 @@ def test_phase_margin_rows_of_both_gains(tmp_path):
     text = sizer_table.build(str(tmp_path / "out"), str(sizes_file(tmp_path)), model=False)
     assert "   * - Phase margin, gain −2 (deg)\n     - 64.9\n     - 62.5\n     - 62.5\n     - −2.4 deg\n     - −2.4 deg\n" in text
     assert "   * - Phase margin, gain −1 (deg)\n     - 64.2\n     - 65.5\n     - 65.5\n     - +1.3 deg\n     - +1.3 deg\n" in text
+    assert "   * - Phase-margin posynomial, gain −2 (deg)\n     - 70.0\n     - 62.5\n     - 62.5\n     - −7.5 deg\n     - −7.5 deg\n" in text
+    assert "   * - Phase-margin posynomial, gain −1 (deg)\n     - 70.3\n     - 65.5\n     - 65.5\n     - −4.8 deg\n     - −4.8 deg\n" in text
+    assert text.index("Phase margin, gain −2") < text.index("Phase-margin posynomial, gain −2") < text.index("Phase margin, gain −1")
+    assert "The constraint holds it at 70 degrees or more." in text
     crossover = LOOP_POLE * math.sqrt(LOOP_T0**2 - 1)
     assert f"   * - Loop crossover, gain −1 (MHz)\n     - 6.15\n     - {crossover / 1e6:.2f}\n" in text
 
@@ -179,10 +192,10 @@ def test_model_bench_is_found_through_includes(tmp_path):
 def test_missing_figure_fails(tmp_path):
     folder = supply_run(tmp_path / "supply")
     (folder / "run.log").write_text("ibias_ua = 9.98\n")
-    with pytest.raises(sizer_table.TableError, match="idd_ua is not printed"):
+    with pytest.raises(MeasureError, match="idd_ua is not printed"):
         sizer_table.supply_figures(folder)
 
-    for name in ("phase_margin_deg", "phase_margin_gain1_deg"):
+    for name in ("phase_margin_deg", "phase_margin_gain1_deg", "posynomial_margin_deg", "posynomial_margin_gain1_deg"):
         predicted = dict(PREDICTED)
         del predicted[name]
         with pytest.raises(sizer_table.TableError, match=f"predicted {name} is missing"):
@@ -194,22 +207,25 @@ def test_missing_run_fails(tmp_path):
         sizer_table.loop_figures(tmp_path / "nothing")
 
 
-@pytest.mark.parametrize(
-    "damage",
-    [
-        lambda lines: lines[:40] + [lines[40][:-6]] + lines[41:],
-        lambda lines: lines[:40] + [" ".join(lines[40].split()[:2])] + lines[41:],
-        lambda lines: lines[:200],
-        lambda lines: [lines[0].replace("frequency", "time")] + lines[1:],
-    ],
-    ids=["cut_number", "missing_field", "short_record", "wrong_header"],
-)
-def test_garbled_loop_file_fails(tmp_path, damage):
-    folder = loop_run(tmp_path / "loop")
-    path = folder / "loop_0.9.txt"
+DAMAGES = {
+    "cut_number": lambda lines: lines[:40] + [lines[40][:-6]] + lines[41:],
+    "missing_field": lambda lines: lines[:40] + [" ".join(lines[40].split()[:2])] + lines[41:],
+    "short_record": lambda lines: lines[: len(lines) * 3 // 4],
+    "wrong_header": lambda lines: [lines[0].replace("frequency", "time")] + lines[1:],
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGES.values(), ids=DAMAGES.keys())
+@pytest.mark.parametrize("run, name, figures", [
+    (loop_run, "loop_0.9.txt", sizer_table.loop_figures),
+    (noise_run, "amplifier_noise.txt", sizer_table.noise_figures),
+], ids=["loop", "noise"])
+def test_garbled_data_file_fails(tmp_path, damage, run, name, figures):
+    folder = run(tmp_path / "run")
+    path = folder / name
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
-    with pytest.raises(sizer_table.TableError, match="loop_0.9.txt"):
-        sizer_table.loop_figures(folder)
+    with pytest.raises(sizer_table.TableError, match=name):
+        figures(folder)
 
 
 def test_garbled_sizes_fail(tmp_path):
@@ -225,4 +241,26 @@ def test_main_fails_in_one_line_and_writes_nothing(tmp_path, capsys):
     error = capsys.readouterr().err
     assert code == 1
     assert error.startswith("sizer_table: ") and error.count("\n") == 1
+    assert not table.exists()
+
+
+def test_failed_runs_are_counted(monkeypatch, capsys):
+    def simulate(config, bench, corner, out, schematic=False):
+        code = 1 if bench.startswith("loop") else 0
+        return runner.Simulation(["signoff", "sim", config, bench], code, "", "row pm, missed\n" if code else "", 2.0)
+
+    monkeypatch.setattr(runner, "simulate", simulate)
+    with pytest.raises(sizer_table.TableError, match=r"signoff sim loop into out/runs/loop_extracted exited 1 \(and 1 more\): row pm, missed"):
+        sizer_table.simulate_all(sizer_table.plan("out", model=False), "out")
+    assert capsys.readouterr().out.count("(2.0 s)") == 6
+
+
+def test_a_sizing_without_the_posynomial_margins_fails(tmp_path, capsys):
+    all_runs(tmp_path / "out")
+    predicted = {name: value for name, value in PREDICTED.items() if not name.startswith("posynomial")}
+    table = tmp_path / "sizer_table.rst"
+    code = sizer_table.main(["--no-runs", "--out", str(tmp_path / "out"), "--sizes", str(sizes_file(tmp_path, predicted)),
+                             "--table", str(table), "--no-model", "left out"])
+    assert code == 1
+    assert "predicted posynomial_margin_deg is missing" in capsys.readouterr().err
     assert not table.exists()

@@ -1,15 +1,14 @@
-"""Benches at the crossings of the specification's ranges: python3 benches/crossings.py"""
-
 import argparse
 import csv
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import runner
+from .runner import ROOT
+
 CONFIG = "signoff/giant_swing.toml"
+TIMEOUT = 1800
 
 # name, process, supply, temperature, passives (None keeps them typical)
 CROSSINGS = (
@@ -53,21 +52,24 @@ def limits():
 
 
 def run(job):
-    """One bench at one crossing; signoff runs each row at its own gain setting. The values of a
-    run that exits non-zero are kept, so a miss is recorded with its figure, and so is the exit."""
+    """One bench at one crossing, each row at its own gain setting.
+
+    The values of a run that exits non-zero are kept, so that a miss is recorded with its figure
+    beside the exit status.
+    """
     config, bench, corner, folder = job
     out = folder / "runs" / f"{bench}_{corner}"
-    result = subprocess.run(
-        ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)],
-        cwd=ROOT, capture_output=True, text=True, timeout=1800,
-    )
-    last = (result.stdout + result.stderr).strip().splitlines()[-1:]
+    try:
+        simulation = runner.simulate(config, bench, corner, out, timeout=TIMEOUT)
+    except runner.RunError as error:
+        return bench, corner, None, [str(error)]
+    last = [simulation.last_line()] if simulation.last_line() else []
     values = out / "spec" / "values.csv"
     if not values.exists():
-        return bench, corner, None, last
+        return bench, corner, None, last or [f"exited {simulation.returncode} with no values"]
     with values.open() as handle:
         rows = list(csv.DictReader(handle))
-    return bench, corner, rows, [f"exited {result.returncode}:", *last] if result.returncode != 0 else []
+    return bench, corner, rows, [f"exited {simulation.returncode}:", *last] if simulation.returncode != 0 else []
 
 
 def margin(value, bounds):
@@ -105,7 +107,7 @@ def pick_worst(results, bounds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/crossings.py")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.crossings")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--bench", action="append", choices=BENCHES)
@@ -132,7 +134,7 @@ def main(argv=None):
     (folder / "record.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
-    # one line a crossing, the worst value of each row
+    # matrix of worst values
     names = sorted({name for name, _ in worst})
     matrix = ["crossing".ljust(20) + "".join(name.rjust(16) for name in names)]
     for corner in corners:
@@ -141,7 +143,7 @@ def main(argv=None):
     (folder / "matrix.txt").write_text("\n".join(matrix) + "\n")
     print("\n" + "\n".join(matrix))
 
-    # thinnest margin of each row over the crossings, relative to its limit
+    # thinnest crossing of each row
     print("\nthinnest crossing of each row:")
     for name in sorted({name for name, _ in worst}):
         corner = min((key[1] for key in worst if key[0] == name), key=lambda corner: margin(worst[(name, corner)][0], bounds[name]))

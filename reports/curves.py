@@ -1,19 +1,16 @@
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-# run as a script from the project's root, so the measure package is found there
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from measure import waveform
+from measure.common import MeasureError
+from measure.settle import settling
+from model.plots import PlotError, save
 
-from measure import waveform  # noqa: E402
-from measure.common import MeasureError  # noqa: E402
-from measure.settle import settling  # noqa: E402
-from model.plots import PlotError, save  # noqa: E402
+from . import runner
 
 CONFIG = "signoff/giant_swing.toml"
 
@@ -46,23 +43,27 @@ class CurveError(MeasureError):
 # runs
 
 def simulate(bench, corner, out):
-    folder = Path(out).absolute() / bench / corner
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return bench, corner, command, result
+    try:
+        return bench, corner, runner.simulate(CONFIG, bench, corner, Path(out).absolute() / bench / corner)
+    except runner.RunError as error:
+        return bench, corner, error
 
 
 def run(options):
     jobs = [(bench, corner) for bench, corners in RUNS.items() for corner in corners]
     failed = []
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for bench, corner, command, result in pool.map(lambda job: simulate(*job, options.out), jobs):
-            print(" ".join(command))
-            if result.returncode != 0:
-                print(result.stdout[-2000:] + result.stderr[-2000:], file=sys.stderr)
+        for bench, corner, simulation in pool.map(lambda job: simulate(*job, options.out), jobs):
+            if isinstance(simulation, runner.RunError):
+                print(simulation, file=sys.stderr)
                 failed.append(f"{bench} at {corner}")
                 continue
-            for line in result.stdout.splitlines():
+            print(" ".join(simulation.command))
+            if simulation.returncode != 0:
+                print(simulation.stdout[-2000:] + simulation.stderr[-2000:], file=sys.stderr)
+                failed.append(f"{bench} at {corner}")
+                continue
+            for line in simulation.stdout.splitlines():
                 if line.startswith(f"{bench} {corner}:"):
                     print(f"  {line}")
     if failed:
@@ -76,7 +77,7 @@ def data_folder(runs, bench, corner):
 
 
 def check_extracted(runs, bench, corner):
-    # the datasheet states the core's netlist, so refuse a run that fell back to its schematic
+    # the datasheet names the core's netlist, so a run that fell back to the schematic is refused
     path = data_folder(runs, bench, corner) / "cells.spice"
     try:
         text = path.read_text()
@@ -311,7 +312,7 @@ def plot(options):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="curves.py", description="datasheet curves from signoff sim runs of the transistor benches")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.curves", description="datasheet curves from signoff sim runs of the transistor benches")
     steps = parser.add_subparsers(dest="step", required=True)
     runner = steps.add_parser("run", help="simulate each bench at its corners")
     runner.add_argument("--out", default="build/curves", help="folder of the runs, one per bench and corner")
@@ -325,7 +326,7 @@ def main(arguments=None):
         else:
             plot(options)
     except (MeasureError, PlotError) as error:
-        print(f"curves.py: {error}", file=sys.stderr)
+        print(f"curves: {error}", file=sys.stderr)
         sys.exit(1)
 
 

@@ -1,12 +1,7 @@
-"""The sizer against the transistors at tt: python3 benches/sizer_table.py"""
-
 import argparse
 import json
 import math
-import re
-import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-# run as a script from the project's root, so the project's packages are found there
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from measure import printed, waveform
+from measure.common import MeasureError
+from sizing.amplifier import Spec
 
-from measure import waveform  # noqa: E402
-from sizing.amplifier import Spec  # noqa: E402
+from . import runner
+
+ROOT = runner.ROOT
 
 CONFIG = "signoff/giant_swing.toml"
 SIZES = "build/sizing/sizes.json"
@@ -28,8 +24,7 @@ TABLE = "doc/sizer_table.rst"
 CORNER = "tt"
 JOBS = 2
 
-# the loop and noise benches name their files by the VIN level; 0.9 V puts VOUT at VCM, and the
-# loop bench keeps the gain -2 names at gain -1
+# VIN level in the data file names, VOUT at VCM in both settings
 LEVEL = "0.9"
 GAIN1 = ("gain", 1)
 BETA = 1.0 / 3.0
@@ -46,7 +41,7 @@ NETLISTS = ("schematic", "extracted")
 NO_MODEL = "the model bench is not in the configuration yet"
 
 
-class TableError(Exception):
+class TableError(MeasureError):
     pass
 
 
@@ -58,15 +53,14 @@ class Run:
     config: str
     bench: str
     schematic: bool
-    # a row's parameter and its value, as (name, value): the bench's plain run also runs every
-    # row's own setting, each in a folder of its own
+    # a row's setting as (name, value), read from the plain run's folder of that setting
     at: tuple = ()
 
+    def out(self, out):
+        return f"{out}/runs/{self.name}"
+
     def command(self, out):
-        command = ["signoff", "sim", self.config, self.bench, "--corner", CORNER]
-        if self.schematic:
-            command.append("--schematic")
-        return command + ["--out", f"{out}/runs/{self.name}"]
+        return runner.command(self.config, self.bench, CORNER, self.out(out), self.schematic)
 
     def folder(self, out):
         point = CORNER if not self.at else f"{CORNER}_{self.at[0]}_{self.at[1]:g}"
@@ -127,12 +121,7 @@ def plan(out, model):
 
 
 def simulate(run, out):
-    command = run.command(out)
-    began = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - began
-    lines = (result.stderr.strip() or result.stdout.strip()).splitlines()
-    return command, result.returncode, lines[-1] if lines else "", seconds
+    return run, runner.simulate(run.config, run.bench, CORNER, run.out(out), run.schematic)
 
 
 def simulate_all(runs, out):
@@ -140,10 +129,10 @@ def simulate_all(runs, out):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         # runs that differ only in the setting they read share one simulation
         unique = list({run.name: run for run in runs.values()}.values())
-        for command, code, last, seconds in pool.map(lambda run: simulate(run, out), unique):
-            print(f"{' '.join(command)}  ({seconds:.1f} s)")
-            if code != 0:
-                failed.append((command[3], command[-1], code, last))
+        for run, simulation in pool.map(lambda run: simulate(run, out), unique):
+            print(f"{' '.join(simulation.command)}  ({simulation.seconds:.1f} s)")
+            if simulation.returncode != 0:
+                failed.append((run.bench, run.out(out), simulation.returncode, simulation.last_line()))
     if failed:
         bench, folder, code, last = failed[0]
         others = f" (and {len(failed) - 1} more)" if len(failed) > 1 else ""
@@ -152,43 +141,12 @@ def simulate_all(runs, out):
 
 # data
 
-# name = value, as ngspice's print and meas and a command's own output write it
-PRINTED = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*")
-
-
 def bench_log(folder):
     """The log that carries a run's printed figures: run.log for a deck, command.log for a command."""
     for name in ("run.log", "command.log"):
         if (folder / name).is_file():
-            return folder / name
+            return printed.read(folder / name)
     raise TableError(f"{folder}: no run here (no run.log or command.log), run make sizer-table")
-
-
-def read_printed(path):
-    """Every value printed under each name, in order."""
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        match = PRINTED.fullmatch(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            continue
-        if not math.isfinite(value):
-            raise TableError(f"{path}:{number}: {match.group(1)} is not finite ({match.group(2)})")
-        values.setdefault(match.group(1), []).append(value)
-    return values
-
-
-def printed(values, name, path, index=0, count=1):
-    """The index-th of exactly count values printed under name."""
-    found = values.get(name, [])
-    if not found:
-        raise TableError(f"{path}: {name} is not printed")
-    if len(found) != count:
-        raise TableError(f"{path}: {name} is printed {len(found)} times, expected {count}")
-    return found[index]
 
 
 def read_data(path, names, span):
@@ -223,10 +181,10 @@ def falling_crossing(frequency, magnitude, level, path):
 
 def loop_figures(folder):
     log = bench_log(folder)
-    values = read_printed(log)
+
     # the levels run 1.1, 0.9, 0.7, so the VCM level is the second of three
-    phase_margin = printed(values, "pm_deg", log, index=1, count=3)
-    crossover_printed = printed(values, "crossover_mhz", log, index=1, count=3) * 1e6
+    phase_margin = log.value("pm_deg", index=1, count=3)
+    crossover_printed = log.value("crossover_mhz", index=1, count=3) * 1e6
 
     path = folder / f"loop_{LEVEL}.txt"
     data = read_data(path, ("frequency", "loop_re", "loop_im"), LOOP_SPAN)
@@ -235,7 +193,7 @@ def loop_figures(folder):
     crossover = falling_crossing(frequency, magnitude, 1.0, path)
     if abs(crossover / crossover_printed - 1) > CROSSOVER_AGREEMENT:
         raise TableError(
-            f"{path}: crossover {crossover:.4g} Hz, but {log.name} prints {crossover_printed:.4g} Hz, the files are not of one run"
+            f"{path}: crossover {crossover:.4g} Hz, but {Path(log.source).name} prints {crossover_printed:.4g} Hz, the files are not of one run"
         )
     return {
         "gain_db": 20 * math.log10(magnitude[0] / BETA),
@@ -247,13 +205,12 @@ def loop_figures(folder):
 
 def noise_figures(folder):
     log = bench_log(folder)
-    values = read_printed(log)
-    vout = printed(values, "vout_v", log)
-    park = printed(values, "park_v", log)
+    vout = log.value("vout_v")
+    park = log.value("park_v")
     if abs(vout - VCM) > VOUT_TOLERANCE:
-        raise TableError(f"{log}: VOUT at {vout:.4g} V, not at VCM")
+        raise TableError(f"{log.source}: VOUT at {vout:.4g} V, not at VCM")
     if park > PARK_OPEN:
-        raise TableError(f"{log}: PARK at {park:.4g} V, the output is still parked")
+        raise TableError(f"{log.source}: PARK at {park:.4g} V, the output is still parked")
 
     path = folder / "amplifier_noise.txt"
     data = read_data(path, ("frequency", "inoise_spectrum", "onoise_spectrum"), NOISE_SPAN)
@@ -262,23 +219,21 @@ def noise_figures(folder):
     lowest = band[np.argmin(density[band])]
     white = float(density[lowest])
 
-    # flicker corner: the density falls through sqrt(2) times the white floor
+    # flicker corner at sqrt(2) times the white floor
     corner = falling_crossing(frequency[: lowest + 1], density[: lowest + 1], math.sqrt(2) * white, path)
     return {"noise_white_nv": white * 1e9, "flicker_corner_hz": corner}
 
 
 def supply_figures(folder):
-    log = bench_log(folder)
-    return {"supply_ua": printed(read_printed(log), "idd_ua", log)}
+    return {"supply_ua": bench_log(folder).value("idd_ua")}
 
 
 def model_figures(folder):
     log = bench_log(folder)
-    values = read_printed(log)
     return {
-        "a0_db": printed(values, "a0_db", log),
-        "slew_rise": abs(printed(values, "slew_rise_v_per_us", log)),
-        "slew_fall": abs(printed(values, "slew_fall_v_per_us", log)),
+        "a0_db": log.value("a0_db"),
+        "slew_rise": abs(log.value("slew_rise_v_per_us")),
+        "slew_fall": abs(log.value("slew_fall_v_per_us")),
     }
 
 
@@ -312,7 +267,9 @@ FIGURES = (
     Figure("Loop crossover, gain −2", "MHz", "loop_crossover_hz", "loop", "crossover_hz", 1e-6, 2, "%"),
     Figure("Loop crossover, gain −1", "MHz", "loop_crossover_gain1_hz", "loop_gain1", "crossover_hz", 1e-6, 2, "%"),
     Figure("Phase margin, gain −2", "deg", "phase_margin_deg", "loop", "phase_margin_deg", 1, 1, "deg"),
+    Figure("Phase-margin posynomial, gain −2", "deg", "posynomial_margin_deg", "loop", "phase_margin_deg", 1, 1, "deg"),
     Figure("Phase margin, gain −1", "deg", "phase_margin_gain1_deg", "loop_gain1", "phase_margin_deg", 1, 1, "deg"),
+    Figure("Phase-margin posynomial, gain −1", "deg", "posynomial_margin_gain1_deg", "loop_gain1", "phase_margin_deg", 1, 1, "deg"),
     Figure("Slew rate, rising", "V/us", "slew_v_per_us", "model", "slew_rise", 1, 1, "%"),
     Figure("Slew rate, falling", "V/us", "slew_v_per_us", "model", "slew_fall", 1, 1, "%"),
     Figure("Input-referred white noise", "nV/√Hz", "noise_white_nv", "amplifier_noise", "noise_white_nv", 1, 2, "%"),
@@ -392,6 +349,10 @@ def notes(predicted, measured, absent):
         "pole. Its crossover and phase margin come from its own loop gain in each setting, which holds the second, nulling, "
         "mirror and INN poles, the nulling and mirror zeros and the lead zero of XCLEAD, with the tap's resistance, the "
         "tap switch and the capacitors at INN.",
+        "The phase-margin posynomial rows give the margin of the constraint that the sizer solves, evaluated at its "
+        "result in each setting, beside the same loop bench. The constraint holds it at "
+        f"{spec.phase_margin:g} degrees or more. The phase margin rows above it come from the sizer's full loop gain at "
+        "the same sizes.",
         "The gain −1 rows come from the same runs of the loop benches, which run their gain −1 rows at gain −1, where the shunt holds β at 1/3 and "
         "VIN = 0.9 V again puts VOUT at VCM.",
         f"The sizer loads OUT with Rf + Rin + 100 Ω ({spec.load_resistance / 1e3:.1f} kΩ) and "
@@ -432,7 +393,7 @@ def notes(predicted, measured, absent):
 def render(table, paragraphs, commands, sizes):
     header = ["Figure", "Sizer", "Schematic", "Extracted core", "Schematic − sizer", "Extracted − sizer"]
     lines = [
-        f".. Generated by make sizer-table (benches/sizer_table.py) from {sizes} and these runs; edits are lost.",
+        f".. Generated by make sizer-table (python3 -m reports.sizer_table) from {sizes} and these runs; edits are lost.",
     ]
     lines += [f"   {' '.join(command)}" for command in commands]
     lines += [
@@ -463,7 +424,7 @@ def build(out, sizes, model, reason=NO_MODEL):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/sizer_table.py")
+    parser = argparse.ArgumentParser(prog="python3 -m reports.sizer_table")
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--table", default=TABLE)
@@ -477,7 +438,7 @@ def main(argv=None):
             write_scratch_config(arguments.out)
             simulate_all(plan(arguments.out, model), arguments.out)
         text = build(arguments.out, arguments.sizes, model, arguments.no_model or NO_MODEL)
-    except TableError as error:
+    except (MeasureError, runner.RunError) as error:
         print(f"sizer_table: {error}", file=sys.stderr)
         return 1
 
