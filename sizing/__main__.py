@@ -1,5 +1,3 @@
-"""Size the core: python3 -m sizing --tables build/tables --out build/sizing/sizes.json"""
-
 import argparse
 import dataclasses
 import json
@@ -73,7 +71,7 @@ def main(argv=None):
         unit, label = UNITS[name[0]]
         print(f"{name:3} {value / unit:10.4f} {label}")
     for name, value in result.predicted.items():
-        print(f"{name:20} {value:12.4g}")
+        print(f"{name:28} {value:12.4g}")
     print("saturation margins, vds - vdsat (mV, tables; M6 at VOUT = 1.3 V and M7 at 0.5 V off tt):")
     print(f"  {'corner':14} {'M5':>7} {'M1':>7} {'M6':>7} {'M7':>7}")
     for corner in (TYPICAL,) + HEADROOM:

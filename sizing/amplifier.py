@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from .devices import FIT_STEP, Fit
+from .devices import FIT_SPAN, Fit
 from .gp import Infeasible, Monomial, Problem, SolverFailed, Variables
 
 BOLTZMANN = 1.380649e-23
@@ -32,17 +32,22 @@ RATIO_ACCEPT = 0.1
 RATIO_SHRINK = 0.25
 RATIO_GROW = 0.75
 MERIT_WEIGHT = 10.0
-# violations under 0.5% are left out of the merit: the true violation after a step is of
-# second order in the step, and counting it would reject steps that the next pass repairs
+# A violation of second order in the step is left out of the merit, at least 0.5% and at
+# most 3%, because the next pass repairs it and counting it would reject the step.
 MERIT_ALLOWANCE = 5e-3
-# extrapolation of the last two steps, once they are small
-EXTRAPOLATE_BELOW = 0.3
-RATE_RANGE = (-0.9, -0.1)
+ALLOWANCE_CAP = 0.03
+# a rejected step is cut back to these fractions of itself before the region shrinks
+BACKTRACK = (0.5, 0.25)
+# secant mixing of the last two steps, once they are small, within a jump of three steps
+MIXING_BELOW = 0.3
+JUMP_LIMIT = 3.0
 # converged when a refit at the result moves no size by more than 0.5%
 MOVE_TOLERANCE = math.log(1.005)
 # the last pass's fits are a little off at its own solution; 1% is well inside the margins
 FINAL_TOLERANCE = 0.01
 MAX_PASSES = 8
+# an infeasible pass that cuts the worst violation by less than this fraction is stalled
+STALL = 0.01
 
 
 class PredictionError(RuntimeError):
@@ -58,7 +63,7 @@ class Spec:
     gain_db: float = 70.0
     ugf: float = 10e6
     slew: float = 8e6
-    phase_margin: float = 70.0
+    phase_margin: float = 65.0
     beta: float = 1.0 / 3.0
     load_capacitance: float = 2.3e-12
     load_resistance: float = 60.1e3
@@ -104,9 +109,13 @@ class Spec:
 
 
 # variable, unit, lower, upper (units: um, pF, kohm, uA)
+# The pair is held at 1 um or longer. Its gds/ID stays flat from 0.5 to 1 um (the halo
+# implant), where a longer pair buys no gain, and a start that lands there finds a second
+# optimum of a much larger output stage. The mirrors from the bias diode start at 2 um for the
+# same reason.
 VARIABLES = (
     ("W1", 1e-6, 0.42, 400.0),
-    ("L1", 1e-6, 0.35, 4.0),
+    ("L1", 1e-6, 1.0, 4.0),
     ("W3", 1e-6, 0.42, 400.0),
     ("L3", 1e-6, 0.35, 4.0),
     ("W5", 1e-6, 0.42, 400.0),
@@ -255,7 +264,7 @@ def corner_supply(corner, spec):
     return spec.vdd if corner == TYPICAL else spec.vdd_min
 
 
-def operating_point(tables, sizes, spec, span=FIT_STEP):
+def operating_point(tables, sizes, spec, span=FIT_SPAN):
     """Node voltages and local fits of every device at the present sizes."""
     point = OperatingPoint(dict(sizes))
     current = currents(sizes, spec)
@@ -319,14 +328,16 @@ def operating_point(tables, sizes, spec, span=FIT_STEP):
         ]
 
     step = math.exp(span)
+    longest = min(length["MB"] * step, nfet.lengths[-1])
+    shortest = max(length["MB"] / step, nfet.lengths[0])
     centre = mirror_factors(density["MB"], length["MB"])
     by_density = [mirror_factors(density["MB"] * factor, length["MB"]) for factor in (step, 1 / step)]
-    by_length = [mirror_factors(density["MB"], length["MB"] * factor) for factor in (step, 1 / step)]
+    by_length = [mirror_factors(density["MB"], bound) for bound in (longest, shortest)]
     for index, name in enumerate(("k5", "k7")):
         point.nodes[name] = Fit(
             centre[index],
             math.log(by_density[0][index] / by_density[1][index]) / (2 * span),
-            math.log(by_length[0][index] / by_length[1][index]) / (2 * span),
+            math.log(by_length[0][index] / by_length[1][index]) / math.log(longest / shortest),
         )
     # M6's current at the top of the swing over I7, held for one pass
     for corner in HEADROOM:
@@ -372,38 +383,115 @@ def device_monomials(variables, point, corner, spec):
     return result
 
 
-def loop_terms(devices, symbol, spec, network):
-    """Crossover over each pole as posynomials, and over the lead zero as a monomial."""
-    gm1, gm6 = devices["M1"]["gm"], devices["M6"]["gm"]
+@dataclass
+class LoopTerms:
+    """Crossover over each pole, and over each zero that leads, as monomials."""
+
+    crossover: Monomial
+    poles: dict
+    leads: dict
+
+
+def doublet_lag(ratio, centre):
+    """tan of the net lag of a pole at ratio and its zero an octave above, atan(x) - atan(x/2)
+    = atan(x/2 / (1 + x^2/2)), as a monomial in the ratio about the centre."""
+    value = ratio.value(centre)
+    lag = value / 2 / (1 + value * value / 2)
+    slope = 1 - value * value / (1 + value * value / 2)
+    return Monomial.constant(lag) * (ratio / value) ** slope
+
+
+def loop_terms(devices, symbol, spec, network, centre, scale=(1.0, 1.0)):
+    """The loop's poles and leading zeros against its own crossover.
+
+    scale holds the loop's crossover over beta * gm1 / Cc at the centre, which the poles' and
+    the INN network's magnitudes pull under 1, and the slope of the crossover in beta * gm1 /
+    Cc, under 1 for the same reason. The nulling zero sits at 1 / (Cc (Rz - 1/gm6)), which
+    the nulling_resistor equality makes Cc Rz (1 - 1/rz_gm6), a monomial. The mirror's pole
+    and its zero an octave above enter as their net lag."""
+    gm1, gm3, gm6 = devices["M1"]["gm"], devices["M3"]["gm"], devices["M6"]["gm"]
     cc, rz = symbol["Cc"], symbol["Rz"]
-    crossover = spec.beta * gm1 / cc
+    ratio, slope = scale
+    nominal = spec.beta * gm1 / cc
+    value = nominal.value(centre)
+    crossover = Monomial.constant(ratio * value) * (nominal / value) ** slope
     c1 = devices["M6"]["cgg"] + spec.n1_wire
     c2 = spec.load_capacitance
-    second = crossover * (c1 * c2 / cc + c1 + c2) / gm6
-    nulling = crossover * rz * c1
-    inn = crossover * network.pole(devices["M1"]["cgg"])
-    lead = crossover * network.zero()
-    return crossover, second, nulling, inn, lead
+    poles = {
+        "second": crossover * (c1 * c2 / cc + c1 + c2) / gm6,
+        "nulling": crossover * rz * c1,
+        "inn": crossover * network.pole(pair_gate(devices["M1"]["cgg"])),
+        "mirror": doublet_lag(crossover * 2 * devices["M3"]["cgg"] / gm3, centre),
+    }
+    leads = {
+        "lead": crossover * network.zero(),
+        "zero": crossover * cc * rz * (1 - 1 / spec.rz_gm6),
+    }
+    return LoopTerms(crossover, poles, leads)
 
 
 MAXIMUM_MARGIN_ANGLE = math.radians(80.0)
 
 
-def margin_tangent(spec, crossover, lead, centre):
-    """tan(90 - PM + the lead's phase) as a monomial in the crossover about the centre.
+def margin_tangent(spec, leads, centre):
+    """tan(90 - PM + the zeros' phase) as a monomial in the zeros' ratios about the centre.
 
-    The lead zero's phase cannot enter a posynomial, so it widens the target angle; its slope
-    in the crossover is kept, so a pass sees the lead fall as the crossover falls."""
-    ratio = lead.value(centre)
-    angle = math.radians(90.0 - spec.phase_margin) + math.atan(ratio)
+    A zero's phase cannot enter a posynomial, so it widens the target angle; its slope in each
+    ratio is kept, so a pass sees the lead fall as the crossover falls."""
+    ratios = [lead.value(centre) for lead in leads]
+    angle = math.radians(90.0 - spec.phase_margin) + sum(math.atan(ratio) for ratio in ratios)
 
-    # a start far above the lead zero would take the angle past 90 degrees, where the tangent
+    # a start far above the zeros would take the angle past 90 degrees, where the tangent
     # turns negative and its log undefined, so the angle is held below that and the bound only
     # tightens; the optimum lies far under the cap
     if angle > MAXIMUM_MARGIN_ANGLE:
         return Monomial.constant(math.tan(MAXIMUM_MARGIN_ANGLE))
-    slope = ratio / (1 + ratio * ratio) / (math.sin(angle) * math.cos(angle))
-    return Monomial.constant(math.tan(angle)) * (crossover / crossover.value(centre)) ** slope
+    tangent = Monomial.constant(math.tan(angle))
+    for lead, ratio in zip(leads, ratios):
+        slope = ratio / (1 + ratio * ratio) / (math.sin(angle) * math.cos(angle))
+        tangent = tangent * (lead / ratio) ** slope
+    return tangent
+
+
+def margin_posynomial(terms, tangent):
+    """sum(x) / tan + sum over pairs of x x <= 1 holds tan(sum of the poles' phases) under the
+    tangent; the cubic and quartic terms that it drops only make it tighter."""
+    poles = list(terms.poles.values())
+    result = sum(poles[1:], poles[0]) / tangent
+    for index, first in enumerate(poles):
+        for other in poles[index + 1 :]:
+            result = result + first * other
+    return result
+
+
+def posynomial_margin(terms, centre):
+    """The phase margin, in degrees, at which the posynomial binds at the centre."""
+    poles = [pole.value(centre) for pole in terms.poles.values()]
+    pairs = sum(first * other for index, first in enumerate(poles) for other in poles[index + 1 :])
+    if pairs >= 1:
+        raise PredictionError("the margin posynomial's pole pairs alone exceed 1")
+    leads = sum(math.atan(lead.value(centre)) for lead in terms.leads.values())
+    return 90.0 + math.degrees(leads - math.atan(sum(poles) / (1 - pairs)))
+
+
+def crossover_scale(point, spec, extras, devices, symbol, centre, step=0.05):
+    """For each setting, the loop's own crossover over beta * gm1 / Cc at the centre, and its
+    slope in gm1 with every pole held."""
+    nominal = (spec.beta * devices["M1"]["gm"] / symbol["Cc"]).value(centre)
+    try:
+        loops, _ = loop_figures(point, spec, extras)
+        up, _ = loop_figures(point, spec, extras, math.exp(step))
+        down, _ = loop_figures(point, spec, extras, math.exp(-step))
+    except PredictionError:
+        # far from the result the loop may not fall through 1 in the span; the next pass refits
+        return {setting.name: (1.0, 1.0) for setting in SETTINGS}
+    return {
+        name: (
+            2 * math.pi * loop["crossover_hz"] / nominal,
+            math.log(up[name]["crossover_hz"] / down[name]["crossover_hz"]) / (2 * step),
+        )
+        for name, loop in loops.items()
+    }
 
 
 def build_problem(variables, point, spec, tables):
@@ -454,16 +542,14 @@ def build_problem(variables, point, spec, tables):
     problem.at_most_one("output_current", spec.output_floor / symbol["I7"])
     problem.at_most_one("tail_current", spec.tail_floor / symbol["I5"])
 
-    # phase margin in each gain setting, three poles and the lead zero; dropping the cubic
-    # term and the nulling resistor's zero keeps it conservative
+    # phase margin in each gain setting at the loop's own crossover
+    scales = crossover_scale(point, spec, tables.extras, typical, symbol, centre)
     for setting in SETTINGS:
         network = inn_network(spec, setting, tables.extras)
-        crossover, second_pole, nulling, inn, lead = loop_terms(typical, symbol, spec, network)
-        tangent = margin_tangent(spec, crossover, lead, centre)
-        problem.at_most_one(
-            f"phase_margin {setting.name}",
-            (second_pole + nulling + inn) / tangent + second_pole * nulling + nulling * inn + inn * second_pole,
-        )
+        terms = loop_terms(typical, symbol, spec, network, centre, scales[setting.name])
+        tangent = margin_tangent(spec, list(terms.leads.values()), centre)
+        problem.at_most_one(f"phase_margin {setting.name}", margin_posynomial(terms, tangent))
+    crossover = spec.beta * gm1 / symbol["Cc"]
     problem.at_most_one("second_pole", spec.second_pole_ratio * crossover * spec.load_capacitance / gm6)
 
     # white noise of the pair and the mirror, flicker against the pair alone
@@ -543,6 +629,7 @@ def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
     history = []
     converged = False
     previous = None
+    stalls = 0
     for count in range(1, max_passes + 1):
         lower = np.maximum(lower_bound, y - trust)
         upper = np.minimum(upper_bound, y + trust)
@@ -566,9 +653,16 @@ def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
             }
         )
 
-        # a least violation that the trust region does not limit is the tables' own
-        edge = (np.abs(steps - trust) < 1e-9) & (solution.y > lower_bound + 1e-9) & (solution.y < upper_bound - 1e-9)
-        if not solution.feasible and not edge.any():
+        # A least violation is the tables' own once two passes in a row, each refit at its start,
+        # no longer cut it. One such pass alone is not enough, because far from the result the
+        # fits can miss a way out that the next refit finds.
+        if solution.feasible:
+            stalls = 0
+        elif solution.worst > problem.evaluate_worst(y) * (1 - STALL):
+            stalls += 1
+        else:
+            stalls = 0
+        if stalls >= 2:
             name = max(solution.violations, key=solution.violations.get)
             worst = solution.violations[name]
             raise Infeasible(
@@ -590,14 +684,23 @@ def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
         spent = math.log(problem.objective.value(solution.y) / problem.objective.value(y))
         if before - after > 1e-9 and spent > 0:
             weight = max(weight, 2 * spent / (before - after))
-        new_point, new_problem = refit(solution.y)
-        merit = problem.merit(y, weight, MERIT_ALLOWANCE)
-        predicted = merit - problem.merit(solution.y, weight, MERIT_ALLOWANCE)
-        actual = merit - new_problem.merit(solution.y, weight, MERIT_ALLOWANCE)
-        ratio = actual / predicted if predicted > 1e-9 else 1.0
+        predicted, actual, ratio = merit_cut(problem, refit, y, solution.y, move, weight)
         record.update({"predicted": predicted, "actual": actual, "ratio": ratio})
+        reached = solution.y
 
-        if ratio < RATIO_SHRINK:
+        # a rejected step is cut back along its own direction before the region shrinks
+        if ratio <= RATIO_ACCEPT:
+            for fraction in BACKTRACK:
+                trial = y + fraction * (solution.y - y)
+                cut = merit_cut(problem, refit, y, trial, fraction * move, weight)[2]
+                if cut > RATIO_ACCEPT:
+                    reached, ratio, move = trial, cut, fraction * move
+                    record["backtracked"] = fraction
+                    trust = max(move, TRUST_SMALLEST)
+                    break
+            else:
+                trust = max(min(trust, move) / 2, TRUST_SMALLEST)
+        elif ratio < RATIO_SHRINK:
             trust = max(min(trust, move) / 2, TRUST_SMALLEST)
         elif ratio > RATIO_GROW and move > 0.9 * trust:
             trust = min(2 * trust, TRUST_LARGEST)
@@ -605,19 +708,24 @@ def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
         if not record["accepted"]:
             continue
 
-        # Near the result the passes close in geometrically, often alternating, because a
-        # monomial has none of the tables' curvature. The rate r of two accepted steps in a
-        # row puts the fixed point at step / (1 - r) from y, so the pass goes there.
-        step = solution.y - y
-        target = solution.y
-        if previous is not None and move < EXTRAPOLATE_BELOW:
-            rate = float(step @ previous / (previous @ previous))
-            if RATE_RANGE[0] < rate < RATE_RANGE[1]:
-                target = np.clip(y + step / (1 - rate), lower_bound, upper_bound)
-                record["extrapolated"] = 1 / (1 - rate)
-                new_point, new_problem = refit(target)
-        previous = step
-        y, point, problem = target, new_point, new_problem
+        # Near the result the passes close in geometrically, because a monomial has none of
+        # the tables' curvature. A secant through the residuals of the last two steps (mixing
+        # of depth one) puts the fixed point nearer, so the pass goes there.
+        step = reached - y
+        target = reached
+        if previous is not None and move < MIXING_BELOW:
+            earlier, residual = previous
+            change, turn = y - earlier, step - residual
+            if turn @ turn > 0:
+                mix = float(step @ turn / (turn @ turn))
+                candidate = y + step - mix * (change + turn)
+                jump = float(np.abs(candidate - reached).max())
+                if jump <= JUMP_LIMIT * move:
+                    target = np.clip(candidate, lower_bound, upper_bound)
+                    record["mixed"] = mix
+        previous = (y, step)
+        y = target
+        point, problem = refit(y)
 
     # judge the constraints with the tables at the final sizes, not with the last pass's fits
     sizes = variables.to_values(y)
@@ -639,6 +747,16 @@ def size(tables, spec=Spec(), start=None, max_passes=MAX_PASSES):
     )
 
 
+def merit_cut(problem, refit, start, trial, move, weight):
+    """Cut of the merit from start to trial that the pass's fits predicted and that a refit at
+    trial shows, and their ratio."""
+    allowance = min(max(MERIT_ALLOWANCE, move * move), ALLOWANCE_CAP)
+    merit = problem.merit(start, weight, allowance)
+    predicted = merit - problem.merit(trial, weight, allowance)
+    actual = merit - refit(trial)[1].merit(trial, weight, allowance)
+    return predicted, actual, actual / predicted if predicted > 1e-9 else 1.0
+
+
 def margins(point, spec):
     """vds - vdsat in volts of the tail, the pair, M6 and M7 at each corner, from the tables."""
     result = {}
@@ -655,23 +773,30 @@ def margins(point, spec):
     return result
 
 
-def predict(tables, point, spec):
-    """Figures from the table values at the final sizes."""
+def small_signal(point, spec):
+    """gm, gds and Cgg of every device from the table values at the point's sizes."""
     sizes = point.sizes
     current = currents(sizes, spec)
     centre = {name: point.fits[TYPICAL][name][0] for name in DEVICES}
     gm = {name: centre[name]["gm_id"] * current[name] for name in DEVICES}
     gds = {name: centre[name]["gds_id"] * current[name] for name in DEVICES}
     cgg = {name: centre[name]["cgg_w"] * widths(sizes)[name] * 1e6 for name in DEVICES}
+    return gm, gds, cgg
 
-    first = gm["M1"] / (gds["M1"] + gds["M3"])
-    second = gm["M6"] / (gds["M6"] + gds["M7"] + 1 / spec.load_resistance)
+
+def loop_figures(point, spec, extras, transconductance=1.0):
+    """Crossover and phase margin of each setting from the table values, and the stages'
+    gains, poles and zero; transconductance scales gm1 alone."""
+    sizes = point.sizes
+    gm, gds, cgg = small_signal(point, spec)
+    output = gds["M6"] + gds["M7"] + 1 / spec.load_resistance
+    first = transconductance * gm["M1"] / (gds["M1"] + gds["M3"])
+    second = gm["M6"] / output
     cc, rz = sizes["Cc"], sizes["Rz"]
-    crossover = spec.beta * gm["M1"] / cc
     c1 = cgg["M6"] + spec.n1_wire
     c2 = spec.load_capacitance
     poles = {
-        "dominant": 1 / (cc * gm["M6"] / (gds["M1"] + gds["M3"]) / (gds["M6"] + gds["M7"] + 1 / spec.load_resistance)),
+        "dominant": 1 / (cc * gm["M6"] / (gds["M1"] + gds["M3"]) / output),
         "second": gm["M6"] * cc / (c1 * c2 + cc * (c1 + c2)),
         "nulling": 1 / (rz * c1),
         # the mirror's diode node, with the gates of both mirror devices; its zero sits an
@@ -688,9 +813,9 @@ def predict(tables, point, spec):
             amplifier = amplifier / (1 + s / pole)
         return amplifier * network.beta(s, pair)
 
-    margins = {}
+    figures = {}
     for setting in SETTINGS:
-        network = inn_network(spec, setting, tables.extras)
+        network = inn_network(spec, setting, extras)
         frequency = np.logspace(4, 9, 2001)
         below = np.abs(loop_gain(frequency, network)) < 1
         if below[0] or not below.any():
@@ -698,7 +823,44 @@ def predict(tables, point, spec):
         index = int(np.argmax(below))
         found = brentq(lambda logf: abs(loop_gain(math.exp(logf), network)) - 1, math.log(frequency[index - 1]), math.log(frequency[index]))
         phase = np.unwrap(np.angle(loop_gain(np.append(frequency[:index], math.exp(found)), network)))
-        margins[setting.name] = (math.exp(found), 180 + math.degrees(phase[-1]), 1 / network.pole(pair), 1 / network.zero())
+        figures[setting.name] = {
+            "crossover_hz": math.exp(found),
+            "margin_deg": 180 + math.degrees(phase[-1]),
+            "inn_pole_hz": 1 / network.pole(pair) / (2 * math.pi),
+            "lead_zero_hz": 1 / network.zero() / (2 * math.pi),
+        }
+    stages = {
+        "first": first,
+        "second": second,
+        "poles_hz": {name: pole / (2 * math.pi) for name, pole in poles.items()},
+        "zero_hz": zero / (2 * math.pi),
+    }
+    return figures, stages
+
+
+def predict(tables, point, spec):
+    """Figures from the table values at the final sizes."""
+    sizes = point.sizes
+    current = currents(sizes, spec)
+    gm, gds, cgg = small_signal(point, spec)
+    cc = sizes["Cc"]
+    crossover = spec.beta * gm["M1"] / cc
+    loops, stages = loop_figures(point, spec, tables.extras)
+    gain2, gain1 = loops["gain2"], loops["gain1"]
+    first, second = stages["first"], stages["second"]
+
+    # the margin posynomial's own figure at the result
+    variables = make_variables()
+    centre = variables.to_log(sizes)
+    typical = device_monomials(variables, point, TYPICAL, spec)
+    symbol = {name: variables.monomial(name) for name in variables.names}
+    scales = crossover_scale(point, spec, tables.extras, typical, symbol, centre)
+    posynomial = {
+        setting.name: posynomial_margin(
+            loop_terms(typical, symbol, spec, inn_network(spec, setting, tables.extras), centre, scales[setting.name]), centre
+        )
+        for setting in SETTINGS
+    }
 
     kt = BOLTZMANN * spec.temperature
     noise = tables.extras["noise"]
@@ -722,18 +884,20 @@ def predict(tables, point, spec):
         "second_stage_db": 20 * math.log10(second),
         "ugf_hz": gm["M1"] / (2 * math.pi * cc),
         "crossover_hz": crossover / (2 * math.pi),
-        "phase_margin_deg": margins["gain2"][1],
-        "phase_margin_gain1_deg": margins["gain1"][1],
-        "loop_crossover_hz": margins["gain2"][0],
-        "loop_crossover_gain1_hz": margins["gain1"][0],
-        "second_pole_hz": poles["second"] / (2 * math.pi),
-        "nulling_pole_hz": poles["nulling"] / (2 * math.pi),
-        "mirror_pole_hz": poles["mirror"] / (2 * math.pi),
-        "inn_pole_hz": margins["gain2"][2] / (2 * math.pi),
-        "inn_pole_gain1_hz": margins["gain1"][2] / (2 * math.pi),
-        "lead_zero_hz": margins["gain2"][3] / (2 * math.pi),
-        "lead_zero_gain1_hz": margins["gain1"][3] / (2 * math.pi),
-        "zero_hz": zero / (2 * math.pi),
+        "phase_margin_deg": gain2["margin_deg"],
+        "phase_margin_gain1_deg": gain1["margin_deg"],
+        "posynomial_margin_deg": posynomial["gain2"],
+        "posynomial_margin_gain1_deg": posynomial["gain1"],
+        "loop_crossover_hz": gain2["crossover_hz"],
+        "loop_crossover_gain1_hz": gain1["crossover_hz"],
+        "second_pole_hz": stages["poles_hz"]["second"],
+        "nulling_pole_hz": stages["poles_hz"]["nulling"],
+        "mirror_pole_hz": stages["poles_hz"]["mirror"],
+        "inn_pole_hz": gain2["inn_pole_hz"],
+        "inn_pole_gain1_hz": gain1["inn_pole_hz"],
+        "lead_zero_hz": gain2["lead_zero_hz"],
+        "lead_zero_gain1_hz": gain1["lead_zero_hz"],
+        "zero_hz": stages["zero_hz"],
         "slew_v_per_us": sizes["I5"] / cc * 1e-6,
         "noise_white_nv": math.sqrt(white) * 1e9,
         "flicker_corner_hz": corner,

@@ -8,7 +8,10 @@ from scipy.interpolate import CubicSpline, PchipInterpolator
 from .tables import BUILD_HINT, SIZING_CORNERS, TablesDamaged, TablesMissing, extras_path, table_path
 
 QUANTITIES = ("gm_id", "gds_id", "vdsat", "vth", "cgg_w")
-FIT_STEP = 0.05
+# secant span of the fits, the log of the factor either side of the centre (1.42)
+FIT_SPAN = 0.35
+VOLTAGES = ("vgs", "vdsat")
+VOLTAGE_FLOOR = 0.01
 
 
 @dataclass
@@ -82,11 +85,12 @@ class DeviceTable:
             vgs = self.at_current(id_w, length, vgs, vsb)["vgs"]
         return self.at_current(id_w, length, vgs, vsb)
 
-    def fit(self, id_w, length, vds, vsb=0.0, span=FIT_STEP, names=("gm_id", "gds_id", "vdsat", "vgs", "cgg_w")):
+    def fit(self, id_w, length, vds, vsb=0.0, span=FIT_SPAN, names=("gm_id", "gds_id", "vdsat", "vgs", "cgg_w")):
         """Local monomials in ID/W and L: secant slopes in log space over +-span about the centre.
 
-        A span as wide as the pass's step limit gives the trend over the region the pass may
-        reach, so a bump of gds/ID in length (the halo implant of nfet_01v8) does not pin the pass.
+        The span is wide enough to hold over the steps of the passes near the result, and to
+        give the trend across the halo implant's plateau of gds/ID in length. It is the same in
+        every pass, so every start ends on the same fits.
         """
         centre = self.at_current(id_w, length, vds, vsb)
         step = np.exp(span)
@@ -103,6 +107,10 @@ class DeviceTable:
                 return 0.0
             return float(np.log(upper / lower) / width)
 
+        # A far start can ask a short pfet_01v8_lvt for less current than it leaks at VGS = 0.
+        # Its voltages are then held at a floor, and the pass moves the device away.
+        for name in VOLTAGES:
+            centre[name] = max(centre[name], VOLTAGE_FLOOR)
         fits = {}
         for name in names:
             if centre[name] <= 0:

@@ -8,6 +8,13 @@ SLSQP_OPTIONS = {"maxiter": 500, "ftol": 1e-11}
 # constraint tolerances in log units (1e-6 is a relative error of 1 ppm)
 FEASIBLE = 1e-6
 SLACK_TOLERANCE = 1e-4
+# weight of the log objective against the sum of violations in the elastic solve: it only
+# breaks ties among the points of least violation
+ELASTIC_WEIGHT = 1e-2
+# SLSQP's status 8 is a line search that found no descent, which rounding decides near an
+# optimum; its point is kept and judged like any other (the trust region's ratio test, and
+# the objective solve's feasibility check), so no pass turns on it
+ACCEPTED = (0, 8)
 
 
 class Infeasible(RuntimeError):
@@ -214,14 +221,15 @@ class Problem:
         return float(np.log(self.objective.value(y)) + weight * excess.sum())
 
     def solve(self, start, lower=None, upper=None):
-        """Two SLSQP solves of the convex form, both checked.
+        """Least log objective in the box [lower, upper], from a start that may be infeasible.
 
         Every posynomial enters as the log-sum-exp of its terms, the variables are scaled to
-        the box [lower, upper] and the gradients are exact. The first solve finds the least
-        sum of violations in the box, with a slack for each constraint, so that only the
-        constraints that cannot be met are relaxed. The second finds the least objective with
-        each constraint held within its own slack. A solver status other than success raises
-        SolverFailed.
+        the box and the gradients are exact. A start that violates a constraint first goes
+        through the elastic form: the least sum of violations, a slack for each constraint,
+        with the objective as a small tie-break so that the point is unique. If the box holds
+        no feasible point that point is the answer, with its violations. Otherwise the
+        objective is minimised with every constraint held exactly. A solver status other than
+        success raises SolverFailed.
         """
         size = len(self.variables.names)
         lower = np.array(self.variables.lower if lower is None else lower, dtype=float)
@@ -250,85 +258,41 @@ class Problem:
                 values[index], gradients[index] = log_sum_exp(logc, exponents, y)
             return values, gradients * half, offsets + equalities @ y, equalities * half
 
-        # phase 1: least sum of violations, z = (x, slacks)
-        def phase1_constraints(z):
-            x, slack = z[:size], z[size:]
+        def worst_violation(x):
             values, _, residuals, _ = constraint_values(x)
-            inequality, equality = slack[: counts[0]], slack[counts[0] :]
-            return np.concatenate([inequality - values, equality - residuals, equality + residuals])
-
-        def phase1_jacobian(z):
-            _, gradients, _, slopes = constraint_values(z[:size])
-            identity = np.eye(total)
-            return np.vstack(
-                [
-                    np.hstack([-gradients, identity[: counts[0]]]),
-                    np.hstack([-slopes, identity[counts[0] :]]),
-                    np.hstack([slopes, identity[counts[0] :]]),
-                ]
-            )
+            return max(np.maximum(values, 0.0).max(initial=0.0), np.abs(residuals).max(initial=0.0))
 
         x0 = np.clip((np.asarray(start, dtype=float) - centre) / half, -1.0, 1.0)
-        values, _, residuals, _ = constraint_values(x0)
-        slack0 = np.concatenate([np.maximum(values, 0.0), np.abs(residuals)])
-        iterations = 0
-        x1 = x0
-        if slack0.max(initial=0.0) > FEASIBLE / 10:
-            first = minimize(
-                lambda z: z[size:].sum(),
-                np.concatenate([x0, slack0 + 1e-3]),
-                jac=lambda z: np.concatenate([np.zeros(size), np.ones(total)]),
-                method="SLSQP",
-                bounds=[(-1.0, 1.0)] * size + [(0.0, None)] * total,
-                constraints=[{"type": "ineq", "fun": phase1_constraints, "jac": phase1_jacobian}],
-                options=SLSQP_OPTIONS,
-            )
-            iterations += first.nit
-            x1 = np.clip(first.x[:size], -1.0, 1.0)
-            values, _, residuals, _ = constraint_values(x1)
-            # a line search that stalls on a sum of slacks of zero has still found a feasible point
-            reached = max(np.maximum(values, 0.0).max(initial=0.0), np.abs(residuals).max(initial=0.0))
-            if first.status != 0 and not (first.status == 8 and reached <= FEASIBLE / 10):
-                raise SolverFailed(f"feasibility solve ended with SLSQP status {first.status} ({first.message})")
-        needed = np.concatenate([np.maximum(values, 0.0), np.abs(residuals)])
-        allowance = np.where(needed > FEASIBLE / 10, needed * (1 + 1e-6) + FEASIBLE / 10, 0.0)
-        inequality_allowance, equality_allowance = allowance[: counts[0]], allowance[counts[0] :]
-        exact = equality_allowance == 0.0
-
-        # phase 2: least log objective, each constraint within its own slack
-        reference, _ = log_sum_exp(objective_logc, objective_exponents, unscaled(x1))
+        reference, _ = log_sum_exp(objective_logc, objective_exponents, unscaled(x0))
 
         def objective(x):
             value, gradient = log_sum_exp(objective_logc, objective_exponents, unscaled(x))
             return value - reference, gradient * half
 
+        iterations = 0
+        x1 = x0
+        if worst_violation(x0) > FEASIBLE / 10:
+            x1, status, message, count = self._elastic(x0, size, counts, constraint_values, objective)
+            iterations += count
+            if worst_violation(x1) > FEASIBLE / 10:
+                return self._solution(unscaled(x1), status, message, iterations)
+
+        # least log objective, every constraint held
         constraints = [
             {
                 "type": "ineq",
-                "fun": lambda x: inequality_allowance - constraint_values(x)[0],
+                "fun": lambda x: -constraint_values(x)[0],
                 "jac": lambda x: -constraint_values(x)[1],
             }
         ]
-        if exact.any():
+        if counts[1]:
             constraints.append(
                 {
                     "type": "eq",
-                    "fun": lambda x: constraint_values(x)[2][exact],
-                    "jac": lambda x: constraint_values(x)[3][exact],
+                    "fun": lambda x: constraint_values(x)[2],
+                    "jac": lambda x: constraint_values(x)[3],
                 }
             )
-        if (~exact).any():
-            loose = ~exact
-
-            def band(x):
-                residual = constraint_values(x)[2][loose]
-                return np.concatenate([equality_allowance[loose] - residual, equality_allowance[loose] + residual])
-
-            def band_jacobian(x):
-                slopes = constraint_values(x)[3][loose]
-                return np.vstack([-slopes, slopes])
-
-            constraints.append({"type": "ineq", "fun": band, "jac": band_jacobian})
         # a stalled line search is restarted once from where it stopped
         second = None
         for _ in range(2):
@@ -344,20 +308,60 @@ class Problem:
             iterations += second.nit
             if second.status != 8:
                 break
-        if second.status != 0:
+        if second.status not in ACCEPTED:
             raise SolverFailed(f"objective solve ended with SLSQP status {second.status} ({second.message})")
-        y = unscaled(np.clip(second.x, -1.0, 1.0))
+        solution = self._solution(unscaled(np.clip(second.x, -1.0, 1.0)), second.status, second.message, iterations)
+        if solution.worst > FEASIBLE:
+            name = max(solution.violations, key=solution.violations.get)
+            raise SolverFailed(f"objective solve left '{name}' violated by {solution.worst:.3g}")
+        return solution
 
-        # report what is really left over
-        inequalities, equalities_left = self.evaluate(y)
+    def _elastic(self, x0, size, counts, constraint_values, objective):
+        """Least sum of violations, z = (x, slacks), the log objective weighted by ELASTIC_WEIGHT."""
+        total = counts[0] + counts[1]
+
+        def constraints(z):
+            x, slack = z[:size], z[size:]
+            values, _, residuals, _ = constraint_values(x)
+            inequality, equality = slack[: counts[0]], slack[counts[0] :]
+            return np.concatenate([inequality - values, equality - residuals, equality + residuals])
+
+        def jacobian(z):
+            _, gradients, _, slopes = constraint_values(z[:size])
+            identity = np.eye(total)
+            return np.vstack(
+                [
+                    np.hstack([-gradients, identity[: counts[0]]]),
+                    np.hstack([-slopes, identity[counts[0] :]]),
+                    np.hstack([slopes, identity[counts[0] :]]),
+                ]
+            )
+
+        def merit(z):
+            value, gradient = objective(z[:size])
+            return z[size:].sum() + ELASTIC_WEIGHT * value, np.concatenate([ELASTIC_WEIGHT * gradient, np.ones(total)])
+
+        values, _, residuals, _ = constraint_values(x0)
+        slack0 = np.concatenate([np.maximum(values, 0.0), np.abs(residuals)])
+        result = minimize(
+            merit,
+            np.concatenate([x0, slack0 + 1e-3]),
+            jac=True,
+            method="SLSQP",
+            bounds=[(-1.0, 1.0)] * size + [(0.0, None)] * total,
+            constraints=[{"type": "ineq", "fun": constraints, "jac": jacobian}],
+            options=SLSQP_OPTIONS,
+        )
+        if result.status not in ACCEPTED:
+            raise SolverFailed(f"feasibility solve ended with SLSQP status {result.status} ({result.message})")
+        return np.clip(result.x[:size], -1.0, 1.0), int(result.status), str(result.message), int(result.nit)
+
+    def _solution(self, y, status, message, iterations):
+        inequalities, equalities = self.evaluate(y)
         violations = {name: max(value, 0.0) for name, value in inequalities.items()}
-        violations.update({name: abs(value) for name, value in equalities_left.items()})
-        excess = np.array(list(violations.values())) - allowance
-        if excess.size and excess.max() > FEASIBLE:
-            name = list(violations)[int(np.argmax(excess))]
-            raise SolverFailed(f"objective solve left '{name}' {excess.max():.3g} beyond its slack")
+        violations.update({name: abs(value) for name, value in equalities.items()})
         worst = max(violations.values()) if violations else 0.0
-        return Solution(y, violations, worst, int(second.status), str(second.message), int(iterations))
+        return Solution(y, violations, worst, int(status), str(message), int(iterations))
 
     def check_feasible(self, violations, tolerance=SLACK_TOLERANCE):
         name = max(violations, key=violations.get)

@@ -1,15 +1,8 @@
-"""Drawn sizes of the core: the sizer's widths, lengths, Cc and Rz on the 5 nm grid.
-
-Matched devices are split into equal fingers, each an instance of its own in the cells,
-so a device here is (fingers, finger width, length). The hand-written cells carry these
-numbers, and tests/test_netlists.py compares the two.
-"""
-
 import math
 
 GRID = 0.005  # um
 
-# fingers of each device in the cells
+# fingers of each device in the cells, each finger an instance of its own
 FINGERS = {"M1": 2, "M2": 2, "M3": 2, "M4": 2, "M5": 2, "M6": 8, "M7": 4, "MB": 1}
 
 # the nulling resistor is one res_high_po strip at a width that the kit characterises (um)

@@ -18,7 +18,7 @@ SIZING_PASSES = {}
 
 # starts of each specification: the default one, then the cases in tests/cases
 DEFAULT_STARTS = [("small", None), ("large", None)] + [("random", seed) for seed in range(1, 21)]
-CASE_STARTS = [("small", None), ("large", None)] + [("random", seed) for seed in range(1, 6)]
+CASE_STARTS = [("small", None), ("large", None)] + [("random", seed) for seed in range(1, 11)]
 CASES = ("sizing_ugf_binds", "sizing_low_gain")
 
 

@@ -14,11 +14,13 @@ from sizing.amplifier import (
     Spec,
     SpecError,
     build_problem,
+    doublet_lag,
     inn_network,
     loop_terms,
     make_variables,
     margin_tangent,
     pair_gate,
+    posynomial_margin,
     size,
 )
 from sizing.gp import Monomial, Problem, Variables
@@ -29,9 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Starts that end more than 2% from their nominal start's sizes, or unconverged, after eight
 # passes. They stay in as listed misses; one that starts to agree fails the run, so the list
 # is kept true.
-MISSES = {
-    ("sizing_ugf_binds", "random", 3): "not converged, 137% away: M6 wanders to 2.4x its width and every other pass is rejected",
-}
+MISSES = {}
 
 
 def spread(sizes, reference):
@@ -81,7 +81,8 @@ def test_nominal_meets_its_targets(nominal):
     assert figures["gain_db"] >= 70 - 0.1
     assert figures["ugf_hz"] >= 10e6
     assert figures["slew_v_per_us"] >= 8
-    assert figures["phase_margin_deg"] >= 65 - 0.5
+    assert figures["phase_margin_deg"] >= Spec().phase_margin
+    assert figures["phase_margin_gain1_deg"] >= Spec().phase_margin
     assert figures["noise_white_nv"] <= 20 * 1.01
     assert figures["flicker_corner_hz"] <= 30e3
     assert figures["supply_ua"] <= 260
@@ -128,32 +129,93 @@ def test_inn_network_phase_by_hand():
     assert 1e15 * pair_gate(80e-15) == pytest.approx(40, rel=1e-9)
 
 
-def test_phase_margin_terms_by_hand():
-    # crossover beta gm1 / Cc = 300 uS / 3 / 1 pF = 1e8 rad/s. The constraint takes the
-    # pair's whole gate (40 fF here) where the prediction takes half of it.
+def hand_terms():
+    # crossover beta gm1 / Cc = 300 uS / 3 / 1 pF = 1e8 rad/s, and at that crossover:
+    #   second pole   (c1 c2 / Cc + c1 + c2) / gm6, c1 = 100 + 15 fF of wire: 2679.5 fF / 1 mS -> 0.26795
+    #   nulling pole  Rz c1 = 1 kohm * 115 fF -> 0.0115
+    #   INN pole      10 kohm * (30 + 40 + 20 + 20) fF + 2.5 kohm * (40 + 20 + 20) fF = 1.3 ns -> 0.13
+    #                 (half of the pair's 40 fF gate)
+    #   mirror        2 Cgg3 / gm3 = 200 fF / 200 uS -> 0.1, its zero at 0.05, a net lag of
+    #                 atan(0.1) - atan(0.05) = atan(0.05 / 1.005) -> 0.0497512
+    #   lead zero     0.75 ns -> 0.075; nulling zero Cc Rz (1 - 1/1.6) -> 0.0375
     constant = Monomial.constant
     devices = {
         "M1": {"gm": constant(300e-6), "cgg": constant(HAND_PAIR)},
+        "M3": {"gm": constant(200e-6), "cgg": constant(100e-15)},
         "M6": {"gm": constant(1e-3), "cgg": constant(100e-15)},
     }
     symbol = {"Cc": constant(1e-12), "Rz": constant(1e3)}
     centre = np.zeros(0)
-    crossover, _, _, inn, lead = loop_terms(devices, symbol, Spec(), TAPPED_NETWORK)
-    assert crossover.value(centre) == pytest.approx(1e8, rel=1e-9)
-    assert inn.value(centre) == pytest.approx(0.155, rel=1e-9)
-    assert lead.value(centre) == pytest.approx(0.075, rel=1e-9)
+    return loop_terms(devices, symbol, Spec(), TAPPED_NETWORK, centre), centre
 
-    # tan(90 - 70 + 4.289 deg) = tan(24.289 deg) = 0.4513; the lead subtracted would give
-    # tan(15.711 deg) = 0.2813
-    assert margin_tangent(Spec(), crossover, lead, centre).value(centre) == pytest.approx(0.4513, abs=2e-4)
 
-    # the tangent follows the crossover with exponent ratio / (1 + ratio^2) / (sin a cos a),
+def test_phase_margin_terms_by_hand():
+    terms, centre = hand_terms()
+    assert terms.crossover.value(centre) == pytest.approx(1e8, rel=1e-9)
+    poles = {name: term.value(centre) for name, term in terms.poles.items()}
+    assert poles == pytest.approx({"second": 0.26795, "nulling": 0.0115, "inn": 0.13, "mirror": 0.05 / 1.005}, rel=1e-6)
+    leads = {name: term.value(centre) for name, term in terms.leads.items()}
+    assert leads == pytest.approx({"lead": 0.075, "zero": 0.0375}, rel=1e-9)
+
+    # S1 = 0.459201 and S2 = 0.0597806 over the pairs; 90 + atan(0.075) + atan(0.0375)
+    # - atan(S1 / (1 - S2)) = 70.406 degrees, 0.12 under the exact sum of the phases
+    # (70.523), because the posynomial drops S3 and S4. A lead counted as a lag would read
+    # 57.5, and a mirror without its zero 67.5.
+    assert posynomial_margin(terms, centre) == pytest.approx(70.406, abs=0.002)
+
+    # the loop's crossover scale and its slope in beta gm1 / Cc
+    variables = Variables()
+    variables.add("g", 1.0, 1e-5, 1e-2)
+    moving = variables.monomial("g")
+    devices = {"M1": {"gm": moving, "cgg": Monomial.constant(HAND_PAIR)}, "M3": {"gm": Monomial.constant(200e-6), "cgg": Monomial.constant(100e-15)}, "M6": {"gm": Monomial.constant(1e-3), "cgg": Monomial.constant(100e-15)}}
+    symbol = {"Cc": Monomial.constant(1e-12), "Rz": Monomial.constant(1e3)}
+    scaled = loop_terms(devices, symbol, Spec(), TAPPED_NETWORK, np.array([math.log(300e-6)]), (0.9, 0.8))
+    assert scaled.crossover.value(np.array([math.log(300e-6)])) == pytest.approx(0.9e8, rel=1e-9)
+    assert scaled.crossover.exponents[0] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_margin_tangent_by_hand():
+    # tan(90 - 70 + 4.289 deg) = tan(24.289 deg) = 0.4513 for a lead of 0.075; the lead
+    # subtracted would give tan(15.711 deg) = 0.2813
+    centre = np.zeros(0)
+    lead = Monomial.constant(0.075)
+    assert margin_tangent(Spec(phase_margin=70.0), [lead], centre).value(centre) == pytest.approx(0.4513, abs=2e-4)
+
+    # the tangent follows each lead with exponent ratio / (1 + ratio^2) / (sin a cos a),
     # 0.07458 / 0.3750 = 0.1989 at a = 24.289 deg
     variables = Variables()
     variables.add("w", 1.0, 1e7, 1e9)
     moving = variables.monomial("w")
-    tangent = margin_tangent(Spec(), moving, 0.75e-9 * moving, np.array([math.log(1e8)]))
+    tangent = margin_tangent(Spec(phase_margin=70.0), [0.75e-9 * moving], np.array([math.log(1e8)]))
     assert tangent.exponents[0] == pytest.approx(0.1989, abs=2e-4)
+
+    # the net lag of a pole at x = 0.1 and its zero at 0.05, tan = 0.0497512, follows x with
+    # exponent 1 - x^2 / (1 + x^2 / 2) = 0.990050
+    variables = Variables()
+    variables.add("x", 1.0, 1e-3, 10.0)
+    lag = doublet_lag(variables.monomial("x"), np.array([math.log(0.1)]))
+    assert lag.value(np.array([math.log(0.1)])) == pytest.approx(0.05 / 1.005, rel=1e-9)
+    assert lag.exponents[0] == pytest.approx(1 - 0.01 / 1.005, rel=1e-9)
+
+
+def test_posynomial_margin_is_the_constraint_at_the_result(nominal, tables):
+    # the binding setting's posynomial reads the target exactly, the other one more
+    figures = nominal.predicted
+    margins = (figures["posynomial_margin_deg"], figures["posynomial_margin_gain1_deg"])
+    assert min(margins) == pytest.approx(Spec().phase_margin, abs=0.05)
+    variables = make_variables()
+    inequalities, _ = build_problem(variables, nominal.point, Spec(), tables).evaluate(variables.to_log(nominal.sizes))
+    binding = min(SETTINGS, key=lambda setting: -inequalities[f"phase_margin {setting.name}"]).name
+    assert figures["posynomial_margin_deg" if binding == "gain2" else "posynomial_margin_gain1_deg"] == pytest.approx(min(margins))
+
+
+def test_posynomial_margin_follows_the_prediction(nominal):
+    figures = nominal.predicted
+    assert abs(figures["posynomial_margin_deg"] - figures["phase_margin_deg"]) < 2
+    assert abs(figures["posynomial_margin_gain1_deg"] - figures["phase_margin_gain1_deg"]) < 2
+    # the posynomial drops only terms that make it tighter
+    assert figures["posynomial_margin_deg"] < figures["phase_margin_deg"]
+    assert figures["posynomial_margin_gain1_deg"] < figures["phase_margin_gain1_deg"]
 
 
 def test_inn_network_of_each_setting_by_hand():

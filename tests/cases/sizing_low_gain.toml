@@ -1,6 +1,5 @@
-# A gain of 65 dB. The lengths shorten, the mirror length falls to its 2 um floor and the
-# output stage's gate charge on VBN no longer binds. The margin binds at gain -1, whose tap
-# carries the shunt switch, and gain -2 keeps 3% of slack.
+# A gain of 65 dB. The lengths shorten and the mirror length falls to its 2 um floor. The
+# margin binds at gain -1, whose tap carries the shunt switch, and gain -2 keeps 4% of slack.
 
 [spec]
 gain_db = 65.0
