@@ -453,25 +453,33 @@ def margin_tangent(spec, leads, centre):
     return tangent
 
 
-def margin_posynomial(terms, tangent):
-    """sum(x) / tan + sum over pairs of x x <= 1 holds tan(sum of the poles' phases) under the
-    tangent; the cubic and quartic terms that it drops only make it tighter."""
-    poles = list(terms.poles.values())
-    result = sum(poles[1:], poles[0]) / tangent
-    for index, first in enumerate(poles):
-        for other in poles[index + 1 :]:
-            result = result + first * other
+def pole_sums(terms, centre):
+    """S1 and S2, the sum of the poles' terms and of their products in pairs, at the centre."""
+    poles = [pole.value(centre) for pole in terms.poles.values()]
+    pairs = sum(first * other for index, first in enumerate(poles) for other in poles[index + 1 :])
+    return poles, sum(poles), pairs
+
+
+def margin_posynomial(terms, tangent, centre):
+    """S1 / tan + S2 <= 1 holds S1 / (1 - S2), the tangent of the poles' summed phase without
+    its cubic and quartic terms, under the tangent. Those terms only make it tighter, by a
+    ratio that is held for the pass, so the bound is exact at the centre."""
+    poles, first, pairs = pole_sums(terms, centre)
+    exact = math.tan(sum(math.atan(pole) for pole in poles))
+    tighter = first / (1 - pairs) / exact if 0 < exact and pairs < 1 else 1.0
+    terms = list(terms.poles.values())
+    result = sum(terms[1:], terms[0]) / (tangent * tighter)
+    for index, one in enumerate(terms):
+        for other in terms[index + 1 :]:
+            result = result + one * other
     return result
 
 
 def posynomial_margin(terms, centre):
-    """The phase margin, in degrees, at which the posynomial binds at the centre."""
-    poles = [pole.value(centre) for pole in terms.poles.values()]
-    pairs = sum(first * other for index, first in enumerate(poles) for other in poles[index + 1 :])
-    if pairs >= 1:
-        raise PredictionError("the margin posynomial's pole pairs alone exceed 1")
+    """The phase margin, in degrees, at which the margin posynomial binds at the centre."""
+    poles, _, _ = pole_sums(terms, centre)
     leads = sum(math.atan(lead.value(centre)) for lead in terms.leads.values())
-    return 90.0 + math.degrees(leads - math.atan(sum(poles) / (1 - pairs)))
+    return 90.0 + math.degrees(leads - sum(math.atan(pole) for pole in poles))
 
 
 def crossover_scale(point, spec, extras, devices, symbol, centre, step=0.05):
@@ -548,7 +556,7 @@ def build_problem(variables, point, spec, tables):
         network = inn_network(spec, setting, tables.extras)
         terms = loop_terms(typical, symbol, spec, network, centre, scales[setting.name])
         tangent = margin_tangent(spec, list(terms.leads.values()), centre)
-        problem.at_most_one(f"phase_margin {setting.name}", margin_posynomial(terms, tangent))
+        problem.at_most_one(f"phase_margin {setting.name}", margin_posynomial(terms, tangent, centre))
     crossover = spec.beta * gm1 / symbol["Cc"]
     problem.at_most_one("second_pole", spec.second_pole_ratio * crossover * spec.load_capacitance / gm6)
 

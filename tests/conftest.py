@@ -33,7 +33,7 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.write_sep("-", "sizing passes from each start")
         for start, (passes, converged, spread) in SIZING_PASSES.items():
             state = "converged" if converged else "not converged"
-            terminalreporter.write_line(f"{start:28} {passes} passes, {state:13}, {100 * spread:6.2f}% from the nominal start")
+            terminalreporter.write_line(f"{start:28} {passes} passes, {state:13}, {100 * spread:5.1f}% from the nominal start")
 
 
 def _run(job):

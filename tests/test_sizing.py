@@ -18,6 +18,7 @@ from sizing.amplifier import (
     inn_network,
     loop_terms,
     make_variables,
+    margin_posynomial,
     margin_tangent,
     pair_gate,
     posynomial_margin,
@@ -157,11 +158,15 @@ def test_phase_margin_terms_by_hand():
     leads = {name: term.value(centre) for name, term in terms.leads.items()}
     assert leads == pytest.approx({"lead": 0.075, "zero": 0.0375}, rel=1e-9)
 
-    # S1 = 0.459201 and S2 = 0.0597806 over the pairs; 90 + atan(0.075) + atan(0.0375)
-    # - atan(S1 / (1 - S2)) = 70.406 degrees, 0.12 under the exact sum of the phases
-    # (70.523), because the posynomial drops S3 and S4. A lead counted as a lag would read
-    # 57.5, and a mirror without its zero 67.5.
-    assert posynomial_margin(terms, centre) == pytest.approx(70.406, abs=0.002)
+    # 90 + atan(0.075) + atan(0.0375) - the poles' atan summed (25.914) = 70.523 degrees. A lead
+    # counted as a lag would read 57.65, and a mirror without its zero 67.66.
+    assert posynomial_margin(terms, centre) == pytest.approx(70.523, abs=0.002)
+
+    # S1 = 0.459201 and S2 = 0.0597806 over the pairs give S1 / (1 - S2) = 0.488398 against
+    # tan(25.914 deg) = 0.485876 for the poles' summed phase, so the tangent is scaled by
+    # 1.005190 for the pass and the bound binds at the exact margin
+    tangent = Monomial.constant(math.tan(math.radians(90 - 70.523) + math.atan(0.075) + math.atan(0.0375)))
+    assert margin_posynomial(terms, tangent, centre).value(centre) == pytest.approx(1.0, abs=1e-4)
 
     # the loop's crossover scale and its slope in beta gm1 / Cc
     variables = Variables()
@@ -213,9 +218,6 @@ def test_posynomial_margin_follows_the_prediction(nominal):
     figures = nominal.predicted
     assert abs(figures["posynomial_margin_deg"] - figures["phase_margin_deg"]) < 2
     assert abs(figures["posynomial_margin_gain1_deg"] - figures["phase_margin_gain1_deg"]) < 2
-    # the posynomial drops only terms that make it tighter
-    assert figures["posynomial_margin_deg"] < figures["phase_margin_deg"]
-    assert figures["posynomial_margin_gain1_deg"] < figures["phase_margin_gain1_deg"]
 
 
 def test_inn_network_of_each_setting_by_hand():
