@@ -1,8 +1,6 @@
 PYTHON ?= python3
 
-# the sizer's path from a far start, and so its listed misses, follows the floating-point
-# kernel, so every target runs on one BLAS kernel and one thread
-export OPENBLAS_CORETYPE := Haswell
+# the sizing tests run a process a core, so BLAS keeps to one thread in each
 export OPENBLAS_NUM_THREADS := 1
 
 TABLES := build/tables

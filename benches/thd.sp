@@ -13,7 +13,7 @@ VTRACKB trackb_src 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Tight tolerances keep the integration error under the -80 dBc stretch row.
+* tight tolerances, so the integration error stays far under the distortion measured
 option reltol=1e-5 vntol=1e-8 abstol=1e-13
 save v(cap)
 tran 20n 300u 0 20n

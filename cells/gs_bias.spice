@@ -2,9 +2,9 @@
 .subckt gs_bias IBIAS PD PARK PARKB VBN VDD VSS
 
 * bias diode
-* 10 uA, the mirror unit of the tail and the sink. L = 2.635 is past the length where the
-* halo implant flattens gds/ID.
-XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.075 l=2.635 ad=0.8918 as=0.8918 pd=6.73 ps=6.73
+* 10 uA, the mirror unit of the tail and the sink. Its length, shared with them, is past the
+* lengths where the halo implant flattens gds/ID.
+XMB IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.915 l=2.64 ad=0.8453 as=0.8453 pd=6.41 ps=6.41
 
 * diode switch, open in power-down
 * It closes the diode's gate to its drain and carries none of the IBIAS current, so its
@@ -38,8 +38,9 @@ XMOP BIASOFF BIASON VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd
 XMON BIASOFF BIASON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * release timer
-* Precharged in power-down and discharged by a long bias mirror once the bias is up. About
-* 1 pF, so the release follows the bias settling by well over its 30 ns.
+* Precharged in power-down and discharged by a narrow bias mirror once the bias is up. The
+* mirror takes the bias diode's length, so its current follows the diode's by width alone.
+* About 1 pF, so the release follows the bias settling by well over its 30 ns.
 XMTP T BIASON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -2,28 +2,29 @@
 .subckt gs_input_stage INP INN N1 VBN PARK PARKB VDD VSS
 
 * input pair
-* gm1 = 170 uS at 10 uA a side for 20 nV/rtHz white, and the length for 41 dB of first-stage
-* gain. Two fingers a side for a common-centroid quad. INN drives the diode side, so the loop
-* through the inverting string closes with negative feedback.
-XM1A N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
-XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
-XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
-XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10.91 l=2.415 ad=3.1639 as=3.1639 pd=22.4 ps=22.4
+* gm1 set by the white-noise target at 10 uA a side, the length by the first stage's share of
+* the open-loop gain. Two fingers a side for a common-centroid quad. INN drives the diode
+* side, so the loop through the inverting string closes with negative feedback.
+XM1A N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=13.785 l=2.945 ad=3.9976 as=3.9976 pd=28.15 ps=28.15
+XM1B N1M INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=13.785 l=2.945 ad=3.9976 as=3.9976 pd=28.15 ps=28.15
+XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=13.785 l=2.945 ad=3.9976 as=3.9976 pd=28.15 ps=28.15
+XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=13.785 l=2.945 ad=3.9976 as=3.9976 pd=28.15 ps=28.15
 
 * mirror load
-* Long for low gds and a flicker corner near 5 kHz, two fingers a side for the common-centroid
-* row. Its VSG is the balance reference for M6, and lvt keeps N1 high enough for the pair at
-* 1.62 V and -40 C.
-XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
-XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
-XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
-XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.345 l=3.64 ad=5.03 as=5.03 pd=35.27 ps=35.27
+* Long for low gds and a low flicker corner, but short and narrow enough that the pole of its
+* diode node stays well above the loop's crossover. Two fingers a side for the
+* common-centroid row. Its VSG is the balance reference for M6, and lvt keeps N1 high enough
+* for the pair at 1.62 V and -40 C.
+XM3A N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.425 l=2.71 ad=3.6033 as=3.6033 pd=25.43 ps=25.43
+XM3B N1M N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.425 l=2.71 ad=3.6033 as=3.6033 pd=25.43 ps=25.43
+XM4A N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.425 l=2.71 ad=3.6033 as=3.6033 pd=25.43 ps=25.43
+XM4B N1 N1M VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.425 l=2.71 ad=3.6033 as=3.6033 pd=25.43 ps=25.43
 
 * tail
 * 20 uA, about twice the bias diode's width at its length. Its vdsat plus VGS1 keeps 50 mV
 * under VCM at 1.62 V and 85 C with the slow nfet, its thinnest corner.
-XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.185 l=2.635 ad=0.9237 as=0.9237 pd=6.95 ps=6.95
-XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.185 l=2.635 ad=0.9237 as=0.9237 pd=6.95 ps=6.95
+XM5A TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.02 l=2.64 ad=0.8758 as=0.8758 pd=6.62 ps=6.62
+XM5B TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.02 l=2.64 ad=0.8758 as=0.8758 pd=6.62 ps=6.62
 
 * first-stage short, on until the release
 * It ties N1 to the mirror's diode while the amplifier wakes, so M6 follows the tail
