@@ -31,6 +31,8 @@ WAKEUP_RELEASES = (3e-6, 13e-6, 23e-6, 33e-6, 43e-6, 53e-6, 63e-6, 73e-6)
 WAKEUP_ENDS = (10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6, 70e-6, 80e-6)
 WAKEUP_STOP = 80e-6
 LOOP_SPAN = (10.0, 1e9)
+# the loop bench's own limit on the phase at 10 Hz
+LOW_PHASE_LIMIT = 5.0
 NOISE_SPAN = (100.0, 1e6)
 BAND = 1e-3
 COLORS = ("C0", "C3")
@@ -118,9 +120,13 @@ def read_record(path, scale, names, stop=None, span=None):
 # figures read off the data
 
 def crossover(frequency, gain):
-    """Unity-gain frequency (first fall through 0 dB) and phase margin against the phase at the lowest frequency."""
+    """Unity-gain frequency (first fall through 0 dB) and phase margin, 180 degrees plus the
+    phase there. The phase at the lowest frequency must be near 0, as the loop bench holds it,
+    so a loop of the wrong sign fails instead of reading a margin."""
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= LOW_PHASE_LIMIT:
+        raise CurveError(f"loop phase at {frequency[0]:g} Hz is {phase[0]:.3g} degrees, not near 0")
     falls = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
     if len(falls) == 0:
         raise CurveError("loop gain never falls through 0 dB")
@@ -128,7 +134,7 @@ def crossover(frequency, gain):
     low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
     fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     phase_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return 10 ** (low + fraction * (high - low)), 180 + phase_cross - phase[0]
+    return 10 ** (low + fraction * (high - low)), 180 + phase_cross
 
 
 def windows(record, column, starts, ends):

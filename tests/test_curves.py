@@ -76,6 +76,10 @@ def test_synthetic_loop_gives_its_crossover(tmp_path):
     assert unity == pytest.approx(expected, rel=0.01)
     assert phase_margin == pytest.approx(margin, abs=0.5)
 
+    # the same loop with its feedback's sign flipped starts at 180 degrees and must fail
+    with pytest.raises(curves.CurveError, match="not near 0"):
+        curves.crossover(frequency, -gain)
+
 
 def test_every_failed_run_is_named(monkeypatch, capsys):
     def simulate(config, bench, corner, out):
