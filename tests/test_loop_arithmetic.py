@@ -6,9 +6,9 @@ import numpy as np
 import pytest
 
 from measure import waveform
+from measure.printed import Printed
 from model import decks
 from model.amplifier import ModelError
-from model.bench import printed
 from model.decks import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,7 +40,8 @@ def case_deck(case, control, **parameters):
 def run_loop(folder, control=None, **parameters):
     deck = case_deck(CASE, control_block("loop.sp") if control is None else control, **parameters)
     log = decks.run(folder, "loop", deck)
-    return printed(log, "pm_deg", 3), printed(log, "crossover_mhz", 3), log
+    figures = Printed(log, folder / "loop.log")
+    return figures.values("pm_deg", 3), figures.values("crossover_mhz", 3), log
 
 
 def known(margins, crossovers):

@@ -8,6 +8,7 @@ import pytest
 from numpy.polynomial import Chebyshev, Polynomial
 
 from measure.common import MeasureError
+from measure.printed import Printed
 from model import bench, decks, records
 from model.amplifier import FOLD_TOP, Amplifier, ModelError, Parameters, folded_density, folded_power
 from model.decks import SimulationError
@@ -106,9 +107,9 @@ def test_bench_figures_of_a_resistor_on_2pf(rc_run):
     assert frequency[0] == pytest.approx(100) and frequency[-1] == pytest.approx(100e6)
     assert np.square(density) == pytest.approx(density_at(frequency), rel=TOLERANCE)
 
-    log = (folder / "noise.log").read_text()
-    assert bench.printed(log, "noise_uv", 3) == pytest.approx([total] * 3, rel=1e-9)
-    assert bench.printed(log, "noise_wideband_uv", 3) == pytest.approx([wide] * 3, rel=1e-9)
+    figures = Printed((folder / "noise.log").read_text(), folder / "noise.log")
+    assert figures.values("noise_uv", 3) == pytest.approx([total] * 3, rel=1e-9)
+    assert figures.values("noise_wideband_uv", 3) == pytest.approx([wide] * 3, rel=1e-9)
 
 
 def test_model_integrates_the_bench_density(rc_run):
@@ -198,7 +199,7 @@ def garble(path, damage):
 @pytest.mark.parametrize("damage, message", [
     ("missing", "no such file"), ("truncated", "truncated"), ("nan", "non-finite"), ("negative", "must be positive"),
     ("backwards", "goes backwards"), ("short", "short of"), ("wrong_column", "no column"), ("header_only", "0 points"),
-    ("figure_missing", "found 2"),
+    ("figure_missing", "printed 2 times, expected 3"),
 ])
 def test_garbled_density_or_figures_fail(tmp_path, monkeypatch, rc_run, damage, message):
     folder = rc_run[0]

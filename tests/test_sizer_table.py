@@ -6,6 +6,7 @@ import pytest
 
 from measure.common import MeasureError
 from reports import runner, sizer_table
+from sizing.amplifier import Spec
 
 PREDICTED = {
     "gain_db": 70.0,
@@ -162,7 +163,7 @@ def test_phase_margin_rows_of_both_gains(tmp_path):
     assert "   * - Phase-margin posynomial, gain −2 (deg)\n     - 70.0\n     - 62.5\n     - 62.5\n     - −7.5 deg\n     - −7.5 deg\n" in text
     assert "   * - Phase-margin posynomial, gain −1 (deg)\n     - 70.3\n     - 65.5\n     - 65.5\n     - −4.8 deg\n     - −4.8 deg\n" in text
     assert text.index("Phase margin, gain −2") < text.index("Phase-margin posynomial, gain −2") < text.index("Phase margin, gain −1")
-    assert "The constraint holds it at 70 degrees or more." in text
+    assert f"The constraint holds it at {Spec().phase_margin:g} degrees or more." in text
     crossover = LOOP_POLE * math.sqrt(LOOP_T0**2 - 1)
     assert f"   * - Loop crossover, gain −1 (MHz)\n     - 6.15\n     - {crossover / 1e6:.2f}\n" in text
 
