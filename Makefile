@@ -29,7 +29,7 @@ oppoint:
 	$(PYTHON) -m reports.oppoint --out build/oppoint
 
 # the sizer's predictions beside the typical-corner benches, into doc/sizer_table.rst
-sizer-table: size
+sizer-table: size $(GDS)
 	$(PYTHON) -m reports.sizer_table --out build/sizer_table --table doc/sizer_table.rst
 
 # typical-corner figures, one bench at a time, with gs_core from its layout; the gain -1 rows

@@ -183,8 +183,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - Status
    * - THD at 10 kHz, 0.8 Vpp output into the sampling load (extracted core)
      - -70 dBc max
-     - -93.22
-     - -83.35
+     - -93.14
+     - -83.44
      - ss_1v62_m40c
      - dBc
      - gs_core extracted, others schematic
@@ -192,8 +192,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor (extracted core)
      - 1 us max
-     - 0.1516
-     - 0.2034
+     - 0.1377
+     - 0.1709
      - ff_1v98_85c
      - us
      - gs_core extracted, others schematic
@@ -201,8 +201,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (extracted core)
      - 55 deg min
-     - 65.39
-     - 61.1
+     - 65.77
+     - 61.07
      - ff_1v62_m40c
      - deg
      - gs_core extracted, others schematic
@@ -210,8 +210,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (schematic)
      - 55 deg min
-     - 65.62
-     - 61.29
+     - 66.12
+     - 61.4
      - ff_1v62_m40c
      - deg
      - schematic
@@ -219,8 +219,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output noise from .noise, integrated from 100 Hz to 1 MHz
      - 200 uV max
-     - 77.67
-     - 92.62
+     - 77.65
+     - 92.54
      - ss_1v62_85c
      - uV
      - gs_core extracted, others schematic
@@ -228,8 +228,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Wake-up from power-down release to within 1 mV of the settled output
      - 3 us max
-     - 1.262
-     - 1.513
+     - 1.204
+     - 1.447
      - ss_1v62_m40c
      - us
      - gs_core extracted, others schematic
@@ -237,8 +237,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Supply current with power-down high, bounded at 1.98 V, 85 C and the fast corner, held at every corner
      - 1 uA max
-     - 0.0003438
-     - 0.06782
+     - 0.0003472
+     - 0.06588
      - ff_1v98_85c
      - uA
      - gs_core extracted, others schematic
@@ -246,7 +246,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Active supply current
      - 260 uA max
-     - 141.3
+     - 141.7
      - 
      - 
      - uA
@@ -255,7 +255,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked (typical)
      - -5 to 5 mV
-     - -0.7198
+     - -0.671
      - 
      - 
      - mV
@@ -264,8 +264,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked
      - -5 to 5 mV
-     - -0.7198
-     - -1.004
+     - -0.671
+     - -0.8763
      - ss_1v62_85c
      - mV
      - gs_core extracted, others schematic
@@ -273,7 +273,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp
      - 3 dB max
-     - 0.3848
+     - 0.4228
      - 
      - 
      - dB
@@ -282,8 +282,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - THD at 10 kHz, 0.8 Vpp output (stretch, extracted core)
      - -80 dBc max (stretch)
-     - -93.22
-     - -83.35
+     - -93.14
+     - -83.44
      - ss_1v62_m40c
      - dBc
      - gs_core extracted, others schematic
@@ -291,7 +291,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - met (stretch)
    * - Untrimmed input offset, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
-     - 0.9217
+     - 1.304
      - 
      - 
      - mV
@@ -309,8 +309,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output beyond the span between VCM and its settled level, after each PD edge both ways
      - 50 mV max
-     - 17.71
-     - 29.1
+     - 14.87
+     - 30.37
      - ff_1v98_85c
      - mV
      - gs_core extracted, others schematic
@@ -318,8 +318,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - (VIN - VCM), and against VCM while parked, at gain -1
      - -5 to 5 mV
-     - -0.7936
-     - -1.059
+     - -0.7367
+     - -0.9309
      - ss_1v62_85c gain=1
      - mV
      - gs_core extracted, others schematic
@@ -327,17 +327,17 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - THD at 10 kHz, 0.8 Vpp output into the sampling load at gain -1 (extracted core)
      - -70 dBc max
-     - -90.68
-     - -83.4
-     - ss_1v62_m40c gain=1
+     - -90.69
+     - -83.45
+     - ff_1v98_85c gain=1
      - dBc
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
      - pass
    * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor at gain -1 (extracted core)
      - 1 us max
-     - 0.1504
-     - 0.2016
+     - 0.1352
+     - 0.1626
      - ff_1v98_85c gain=1
      - us
      - gs_core extracted, others schematic
@@ -345,8 +345,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at gain -1, feedback factor 1/3 through the shunt, with the real load (extracted core)
      - 55 deg min
-     - 65.23
-     - 60.87
+     - 66.11
+     - 61.33
      - ff_1v62_m40c gain=1
      - deg
      - gs_core extracted, others schematic
@@ -354,8 +354,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at gain -1, feedback factor 1/3 through the shunt, with the real load (schematic)
      - 55 deg min
-     - 65.41
-     - 61.01
+     - 66.41
+     - 61.61
      - ff_1v62_m40c gain=1
      - deg
      - schematic
@@ -363,8 +363,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output noise from .noise, integrated from 100 Hz to 1 MHz, at gain -1
      - 200 uV max
-     - 73.23
-     - 86.59
+     - 73.22
+     - 86.51
      - ss_1v62_85c gain=1
      - uV
      - gs_core extracted, others schematic
@@ -390,17 +390,17 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Settling to within 1 mV after each GAIN edge while active
      - 1 us max
-     - 0.1383
-     - 0.1748
-     - ff_1v98_85c
+     - 0.1248
+     - 0.1479
+     - ss_1v62_85c
      - us
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
      - pass
    * - Output beyond the span between its levels before and after each GAIN edge, active and parked
      - 50 mV max
-     - 9.078
-     - 17.17
+     - 7.224
+     - 17.15
      - ff_1v98_85c
      - mV
      - gs_core extracted, others schematic
@@ -408,7 +408,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp, gain -1
      - 3 dB max
-     - 0.4498
+     - 0.4803
      - 
      - 
      - dB
@@ -417,8 +417,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output noise on the capacitor from .noise, 100 Hz to 100 MHz, all of which a sample folds into its band (reported)
      - reported
-     - 289.6
-     - 341.3
+     - 302.6
+     - 356.7
      - ff_1v98_85c
      - uV
      - gs_core extracted, others schematic
@@ -426,9 +426,9 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - reported
    * - THD at 10 kHz, 0.8 Vpp output at gain -1 (stretch, extracted core)
      - -80 dBc max (stretch)
-     - -90.68
-     - -83.4
-     - ss_1v62_m40c gain=1
+     - -90.69
+     - -83.45
+     - ff_1v98_85c gain=1
      - dBc
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
@@ -453,8 +453,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - reported
    * - Loop phase margin at feedback factor 1/3 with the real load, extracted core
      - 55 deg min
-     - 65.39
-     - 61.2
+     - 65.77
+     - 61.98
      - ff_1v98_85c
      - deg
      - gs_core extracted, others schematic
@@ -462,7 +462,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Untrimmed input offset of the extracted core, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
-     - 0.9217
+     - 1.304
      - 
      - 
      - mV
@@ -470,7 +470,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - signoff run signoff/gs_core.toml
      - reported
 
-Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 12:00 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 12:00 UTC (SIGNOFF PASS).
+Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 14:28 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 14:28 UTC (SIGNOFF PASS).
 
 .. end of results table
 
@@ -709,7 +709,7 @@ the schematic and on the extracted core.
 
 .. sizer table, copied by make datasheet from doc/sizer_table.rst; edits are lost
 
-.. Generated by make sizer-table (benches/sizer_table.py) from build/sizing/sizes.json and these runs; edits are lost.
+.. Generated by make sizer-table (python3 -m reports.sizer_table) from build/sizing/sizes.json and these runs; edits are lost.
    signoff sim signoff/giant_swing.toml loop --corner tt --out build/sizer_table/runs/loop_extracted
    signoff sim signoff/giant_swing.toml loop_schematic --corner tt --schematic --out build/sizer_table/runs/loop_schematic
    signoff sim build/sizer_table/sizer_table.toml amplifier_noise --corner tt --out build/sizer_table/runs/amplifier_noise_extracted
@@ -730,80 +730,94 @@ the schematic and on the extracted core.
      - Extracted − sizer
    * - DC gain, loop bench (dB)
      - 70.00
-     - 70.79
-     - 70.79
-     - +0.79 dB
-     - +0.79 dB
+     - 71.37
+     - 71.37
+     - +1.37 dB
+     - +1.37 dB
    * - DC gain, closed-loop DC sweep (dB)
      - 70.00
-     - 68.66
-     - 68.66
-     - −1.34 dB
-     - −1.34 dB
+     - 69.21
+     - 69.21
+     - −0.79 dB
+     - −0.79 dB
    * - Unity-gain frequency (MHz)
-     - 20.28
-     - 13.40
-     - 13.17
-     - −33.9%
-     - −35.0%
+     - 20.79
+     - 14.70
+     - 14.42
+     - −29.3%
+     - −30.6%
    * - Loop crossover, gain −2 (MHz)
-     - 6.05
-     - 5.86
-     - 5.79
-     - −3.2%
-     - −4.4%
+     - 6.48
+     - 6.18
+     - 6.10
+     - −4.6%
+     - −5.8%
    * - Loop crossover, gain −1 (MHz)
-     - 6.15
-     - 5.92
-     - 5.85
-     - −3.8%
-     - −5.0%
+     - 6.61
+     - 6.27
+     - 6.19
+     - −5.2%
+     - −6.3%
    * - Phase margin, gain −2 (deg)
-     - 64.9
-     - 66.1
-     - 65.8
-     - +1.2 deg
-     - +0.9 deg
+     - 65.5
+     - 66.6
+     - 66.2
+     - +1.1 deg
+     - +0.7 deg
+   * - Phase-margin posynomial, gain −2 (deg)
+     - 65.4
+     - 66.6
+     - 66.2
+     - +1.1 deg
+     - +0.8 deg
    * - Phase margin, gain −1 (deg)
-     - 64.2
-     - 66.1
-     - 65.9
-     - +1.9 deg
+     - 65.1
+     - 67.1
+     - 66.7
+     - +2.0 deg
+     - +1.7 deg
+   * - Phase-margin posynomial, gain −1 (deg)
+     - 65.0
+     - 67.1
+     - 66.7
+     - +2.1 deg
      - +1.7 deg
    * - Slew rate, rising (V/us)
-     - 15.0
-     - 13.7
-     - 13.6
-     - −8.7%
-     - −9.4%
-   * - Slew rate, falling (V/us)
-     - 15.0
+     - 15.4
+     - 14.2
      - 14.1
-     - 13.9
-     - −6.3%
      - −7.6%
+     - −8.5%
+   * - Slew rate, falling (V/us)
+     - 15.4
+     - 14.3
+     - 14.1
+     - −7.2%
+     - −8.5%
    * - Input-referred white noise (nV/√Hz)
      - 20.00
-     - 20.41
-     - 20.41
-     - +2.0%
-     - +2.0%
+     - 20.50
+     - 20.50
+     - +2.5%
+     - +2.5%
    * - Flicker corner (kHz)
-     - 5.46
-     - 6.32
-     - 6.32
-     - +15.7%
-     - +15.7%
+     - 4.93
+     - 5.63
+     - 5.62
+     - +14.1%
+     - +14.1%
    * - Supply current (uA)
      - 130.0
-     - 141.3
-     - 141.3
-     - +8.7%
-     - +8.7%
+     - 141.7
+     - 141.7
+     - +9.0%
+     - +9.0%
 
 Every figure is taken at VIN = 0.9 V, which puts VOUT at VCM. A difference is the transistors' figure less the sizer's, in dB or degrees, or in percent of the sizer's figure.
 
 The DC gain of the amplifier is \|T(10 Hz)\| / β and its unity-gain frequency is where \|T\| = β, from the loop bench's return ratio T with β = 1/3. The crossover is where \|T\| = 1 and the phase margin is the bench's ``pm_deg``. The bench's own β is 0.3344 with the 100 Ω source of the VIN pin, so the gain reads 0.03 dB high. The sizer's unity-gain frequency is gm1/(2π Cc) with no other pole. Its crossover and phase margin come from its own loop gain in each setting, which holds the second, nulling, mirror and INN poles, the nulling and mirror zeros and the lead zero of XCLEAD, with the tap's resistance, the tap switch and the capacitors at INN.
+
+The phase-margin posynomial rows give the margin of the constraint that the sizer solves, evaluated at its result in each setting, beside the same loop bench. The constraint holds it at 65 degrees or more. The phase margin rows above it come from the sizer's full loop gain at the same sizes.
 
 The gain −1 rows come from the same runs of the loop benches, which run their gain −1 rows at gain −1, where the shunt holds β at 1/3 and VIN = 0.9 V again puts VOUT at VCM.
 
@@ -815,6 +829,6 @@ The white noise and the flicker corner come from ``benches/amplifier_noise.sp``,
 
 The model bench's ``a0_db`` is the slope of a closed-loop DC sweep. INN stays at VCM in the closed loop, so OUT is loaded by Rf alone to a virtual ground, and the amplifier's output resistance takes more gain there than under the Rf + Rin that the loop bench and the sizer put on OUT. Its slew rates are measured on the transistors by the model bench's own large step.
 
-The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +11.3 uA on the schematic and +11.3 uA on the extracted core against the sizer's 130.0 uA.
+The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +11.7 uA on the schematic and +11.7 uA on the extracted core against the sizer's 130.0 uA.
 
 .. end of sizer table

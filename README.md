@@ -51,8 +51,8 @@ The datasheet, doc/datasheet.rst, holds every figure with its limit, typical
 and worst-corner value and the netlist and run that gave it, with the main
 curves, the power-down behaviour and the sizer against the transistors. The
 figures below come from `signoff run signoff/giant_swing.toml` and `signoff
-run signoff/gs_core.toml` on the commit that carries this table, and from
-`signoff sim signoff/giant_swing.toml BENCH --corner tt` for the typical column.
+run signoff/gs_core.toml` of 2026-12-25 14:28 UTC on the cells of the commit
+that carries this table; the tt column is each row's worst at tt in those runs.
 gs_core is simulated from its extracted layout (Magic, capacitance only) and
 gs_bias and gs_feedback from their schematics, with junction areas and
 estimated wire capacitors; pm_schematic uses the schematic of every block. The
@@ -62,27 +62,27 @@ low), the crossing with the thinnest margin (doc/crossings.rst).
 
 | Parameter | Limit | tt | Over the five corners | Worst at | Netlist |
 |---|---|---|---|---|---|
-| THD, 10 kHz, 0.8 Vpp at VOUT, gain −2 | −70 dBc max | −93.2 dBc | −93.2 to −83.4 dBc | ss_1v62_m40c | extracted core |
-| THD, gain −1 (own row) | −70 dBc max | −90.7 dBc | −90.7 to −83.4 dBc | ss_1v62_m40c | extracted core |
+| THD, 10 kHz, 0.8 Vpp at VOUT, gain −2 | −70 dBc max | −93.1 dBc | −93.1 to −83.4 dBc | ss_1v62_m40c | extracted core |
+| THD, gain −1 (own row) | −70 dBc max | −90.7 dBc | −90.7 to −83.5 dBc | ff_1v98_85c | extracted core |
 | THD, stretch, both gains | −80 dBc max | −90.7 dBc | −83.4 dBc | ss_1v62_m40c | extracted core |
-| Settling, 0.5 V step to 1 mV, gain −2 / −1 | 1 us max | 0.152 / 0.150 us | 0.203 / 0.202 us | ff_1v98_85c | extracted core |
-| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V, gain −2 / −1 | 55 deg min | 65.4 / 65.2 deg | 61.1 / 60.9 deg | ff_1v62_m40c | extracted core |
-| Phase margin, schematic, gain −2 / −1 | 55 deg min | 65.6 / 65.4 deg | 61.3 / 61.0 deg | ff_1v62_m40c | schematic |
-| Phase margin, gs_core configuration | 55 deg min | 65.4 deg | 61.2 deg | ff_1v98_85c | extracted core (four corners) |
-| Output noise, 100 Hz to 1 MHz, gain −2 / −1 | 200 uVrms max | 77.7 / 73.2 uVrms | 92.6 / 86.6 uVrms | ss_1v62_85c | extracted core |
-| Output noise, 100 Hz to 100 MHz (reported) | | 289.6 uVrms | 341.3 uVrms | ff_1v98_85c | extracted core |
-| Wake-up to 1 mV, both gains | 3 us max | 1.26 us | 1.51 us | ss_1v62_m40c | extracted core |
-| Power-down current | 1 uA max | 0.0003 uA | 0.068 uA | ff_1v98_85c | extracted core |
+| Settling, 0.5 V step to 1 mV, gain −2 / −1 | 1 us max | 0.138 / 0.135 us | 0.171 / 0.163 us | ff_1v98_85c | extracted core |
+| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V, gain −2 / −1 | 55 deg min | 65.8 / 66.1 deg | 61.1 / 61.3 deg | ff_1v62_m40c | extracted core |
+| Phase margin, schematic, gain −2 / −1 | 55 deg min | 66.1 / 66.4 deg | 61.4 / 61.6 deg | ff_1v62_m40c | schematic |
+| Phase margin, gs_core configuration | 55 deg min | 65.8 deg | 62.0 deg | ff_1v98_85c | extracted core (four corners) |
+| Output noise, 100 Hz to 1 MHz, gain −2 / −1 | 200 uVrms max | 77.7 / 73.2 uVrms | 92.5 / 86.5 uVrms | ss_1v62_85c | extracted core |
+| Output noise, 100 Hz to 100 MHz (reported) | | 302.6 uVrms | 356.7 uVrms | ff_1v98_85c | extracted core |
+| Wake-up to 1 mV, both gains | 3 us max | 1.20 us | 1.45 us | ss_1v62_m40c | extracted core |
+| Power-down current | 1 uA max | 0.0003 uA | 0.066 uA | ff_1v98_85c | extracted core |
 | VIN pin current in power-down, gain −2 / −1 (reported) | | 9.1 / 12.6 uA | 10.6 / 14.8 uA | ff_1v62_m40c | extracted core |
-| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 141.3 uA | | tt | extracted core |
-| Function error, active and parked, gain −2 | ±5 mV | −0.72 mV | −1.00 mV | ss_1v62_85c | extracted core |
-| Function error, gain −1 (own row) | ±5 mV | −0.79 mV | −1.06 mV | ss_1v62_85c | extracted core |
-| GAIN change, settling to 1 mV (own row) | 1 us max | 0.138 us | 0.175 us | ff_1v98_85c | extracted core |
-| GAIN change, excursion beyond the span (own row) | 50 mV max | 9.1 mV | 17.2 mV | ff_1v98_85c | extracted core |
-| Input offset, sigma of 30 mismatch samples | reported | 0.92 mV | | tt | extracted core |
+| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 141.7 uA | | tt | extracted core |
+| Function error, active and parked, gain −2 | ±5 mV | −0.67 mV | −0.88 mV | ss_1v62_85c | extracted core |
+| Function error, gain −1 (own row) | ±5 mV | −0.74 mV | −0.93 mV | ss_1v62_85c | extracted core |
+| GAIN change, settling to 1 mV (own row) | 1 us max | 0.125 us | 0.148 us | ss_1v62_85c | extracted core |
+| GAIN change, excursion beyond the span (own row) | 50 mV max | 7.2 mV | 17.2 mV | ff_1v98_85c | extracted core |
+| Input offset, sigma of 30 mismatch samples | reported | 1.30 mV | | tt | extracted core |
 | Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 uA | ss_1v62_m40c | extracted core |
-| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 17.7 mV | 29.1 mV | ff_1v98_85c | extracted core |
-| Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.38 / 0.45 dB | | tt | model against extracted core |
+| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 14.9 mV | 30.4 mV | ff_1v98_85c | extracted core |
+| Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.42 / 0.48 dB | | tt | model against extracted core |
 
 The wake-up figure holds eight releases, four at each gain, the last of each
 with a 500 ns PD edge, and includes the release timer. The excursion row also
@@ -175,19 +175,27 @@ point, writes the two-stage constraint set of Mandal and Visvanathan, "CMOS
 Op-Amp Sizing Using a Geometric Programming Formulation" (Section V, with the
 phase-margin posynomial of Section V-D and the balance equation of Section V-C)
 in log variables, and solves its smooth convex form with SLSQP for least current
-and area. The phase-margin posynomial is written for each gain setting and
-holds the INN network: the string's resistance at the tap, the tap switch's
-resistance and capacitances (measured with the tables), the pair's gate, the
-wire estimates and the lead capacitor's zero. `make sizer-table` sets its
-margin beside the loop benches' at tt (doc/sizer_table.rst), within 2 degrees
-in both settings. A pass first finds the least violation, then the least objective
-within it, and a solver status other than success stops the sizing. The step
-limit follows how well the fits predicted the tables, and a sizing counts as
-converged only when a refit at its result moves no size by more than 0.5%.
-tests/test_sizing.py sizes the default targets from the small, large and 20
-random starts, and two more specifications in tests/cases from seven starts
-each, and checks the INN network's terms against hand-worked values. tests/test_netlists.py checks that the cells carry the sizer's sizes on
-the 5 nm grid and that every resistor has a width that the kit characterises.
+and area. The phase-margin posynomial is written for each gain setting with
+the loop's own crossover, the second, nulling, mirror and INN poles, the
+nulling zero, the mirror's zero and the lead capacitor's zero; the INN network
+holds the string's resistance at the tap, the tap switch's resistance and
+capacitances (measured with the tables), the pair's gate and the wire
+estimates. The sizer prints its margin at the result (`posynomial_margin_deg`,
+`posynomial_margin_gain1_deg`) beside the margin of its full loop gain, and
+`make sizer-table` sets both beside the loop benches' at tt
+(doc/sizer_table.rst). A pass from an infeasible point takes the least sum of
+violations, and from a feasible point the least objective with every
+constraint held. The monomials are fitted over a fixed span about each pass's
+point, a step that the refit tables do not bear out is cut back along its own
+direction before the step limit shrinks, and a sizing counts as converged only
+when a refit at its result moves no size by more than 0.5%. The Makefile pins
+no BLAS kernel; tests/test_sizing.py gave the same pass table under OpenBLAS's
+Haswell, Sandybridge, Prescott and Zen kernels (Design notes, Sizer).
+tests/test_sizing.py sizes the default targets from the nominal, small, large
+and 20 random starts, and two more specifications in tests/cases from the
+nominal, small, large and 10 random starts each, and checks the loop's terms
+against hand-worked values. tests/test_netlists.py checks that the cells
+carry the sizer's sizes on the 5 nm grid and that every resistor has a width that the kit characterises.
 `make oppoint` runs an operating point of the schematic cells at the headroom
 corners and prints the worst vds − vdsat of every core device beside the
 sizer's figure.
