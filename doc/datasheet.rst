@@ -474,15 +474,13 @@ Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 14:28 UTC (S
 
 .. end of results table
 
-Two figures of the plan are not met and are stated here with their best
-values. M6 stands 40.2 mV out of triode at fs, 1.62 V, 85 C and VOUT 1.3 V on
-the schematic (``make oppoint``), against the 50 mV that the plan asks of the
-sizer, and three attempts are recorded in the design notes. THD at that
-crossing is −79.96 dBc at gain −2 and −80.54 dBc at gain −1 (``make
-crossings``, doc/crossings.rst), inside the −70 dBc row by 10 dB and 0.04 dB
-short of the −80 dBc that the plan asks at every crossing. The sizer misses
-its 2% agreement from one random start on a specification of tests/cases (a
-listed miss of tests/test_sizing.py).
+One figure of the plan is not met and is stated here with its best value. M6
+stands 38.8 mV out of triode at fs, 1.62 V, 85 C and VOUT 1.3 V on the
+schematic (``make oppoint`` of 2026-12-25), against the 50 mV that the plan
+asks of the sizer, and three attempts are recorded in the design notes. THD
+at that crossing is −80.41 dBc at gain −2 and −80.97 dBc at gain −1 (``make
+crossings`` of 2026-12-25, doc/crossings.rst), inside the −70 dBc row by
+10 dB and the −80 dBc that the plan asks at every crossing by 0.41 dB.
 
 Typical curves
 --------------
@@ -490,23 +488,22 @@ Typical curves
 ``make curves`` runs the benches below with ``signoff sim
 signoff/giant_swing.toml BENCH --corner CORNER`` (gs_core extracted, gs_bias
 and gs_feedback on the schematic) and draws these plots from their data files
-(reports/curves.py). The plots and the figures in their captions come from its run
-of 2026-12-25 at commit 9b032a2, whose cells and benches are those of this
-datasheet. They are at gain −2, except the wake-up, which wakes in both
+(reports/curves.py). The plots and the figures in their captions come from
+its run of 2026-12-25 14:33 UTC on the cells and benches of this datasheet. They are at gain −2, except the wake-up, which wakes in both
 settings.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase at VOUT = 0.9 V, from the loop bench's double injection
-   at VOUT, at tt and at ff_1v62_m40c. The crossover is 5.79 MHz at tt with
-   65.8 degrees of margin and 7.48 MHz at ff_1v62_m40c with 61.7 degrees. The
+   at VOUT, at tt and at ff_1v62_m40c. The crossover is 6.10 MHz at tt with
+   66.2 degrees of margin and 7.97 MHz at ff_1v62_m40c with 61.6 degrees. The
    thinnest margin of that corner, 61.1 degrees, is at VOUT = 0.5 V.
 
 .. figure:: step.png
 
    The settle bench's 0.5 V output steps on the sampling capacitor at tt and
-   at ff_1v98_85c, the slowest corner, with the 1 mV band. They settle in 150
-   and 152 ns at tt and in 197 and 203 ns at ff_1v98_85c.
+   at ff_1v98_85c, the slowest corner, with the 1 mV band. They settle in 138
+   and 137 ns at tt and in 166 and 171 ns at ff_1v98_85c.
 
 .. figure:: noise_density.png
 
@@ -520,8 +517,8 @@ settings.
    at gain −2 (VIN 0.775, 1.025, 0.7 and 1.1 V, the last with a 500 ns PD
    edge) and the same four output levels at gain −1 from 41 us (VIN 0.65,
    1.15, 0.5 and 1.3 V), with seven entries into power-down. The output is
-   within 1 mV of its value 0.96 to 1.26 us after PD falls at tt and 1.18 to
-   1.51 us at ss_1v62_m40c.
+   within 1 mV of its value 0.90 to 1.20 us after PD falls at tt and 1.11 to
+   1.45 us at ss_1v62_m40c.
 
 Model and long records
 ----------------------
@@ -645,10 +642,10 @@ Power-down and wake-up
      - VCM
    * - PD falls
      - high
-     - VBN within 90% in 23 to 29 ns
+     - VBN within 90% in under 30 ns
      - on
      - VCM, the park gate takes the difference of M6 and M7
-   * - Timer expires, 0.64 to 1.06 us after PD falls (10 ns edge)
+   * - Timer expires, 0.61 to 1.00 us after PD falls (10 ns edge)
      - low
      - on
      - off
@@ -661,8 +658,9 @@ Power-down and wake-up
 
 The times in the table are read from the wakeup bench's record of PARK and
 VBN (``signoff sim signoff/giant_swing.toml wakeup --corner CORNER`` at the
-five corners, extracted core), from PD crossing VDD/2. With the bench's 500 ns
-PD edge the timer expires 0.71 to 1.13 us after that crossing. GAIN plays no
+five corners, extracted core, in the signoff run of 2026-12-25 14:28 UTC), from
+PD crossing VDD/2. With the bench's 500 ns PD edge the timer expires 0.67 to
+1.08 us after that crossing. GAIN plays no
 part in the sequence, and the times are the same in both settings.
 
 While the amplifier wakes, the input short holds INN at VCM and the first-stage
@@ -670,8 +668,8 @@ short ties N1 to the mirror's diode, so M6 follows the tail current as M7
 follows VBN and N1 starts at its balanced level when the loop closes. PD enters
 only the gate that makes PARK, and the bias is switched off by NOT(PD AND
 PARK), so a slow PD edge parks the output before the bias falls. The
-power-down current is at most 0.068 uA (ff_1v98_85c), and the output moves at
-most 29.1 mV beyond the span between VCM and its settled level on any PD edge
+power-down current is at most 0.066 uA (ff_1v98_85c), and the output moves at
+most 30.4 mV beyond the span between VCM and its settled level on any PD edge
 in either setting (wake_excursion row).
 
 The tap and shunt switches follow GAIN alone and stay closed in power-down, so
@@ -687,13 +685,13 @@ While VDD is below about 1 V the park gate does not hold VOUT either way.
 Offset and area
 ---------------
 
-The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 0.92
+The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 1.30
 mV over 30 fixed-seed mismatch samples at tt (offset_sigma row, extracted
 core, gain −2, reported and not gating). The drawn core alone gives the same
-0.92 mV (offset_core row of signoff/gs_core.toml).
+1.30 mV (offset_core row of signoff/gs_core.toml).
 
 gs_core, the two-stage amplifier with its compensation, is drawn by
-layout/gs_core.py and measures 75.0 × 38.4 um, 2,878 um² (``make layout``).
+layout/gs_core.py and measures 74.17 × 38.07 um, 2,824 um² (``make layout``).
 The input pair and its mirror are common-centroid with dummies. gs_bias and
 gs_feedback are not drawn.
 

@@ -321,7 +321,8 @@ Pass solved to no optimum
    the second the least objective with each constraint held within its slack.
    A status other than success fails the pass, which is recorded and counted
    as a rejected step. A sizing has converged only when a refit at its result
-   moves no size by more than 0.5%.
+   moves no size by more than 0.5%. The second solve from an infeasible start
+   was later dropped (Pass decided by rounding, below).
 
 Uniform relaxation drained the current floors
    A first version held every constraint within the one worst violation. From
@@ -349,7 +350,9 @@ Alternating passes with the unity-gain frequency binding
    At 25 MHz the passes alternated about the result with a rate of -0.5,
    because a monomial carries none of the tables' curvature, and no start
    converged in eight passes. When two accepted steps in a row have a rate r
-   between -0.9 and -0.1, the pass goes to step / (1 - r).
+   between -0.9 and -0.1, the pass goes to step / (1 - r). This was later
+   replaced by a secant through the last two steps (Rate extrapolation
+   overshot, below).
 
 Headroom hot
    With the tables of ss_1v62_m40c alone the tail ended 1 to 4 mV out of
@@ -368,7 +371,9 @@ Mirror current off the tables' width
    diode's 3.065 um, 3.49 uA/um at 5 um and 3.65 uA/um at the sink's 7.64 um
    fingers, so the sink carries 112 uA at VOUT = 1.3 V instead of the 102 uA
    that the sizer takes. M6 then stands 40.3 mV out of triode there on the
-   schematic, against the sizer's 50.0 mV. This is still open.
+   schematic, against the sizer's 50.0 mV. This is still open; on the core
+   resized for the margin posynomial below, ``make oppoint`` of 2026-12-25
+   reads 38.8 mV.
 
 Tables at the finger width (second attempt, reverted)
    The tables were swept at finger widths of 1 to 40 um and every device was
@@ -399,52 +404,6 @@ Nulling resistor width
    is now 1.41 um, and the resistor fit is calibrated at 1.41 um (two lengths)
    and 0.69 um.
 
-Operating point of the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make oppoint`` (reports/oppoint.py) runs an operating point of the cells
-with benches/fixture.spice at each corner below, passives nominal, with VOUT
-at 0.5 V (VIN 1.1 V) and 1.3 V (VIN 0.7 V). The figures are the worst
-vds - vdsat of each core device, schematic.
-
-==============  =====================  =====================  ====================
-Device          Worst margin (mV)      Corner                 VOUT (V)
-==============  =====================  =====================  ====================
-M1, M2          388                    ss_1v62_m40c           1.3
-M3, M4          213                    fs_1v62_85c            0.5
-M5              53.8                   fs_1v62_85c            1.3
-M6              40.2                   fs_1v62_85c            1.3
-M7              217                    ss_1v62_85c            0.5
-==============  =====================  =====================  ====================
-
-M6 stays under the 50 mV target at fs_1v62_85c (55.3 mV at ff_1v62_85c), for
-the reason in the entry on the mirror current above.
-
-Sizer starts that miss
-~~~~~~~~~~~~~~~~~~~~~~
-
-tests/test_sizing.py sizes each specification from its nominal, small and
-large starts and from random starts with fixed seeds (20 for the default
-targets, 5 for each case in tests/cases). The other starts agree within
-0.20% in 4 to 8 passes. These starts stay in as listed misses:
-
-=====================  ===========  ==========================================
-Case                   Start        Outcome
-=====================  ===========  ==========================================
-sizing_ugf_binds       random 3     not converged, 137% away, M6 2.4x too wide
-=====================  ===========  ==========================================
-
-It wanders to a wide M6 while the trust region rejects every other pass.
-
-Sizer starts followed the BLAS kernel
-   With the environment stripped, OpenBLAS picked another kernel than the
-   Haswell one that this machine selects, and two starts changed their
-   outcome (sizing_ugf_binds small and sizing_low_gain random 3 no longer
-   converged) while the rest agreed. A far start's path through the passes
-   is sensitive to rounding. The Makefile fixes OPENBLAS_CORETYPE to Haswell
-   and OpenBLAS to one thread for every target, so the listed misses are the
-   same on every run.
-
 Margin angle past 90 degrees
    Random starts 6 and 9 of the default targets also missed once the lead
    zero entered the margin. Start 9 begins with a crossover of 118 MHz, 3.2
@@ -453,3 +412,164 @@ Margin angle past 90 degrees
    negative and every pass's solve failed. The angle is now held at 80
    degrees at most, which only tightens the bound far from the optimum, and
    both starts converge within 0.05% in 5 and 6 passes.
+
+Sizer starts followed the BLAS kernel
+   With the environment stripped, OpenBLAS picked another kernel than the
+   Haswell one that this machine selects, and two starts changed their
+   outcome while the rest agreed. The Makefile then fixed OPENBLAS_CORETYPE to
+   Haswell, which only chose which start failed on another host (Pass decided
+   by rounding); the pin is gone and the sizing no longer rests on it.
+
+Pass decided by rounding
+   On an AMD EPYC host (AVX2, no AVX-512) a clean clone failed
+   tests/test_sizing.py: the default small start took 8 passes and did not
+   converge. From that start the gain constraint was short by 9.6 times, the
+   first solve of pass 1 left violations, and the second solve held each
+   violated constraint within about 1 ppm of its first value, so whether
+   SLSQP's line search stalled (status 8) was decided by rounding. A failed
+   pass shrank the step limit fourfold, and the pass count followed the
+   OpenBLAS kernel; the Makefile's pinned Haswell kernel only chose which start
+   failed (on that host the default small start failed under every kernel).
+   From an infeasible point a pass now solves once, for the least sum of
+   slacks with 0.01 times the log objective as a tie-break, and takes that
+   point; the exact constraints are solved only from a feasible point. A
+   status 8 point is judged by its constraints like any other, not failed
+   outright. OPENBLAS_CORETYPE is no longer set.
+
+Fits held over a 5% step
+   The monomials were secants over 5% in density and length, while a pass
+   may move a size by a factor of 4. Far from the result the fits did not
+   hold over the step, and the step limit cycled in the flat valley of W1 and
+   W3 (sizing_ugf_binds and sizing_low_gain, random start 3 of each). The
+   secants now span a fixed 0.35 in the logarithm (a factor of 1.42) each
+   side of the pass's point, whatever the step limit, so the fits do not
+   follow the path.
+
+Second optimum in the pair length
+   gds/ID of nfet_01v8_lvt has a plateau from 0.5 to 1 um at the pair's
+   density, and starts that fell into it ended there: random start 16 of the
+   default targets at an objective of 268.9 against 194.0, and sizing_low_gain
+   with L1 = 0.63 um at 165.66 against 161.27. L1 has a lower bound of
+   1.0 um.
+
+Rejected steps shrank the step limit
+   A rejected pass halved the step limit and solved again from the same
+   point, two passes for one step, and a violation under 0.5% counted against
+   steps of 20% or more, whose true violation is of second order. A rejected
+   step is now cut back along its own direction to 0.5 and 0.25 of itself,
+   each judged on a refit, before the limit shrinks, and the violation left
+   out of the merit is the step's square, from 0.5% up to 3%.
+
+Rate extrapolation overshot
+   Going to step / (1 - r) after two alternating steps overshot once the
+   fits were held over the fixed span, and passes were rejected near the
+   result. Near the result (a step under 0.3 in the logarithm) the pass now
+   goes to the fixed point of a secant through the last two steps (mixing of
+   depth one), if that lies within three steps of where the pass went.
+
+Infeasible after one pass
+   Random start 45, one of the seeds that the tests do not use, was declared
+   infeasible, because a single pass whose least violation no step limit held
+   ended the sizing. Far from the result the fits can miss a way out that the
+   next refit finds. A specification is now declared infeasible only
+   after two passes in a row, each refit at its start, cut the worst
+   violation by less than 1%; the infeasible case in tests/test_sizing.py
+   still names its binding constraint.
+
+Negative VGS at a wild start
+   Random start 37 (a seed that the tests do not use) asked for a short pfet
+   at a density where the table's VGS was below zero, and the fit took its
+   logarithm. VGS and Vdsat are held at 10 mV or more in the fits, which only
+   touches points far from any result.
+
+Margin posynomial four to five degrees high
+   The phase-margin posynomial bound at 70 degrees while the loop bench at tt
+   read 65.8 and 65.9 degrees at gain −2 and −1 (VOUT 0.9 V), because it left
+   out the mirror pole and its zero, which the sizer's full loop gain holds,
+   and took the crossover as β·gm1/Cc (6.8 MHz against the loop's 5.8 MHz).
+   The posynomial now holds the loop's own crossover (a monomial in gm1/Cc
+   whose slope is read from the loop gain at gm1 × e^±0.05), the second,
+   nulling, INN and mirror poles, and as leads the lead capacitor's zero and
+   the nulling zero's share ωc·Cc·Rz·(1 − 1/1.6); the mirror's pole and zero
+   enter as their net lag. Each pass scales the tangent bound by the ratio of
+   the terms that the posynomial drops, so it is exact at the pass's point.
+   Its target is 65 degrees. A first version took the crossover in hertz
+   against poles in radians per second, so every pole term was 2π too small;
+   tests/test_sizing.py now holds each term against hand-worked values. At
+   the result (``make size`` of 2026-12-25, model) the posynomial reads 65.41
+   and 65.00 degrees and the full loop gain 65.47 and 65.06 at gain −2 and −1.
+   ``make sizer-table`` of 2026-12-25 read the loop bench at tt, VOUT 0.9 V,
+   at 66.2 and 66.7 degrees on the extracted core (0.8 and 1.7 degrees above
+   the posynomial) and 66.6 and 67.1 on the schematic with wire estimates
+   (1.1 and 2.1 degrees above). The smallest margin of the signoff run of
+   2026-12-25 14:28 UTC is 61.07 degrees at gain −2 and 61.33 at gain −1, both
+   at ff_1v62_m40c on the extracted core.
+
+Feedback factor's lead read high
+   A run of gs_feedback alone in ngspice gave its feedback factor a lead of
+   1.83 and 0.98 degrees at 6 MHz (gain −2 and −1), where the sizer's INN
+   network gives 3.01 and 1.96 degrees, and the amplifier alone reads 1.7
+   degrees apart between the two settings on the bench, which the sizer's
+   model does not show. The two errors partly cancel in the sizer's loop
+   gain. Not yet traced; the margin rows hold with the bench's own figures.
+
+Fault patch after the resize
+   The planted fault cc_bottom_plate_on_vss no longer applied once the
+   Miller capacitor was resized, and signoff's faults item failed on it. The
+   patch was written again against the resized cell.
+
+Operating point of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make oppoint`` (reports/oppoint.py) runs an operating point of the cells
+with benches/fixture.spice at each corner below, passives nominal, with VOUT
+at 0.5 V (VIN 1.1 V) and 1.3 V (VIN 0.7 V). The figures are the worst
+vds - vdsat of each core device, schematic, from the run of 2026-12-25 on
+the resized core.
+
+==============  =====================  =====================  ====================
+Device          Worst margin (mV)      Corner                 VOUT (V)
+==============  =====================  =====================  ====================
+M1, M2          383                    ss_1v62_m40c           1.3
+M3, M4          209                    fs_1v62_85c            0.5
+M5              53.2                   fs_1v62_85c            1.3
+M6              38.8                   fs_1v62_85c            1.3
+M7              210                    ss_1v62_85c            0.5
+==============  =====================  =====================  ====================
+
+M6 stays under the 50 mV target at fs_1v62_85c (53.7 mV at ff_1v62_85c), for
+the reason in the entry on the mirror current above.
+
+Sizer starts
+~~~~~~~~~~~~
+
+tests/test_sizing.py sizes each specification from its nominal, small and
+large starts and from random starts with fixed seeds (1 to 20 for the default
+targets, 1 to 10 for each case in tests/cases), 49 sizings in all. In the run
+of 2026-12-25 every start converged within 0.1% of its nominal start, and no
+start is a listed miss. Passes to converge, over the 46 starts other than
+the nominal ones:
+
+======  =====
+Passes  Starts
+======  =====
+4       1
+5       10
+6       20
+7       12
+8       3
+======  =====
+
+``OPENBLAS_CORETYPE=Haswell``, ``Sandybridge``, ``Prescott`` and ``Zen``
+(``python3 -m pytest tests/test_sizing.py``, one run of each) and
+``NPY_DISABLE_CPU_FEATURES=X86_V3`` gave this same pass table on the AMD
+EPYC host. The raw sizes differed between kernels by at most 1.24 ppm, and
+the drawn sizes were the same: the nearest 5 nm boundary is 0.17 nm from
+Rz's length, 19 times that difference (the starts' distance is printed to
+0.1% for the same reason). Before the changes above, that host failed the
+default small start under every kernel, with 3 to 5 starts missing.
+
+Seeds 21 to 80 of the three cases, 189 starts that the tests do not use,
+were run once with ``OPENBLAS_CORETYPE`` unset: 188 converged, and
+sizing_ugf_binds random 28 did not converge in eight passes (0.10% from its
+nominal start). Passes: 3 (1), 4 (14), 5 (58), 6 (61), 7 (43), 8 (11).

@@ -460,8 +460,8 @@ not built yet and stand in signoff/pending.
        carried verification results that go stale.
      - low
      - Cell comments are labels or the reason for a size, and figures are
-       kept in the documents with their run. The shared runner and parser
-       of the report drivers are not merged yet.
+       kept in the documents with their run. The report drivers share one
+       runner and one parser (finding 70).
      - reading of the cells
    * - 45
      - A plain tap at three units gives β = 1/2 at gain −1, and 44.4 to 49.1
@@ -600,3 +600,73 @@ plate on INN), THD at gain −1 (−80.6 dBc at fs_1v62_85c), noise at tt (77.6
 and 73.2 uVrms to 1 MHz at the two gains), a slow or mid-level GAIN that
 never opens the loop, and a power-down current that the inverter leaves at
 0.068 uA at ff_1v98_85c.
+
+Review of the sizer on other hosts and of the margin arithmetic
+---------------------------------------------------------------
+
+The landed gain setting was measured again from outside the project, with
+the sizer under other floating-point kernels and a reading of the loop and
+noise arithmetic and of the report drivers. These are the findings of that
+review that concern the sizer, the margin and the report code; the figures
+in the Covered by column name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 59
+     - A clean clone failed tests/test_sizing.py on an AMD EPYC host (AVX2,
+       no AVX-512): the default small start took 8 passes and did not
+       converge, because the second solve held each violated constraint
+       within about 1 ppm and SLSQP's line search stalled or not by
+       rounding. The pinned OpenBLAS kernel only chose which start failed.
+     - high
+     - From an infeasible point a pass takes the least sum of violations;
+       fits over a fixed span of 0.35 in the logarithm; rejected steps cut
+       back along their direction; secant mixing near the result; L1 of
+       1 um or more; no kernel pinned (Design notes, Sizer).
+     - tests/test_sizing.py, 46 starts and 3 nominal sizings with no listed
+       miss, the same pass table under OPENBLAS_CORETYPE Haswell,
+       Sandybridge, Prescott and Zen (runs of 2026-12-25); a clean clone's
+       .ci/run
+   * - 60
+     - The phase-margin posynomial bound at 70 degrees while the loop bench
+       at tt read 65.8 and 65.9 degrees, because it left out the mirror
+       pole and its zero and took the crossover as β·gm1/Cc.
+     - medium
+     - The posynomial holds the loop's own crossover, the mirror's net lag
+       and the nulling zero's lead, and is exact at each pass's point; its
+       target is 65 degrees. The sizer prints posynomial_margin_deg and
+       posynomial_margin_gain1_deg beside predict()'s margins.
+     - tests/test_sizing.py (each term by hand, the posynomial within 2
+       degrees of predict()); the sizer table of 2026-12-25: the extracted
+       loop bench at tt 0.8 and 1.7 degrees above the posynomial at gain −2
+       and −1 (the schematic with wire estimates 1.1 and 2.1 above)
+   * - 61
+     - The loop bench subtracted the phase at 10 Hz, which hid a loop of the
+       wrong sign, and neither the margin nor the noise integration had a
+       known-answer test.
+     - medium
+     - The phase at 10 Hz is held within 5 degrees of 0 and the margin is
+       180 degrees plus the phase at crossover; the noise bench stops on a
+       total that is not positive; the model refuses a garbled density.
+     - tests/test_loop_arithmetic.py (a two-pole loop of 60.0 degrees, its
+       sign-flipped copy fails), tests/test_noise_arithmetic.py (20 kOhm on
+       2 pF: 18.017 and 44.928 uVrms, garbled inputs fail),
+       tests/test_curves.py
+   * - 70
+     - Report drivers in benches/ and doc/ patched sys.path and parsed
+       ngspice's name = value lines twice; cells carried design figures and
+       seven Python files opened with a summary docstring.
+     - low
+     - One package, reports/, run with python3 -m, with one runner of
+       signoff sim (reports/runner.py) and one parser (measure/printed.py);
+       figures out of the cell comments; summary docstrings removed.
+     - tests/test_runner.py and tests/test_measure.py; a reading of the
+       cells, benches/thd.sp and the files named in the finding (not of
+       every comment block)

@@ -154,13 +154,13 @@ common-centroid ABBA quad with a dummy at each end, and the mirror an ABBA row
 with dummies on the same axis. M5 sits between two pairs of M7 fingers on the
 pair's centre line, and M6's eight fingers form one row. A p-tap ring surrounds
 the NMOS and an n-tap ring with its n-well the PMOS. Rz is one res_high_po strip
-drawn 0.16 um shorter than its schematic length, and Cc one 25.7 um MIM plate
-beside M6 with its bottom plate on OUT. The cell is 75.0 × 38.4 um, 2,878 um²
+drawn 0.16 um shorter than its schematic length, and Cc one 25.3 um MIM plate
+beside M6 with its bottom plate on OUT. The cell is 74.2 × 38.1 um, 2,824 um²
 against the budget of 4,000 um², and the script exits non-zero over that
 budget. `signoff run signoff/gs_core.toml` gives zero errors in Magic's and
 KLayout's DRC and an LVS match. The extraction in `signoff run
-signoff/giant_swing.toml` adds about 39 fF to N1 and 38 fF to OUT. `make layout-png` redraws the picture with
-matplotlib.
+signoff/giant_swing.toml` of 2026-12-25 adds about 41 fF to N1 and 39 fF to
+OUT. `make layout-png` redraws the picture with matplotlib.
 
 ## Sizing
 
@@ -248,11 +248,10 @@ it. The project needs these tools on PATH:
 
 ## Open items
 
-signoff/pending lists what is not met or not built yet. Two figures of the
-plan are missed after three recorded attempts: M6 stands 40.2 mV out of
-triode at fs, 1.62 V, 85 C against 50 mV, and THD there is −79.96 dBc against
-the −80 dBc that the plan asks at every crossing. One sizer start misses its
-2% agreement. Not built yet: the quiet VCM power-down (an ordered entry, a
+signoff/pending lists what is not met or not built yet. One figure of the
+plan is missed after three recorded attempts: M6 stands 38.8 mV out of triode
+at fs, 1.62 V, 85 C against 50 mV (THD there reads −80.41 dBc at gain −2,
+inside the −80 dBc that the plan asks at every crossing). Not built yet: the quiet VCM power-down (an ordered entry, a
 balanced wake-up, tap switches open while parked, and the bench with VCM from
 1 kΩ with its rows), overload recovery, the power-down fault, and the drawn
 macro with its views. No signoff check judges these items, so both
