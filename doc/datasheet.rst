@@ -545,52 +545,52 @@ the same netlists. The worst is over the five corners.
      - Worst, gain −1
      - Source
    * - THD, model
-     - −93.60 dBc
-     - −82.89 dBc (ss_1v62_m40c)
-     - −91.13 dBc
+     - −93.56 dBc
      - −82.99 dBc (ss_1v62_m40c)
+     - −91.17 dBc
+     - −83.06 dBc (ss_1v62_m40c)
      - model
    * - THD, transistors (the thd bench's method)
-     - −93.22 dBc
-     - −83.35 dBc (ss_1v62_m40c)
-     - −90.68 dBc
-     - −83.40 dBc (ss_1v62_m40c)
+     - −93.14 dBc
+     - −83.44 dBc (ss_1v62_m40c)
+     - −90.69 dBc
+     - −83.45 dBc (ff_1v98_85c)
      - extracted
    * - Model THD against the transistors
-     - 0.38 dB
-     - 0.46 dB (ss_1v62_m40c)
-     - 0.45 dB
-     - 0.45 dB (tt)
+     - 0.42 dB
+     - 0.45 dB (ss_1v62_m40c)
+     - 0.48 dB
+     - 0.48 dB (tt)
      - model against extracted
    * - Settling of the settle bench's steps, model (transistors)
-     - 0.142 us (0.152 us)
-     - 0.194 us (0.203 us) (ff_1v98_85c)
-     - 0.141 us (0.150 us)
-     - 0.192 us (0.202 us) (ff_1v98_85c)
+     - 0.132 us (0.138 us)
+     - 0.171 us (0.171 us) (ff_1v98_85c)
+     - 0.130 us (0.135 us)
+     - 0.164 us (0.163 us) (ff_1v98_85c)
      - model (extracted)
    * - SFDR, 64k-point record
-     - 94.2 dB
-     - 85.3 dB (ss_1v62_85c)
+     - 94.1 dB
+     - 85.9 dB (ss_1v62_85c)
      - 91.5 dB
-     - 83.8 dB (ff_1v98_85c)
+     - 83.7 dB (ff_1v98_85c)
      - model
    * - Noise, 100 Hz to 2.01 MHz with the density to 100 MHz folded in
-     - 289.2 uVrms
-     - 341.4 uVrms (ff_1v98_85c)
-     - 277.9 uVrms
-     - 329.2 uVrms (ff_1v98_85c)
+     - 302.5 uVrms
+     - 356.8 uVrms (ff_1v98_85c)
+     - 289.9 uVrms
+     - 342.8 uVrms (ff_1v98_85c)
      - model
    * - SNR, same band
-     - 59.81 dB
-     - 58.36 dB (ff_1v98_85c)
-     - 60.15 dB
-     - 58.68 dB (ff_1v98_85c)
+     - 59.42 dB
+     - 57.98 dB (ff_1v98_85c)
+     - 59.78 dB
+     - 58.33 dB (ff_1v98_85c)
      - model
    * - SNDR, same band
-     - 59.81 dB
-     - 58.36 dB (ff_1v98_85c)
-     - 60.15 dB
-     - 58.67 dB (ff_1v98_85c)
+     - 59.42 dB
+     - 57.98 dB (ff_1v98_85c)
+     - 59.78 dB
+     - 58.32 dB (ff_1v98_85c)
      - model
 
 The noise in these records is the .noise density of the closed loop on the
@@ -601,10 +601,10 @@ MHz for the 10 kHz record at 4.02 MHz), not the specification's 100 Hz to
 1 MHz, and they are some 11 dB under a figure that stops at 1 MHz. Above
 0.8 Vpp and above 10 kHz the THD on the capacitor rises, the second from the
 sampling gate whose resistance follows the level while the capacitor's
-current grows with frequency. The thd deck retimed to 100 kHz gives −76.3 dBc
-at tt and −63.9 dBc at ss_1v62_m40c on the transistors at gain −2 (the model
+current grows with frequency. The thd deck retimed to 100 kHz gives −76.2 dBc
+at tt and −63.8 dBc at ss_1v62_m40c on the transistors at gain −2 (the model
 bench's runs behind doc/records.rst, extracted core), where the model reads
-within 1.6 dB except at ff_1v98_85c (3.9 dB low at gain −2, 4.5 dB at gain
+within 1.7 dB except at ff_1v98_85c (4.1 dB low at gain −2, 4.5 dB at gain
 −1). These lie outside the specification's 10 kHz and 0.8 Vpp point.
 
 .. figure:: thd_amplitude.png

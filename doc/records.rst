@@ -153,51 +153,52 @@ and date of the run. The second table sets the model bench's own figures beside
 the transistors' at each corner, THD on the thd bench's record and settling on
 the settle bench's steps, with the thd and settle benches' own measurements.
 
-The folded noise is largest at ff_1v98_85c (343 uVrms at gain −2 and
-330 uVrms at gain −1), which is therefore the corner of lowest SNDR at both
+The folded noise is largest at ff_1v98_85c (357 uVrms at gain −2 and
+343 uVrms at gain −1), which is therefore the corner of lowest SNDR at both
 gains. Gain −1 has slightly less noise than gain −2, because its resistors
 are quieter at the same noise gain, and slightly more distortion at tt and
 ff_1v98_85c. THD is worst at the top of the amplitude sweep and of the
 frequency sweep at both corners and both gains. The rise with frequency comes
 from the sampling gate, whose on-resistance follows the level while the
 capacitor's current grows with frequency, so HD2 rises by about 20 dB a
-decade. With the gate's
-resistance held at its value at VCM, a one-off record at tt gave −96.0 dBc at
-both 10 kHz and 100 kHz (not part of ``make records``).
+decade. With the gate's resistance held at its value at VCM, a one-off record
+at tt on the earlier sizing of the core gave −96.0 dBc at both 10 kHz and
+100 kHz (not part of ``make records``, and not run again on the present
+sizing).
 
 The static error at the amplifier's input holds while the Miller loop keeps
 the second stage's distortion flat, up to about 100 kHz, so the top of the
 frequency sweep is checked against the transistors. The model bench also runs
 the thd deck retimed to 100 kHz (three periods, 2 ns steps) and the model on
 the same record. The second table of each gain holds both. The model lies
-within 1.6 dB of the transistors at four corners at both gains, and reads
-3.9 dB low at gain −2 and 4.5 dB low at gain −1 at ff_1v98_85c.
+within 1.7 dB of the transistors at four corners at both gains, and reads
+4.1 dB low at gain −2 and 4.5 dB low at gain −1 at ff_1v98_85c.
 
 .. records tables, written by make records; edits are lost
 
 Gain −2
 ~~~~~~~
 
-Run on 2026-12-25 11:56 UTC at commit 70e60f078f66a6122ec35cba19cab2a064a12b19 (clean).
+Run on 2026-12-25 14:34 UTC at commit 6f522696417191aa12e4be0be5e62fef6edc657d (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
-tt            -93.6      94.2       289.2          59.81     59.81      59.84          59.84           ok
-ss_1v62_m40c  -82.9      86.8       228.6          61.85     61.82      61.88          61.85           ok
-ss_1v62_85c   -83.1      85.3       296.2          59.60     59.58      59.63          59.61           ok
-ff_1v98_85c   -86.9      87.1       341.4          58.36     58.36      58.40          58.39           ok
-ff_1v62_m40c  -89.8      92.9       272.2          60.33     60.33      60.37          60.36           ok
+tt            -93.5      94.1       302.5          59.42     59.42      59.45          59.45           ok
+ss_1v62_m40c  -83.0      86.9       238.9          61.47     61.44      61.50          61.47           ok
+ss_1v62_85c   -83.7      85.9       308.4          59.25     59.23      59.28          59.27           ok
+ff_1v98_85c   -86.7      86.9       356.8          57.98     57.98      58.02          58.01           ok
+ff_1v62_m40c  -90.4      93.6       286.6          59.89     59.88      59.92          59.92           ok
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
-tt            -93.60         -93.22              0.38          -77.20              -76.31                   0.88               0.142            0.152
-ss_1v62_m40c  -82.89         -83.35              0.46          -63.33              -63.85                   0.51               0.140            0.146
-ss_1v62_85c   -83.28         -83.68              0.40          -68.68              -70.21                   1.53               0.174            0.185
-ff_1v98_85c   -87.00         -86.81              0.19          -81.52              -77.58                   3.94               0.194            0.203
-ff_1v62_m40c  -90.02         -90.37              0.35          -75.61              -76.91                   1.30               0.155            0.162
+tt            -93.56         -93.14              0.42          -77.19              -76.23                   0.97               0.132            0.138
+ss_1v62_m40c  -82.99         -83.44              0.45          -63.33              -63.84                   0.50               0.132            0.139
+ss_1v62_85c   -83.84         -84.27              0.43          -68.70              -70.15                   1.45               0.161            0.167
+ff_1v98_85c   -86.79         -86.59              0.19          -81.45              -77.40                   4.06               0.171            0.171
+ff_1v62_m40c  -90.69         -91.08              0.39          -75.64              -76.90                   1.27               0.141            0.141
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 
 tt, amplitude sweep
@@ -205,18 +206,18 @@ tt, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -117.7     117.7      35.73      35.76           ok
-0.0657        -115.3     115.3      38.09      38.12           ok
-0.0862        -112.9     112.9      40.46      40.49           ok
-0.113         -110.6     110.6      42.82      42.86           ok
-0.149         -108.2     108.2      45.19      45.22           ok
-0.195         -105.8     105.9      47.55      47.59           ok
-0.256         -103.5     103.5      49.92      49.95           ok
-0.336         -101.1     101.1      52.28      52.32           ok
-0.442         -98.7      98.8       54.65      54.68           ok
-0.58          -96.3      96.5       57.01      57.05           ok
-0.762         -94.0      94.5       59.38      59.41           ok
-1             -91.0      93.6       61.74      61.77           ok
+0.05          -117.7     117.7      35.33      35.37           ok
+0.0657        -115.3     115.3      37.70      37.73           ok
+0.0862        -113.0     113.0      40.07      40.10           ok
+0.113         -110.6     110.6      42.43      42.47           ok
+0.149         -108.2     108.2      44.80      44.83           ok
+0.195         -105.9     105.9      47.16      47.20           ok
+0.256         -103.5     103.5      49.53      49.56           ok
+0.336         -101.1     101.1      51.89      51.93           ok
+0.442         -98.7      98.8       54.26      54.29           ok
+0.58          -96.3      96.5       56.62      56.66           ok
+0.762         -93.9      94.4       58.99      59.02           ok
+1             -91.0      93.3       61.35      61.38           ok
 ============  =========  =========  =========  ==============  ======
 
 tt, frequency sweep
@@ -224,16 +225,16 @@ tt, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -96.0      97.1       59.81      59.84           ok
-1.67             -95.9      97.1       59.81      59.84           ok
-2.78             -95.8      96.9       59.81      59.84           ok
-4.64             -95.3      96.4       59.81      59.84           ok
-7.74             -94.4      95.2       59.81      59.84           ok
-12.9             -92.5      93.0       59.81      59.84           ok
-21.5             -89.5      89.8       59.80      59.84           ok
-35.9             -85.7      85.9       59.80      59.83           ok
-59.9             -81.5      81.6       59.78      59.81           ok
-100              -77.2      77.3       59.73      59.76           ok
+1                -95.9      96.9       59.42      59.45           ok
+1.67             -95.8      96.8       59.42      59.45           ok
+2.78             -95.7      96.7       59.42      59.45           ok
+4.64             -95.3      96.2       59.42      59.45           ok
+7.74             -94.3      95.0       59.42      59.45           ok
+12.9             -92.4      92.9       59.41      59.45           ok
+21.5             -89.4      89.7       59.41      59.45           ok
+35.9             -85.7      85.9       59.41      59.44           ok
+59.9             -81.5      81.6       59.39      59.42           ok
+100              -77.2      77.3       59.34      59.38           ok
 ===============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, amplitude sweep
@@ -241,18 +242,18 @@ ff_1v98_85c, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -112.0     112.0      34.28      34.32           ok
-0.0657        -109.6     109.6      36.65      36.68           ok
-0.0862        -107.3     107.3      39.01      39.05           ok
-0.113         -104.9     104.9      41.38      41.41           ok
-0.149         -102.5     102.5      43.74      43.78           ok
-0.195         -100.1     100.1      46.11      46.14           ok
-0.256         -97.7      97.8       48.48      48.51           ok
-0.336         -95.3      95.3       50.84      50.87           ok
-0.442         -92.8      92.9       53.21      53.24           ok
-0.58          -90.3      90.4       55.57      55.60           ok
-0.762         -87.5      87.6       57.93      57.97           ok
-1             -83.8      84.2       60.28      60.31           ok
+0.05          -111.9     111.9      33.90      33.93           ok
+0.0657        -109.5     109.5      36.26      36.30           ok
+0.0862        -107.1     107.1      38.63      38.66           ok
+0.113         -104.8     104.8      41.00      41.03           ok
+0.149         -102.4     102.4      43.36      43.39           ok
+0.195         -100.0     100.0      45.73      45.76           ok
+0.256         -97.6      97.6       48.09      48.13           ok
+0.336         -95.2      95.2       50.46      50.49           ok
+0.442         -92.7      92.7       52.82      52.86           ok
+0.58          -90.1      90.2       55.19      55.22           ok
+0.762         -87.3      87.4       57.55      57.58           ok
+1             -83.5      83.9       59.90      59.93           ok
 ============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, frequency sweep
@@ -260,41 +261,41 @@ ff_1v98_85c, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -87.0      87.2       58.36      58.39           ok
-1.67             -87.0      87.2       58.36      58.39           ok
-2.78             -87.0      87.2       58.36      58.39           ok
-4.64             -87.0      87.2       58.36      58.39           ok
-7.74             -87.0      87.1       58.36      58.39           ok
-12.9             -86.8      87.0       58.36      58.39           ok
-21.5             -86.5      86.7       58.36      58.39           ok
-35.9             -85.8      85.9       58.36      58.39           ok
-59.9             -84.2      84.3       58.35      58.39           ok
-100              -81.4      81.5       58.34      58.38           ok
+1                -86.8      87.0       57.98      58.01           ok
+1.67             -86.8      87.0       57.98      58.01           ok
+2.78             -86.8      87.0       57.98      58.01           ok
+4.64             -86.8      87.0       57.98      58.01           ok
+7.74             -86.7      86.9       57.98      58.01           ok
+12.9             -86.6      86.8       57.98      58.01           ok
+21.5             -86.3      86.5       57.97      58.01           ok
+35.9             -85.6      85.7       57.97      58.01           ok
+59.9             -84.0      84.2       57.97      58.00           ok
+100              -81.4      81.5       57.96      57.99           ok
 ===============  =========  =========  =========  ==============  ======
 
 Gain −1
 ~~~~~~~
 
-Run on 2026-12-25 11:56 UTC at commit 70e60f078f66a6122ec35cba19cab2a064a12b19 (clean).
+Run on 2026-12-25 14:34 UTC at commit 6f522696417191aa12e4be0be5e62fef6edc657d (clean).
 
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 Corner        THD (dBc)  SFDR (dB)  Noise (uVrms)  SNR (dB)  SNDR (dB)  SNR, FFT (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
-tt            -91.1      91.5       277.9          60.15     60.15      60.19          60.18           ok
-ss_1v62_m40c  -83.0      87.1       217.0          62.30     62.26      62.33          62.30           ok
-ss_1v62_85c   -83.5      86.1       284.4          59.95     59.93      59.99          59.96           ok
-ff_1v98_85c   -83.7      83.8       329.2          58.68     58.67      58.71          58.70           ok
-ff_1v62_m40c  -90.3      92.5       260.7          60.71     60.70      60.74          60.74           ok
+tt            -91.1      91.5       289.9          59.78     59.78      59.82          59.81           ok
+ss_1v62_m40c  -83.0      87.1       226.6          61.92     61.89      61.96          61.93           ok
+ss_1v62_85c   -84.1      86.6       295.6          59.62     59.60      59.65          59.63           ok
+ff_1v98_85c   -83.6      83.7       342.8          58.33     58.32      58.36          58.35           ok
+ff_1v62_m40c  -90.9      93.2       273.6          60.29     60.28      60.32          60.32           ok
 ============  =========  =========  =============  ========  =========  =============  ==============  ======
 
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 Corner        thd_model_dbc  thd_transistor_dbc  thd_error_db  thd_100k_model_dbc  thd_100k_transistor_dbc  thd_100k_error_db  settle_model_us  settle_transistor_us
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
-tt            -91.13         -90.68              0.45          -77.13              -75.54                   1.59               0.141            0.150
-ss_1v62_m40c  -82.99         -83.40              0.40          -63.34              -63.78                   0.45               0.137            0.143
-ss_1v62_85c   -83.65         -83.99              0.34          -68.69              -69.90                   1.21               0.171            0.181
-ff_1v98_85c   -83.77         -83.61              0.16          -80.37              -75.92                   4.45               0.192            0.202
-ff_1v62_m40c  -90.50         -90.70              0.19          -75.63              -76.29                   0.66               0.153            0.159
+tt            -91.17         -90.69              0.48          -77.13              -75.46                   1.66               0.130            0.135
+ss_1v62_m40c  -83.06         -83.46              0.40          -63.34              -63.77                   0.44               0.128            0.134
+ss_1v62_85c   -84.19         -84.55              0.36          -68.71              -69.84                   1.13               0.157            0.162
+ff_1v98_85c   -83.61         -83.45              0.17          -80.30              -75.76                   4.54               0.164            0.163
+ff_1v62_m40c  -91.04         -91.24              0.21          -75.65              -76.28                   0.63               0.136            0.135
 ============  =============  ==================  ============  ==================  =======================  =================  ===============  ====================
 
 tt, amplitude sweep
@@ -302,18 +303,18 @@ tt, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -115.1     115.1      36.07      36.10           ok
-0.0657        -112.8     112.8      38.44      38.47           ok
-0.0862        -110.4     110.4      40.80      40.83           ok
-0.113         -108.0     108.0      43.17      43.20           ok
-0.149         -105.7     105.7      45.53      45.57           ok
-0.195         -103.3     103.3      47.90      47.93           ok
-0.256         -100.9     100.9      50.26      50.30           ok
-0.336         -98.5      98.6       52.63      52.66           ok
-0.442         -96.2      96.2       54.99      55.03           ok
-0.58          -93.8      93.9       57.36      57.39           ok
-0.762         -91.5      91.9       59.72      59.76           ok
-1             -88.9      90.5       62.08      62.11           ok
+0.05          -115.2     115.2      35.70      35.74           ok
+0.0657        -112.9     112.9      38.07      38.10           ok
+0.0862        -110.5     110.5      40.43      40.47           ok
+0.113         -108.1     108.1      42.80      42.83           ok
+0.149         -105.8     105.8      45.16      45.20           ok
+0.195         -103.4     103.4      47.53      47.56           ok
+0.256         -101.0     101.1      49.90      49.93           ok
+0.336         -98.7      98.7       52.26      52.30           ok
+0.442         -96.3      96.3       54.63      54.66           ok
+0.58          -93.9      94.0       56.99      57.02           ok
+0.762         -91.6      91.9       59.35      59.39           ok
+1             -88.9      90.4       61.71      61.75           ok
 ============  =========  =========  =========  ==============  ======
 
 tt, frequency sweep
@@ -321,16 +322,16 @@ tt, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -92.3      92.8       60.15      60.18           ok
-1.67             -92.3      92.8       60.15      60.18           ok
-2.78             -92.2      92.7       60.15      60.18           ok
-4.64             -92.0      92.5       60.15      60.18           ok
-7.74             -91.5      92.0       60.15      60.18           ok
-12.9             -90.4      90.8       60.15      60.18           ok
-21.5             -88.3      88.6       60.15      60.18           ok
-35.9             -85.2      85.4       60.14      60.18           ok
-59.9             -81.3      81.5       60.12      60.15           ok
-100              -77.1      77.2       60.07      60.10           ok
+1                -92.3      92.8       59.78      59.82           ok
+1.67             -92.3      92.8       59.78      59.82           ok
+2.78             -92.2      92.7       59.78      59.82           ok
+4.64             -92.1      92.5       59.78      59.82           ok
+7.74             -91.6      92.0       59.78      59.82           ok
+12.9             -90.5      90.8       59.78      59.82           ok
+21.5             -88.4      88.6       59.78      59.81           ok
+35.9             -85.2      85.4       59.77      59.81           ok
+59.9             -81.3      81.5       59.75      59.79           ok
+100              -77.1      77.2       59.70      59.74           ok
 ===============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, amplitude sweep
@@ -338,18 +339,18 @@ ff_1v98_85c, amplitude sweep
 ============  =========  =========  =========  ==============  ======
 Output (Vpp)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ============  =========  =========  =========  ==============  ======
-0.05          -108.6     108.6      34.60      34.63           ok
-0.0657        -106.2     106.2      36.96      37.00           ok
-0.0862        -103.9     103.9      39.33      39.36           ok
-0.113         -101.5     101.5      41.70      41.73           ok
-0.149         -99.1      99.1       44.06      44.09           ok
-0.195         -96.7      96.7       46.43      46.46           ok
-0.256         -94.3      94.4       48.79      48.83           ok
-0.336         -91.9      91.9       51.16      51.19           ok
-0.442         -89.5      89.5       53.52      53.56           ok
-0.58          -87.0      87.0       55.88      55.92           ok
-0.762         -84.2      84.3       58.24      58.28           ok
-1             -80.9      81.2       60.58      60.61           ok
+0.05          -108.5     108.5      34.25      34.28           ok
+0.0657        -106.1     106.1      36.61      36.65           ok
+0.0862        -103.8     103.8      38.98      39.01           ok
+0.113         -101.4     101.4      41.34      41.38           ok
+0.149         -99.0      99.0       43.71      43.74           ok
+0.195         -96.6      96.6       46.08      46.11           ok
+0.256         -94.2      94.2       48.44      48.48           ok
+0.336         -91.8      91.8       50.81      50.84           ok
+0.442         -89.4      89.4       53.17      53.21           ok
+0.58          -86.8      86.9       55.53      55.57           ok
+0.762         -84.1      84.2       57.89      57.93           ok
+1             -80.7      80.9       60.23      60.26           ok
 ============  =========  =========  =========  ==============  ======
 
 ff_1v98_85c, frequency sweep
@@ -357,16 +358,16 @@ ff_1v98_85c, frequency sweep
 ===============  =========  =========  =========  ==============  ======
 Frequency (kHz)  THD (dBc)  SFDR (dB)  SNDR (dB)  SNDR, FFT (dB)  Record
 ===============  =========  =========  =========  ==============  ======
-1                -83.8      83.9       58.67      58.70           ok
-1.67             -83.8      83.9       58.67      58.70           ok
-2.78             -83.8      83.9       58.67      58.70           ok
-4.64             -83.8      83.9       58.67      58.70           ok
-7.74             -83.7      83.9       58.67      58.70           ok
-12.9             -83.7      83.8       58.67      58.70           ok
-21.5             -83.5      83.6       58.67      58.70           ok
-35.9             -83.1      83.2       58.67      58.70           ok
-59.9             -82.2      82.3       58.66      58.70           ok
-100              -80.3      80.4       58.65      58.68           ok
+1                -83.6      83.7       58.32      58.35           ok
+1.67             -83.6      83.7       58.32      58.35           ok
+2.78             -83.6      83.7       58.32      58.35           ok
+4.64             -83.6      83.7       58.32      58.35           ok
+7.74             -83.6      83.7       58.32      58.35           ok
+12.9             -83.5      83.6       58.32      58.35           ok
+21.5             -83.4      83.5       58.32      58.35           ok
+35.9             -83.0      83.1       58.32      58.35           ok
+59.9             -82.1      82.2       58.31      58.35           ok
+100              -80.2      80.3       58.30      58.34           ok
 ===============  =========  =========  =========  ==============  ======
 
 .. end of records tables
