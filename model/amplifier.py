@@ -7,6 +7,9 @@ from numpy.polynomial import Chebyshev
 from scipy.interpolate import CubicSpline
 from scipy.linalg import expm
 
+from measure.common import MeasureError
+from measure.crossing import falling
+
 
 # a sample folds the whole closed-loop density, which .noise takes to here
 FOLD_TOP = 100e6
@@ -118,13 +121,10 @@ class Amplifier:
     def crossover(self):
         """Loop crossover in Hz and phase margin in degrees of the fitted loop."""
         frequency = np.logspace(0, 10, 20001)
-        magnitude = np.abs(self.loop_gain(frequency))
-        index = int(np.argmax(magnitude < 1))
-        if index == 0:
-            raise ModelError("loop gain never falls under 1")
-        lower, upper = frequency[index - 1], frequency[index]
-        ratio = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-        cross = lower * (upper / lower) ** ratio
+        try:
+            cross = falling(frequency, np.abs(self.loop_gain(frequency)), 1.0)[0]
+        except MeasureError as error:
+            raise ModelError(f"loop gain {error}") from None
         phase = math.degrees(np.angle(self.loop_gain(cross) / self.p.beta / self.p.a0))
         return cross, 180 + phase
 

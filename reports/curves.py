@@ -7,6 +7,7 @@ import numpy as np
 
 from measure import waveform
 from measure.common import MeasureError
+from measure.crossing import falling
 from measure.settle import settling
 from model.plots import PlotError, save
 
@@ -123,18 +124,15 @@ def crossover(frequency, gain):
     """Unity-gain frequency (first fall through 0 dB) and phase margin, 180 degrees plus the
     phase there. The phase at the lowest frequency must be near 0, as the loop bench holds it,
     so a loop of the wrong sign fails instead of reading a margin."""
-    magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if abs(phase[0]) >= LOW_PHASE_LIMIT:
         raise CurveError(f"loop phase at {frequency[0]:g} Hz is {phase[0]:.3g} degrees, not near 0")
-    falls = np.flatnonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))
-    if len(falls) == 0:
-        raise CurveError("loop gain never falls through 0 dB")
-    index = falls[0]
-    low, high = np.log10(frequency[index]), np.log10(frequency[index + 1])
-    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    try:
+        unity, index, fraction = falling(frequency, np.abs(gain), 1.0)
+    except MeasureError as error:
+        raise CurveError(f"loop gain {error}") from None
     phase_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return 10 ** (low + fraction * (high - low)), 180 + phase_cross
+    return unity, 180 + phase_cross
 
 
 def windows(record, column, starts, ends):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import printed, waveform
+from measure import crossing, printed, waveform
 from measure.common import MeasureError
 from sizing.amplifier import Spec
 
@@ -164,17 +164,10 @@ def read_data(path, names, span):
 
 
 def falling_crossing(frequency, magnitude, level, path):
-    """First frequency where the magnitude falls through level, interpolated in log-log."""
-    above = magnitude >= level
-    if not above[0]:
-        raise TableError(f"{path}: |T| starts under {level:.4g}, no crossing to find")
-    below = np.flatnonzero(~above)
-    if not len(below):
-        raise TableError(f"{path}: |T| never falls under {level:.4g}")
-    index = below[0]
-    x = np.log(magnitude[index - 1 : index + 1])
-    y = np.log(frequency[index - 1 : index + 1])
-    return float(np.exp(y[0] + (math.log(level) - x[0]) * (y[1] - y[0]) / (x[1] - x[0])))
+    try:
+        return crossing.falling(frequency, magnitude, level)[0]
+    except MeasureError as error:
+        raise TableError(f"{path}: {error}") from None
 
 
 # figures of each bench

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import printed, thd, waveform
+from measure import crossing, printed, thd, waveform
 from measure.gain_change import windows
 from measure.common import MeasureError, spice_number
 from measure.settle import settling, worst_by_direction
@@ -566,3 +566,26 @@ def test_ngspice_records(tmp_path):
     expected = (TAU * math.log(500) + 0.5e-9) * 1e6
     for name in ("settle_us", "settle_rise_us", "settle_fall_us"):
         assert values[name] == pytest.approx(expected, rel=0.02)
+
+
+# falling crossing
+
+def test_falling_crossing_of_one_pole():
+    frequency = np.logspace(1, 9, 801)
+    magnitude = 1000 / np.sqrt(1 + (frequency / 1e4) ** 2)
+    unity, index, fraction = crossing.falling(frequency, magnitude, 1.0)
+    assert unity == pytest.approx(1e4 * math.sqrt(1000**2 - 1), rel=1e-4)
+    assert frequency[index] <= unity <= frequency[index + 1] and 0 <= fraction <= 1
+    # a level twice as high crosses at half the frequency on the -20 dB/decade slope
+    assert crossing.falling(frequency, magnitude, 2.0)[0] == pytest.approx(unity / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("magnitude, message", [
+    ([0.5, 0.4, 0.3], "starts under"),
+    ([3.0, 2.0, 1.5], "never falls"),
+    ([3.0, 0.5], "3 frequencies against 2 magnitudes"),
+    ([3.0, -1.0, 0.5], "not positive"),
+])
+def test_falling_crossing_refuses_what_has_none(magnitude, message):
+    with pytest.raises(MeasureError, match=message):
+        crossing.falling([1e3, 1e4, 1e5], magnitude, 1.0)
