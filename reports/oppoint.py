@@ -2,10 +2,11 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from model import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -84,14 +85,13 @@ def run(job):
     corner, level, devices, folder = job
     folder = Path(folder) / f"{corner}_{level:g}v"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "oppoint.sp").write_text(deck(corner, level, devices))
-    result = subprocess.run(["ngspice", "-b", "oppoint.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    (folder / "oppoint.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^error|no convergence|singular matrix", result.stdout, re.I | re.M):
-        raise RuntimeError(f"{corner}, VOUT {level} V: ngspice failed, see {folder / 'oppoint.log'}")
+    try:
+        log = decks.run(folder, "oppoint", deck(corner, level, devices))
+    except decks.SimulationError as error:
+        raise RuntimeError(f"{corner}, VOUT {level} V: {error}") from None
     margins = {}
     vout = None
-    for line in result.stdout.splitlines():
+    for line in log.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0] == "device":
             margins[fields[1]] = float(fields[2]) - float(fields[3])
@@ -117,7 +117,7 @@ def main(argv=None):
     try:
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             results = list(pool.map(run, jobs))
-    except (RuntimeError, subprocess.TimeoutExpired) as error:
+    except RuntimeError as error:
         print(f"oppoint: {error}", file=sys.stderr)
         return 1
 
