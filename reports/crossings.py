@@ -136,10 +136,12 @@ def main(argv=None):
 
     # matrix of worst values
     names = sorted({name for name, _ in worst})
-    matrix = ["crossing".ljust(20) + "".join(name.rjust(16) for name in names)]
+    # a column wider than its longest name, so that no two names run together
+    width = max([16] + [len(name) + 2 for name in names])
+    matrix = ["crossing".ljust(20) + "".join(name.rjust(width) for name in names)]
     for corner in corners:
         cells = [f"{worst[(name, corner)][0]:.4g}" if (name, corner) in worst else "-" for name in names]
-        matrix.append(corner.ljust(20) + "".join(cell.rjust(16) for cell in cells))
+        matrix.append(corner.ljust(20) + "".join(cell.rjust(width) for cell in cells))
     (folder / "matrix.txt").write_text("\n".join(matrix) + "\n")
     print("\n" + "\n".join(matrix))
 
