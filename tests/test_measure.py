@@ -542,7 +542,6 @@ def test_spice_numbers():
 
 # real ngspice output
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_records(tmp_path):
     shutil.copy(CASES / "measure_ngspice.cir", tmp_path)
     simulation = subprocess.run(["ngspice", "-b", "measure_ngspice.cir"], cwd=tmp_path,
