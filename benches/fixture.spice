@@ -8,7 +8,11 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VSS vss 0 0
 VCMREF vcm_src 0 0.9
-RCM vcm_src vcm 50
+RCM vcm_src vcm {vcm_ohm}
+
+* source of the VCM reference
+* The vcm_source bench raises it to that of a shared reference.
+.param vcm_ohm=50
 
 * bias from the microcontroller's mirror
 * The mirror sits on its own supply so that only the pin current counts as the macro's.

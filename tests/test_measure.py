@@ -12,7 +12,7 @@ from measure import crossing, printed, thd, waveform
 from measure.gain_change import windows
 from measure.common import MeasureError, spice_number
 from measure.settle import settling, worst_by_direction
-from measure.wakeup import excursion
+from measure.wakeup import excursion, kicks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -266,6 +266,45 @@ def test_parked_output_is_refused(tmp_path):
     assert result.returncode != 0
     assert "under 100 mV" in result.stderr
     assert result.stdout == ""
+
+
+def vcm_record(path, bumps):
+    """VCM at 0.9 V with a level of its own in each window and one bump in it, beyond or inside its span."""
+    time = grid(16e-6)
+    windows = [(2e-6, 9e-6), (9e-6, 10e-6), (10e-6, 16e-6)]
+    levels = [0.9, 0.91, 0.895, 0.9]
+    values = np.full_like(time, levels[0])
+    for (start, stop), level, (bump, at) in zip(windows, levels[1:], bumps):
+        inside = (time >= start + 10e-9) & (time < stop + 10e-9)
+        values[inside] = level
+        values[inside & (time >= start + at) & (time < start + at + 20e-9)] = bump
+    wakeup_record(path, 0.0, 0.0)
+    record = np.loadtxt(path, skiprows=1)
+    write_record(path, record[:, 0], {"v(cap)": record[:, 1], "v(vcm)": record[:, 2], "v(pin)": np.interp(record[:, 0], time, values)})
+
+
+@pytest.mark.parametrize("bumps, expected", [
+    # the release at 2 us goes from 0.900 V to 0.910 V, the park at 9 us to 0.895 V, the release at 10 us to 0.900 V
+    ([(0.885, 100e-9), (0.925, 300e-9), (0.9, 1e-6)], [15e-3, 15e-3, 0.0]),
+    ([(0.93, 100e-9), (0.875, 300e-9), (0.897, 1e-6)], [20e-3, 20e-3, 0.0]),
+    ([(0.905, 100e-9), (0.9, 300e-9), (0.86, 1e-6)], [0.0, 0.0, 35e-3]),
+])
+def test_vcm_kick_against_the_levels_at_both_edges(tmp_path, bumps, expected):
+    vcm_record(tmp_path / "wake.txt", bumps)
+    result = cli("wakeup", "wake.txt", *WAKE, "--vcm", "v(pin)", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert listed(result.stdout, "vcm_kick_mv") == pytest.approx([value * 1e3 for value in expected], abs=0.05)
+
+
+def test_vcm_kick_needs_its_column_and_ordered_edges(tmp_path):
+    vcm_record(tmp_path / "wake.txt", [(0.9, 1e-6)] * 3)
+    result = cli("wakeup", "wake.txt", *WAKE, "--vcm", "v(vref)", folder=tmp_path)
+    assert result.returncode != 0 and "no column 'v(vref)'" in result.stderr
+    time = grid(2e-6)
+    with pytest.raises(MeasureError, match="distinct"):
+        kicks(time, np.full_like(time, 0.9), [1e-6, 1e-6], 2e-6)
+    with pytest.raises(MeasureError, match="distinct"):
+        kicks(time, np.full_like(time, 0.9), [1e-6], 0.5e-6)
 
 
 @pytest.mark.parametrize("change, message", [
