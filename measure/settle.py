@@ -19,6 +19,13 @@ class Settling:
         return self.final - self.initial
 
 
+def tail_mean(time, values, start, end):
+    """Time-weighted mean from start to end, because the simulator's step is not uniform."""
+    in_tail = (time >= start) & (time <= end)
+    tail_time = time[in_tail]
+    return float(np.trapezoid(values[in_tail], tail_time) / (tail_time[-1] - tail_time[0]))
+
+
 def settling(time, values, edge, end, tolerance=1e-3, tail=0.05, minimum_step=0.1):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -35,9 +42,7 @@ def settling(time, values, edge, end, tolerance=1e-3, tail=0.05, minimum_step=0.
     if np.count_nonzero(in_tail) < 3:
         raise MeasureError(f"only {np.count_nonzero(in_tail)} points in the last {tail * 100:g}% of the window at {edge * 1e6:.6g} us")
 
-    # time-weighted mean, because the simulator's step is not uniform
-    tail_time = window_time[in_tail]
-    final = float(np.trapezoid(window_values[in_tail], tail_time) / (tail_time[-1] - tail_time[0]))
+    final = tail_mean(window_time, window_values, tail_start, end)
     initial = float(np.interp(edge, time, values))
     if abs(final - initial) < minimum_step:
         raise MeasureError(f"step after {edge * 1e6:.6g} us is {(final - initial) * 1e3:.4g} mV, under {minimum_step * 1e3:g} mV")
