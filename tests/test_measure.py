@@ -10,6 +10,7 @@ import pytest
 
 from measure import crossing, printed, thd, waveform
 from measure.gain_change import windows
+from measure.overload import rail_excursion, slots
 from measure.common import MeasureError, spice_number
 from measure.settle import settling, worst_by_direction
 from measure.wakeup import excursion
@@ -344,6 +345,122 @@ def test_gain_change_without_a_step_is_refused(tmp_path):
     assert result.returncode != 0 and "under 100 mV" in result.stderr and result.stdout == ""
 
 
+# overload recovery
+
+RAIL_HIGH = 1.78
+RAIL_LOW = 0.04
+OVERLOAD = ["--column", "v(cap)", "--output", "v(vout)", "--input", "v(vin)", "--reference", "v(vcm)",
+            "--gain", "v(gain_value)", "--supply", "v(vdd)", "--ground", "v(vss)",
+            "--overload", "1u", "6u", "--return", "3u", "8u", "--end", "6u", "12u", "--stop", "12u",
+            "--minimum-step", "0.25"]
+
+
+def recovery(time, values, edge, held, final, tau):
+    """Held at a rail until edge, then an exponential to final; returns the time to within 1 mV."""
+    after = time >= edge
+    values[after] = final + (held - final) * np.exp(-(time[after] - edge) / tau)
+    return tau * math.log(abs(final - held) / 1e-3)
+
+
+def overload_record(path, gain, taus, errors, bumps):
+    """VIN past the low rail from 1 us and back at 3 us, past the high rail from 6 us and back at 8 us.
+
+    errors: the settled output against the ideal transfer, V. bumps: (above VDD, below VSS) for
+    each slot, on the output before the sampling gate only.
+    """
+    time = grid(12e-6)
+    low, high = PARKED - 0.4 / gain, PARKED + 0.4 / gain
+    vin = np.select([time <= 1e-6, time < 3e-6, time <= 6e-6, time < 8e-6], [low, -0.3, low, 2.1], high)
+    cap = np.full_like(time, PARKED + 0.4)
+    cap[time > 1e-6] = RAIL_HIGH
+    first = recovery(time, cap, 3e-6, RAIL_HIGH, PARKED + 0.4 + errors[0], taus[0])
+    cap[time > 6e-6] = RAIL_LOW
+    second = recovery(time, cap, 8e-6, RAIL_LOW, PARKED - 0.4 + errors[1], taus[1])
+    vout = cap.copy()
+    for start, (above, below) in zip((1e-6, 6e-6), bumps):
+        vout[(time > start) & (time < start + HOLD)] = 1.8 + above
+        vout[(time > start + 2 * HOLD) & (time < start + 3 * HOLD)] = -below
+    write_record(path, time, {"v(cap)": cap, "v(vout)": vout, "v(vin)": vin, "v(vcm)": np.full_like(time, PARKED),
+                              "v(gain_value)": np.full_like(time, float(gain)), "v(vdd)": np.full_like(time, 1.8),
+                              "v(vss)": np.zeros_like(time)})
+    return first, second
+
+
+@pytest.mark.parametrize("gain", [2, 1])
+@pytest.mark.parametrize("taus, errors", [((50e-9, 80e-9), (2e-3, -0.7e-3)), ((80e-9, 50e-9), (-0.7e-3, 2e-3))])
+def test_overload_recovery(tmp_path, gain, taus, errors):
+    bumps = [(0.04, 0.015), (0.0, 0.025)]
+    first, second = overload_record(tmp_path / "overload.txt", gain, taus, errors, bumps)
+    result = cli("overload", "overload.txt", *OVERLOAD, folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert listed(result.stdout, "recovery_us") == pytest.approx([first * 1e6, second * 1e6], abs=2e-4)
+    assert listed(result.stdout, "settled_error_mv") == pytest.approx([errors[0] * 1e3, errors[1] * 1e3], abs=1e-3)
+    assert listed(result.stdout, "beyond_rail_mv") == pytest.approx([40.0, 25.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("above, below, expected", [(0.04, 0.015, 0.04), (0.015, 0.04, 0.04), (0.0, 0.0, 0.0)])
+def test_rail_excursion_takes_the_worse_side(above, below, expected):
+    time = grid(2e-6)
+    values = np.full_like(time, 0.9)
+    values[(time > 0.5e-6) & (time < 0.6e-6)] = 1.8 + above
+    values[(time > 1.2e-6) & (time < 1.3e-6)] = -below
+    supply, ground = np.full_like(time, 1.8), np.zeros_like(time)
+    assert rail_excursion(time, values, supply, ground, 0.0, 2e-6) == pytest.approx(expected, abs=1e-12)
+    # only the window counts
+    assert rail_excursion(time, values, supply, ground, 1.4e-6, 2e-6) == 0.0
+
+
+def test_overload_windows():
+    assert slots([1e-6, 6e-6], [3e-6, 8e-6], [6e-6, 12e-6]) == [(1e-6, 3e-6, 6e-6), (6e-6, 8e-6, 12e-6)]
+
+
+@pytest.mark.parametrize("overloads, returns, ends, message", [
+    ([], [], [], "no overload"),
+    ([1e-6], [3e-6, 8e-6], [6e-6], "1 overloads, 2 returns and 1 window ends"),
+    ([3e-6], [1e-6], [6e-6], "before its return"),
+    ([1e-6], [3e-6], [3e-6], "before its window's end"),
+    ([1e-6, 5e-6], [3e-6, 8e-6], [6e-6, 12e-6], "end before the next overload"),
+])
+def test_overload_windows_are_checked(overloads, returns, ends, message):
+    with pytest.raises(MeasureError, match=message):
+        slots(overloads, returns, ends)
+
+
+def test_overload_without_a_rail_is_refused(tmp_path):
+    overload_record(tmp_path / "overload.txt", 2, (TAU, TAU), (0.0, 0.0), [(0.0, 0.0)] * 2)
+    text = (tmp_path / "overload.txt").read_text().splitlines()
+    names = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        # the output stays at the end of its range, as if VIN had never left it
+        row[names.index("v(cap)")] = f"{PARKED + 0.4:.8e}"
+    (tmp_path / "overload.txt").write_text("\n".join([text[0]] + [" " + "  ".join(row) for row in rows]) + "\n")
+    result = cli("overload", "overload.txt", *OVERLOAD, folder=tmp_path)
+    assert result.returncode != 0 and "under 250 mV" in result.stderr and result.stdout == ""
+
+
+@pytest.mark.parametrize("column, replacement, message", [
+    ("v(gain_value)", None, "no column 'v(gain_value)'"),
+    ("v(vin)", None, "no column 'v(vin)'"),
+    ("v(gain_value)", "ramp", "one positive value"),
+    ("v(gain_value)", "negative", "one positive value"),
+])
+def test_overload_inputs_are_checked(tmp_path, column, replacement, message):
+    path = tmp_path / "overload.txt"
+    overload_record(path, 2, (TAU, TAU), (0.0, 0.0), [(0.0, 0.0)] * 2)
+    record = waveform.read(path)
+    columns = dict(record.columns)
+    if replacement is None:
+        del columns[column]
+    elif replacement == "ramp":
+        columns[column] = np.linspace(1.0, 2.0, len(record.time))
+    else:
+        columns[column] = -columns[column]
+    write_record(path, record.time, columns)
+    result = cli("overload", "overload.txt", *OVERLOAD, folder=tmp_path)
+    assert result.returncode != 0 and message in result.stderr and result.stdout == ""
+
+
 # printed figures and the worst of several
 
 @pytest.mark.parametrize("pick, values, expected", [
@@ -480,7 +597,7 @@ def test_line_cut_inside_its_last_number(tmp_path):
     assert result.returncode != 0 and "cut or garbled" in result.stderr and result.stdout == ""
 
 
-@pytest.mark.parametrize("module", ["thd", "settle", "wakeup", "gain_change"])
+@pytest.mark.parametrize("module", ["thd", "settle", "wakeup", "gain_change", "overload"])
 def test_command_line_refuses_a_short_record(tmp_path, module):
     (tmp_path / "record.txt").write_text(GOOD)
     arguments = [argument if argument != "2n" else "3n" for argument in COMMANDS[module]]
@@ -503,6 +620,8 @@ COMMANDS = {
     "settle": ["--column", "v(cap)", "--edges", "1n", "--end", "2n", "--stop", "2n"],
     "wakeup": ["--column", "v(cap)", "--reference", "v(in)", "--release", "1n", "--end", "2n", "--stop", "2n"],
     "gain_change": ["--column", "v(cap)", "--active", "1n", "--end", "2n", "--stop", "2n"],
+    "overload": ["--column", "v(cap)", "--output", "v(in)", "--input", "v(in)", "--reference", "v(in)", "--gain", "v(in)",
+                 "--supply", "v(in)", "--ground", "v(in)", "--overload", "0", "--return", "1n", "--end", "2n", "--stop", "2n"],
 }
 COMMAND_FAILURES = {
     "missing": (None, "no such file"),
