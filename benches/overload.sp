@@ -27,9 +27,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
-save v(cap) v(vout) v(vin) v(vcm) v(vdd) v(vss) v(gain_value) v(xdut.inn)
+save v(cap) v(vout) v(vin) v(vcm) v(vdd) v(vss) v(gain_value)
 tran 2n 37u
-wrdata overload.txt v(cap) v(vout) v(vin) v(vcm) v(vdd) v(vss) v(gain_value) v(xdut.inn)
+wrdata overload.txt v(cap) v(vout) v(vin) v(vcm) v(vdd) v(vss) v(gain_value)
 quit
 .endc
 .end
