@@ -8,7 +8,7 @@ SIZES := build/sizing/sizes.json
 GDS := build/gds/gs_core.gds
 CORE_CELLS := cells/gs_input_stage.spice cells/gs_output_stage.spice cells/gs_compensation.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function supply pd_current wakeup settle thd gain_change loop loop_schematic noise offset
+BENCHES := function supply pd_current wakeup settle thd gain_change overload loop loop_schematic noise offset
 
 .PHONY: all tables size figures test unit signoff clean layout layout-png crossings sizer-table curves datasheet records
 

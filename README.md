@@ -126,6 +126,29 @@ is a bias mirror that discharges about 1 pF of MIM from VDD to the trip point of
 the gate that makes PARK. PD enters only that gate, and the bias is switched off
 by NOT(PD AND PARK), so a slow PD edge parks the output before the bias falls.
 
+## Overload
+
+The overload bench holds VIN 0.3 V past each supply rail for 5 us and then
+returns it with a 10 ns edge to the near end of its range and, in two more
+slots, to the far end. At gain −1 the ideal output then lies past both rails at
+every supply, so the output sits at a rail in both settings, while VIN still
+reaches nothing but the poly string. After each return the output must settle
+to within 1 mV on the sampling capacitor within 1 us, its settled value must
+meet the function rows' ±5 mV against the ideal transfer (an output that latched
+or came back offset fails there), and VOUT must stay within 0.3 V of VDD and
+VSS, short of a drain junction's forward drop. Each figure has a row at each
+gain.
+
+| Figure | Limit | Over the five corners, gain −2 / −1 | Worst at |
+|---|---|---|---|
+| Recovery to 1 mV | 1 us max | 0.245 to 0.347 / 0.237 to 0.335 us | ff_1v98_85c |
+| Settled error against the ideal transfer | ±5 mV | −0.88 / −0.93 mV | ss_1v62_85c |
+| VOUT beyond VDD or VSS | 300 mV max | 4.2 / 0.9 mV | ss_1v62_m40c |
+
+These come from `signoff sim signoff/giant_swing.toml overload --corner
+CORNER` at each corner on the gs_core extraction, with gs_bias and gs_feedback
+from their schematics.
+
 ## Blocks
 
 | Cell | Contents |
@@ -254,7 +277,6 @@ plan is missed after three recorded attempts: M6 stands 38.8 mV out of triode
 at fs, 1.62 V, 85 C against 50 mV (THD there reads −80.41 dBc at gain −2,
 inside the −80 dBc that the plan asks at every crossing). Not built yet: the quiet VCM power-down (an ordered entry, a
 balanced wake-up, tap switches open while parked, and the bench with VCM from
-1 kΩ with its rows), overload recovery, the power-down fault, and the drawn
-macro with its views. No signoff check judges these items, so both
+1 kΩ with its rows), the power-down fault, and the drawn macro with its views. No signoff check judges these items, so both
 configurations end in SIGNOFF PASS while they stay listed, and `make test`
 prints the list after the runs.
