@@ -208,6 +208,25 @@ Comparison read as a redirect
    In the control language ``let ok = abs(x) < 5`` takes its input from a
    file named 5. The decks compare with ``lt`` and ``gt``.
 
+Overload at the supply rails left gain −1 in control
+   The first overload bench held VIN at 0 V and at VDD. At gain −1 the ideal
+   output is 1.8 V less VIN, so with VIN at VDD of 1.62 V the loop held the
+   output at 0.18 V with INN 0.2 mV from VCM, and at 1.98 V with VIN at 0 V it
+   held 1.79 V, so those returns measured a settle and not a recovery. VIN is
+   now held 0.3 V past each rail, which puts the ideal output past both rails
+   at every supply. INN then stood at least 47 mV from VCM in every hold at
+   tt, ss_1v62_m40c and ff_1v98_85c.
+
+Overload slots refused where they met
+   measure/overload.py first required every overload, return and window end
+   to increase strictly, so a window that ended at the next overload, as the
+   bench's do, was refused. A window's end may now equal the next overload.
+
+Rail excursion read as a missing prefix
+   signoff took 1.75 mV beyond VSS, against the 300 mV row, for a figure
+   printed without its prefix. The figure is in mV, and the bench lists it in
+   as_printed.
+
 Model
 -----
 
