@@ -26,7 +26,7 @@ CROSSINGS = (
     ("ff_1v98_85c_phigh", "ff", 1.98, 85, "high"),
 )
 
-BENCHES = ("supply", "pd_current", "pd_pulse", "function", "loop", "loop_schematic", "wakeup", "vcm_source", "settle", "noise", "thd", "gain_change")
+BENCHES = ("supply", "pd_current", "pd_pulse", "function", "loop", "loop_schematic", "wakeup", "vcm_source", "overload", "settle", "noise", "thd", "gain_change")
 
 
 def configuration(folder):
