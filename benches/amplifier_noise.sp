@@ -7,14 +7,14 @@ giant_swing amplifier noise: input-referred noise of the core, loop open, real l
 * core with its input at INP and INN held by a DC servo
 * The servo closes the loop at DC only, so VOUT sits at VCM plus the offset, and at AC INN is
 * held at VCM by the 1 F capacitor while the noise source drives INP.
-XBIAS ibias pd park parkb vbn vdd vss gs_bias
+XBIAS ibias pd park parkb hold holdb stop vbn vdd vss gs_bias
 XCORE inp inn vout vbn park parkb vdd vss gs_core
 VSIG inp vcm dc 0 ac 1
 LSERVO vout inn 1g
 CSERVO inn vcm 1
 
 * feedback network as OUT's load, Rf + Rin to VIN, its INN end left to the divider
-XFEEDBACK vin divider vout vcm gain park parkb vdd vss gs_feedback
+XFEEDBACK vin divider vout vcm gain park parkb hold holdb stop vdd vss gs_feedback
 
 * stimulus
 VIN vin_src 0 0.9

@@ -24,6 +24,9 @@ VIBIAS ibias_src ibias 0
 * A row at gain -1 sets gain = 1 for its runs; the decks drive GAIN low for 2 and high for 1.
 .param gain=2
 
+* entry's hold loop, run by the loop benches' hold rows
+.param hold=0
+
 * source impedances
 RVIN vin_src vin 100
 RPD pd_src pd 1k

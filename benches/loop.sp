@@ -5,9 +5,15 @@ giant_swing loop: return ratio at VOUT by voltage and current injection
 .include ../cells/gs_feedback.spice
 
 * macro wired as in giant_swing, with VOUT split into the driven side and the loaded side
-XBIAS ibias pd park parkb vbn vdd vss gs_bias
+* The entry's hold controls come from the bench, so that the hold loop can be run with the bias
+* on; with hold = 0 they are those of an active macro.
+XBIAS ibias pd park parkb bias_hold bias_holdb bias_stop vbn vdd vss gs_bias
 XCORE vcm inn drive vbn park parkb vdd vss gs_core
-XFEEDBACK vin inn vout vcm gain park parkb vdd vss gs_feedback
+XFEEDBACK vin inn vout vcm gain park parkb hold holdb stop vdd vss gs_feedback
+VHOLD hold 0 {vdd * hold}
+VHOLDB holdb 0 {vdd * (1 - hold)}
+VSTOP stop 0 {vdd * hold}
+VHOLDVALUE hold_value 0 {hold}
 VINJ vout drive dc 0 ac 1
 IINJ 0 drive dc 0 ac 0
 
@@ -28,6 +34,7 @@ set wr_vecnames
 * and 1.3 V; each level keeps its gain -2 name in the files it writes
 set gain_read = "$&@vgainvalue[dc]"
 echo "gain_setting = $gain_read"
+echo "hold_setting = $&@vholdvalue[dc]"
 foreach level 1.1 0.9 0.7
   let vin_level = 0.9 + ($level - 0.9) * 2 / $gain_read
   alter VIN dc = $&vin_level

@@ -14,12 +14,14 @@ deck=$SIGNOFF_DIR/loop_schematic.sp
               -e "s|^\(XCORE .*\) gs_core$|\1 gs_core_schematic|"
 } > "$deck"
 
-# the fixture's default gain follows the header, and the last .param wins, so a run's own
-# gain is stated again ahead of .end
-run_gain=$(grep -E '^\.param gain=' "$SIGNOFF_HEADER" || true)
-if [ -n "$run_gain" ]; then
-    sed -i "s|^\.end\$|$run_gain\n.end|" "$deck"
-fi
+# the fixture's default gain and hold follow the header, and the last .param wins, so a run's
+# own settings are stated again ahead of .end
+for name in gain hold; do
+    setting=$(grep -E "^\.param $name=" "$SIGNOFF_HEADER" || true)
+    if [ -n "$setting" ]; then
+        sed -i "s|^\.end\$|$setting\n.end|" "$deck"
+    fi
+done
 if ! grep -q ' gs_core_schematic$' "$deck"; then
     echo "loop_schematic: no gs_core instance found in benches/loop.sp" >&2
     exit 1
@@ -40,4 +42,4 @@ if [ "$count" -ne 3 ]; then
     echo "loop_schematic: expected 3 phase margins, found $count" >&2
     exit 1
 fi
-grep -E '^(pm_deg|crossover_mhz|gain_setting) = ' loop_schematic.log
+grep -E '^(pm_deg|crossover_mhz|gain_setting|hold_setting) = ' loop_schematic.log

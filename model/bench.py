@@ -45,12 +45,15 @@ set numdgt=14"""
 FEEDBACK = """giant_swing model: feedback network alone
 .include {header}
 .include {netlist}
-XFEEDBACK vin inn out vcm gain park parkb vdd vss gs_feedback
+XFEEDBACK vin inn out vcm gain park parkb hold holdb stop vdd vss gs_feedback
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 VCM vcm 0 {vcm}
 VPARK park 0 0
 VPARKB parkb 0 {{vdd}}
+VHOLD hold 0 0
+VHOLDB holdb 0 {{vdd}}
+VSTOP stop 0 0
 VGAIN gain 0 {{vdd * {select}}}
 VOUT out 0 {vcm}
 ELINE line vcm out vcm {follow}

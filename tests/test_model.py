@@ -377,7 +377,7 @@ def test_assembled_deck_takes_the_gain_of_the_header(tmp_path):
 
 
 # a plain divider in place of gs_feedback: INN = VIN / 3 + 2 VOUT / 3 about VCM
-DIVIDER = """.subckt gs_feedback VIN INN OUT VCM GAIN PARK PARKB VDD VSS
+DIVIDER = """.subckt gs_feedback VIN INN OUT VCM GAIN PARK PARKB HOLD HOLDB STOP VDD VSS
 RIN VIN INN 20k
 RF INN OUT 10k
 RGAIN GAIN VSS 1meg

@@ -74,10 +74,20 @@ def test_review_device_types():
     assert mirror == {"sky130_fd_pr__pfet_01v8_lvt"}
     assert {model for name, (model, _) in output.items() if name.startswith("XM6")} == {"sky130_fd_pr__pfet_01v8_lvt"}
     feedback = instances("gs_feedback")
-    switches = {model for name, (model, _) in feedback.items() if "fet" in model and not name.startswith("XMG")}
+    logic = ("XMG", "XMA", "XMB")
+    switches = {model for name, (model, _) in feedback.items() if "fet" in model and not name.startswith(logic)}
     assert switches == {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
-    inverter = {model for name, (model, _) in feedback.items() if name.startswith("XMG")}
-    assert inverter == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+    gates = {model for name, (model, _) in feedback.items() if name.startswith(logic)}
+    assert gates == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+
+    # the slaved sink: replica fingers of M6 and M7, its switches mid-rail
+    assert {model for name, (model, _) in output.items() if name.startswith("XMR6")} == {"sky130_fd_pr__pfet_01v8_lvt"}
+    assert {model for name, (model, _) in output.items() if name.startswith(("XMR7", "XM7"))} == {"sky130_fd_pr__nfet_01v8"}
+    replica = {name: parameters for name, (_, parameters) in output.items() if name.startswith(("XM6", "XMR6"))}
+    assert len({(parameters["w"], parameters["l"]) for parameters in replica.values()}) == 1
+    sink = {name: parameters for name, (_, parameters) in output.items() if name.startswith(("XM7", "XMR7"))}
+    assert len({(parameters["w"], parameters["l"]) for parameters in sink.values()}) == 1
+    assert len(replica) == 12 and len(sink) == 6
 
 
 def test_string_and_shunt_units_are_equal():

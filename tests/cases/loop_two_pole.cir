@@ -4,6 +4,7 @@ two-pole loop of 60 degrees phase margin for the loop bench's arithmetic
 * crossover is 1 MHz, where the phase is -(75 + 45) = -120 degrees and the margin 180 - 120 = 60.
 * At 10 Hz the phase is -0.003 degree.
 .param gain=2
+.param hold=0
 .param feedback_sign=1
 .param beta={1/3}
 .param f2=1meg
@@ -32,3 +33,4 @@ IINJ 0 drive dc 0 ac 0
 VIN vin 0 0.9
 RIN vin 0 1k
 VGAINVALUE gain_value 0 {gain}
+VHOLDVALUE hold_value 0 {hold}
