@@ -22,9 +22,9 @@ VTRACKB trackb_src 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(cap) v(pd) v(vcm) v(xdut.park) v(xdut.vbn)
+save v(cap) v(pd) v(vcm) v(xdut.park) v(xdut.hold) v(xdut.vbn)
 tran 2n 80u
-wrdata wakeup.txt v(cap) v(pd) v(vcm) v(xdut.park) v(xdut.vbn)
+wrdata wakeup.txt v(cap) v(pd) v(vcm) v(xdut.park) v(xdut.hold) v(xdut.vbn)
 quit
 .endc
 .end

@@ -74,6 +74,77 @@ Park gate nfet does not conduct at the slow cold corner
    at L = 0.35 um (Ron 182, 364, 244 and 142 Ω at tt, ss_1v62_m40c,
    ss_1v62_85c and ff_1v98_85c). At 56 um it reached 492 Ω at the sf crossing.
 
+Quiet VCM
+---------
+
+These were met while ordering the power-down so that VCM, driven from 1 kOhm
+and 10 pF, stays within 20 mV (vcm_source bench, schematic, gs_bias,
+gs_core and gs_feedback from their cells, runs of 2026-12-25). On the landed
+sequence that bench read 74 to 128 mV.
+
+Slower bias only spread the wake-up's charge
+   In power-down N1 and the mirror's diode float to about VDD − 0.09 V, and on
+   waking they must fall about 0.6 V across Cc, M6's gate and the mirror's
+   gates (about 4 pF) on the tail current alone, while M7 follows VBN within
+   30 ns. M7 sinks about five times the tail current meanwhile, so the park
+   gate carried 115 uA (ff_1v62_m40c). A 10 pF capacitor on VBN, and then a
+   current-limited diode switch as well, still left 52 and 42 uA, because a
+   slower bias moves the same charge. The sink now follows M6 through a
+   replica while parked, which took the wake-up kicks to 8 to 16 mV.
+
+Soft park through Rf
+   A first entry cut the bias at once, slaved the sink and let the output
+   reach VCM through Rf, with INN held at VCM and the taps still closed. The
+   replica's error grows at low current (M7 carried 1.19 times M6 at 1 uA per
+   finger, from the different drain voltages of the replica and the stage),
+   and 1.5 uA through 30 kOhm took the output 54 mV under VCM on entry at
+   ff_1v62_m40c. That entry also drew VIN's current through the input units
+   into VCM, 13 uA at gain −1. The entry now holds the loop on the bias, at
+   the shunt's first third, until a timer parks it.
+
+Starved entry timer
+   A starved lvt pfet charging 0.3 pF timed the first hold at 90 ns at
+   ff_1v62_m40c instead of the 0.6 us or more that the output needs, and the
+   park then took 27 mV. The entry timer now runs on bias mirrors like the
+   release timer, so its spread is the bias current's.
+
+Replica gate switch fought its pull-up
+   With the replica's gates pulled to VDD by a pfet on PARK while open, that
+   pfet turned on before the gate switch opened and pulled N1 up at the
+   release: the output dipped 49 mV at ff_1v62_m40c. The pull-up was weakened
+   first, and then removed (next entry).
+
+Replica gate switch leaked into N1
+   With its far side held at VDD, the open gate switch leaked 244 nA into N1
+   at ff_1v98_85c and 402 nA at fs, 1.98 V, 85 C, −1.6 and −2.7 mV at the
+   input, and the function row read −5.47 mV (design review of the ordered
+   power-down, finding 1). The replica's gates now float while the switch is
+   open, so it has no voltage across it, and a pfet in the replica's drain
+   stops its current instead (function −0.58 mV at ff_1v98_85c and −0.77 mV
+   at fs, 1.98 V, 85 C).
+
+Replica enable starved at the slow cold corner
+   An nfet_01v8_lvt enable in the replica's drain sat with its source at the
+   diode's 0.82 V, so with body bias it had little overdrive at
+   ss_1v62_m40c, squeezed the replica out of saturation and let M7 carry
+   17% less than M6. The park gate then carried 16 uA while waking and the
+   kick read 17.5 mV. A pfet_01v8_lvt enable sees the full drain voltage as
+   its overdrive and brings the error back to about 1%.
+
+Quarter-size replica too slow on the first wake
+   The first wake-up after a long park starts with N1 at VDD, so Cc's charge
+   (−14 uA) and then the sink's lag behind M6 (+17 uA) reached VCM, and the
+   kick read 17.3 mV at tt with a replica a quarter of M6. At half of M6 the
+   sink's gates follow twice as fast and the worst kick is 11.7 mV over the
+   five corners.
+
+Entry timer without IBIAS
+   The entry timer runs on the bias, so with IBIAS lost while active a PD
+   edge never parked the output: VOUT drifted from 1.30 to 1.13 V and the
+   supply drew 14 to 18 uA (design review of the ordered power-down, finding
+   2). A detector, a fifth of the bias diode against a long pfet, now ends
+   the hold at once when VBN is gone.
+
 Core and compensation
 ---------------------
 

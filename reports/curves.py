@@ -20,6 +20,7 @@ RUNS = {
     "loop": ("tt", "ff_1v62_m40c"),
     "settle": ("tt", "ff_1v98_85c"),
     "noise": ("tt", "ss_1v62_85c"),
+    "vcm_source": ("tt", "ff_1v62_m40c"),
     "wakeup": ("tt", "ss_1v62_m40c"),
 }
 
@@ -143,6 +144,33 @@ def windows(record, column, starts, ends):
         raise CurveError(f"{record.path}: {error}") from None
 
 
+def crossings(time, values, level, rising):
+    """Times at which the values cross level, rising or falling, by linear interpolation."""
+    above = values > level
+    found = np.flatnonzero(above[1:] != above[:-1]) if len(values) > 1 else np.array([], dtype=int)
+    found = found[above[found + 1] == rising]
+    return [float(time[n] + (level - values[n]) * (time[n + 1] - time[n]) / (values[n + 1] - values[n])) for n in found]
+
+
+def phase_times(record):
+    """For each PD rise, the time to PARK rising (the hold); for each PD fall, to PARK falling (the release)."""
+    pd, park = record.column("v(pd)"), record.column("v(xdut.park)")
+    level = float(np.max(pd)) / 2
+    times = {}
+    for name, rising in (("hold", True), ("release", False)):
+        edges = crossings(record.time, pd, level, rising)
+        follows = crossings(record.time, park, level, rising)
+        times[name] = []
+        for edge in edges:
+            later = [moment for moment in follows if moment > edge]
+            if not later:
+                raise CurveError(f"{record.path}: PARK does not follow the PD edge at {edge * 1e6:.3f} us")
+            times[name].append(later[0] - edge)
+    if not times["hold"] or not times["release"]:
+        raise CurveError(f"{record.path}: no PD edge both ways")
+    return times
+
+
 def density_at(frequency, density, at):
     return 10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(density))
 
@@ -227,7 +255,7 @@ def plot_noise(plt, curves, path):
 
 def plot_wakeup(plt, wakes, path):
     figure, (control, output) = plt.subplots(2, 1, sharex=True, figsize=(8.0, 4.8), gridspec_kw={"height_ratios": [1, 2]})
-    for number, (corner, (record, _)) in enumerate(wakes.items()):
+    for number, (corner, (record, _, _)) in enumerate(wakes.items()):
         color = COLORS[number]
         time = record.time * 1e6
         control.plot(time, record.column("v(pd)"), color=color, label=f"{corner}, v(pd)")
@@ -245,6 +273,25 @@ def plot_wakeup(plt, wakes, path):
     for axis in (control, output):
         axis.grid(True, linewidth=0.4)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
+    save(figure, path)
+
+
+def plot_reference(plt, references, path):
+    figure, (pin, output) = plt.subplots(2, 1, sharex=True, figsize=(8.0, 4.8), gridspec_kw={"height_ratios": [1, 2]})
+    for number, (corner, record) in enumerate(references.items()):
+        color = COLORS[number]
+        time = record.time * 1e6
+        pin.plot(time, (record.column("v(vcm)") - 0.9) * 1e3, color=color, label=f"{corner}, v(vcm)")
+        output.plot(time, record.column("v(cap)"), color=color, label=f"{corner}, v(cap)")
+    pin.set_ylabel("v(vcm) − 0.9 V (mV)")
+    output.set_ylabel("v(cap) (V)")
+    output.set_xlabel("Time (us)")
+    output.set_xlim(0, WAKEUP_STOP * 1e6)
+    pin.legend(fontsize=7, loc="upper right", ncol=2)
+    output.legend(fontsize=7, loc="upper right", ncol=2)
+    for axis in (pin, output):
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout()
     save(figure, path)
 
 
@@ -276,12 +323,16 @@ def load(runs):
     wakes = {}
     for corner in RUNS["wakeup"]:
         record = read_record(data_folder(runs, "wakeup", corner) / "wakeup.txt", "time",
-                             ["v(cap)", "v(pd)", "v(vcm)"], stop=WAKEUP_STOP)
-        wakes[corner] = (record, windows(record, "v(cap)", WAKEUP_RELEASES, WAKEUP_ENDS))
-    return loops, steps, noise, wakes
+                             ["v(cap)", "v(pd)", "v(vcm)", "v(xdut.park)"], stop=WAKEUP_STOP)
+        wakes[corner] = (record, windows(record, "v(cap)", WAKEUP_RELEASES, WAKEUP_ENDS), phase_times(record))
+
+    references = {corner: read_record(data_folder(runs, "vcm_source", corner) / "vcm_source.txt", "time",
+                                      ["v(cap)", "v(vcm)"], stop=WAKEUP_STOP)
+                  for corner in RUNS["vcm_source"]}
+    return loops, steps, noise, wakes, references
 
 
-def report(loops, steps, noise, wakes):
+def report(loops, steps, noise, wakes, references):
     for corner, (frequency, gain, unity, margin) in loops.items():
         print(f"loop {corner}, VOUT 0.9 V: crossover {unity / 1e6:.3f} MHz, phase margin {margin:.1f} deg, "
               f"{20 * np.log10(abs(gain[0])):.1f} dB at {frequency[0]:g} Hz")
@@ -294,15 +345,21 @@ def report(loops, steps, noise, wakes):
         readings = [f"{density_at(record.time, density, at) * 1e9:.0f} nV/sqrt(Hz) at {name}"
                     for at, name in ((1e3, "1 kHz"), (1e5, "100 kHz"))]
         print(f"noise {label}: {', '.join(readings)}")
-    for corner, (_, results) in wakes.items():
+    for corner, (_, results, phases) in wakes.items():
         times = ", ".join(f"{result.seconds * 1e6:.2f}" for result in results)
         print(f"wakeup {corner}: within 1 mV {times} us after each PD fall")
+        for name, edge in (("hold", "rise"), ("release", "fall")):
+            spans = ", ".join(f"{span * 1e6:.2f}" for span in phases[name])
+            print(f"wakeup {corner}: PARK follows each PD {edge} after {spans} us ({name})")
+    for corner, record in references.items():
+        vcm = record.column("v(vcm)")
+        print(f"vcm_source {corner}: VCM pin from {vcm.min() * 1e3:.1f} to {vcm.max() * 1e3:.1f} mV")
 
 
 def plot(options):
     # read and measure every file before drawing anything
-    loops, steps, noise, wakes = load(options.runs)
-    report(loops, steps, noise, wakes)
+    loops, steps, noise, wakes, references = load(options.runs)
+    report(loops, steps, noise, wakes, references)
 
     import matplotlib
     matplotlib.use("Agg")
@@ -313,6 +370,7 @@ def plot(options):
     plot_step(plt, steps, doc / "step.png")
     plot_noise(plt, noise, doc / "noise_density.png")
     plot_wakeup(plt, wakes, doc / "wakeup.png")
+    plot_reference(plt, references, doc / "vcm_source.png")
 
 
 def main(arguments=None):

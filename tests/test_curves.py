@@ -3,6 +3,7 @@ import argparse
 import numpy as np
 import pytest
 
+from measure import waveform
 from reports import curves, runner
 
 # two poles, 60 dB at low frequency
@@ -93,3 +94,44 @@ def test_every_failed_run_is_named(monkeypatch, capsys):
         curves.run(argparse.Namespace(out="build/curves"))
     assert str(error.value) == "signoff sim failed: loop at ff_1v62_m40c, noise at tt, noise at ss_1v62_85c"
     assert "  settle tt: done" in capsys.readouterr().out
+
+
+def test_crossings_of_a_ramp_both_ways():
+    time = np.arange(0, 10e-6, 10e-9)
+    values = np.interp(time, [0, 2e-6, 4e-6, 6e-6, 8e-6], [0, 1.8, 1.8, 0, 0])
+    assert curves.crossings(time, values, 0.9, True) == pytest.approx([1e-6], abs=1e-12)
+    assert curves.crossings(time, values, 0.9, False) == pytest.approx([5e-6], abs=1e-12)
+    assert curves.crossings(time, values, 0.45, True) == pytest.approx([0.5e-6], abs=1e-12)
+    assert curves.crossings(time, values, 2.0, True) == []
+
+
+def phase_record(path, hold, release, park_missing=False):
+    """PD rises at 1 us and falls at 5 us with 10 ns edges; PARK follows after hold and release."""
+    time = np.arange(0, 8e-6, 1e-9)
+    pd = np.interp(time, [0, 1e-6, 1.01e-6, 5e-6, 5.01e-6], [0, 0, 1.8, 1.8, 0])
+    rise = 1.005e-6 + hold
+    fall = 5.005e-6 + release
+    park = np.interp(time, [0, rise - 5e-9, rise + 5e-9, fall - 5e-9, fall + 5e-9], [0, 0, 1.8, 1.8, 0])
+    if park_missing:
+        park = np.where(time < rise, park, 1.8)
+    columns = {"v(pd)": pd, "v(xdut.park)": park}
+    lines = ["time " + " ".join(columns)]
+    lines += [" ".join(f"{value:.10e}" for value in (moment, *(column[n] for column in columns.values())))
+              for n, moment in enumerate(time)]
+    path.write_text("\n".join(lines) + "\n")
+    return waveform.read(path, scale="time")
+
+
+@pytest.mark.parametrize("hold, release", [(0.7e-6, 1.1e-6), (1.1e-6, 0.7e-6)])
+def test_phase_times_known_answer(tmp_path, hold, release):
+    times = curves.phase_times(phase_record(tmp_path / "wakeup.txt", hold, release))
+    assert times["hold"] == pytest.approx([hold], abs=1e-10)
+    assert times["release"] == pytest.approx([release], abs=1e-10)
+
+
+def test_phase_times_refuses_a_park_that_never_follows(tmp_path):
+    record = phase_record(tmp_path / "wakeup.txt", 0.7e-6, 1.1e-6, park_missing=True)
+    with pytest.raises(curves.CurveError, match="does not follow the PD edge at 5.005"):
+        curves.phase_times(record)
+    with pytest.raises(waveform.WaveformError):
+        record.column("v(xdut.hold)")
