@@ -16,8 +16,9 @@ RCM vcm_src vcm {vcm_ohm}
 
 * bias from the microcontroller's mirror
 * The mirror sits on its own supply so that only the pin current counts as the macro's.
-XREF ibias_src vddb vss ibias_source current={ibias_ref}
+XREF ibias_src vddb vss ibias_source current={ibias_ref} cut={ibias_cut}
 .param ibias_ref=10u
+.param ibias_cut=1
 VIBIAS ibias_src ibias 0
 
 * gain setting, 2 or 1

@@ -670,3 +670,112 @@ in the Covered by column name their run.
      - tests/test_runner.py and tests/test_measure.py; a reading of the
        cells, benches/thd.sp and the files named in the finding (not of
        every comment block)
+
+Review of the ordered power-down
+--------------------------------
+
+The change of the power-down sequence that answers findings 39, 40, 47 and 48
+was read and simulated before it was built, against the specification and the
+plan, by a reader who had no part in it. In that proposal PD enters one
+inverter, a hold phase keeps the bias on and closes the loop through the
+shunt's three units from OUT to VCM with INN at their first third, an entry
+timer on bias mirrors then parks the output, the bias falls, and M7 follows M6
+through a replica while parked. The reader's runs were schematic runs of the
+proposal's netlists with VCM from 1 kOhm and 10 pF, at the five corners and
+the fs, 1.98 V, 85 C crossing, with 12 mismatch samples at tt and
+ff_1v62_m40c, PD pulses both ways, 1 us PD edges, power-up ramps of 100 ns to
+10 us and IBIAS removed at power-up and after an active period. Findings 71
+to 78 are that reader's. Each was fixed before the change was committed,
+except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 71
+     - The replica's gate switch, open while active with VDD across it,
+       leaked 244 nA into N1 at ff_1v98_85c and 402 nA at fs, 1.98 V, 85 C,
+       and the function row read −5.47 mV (−8.91 mV at fs).
+     - high
+     - The replica's gates float while the switch is open, so it has no
+       voltage across it, and a pfet enable in the replica's drain stops its
+       current.
+     - function, function_tt and function_g1 at every corner and the fs,
+       1.98 V, 85 C crossing in `make crossings`
+   * - 72
+     - IBIAS lost while active, then PD rises: the entry timer runs on the
+       bias, so the output never parked (VOUT drifted from 1.30 to 1.13 V,
+       14 to 18 uA from VDD).
+     - high
+     - A bias detector (a fifth of the bias diode against a long pfet) ends
+       the hold at once when VBN is gone.
+     - lost_bias_parked (the pd_pulse bench's third run) at every corner;
+       unbiased_parked keeps the landed case, no IBIAS at the release
+   * - 73
+     - The drawn core did not hold the replica and the sink's gate switches,
+       so gs_core failed LVS.
+     - medium
+     - layout/gs_core.py draws them.
+     - LVS and every row of signoff/gs_core.toml; the extracted rows of
+       signoff/giant_swing.toml
+   * - 74
+     - The rows that the proposal rested on did not exist; its kicks came
+       from a script outside the project, and the hold loop's bench swept
+       three VIN levels that all put OUT at VCM.
+     - medium
+     - measure.wakeup prints vcm_kick_mv with known-answer tests; rows
+       vcm_kick, wake_excursion_weak_vcm, pm_hold and pm_hold_schematic. The
+       hold loop keeps the three VIN levels, which change only the string's
+       current on OUT.
+     - tests/test_measure.py; the rows at every corner
+   * - 75
+     - While waking, the entry timer's precharge (on PD low) fought its clamp
+       (on PARK), 78 to 171 uA for the whole release.
+     - low
+     - The precharge follows STOP, which is low only while active.
+     - supply figures of the wakeup records
+   * - 76
+     - The replica's off leakage raised the power-down current from 0.066 to
+       0.083 uA at ff_1v98_85c and from 0.225 to 0.282 uA at fs, 1.98 V,
+       85 C.
+     - low
+     - Kept and reported; the 1 uA row holds.
+     - pd_current at every corner and crossing
+   * - 77
+     - Entering power-down with the output at a rail (VIN beyond its range)
+       passes (VOUT − VCM)/30 kOhm into VCM in the hold: 19.0 to 31.2 mV of
+       kick.
+     - low
+     - Stated in the datasheet beside the overload figures; VIN beyond its
+       range is outside the rows.
+     - the datasheet's power-down section
+   * - 78
+     - benches/amplifier_noise.sp kept the old ports; a comment named a net
+       that no longer existed; gs_bias had a net named N1, as the core does.
+     - low
+     - Ports, comment and net name corrected.
+     - make sizer-table
+   * - 64
+     - A loop closed during the entry is an amplifier of its own; a follower
+       at INN = OUT has 42.7 degrees at ff_1v62_m40c.
+     - high
+     - The hold loop runs at the feedback factor of both active settings,
+       1/3, through the shunt's units.
+     - pm_hold and pm_hold_schematic at every corner
+
+Found sound in that review: the hold loop's margin (68.6 to 77.6 degrees on
+the schematic at the five corners); the replica's error while waking over 12
+mismatch samples (the park gate carries about 4 uA or less); the entry timer
+(0.68 to 1.38 us at the corners, the output within 10 mV of VCM by 0.34 us
+and within 7.6 mV when the park closes); PD pulses high of 300 to 900 ns and
+low of 300 to 740 ns at tt; 1 us PD edges both ways; power-up with PD high
+and VDD ramps of 100 ns to 10 us, also with no IBIAS; a GAIN edge during the
+hold; and the wakeup, gain_change and function benches at the corners it
+ran. Not run in that review: any extracted view, the thd, settle and noise
+rows, the loop at the other three corners, mismatch beyond 12 samples at two
+corners, and the crossings.
