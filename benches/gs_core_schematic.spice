@@ -5,7 +5,7 @@
 
 .subckt gs_core_schematic INP INN OUT VBN PARK PARKB VDD VSS
 XINPUT INP INN N1 VBN PARK PARKB VDD VSS gs_input_stage
-XOUTPUT N1 OUT VBN VDD VSS gs_output_stage
+XOUTPUT N1 OUT VBN PARK PARKB VDD VSS gs_output_stage
 XCOMP N1 OUT VSS gs_compensation
 
 * wire estimates, rounded up from the extraction of the drawn core (38 fF on each)
