@@ -199,6 +199,19 @@ class Fingers:
             edge = self.y0 if side == "below" else self.y1
             d.rect("li", self.strip(n) - 0.085, y, self.strip(n) + 0.085, edge)
 
+    def contact(self, drawing, side):
+        """A contact on gate 0's poly at the bar position on one side, widened for a short gate."""
+        d = drawing
+        x, y = self.gate(0), self.bar_y(side)
+        half = max(self.l, 0.33) / 2
+        d.rect("poly", x - half, y - BAR_HALF, x + half, y + BAR_HALF)
+        d.poly_contact(x, y)
+        d.square("npc", x, y, 0.37)
+        return x, y
+
+    def lvt(self, drawing):
+        drawing.rect("lvtn", self.x0 - 0.18, self.y0 - 0.18 - 0.13, self.x1 + 0.18, self.y1 + 0.18 + 0.13)
+
     def track(self, drawing, y, strips, x0=None, x1=None):
         """Horizontal met2 over the island with a via on each listed strip."""
         xs = [self.strip(n) for n in strips]
@@ -253,8 +266,14 @@ def draw(sizes):
     w_pair, l_pair = one_size(sizes, ["XM1A", "XM1B", "XM2A", "XM2B"])
     w_load, l_load = one_size(sizes, ["XM3A", "XM3B", "XM4A", "XM4B"])
     w_tail, l_tail = one_size(sizes, ["XM5A", "XM5B"])
-    w_cs, l_cs = one_size(sizes, [f"XM6{c}" for c in "ABCDEFGH"])
-    w_sink, l_sink = one_size(sizes, [f"XM7{c}" for c in "ABCD"])
+    # the replicas are drawn as the fingers that they copy
+    w_cs, l_cs = one_size(sizes, [f"XM6{c}" for c in "ABCDEFGH"] + [f"XMR6{c}" for c in "ABCD"])
+    w_sink, l_sink = one_size(sizes, [f"XM7{c}" for c in "ABCD"] + ["XMR7A", "XMR7B"])
+    w_re, l_re = one_size(sizes, ["XMRE"])
+    w_nrn, l_nrn = one_size(sizes, ["XMNRN"])
+    w_nrp, l_nrp = one_size(sizes, ["XMNRP"])
+    w_gs, l_gs = one_size(sizes, ["XMGS"])
+    w_gb, l_gb = one_size(sizes, ["XMGB"])
     w_shn, l_shn = one_size(sizes, ["XMSHN"])
     w_shp, l_shp = one_size(sizes, ["XMSHP"])
     w_rz, l_rz = one_size(sizes, ["XRZ"])
@@ -288,15 +307,28 @@ def draw(sizes):
     pair_left = Fingers(pair.x0 - gap - pair_dummy, y_pair, w_pair, l_pair, 1)
     pair_right = Fingers(pair.x1 + gap, y_pair, w_pair, l_pair, 1)
 
-    # M7 pairs either side of the M5 pair, all on the pair's centre line
+    # M7 pairs either side of the M5 pair, then the replica diode, all on the pair's centre line
     island_gap = 0.6
     short_n = Fingers(pair_right.x1 + 1.2, centre - w_shn / 2, w_shn, l_shn, 1)
     sink_left = Fingers(short_n.x1 + 1.2, centre - w_sink / 2, w_sink, l_sink, 2)
     tail = Fingers(sink_left.x1 + island_gap, centre - w_tail / 2, w_tail, l_tail, 2)
     sink_right = Fingers(tail.x1 + island_gap, centre - w_sink / 2, w_sink, l_sink, 2)
-    bottom_right = snap(sink_right.x1 + 1.0 + RING)
+    diode = Fingers(sink_right.x1 + island_gap, centre - w_sink / 2, w_sink, l_sink, 2)
 
-    # top band: mirror row on the pair's axis, then the short's pfet and M6, inside the n-well ring
+    # park switches: PARK gates below on the short's gate line, XMGB on the VBN line under the tail
+    y_park = snap(short_n.y0 - BAR_OFFSET)
+    y_bias = snap(tail.y0 - BAR_OFFSET)
+    y_g7 = snap(centre + max(w_sink, w_tail) / 2 + BAR_OFFSET)
+    gate_s = Fingers(diode.x1 + 1.2, y_park + BAR_OFFSET, w_gs, l_gs, 1)
+    park_n = Fingers(gate_s.x1 + 1.2, y_park + BAR_OFFSET, w_nrn, l_nrn, 1)
+    gate_b = Fingers(park_n.x1 + 1.2, y_bias - w_gb / 2, w_gb, l_gb, 1)
+    # the switches' strips take vias on the R7, N1 and VBN lines and stay under the G7 bar
+    if min(gate_s.y1, park_n.y1) < centre + 0.2 or max(gate_s.y1, park_n.y1) + 0.13 > y_g7 - BAR_HALF - 0.21:
+        raise SystemExit("gs_core: the park switches do not fit between the PARK line and the G7 bar")
+    bottom_right = snap(gate_b.x1 + 1.0 + RING)
+
+    # top band: mirror row on the pair's axis, then the short's pfet, M6, NR's pfet switch at the
+    # end of the N1 line, M6's replica and the replica's enable, inside the n-well ring
     top_y0 = snap(band_top + 0.8 + 0.18)
     y_n1 = snap(top_y0 + RING + 0.65)
     y_load = snap(y_n1 + 0.8 + BAR_OFFSET)
@@ -305,11 +337,16 @@ def draw(sizes):
     load_right = Fingers(load.x1 + gap, y_load, w_load, l_load, 1)
     short_p = Fingers(load_right.x1 + 1.2, y_load, w_shp, l_shp, 1)
     cs = Fingers(short_p.x1 + 1.2, y_load, w_cs, l_cs, 8)
-    top_y1 = snap(y_load + max(w_load, w_cs, w_shp + 1.0) + 0.8 + RING)
-    top_right = snap(cs.x1 + 1.0 + RING)
+    park_p = Fingers(cs.x1 + 1.2, y_load, w_nrp, l_nrp, 1)
+    replica = Fingers(park_p.x1 + 1.2, y_load, w_cs, l_cs, 4)
+    enable = Fingers(replica.x1 + 1.2, y_load, w_re, l_re, 1)
+    top_y1 = snap(y_load + max(w_load, w_cs, w_shp + 1.0, w_nrp + 1.0, w_re + 1.0) + 0.8 + RING)
+
+    # both rings reach the risers of NR and PARKB at the right end of the bottom band
+    right = snap(max(bottom_right, enable.x1 + 1.0 + RING))
 
     # right column: OUT riser against the MIM's bottom plate, Rz under the plate
-    column_x = snap(max(bottom_right, top_right) + 1.0)
+    column_x = snap(right + 1.0)
     plate_x0 = column_x + RISER
     capm_x0 = plate_x0 + 0.14
     l_drawn = snap(l_rz - 0.16)
@@ -325,10 +362,15 @@ def draw(sizes):
         dummy.draw(d, "nsdm", below=(0,))
         dummy.tie(d, "below")
     d.rect("lvtn", pair_left.x0 - 0.18, y_pair - 0.18 - 0.13, pair_right.x1 + 0.18, pair.y1 + 0.18 + 0.13)
-    vbn = [0, 1]
-    y_vbn = snap(centre + max(w_sink, w_tail) / 2 + BAR_OFFSET)
-    for island in (sink_left, tail, sink_right):
-        island.draw(d, "nsdm", above=vbn, bar=y_vbn)
+    for island in (sink_left, sink_right):
+        island.draw(d, "nsdm", above=(0, 1), bar=y_g7)
+    tail.draw(d, "nsdm", below=(0, 1))
+    diode.draw(d, "nsdm", below=(0, 1))
+    for device in (gate_s, park_n):
+        device.draw(d, "nsdm", below=(0,))
+        device.lvt(d)
+    gate_b.draw(d, "nsdm", below=(0,))
+    gate_b.lvt(d)
     load.draw(d, "psdm", below=(0, 1, 2, 3))
     for dummy in (load_left, load_right):
         dummy.draw(d, "psdm", below=(0,))
@@ -340,25 +382,45 @@ def draw(sizes):
     d.rect("lvtn", short_n.x0 - 0.18, short_n.y0 - 0.18 - 0.13, short_n.x1 + 0.18, short_n.y1 + 0.18 + 0.13)
     cs.draw(d, "psdm", below=tuple(range(8)))
     d.rect("lvtn", cs.x0 - 0.18, y_load - 0.18 - 0.13, cs.x1 + 0.18, cs.y1 + 0.18 + 0.13)
+    park_p.draw(d, "psdm", above=(0,))
+    replica.draw(d, "psdm", below=(0, 1, 2, 3))
+    enable.draw(d, "psdm", above=(0,))
+    for device in (park_p, replica, enable):
+        device.lvt(d)
 
     # rings and well
-    d.ring(0, 0, bottom_right, band_top, "psdm", "VSS")
-    d.ring(0, top_y0, top_right, top_y1, "nsdm", "VDD")
-    d.rect("nwell", -0.18, top_y0 - 0.18, top_right + 0.18, top_y1 + 0.18)
+    d.ring(0, 0, right, band_top, "psdm", "VSS")
+    d.ring(0, top_y0, right, top_y1, "nsdm", "VDD")
+    d.rect("nwell", -0.18, top_y0 - 0.18, right + 0.18, top_y1 + 0.18)
     # one implant over each ring's inside, so the devices' implants never leave slivers
     inside = RING + 0.125
-    d.rect("nsdm", inside, inside, bottom_right - inside, band_top - inside)
-    d.rect("psdm", inside, top_y0 + inside, top_right - inside, top_y1 - inside)
+    d.rect("nsdm", inside, inside, right - inside, band_top - inside)
+    d.rect("psdm", inside, top_y0 + inside, right - inside, top_y1 - inside)
 
     # gates of the pair: INN on the outer fingers below, INP on the inner ones above
     y_inn = pair.bar(d, [0, 3], "below")
     y_inp = pair.bar(d, [1, 2], "above")
     d.label("met1", "INN", axis, y_inn)
     d.label("met1", "INP", axis, y_inp)
-    for island in (sink_left, tail, sink_right):
-        island.bar(d, vbn, "above", reach=[sink_left.gate(0), sink_right.gate(1)], y=y_vbn)
-    d.rect("poly", sink_left.gate(0), y_vbn - BAR_HALF, sink_right.gate(1), y_vbn + BAR_HALF)
-    d.label("met1", "VBN", sink_left.gate(0), y_vbn)
+
+    # sink gates: G7 bar above, over the tail and the diode to both park switches
+    for island in (sink_left, sink_right):
+        island.bar(d, [0, 1], "above", reach=[sink_left.gate(0), gate_b.strip(1)], y=y_g7)
+    d.rect("poly", sink_left.gate(0), y_g7 - BAR_HALF, sink_right.gate(1), y_g7 + BAR_HALF)
+    gate_s.to_rail(d, [0], y_g7)
+    gate_b.to_rail(d, [1], y_g7)
+
+    # VBN: tail bar below, then met2 along it to XMGB
+    tail.bar(d, [0, 1], "below")
+    d.label("met1", "VBN", tail.gate(0), y_bias)
+    d.via1(tail.gate(1), y_bias)
+    d.rect("met2", tail.gate(1), y_bias - TRACK / 2, gate_b.strip(0), y_bias + TRACK / 2)
+    d.via1(gate_b.strip(0), y_bias)
+
+    # replica diode: gates joined below to the middle drain, sources down to VSS
+    y_r7 = diode.bar(d, [0, 1], "below")
+    diode.to_rail(d, [1], y_r7)
+    diode.to_rail(d, [0, 2], RING / 2)
 
     # drains and sources of the bottom band: N1 below the centre line, TAIL on it, N1M and OUT above
     y_tail, y_low, y_high = centre, snap(centre - 0.6), snap(centre + 0.6)
@@ -375,6 +437,12 @@ def draw(sizes):
         island.to_rail(d, [0, 2], RING / 2)
     for dummy, outer in ((pair_left, 0), (pair_right, 1)):
         dummy.to_rail(d, [outer], RING / 2)
+
+    # R7 on the centre line from the diode to XMGS, NR's nfet switch on the N1 track
+    x_r7 = enable.strip(1)
+    diode.track(d, centre, [1], x0=min(diode.strip(1), x_r7) - 0.2, x1=max(gate_s.strip(1), x_r7) + 0.2)
+    d.via1(gate_s.strip(1), centre)
+    d.via1(park_n.strip(0), y_low)
 
     # mirror: gates joined below, N1M and N1 tracks over it, sources up to VDD
     side = 2 * (SD + l_pair)
@@ -398,23 +466,60 @@ def draw(sizes):
     d.via2(axis, y_n1)
     d.via2(axis, y_load + 1.2)
 
-    # N1 line under the second stage: M6 gates and the short's pfet; N1M reaches it over the mirror
+    # N1 line under the second stage: M6 gates, the short's pfet and NR's pfet switch at its end;
+    # N1M reaches it over the mirror
     y_cs = cs.bar(d, list(range(8)), "below")
-    d.rect("met2", axis - 0.2, y_n1 - TRACK / 2, cs.gate(7) + 0.2, y_n1 + TRACK / 2)
+    d.rect("met2", axis - 0.2, y_n1 - TRACK / 2, park_p.strip(0) + 0.2, y_n1 + TRACK / 2)
     for n in range(8):
         x = cs.gate(n)
         d.rect("met1", x - 0.16, y_n1 - 0.16, x + 0.16, y_cs)
         d.via1(x, y_n1)
-    short_p.to_rail(d, [1], y_n1)
-    d.via1(short_p.strip(1), y_n1)
+    for device, strip in ((short_p, 1), (park_p, 0)):
+        device.to_rail(d, [strip], y_n1)
+        d.via1(device.strip(strip), y_n1)
+
+    # NR: replica gates joined below, out to the pfet switch and over to the nfet's riser
+    x_nr = park_n.strip(1)
+    replica.bar(d, [0, 1, 2, 3], "below", reach=[park_p.strip(1), x_nr], y=y_cs)
+    park_p.to_rail(d, [1], y_cs)
+    d.stack(x_nr, y_cs, 3)
+    d.stack(x_nr, centre, 3)
+    d.rect("met3", x_nr - RISER / 2, centre - 0.25, x_nr + RISER / 2, y_cs + 0.25)
+
+    # R6 from the replica's drains to the enable, R7 down to the centre line
+    y_r6, y_enable = snap(y_load + 1.2), snap(y_load + 2.4)
+    replica.track(d, y_r6, [1, 3], x1=enable.strip(0) + 0.2)
+    d.via1(enable.strip(0), y_r6)
+    d.stack(x_r7, y_enable, 3)
+    d.via2(x_r7, centre)
+    d.rect("met3", x_r7 - RISER / 2, centre - 0.25, x_r7 + RISER / 2, y_enable + 0.25)
+    replica.to_rail(d, [0, 2, 4], top_y1 - RING / 2)
 
     # gates of the short: PARKB above its pfet, PARK below its nfet
-    for device, y, name in ((short_p, short_p.y1 + BAR_OFFSET, "PARKB"), (short_n, short_n.y0 - BAR_OFFSET, "PARK")):
-        x = device.gate(0)
-        d.rect("poly", x - device.l / 2, y - BAR_HALF, x + device.l / 2, y + BAR_HALF)
-        d.poly_contact(x, y)
-        d.square("npc", x, y, 0.37)
-        d.label("met1", name, x, y)
+    for device, side, name in ((short_p, "above", "PARKB"), (short_n, "below", "PARK")):
+        d.label("met1", name, *device.contact(d, side))
+
+    # PARK: the short's gate contact and both switches' along one met2 line
+    for device in (gate_s, park_n):
+        device.contact(d, "below")
+        d.via1(device.gate(0), y_park)
+    d.via1(short_n.gate(0), y_park)
+    d.rect("met2", short_n.gate(0), y_park - TRACK / 2, park_n.gate(0), y_park + TRACK / 2)
+
+    # PARKB: one met2 line from the short's pfet over M6 to the switches' pfets, then down to XMGB
+    y_parkb = short_p.bar_y("above")
+    x_parkb = gate_b.gate(0)
+    for device in (park_p, enable):
+        device.contact(d, "above")
+    for device in (short_p, park_p, enable):
+        x, y = device.gate(0), device.bar_y("above")
+        d.via1(x, y)
+        d.rect("met2", x - TRACK / 2, min(y, y_parkb) - TRACK / 2, x + TRACK / 2, max(y, y_parkb) + TRACK / 2)
+    d.rect("met2", short_p.gate(0), y_parkb - TRACK / 2, x_parkb, y_parkb + TRACK / 2)
+    _, y_gate_b = gate_b.contact(d, "below")
+    d.stack(x_parkb, y_gate_b, 3)
+    d.via2(x_parkb, y_parkb)
+    d.rect("met3", x_parkb - RISER / 2, y_gate_b - 0.25, x_parkb + RISER / 2, y_parkb + 0.25)
 
     # M6 drains to the plate, sources up to VDD
     y_out = snap(y_load + 0.6)
