@@ -39,6 +39,17 @@ def remove_device(folder):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("XM1A")) + "\n")
 
 
+def remove_enable(folder):
+    path = folder / "gs_output_stage.spice"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("XMRE")) + "\n")
+
+
+def lengthen_replica(folder):
+    path = folder / "gs_output_stage.spice"
+    path.write_text(path.read_text().replace("XMR7B R7 R7 VSS VSS sky130_fd_pr__nfet_01v8 w=7.27 l=2.64",
+                                             "XMR7B R7 R7 VSS VSS sky130_fd_pr__nfet_01v8 w=7.27 l=2.7"))
+
+
 def strip_width(folder):
     path = folder / "gs_output_stage.spice"
     lines = path.read_text().splitlines()
@@ -52,6 +63,8 @@ def strip_width(folder):
     (lambda folder: (folder / "gs_compensation.spice").unlink(), "cannot read"),
     (remove_device, "no device XM1A"),
     (strip_width, "XM6A has no numeric w and l"),
+    (remove_enable, "no device XMRE"),
+    (lengthen_replica, "differ in size"),
 ])
 def test_bad_cells_fail_in_one_line(tmp_path, damage, message):
     folder = cells_copy(tmp_path)
