@@ -687,11 +687,11 @@ Offset and area
 
 The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 1.30
 mV over 30 fixed-seed mismatch samples at tt (offset_sigma row, extracted
-core, gain −2, reported and not gating). The drawn core alone gives the same
-1.30 mV (offset_core row of signoff/gs_core.toml).
+core, gain −2, reported and not gating). The drawn core alone, with the sink's
+replica, gives 1.15 mV (offset_core row of signoff/gs_core.toml).
 
 gs_core, the two-stage amplifier with its compensation, is drawn by
-layout/gs_core.py and measures 74.17 × 38.07 um, 2,824 um² (``make layout``).
+layout/gs_core.py and measures 86.71 × 38.07 um, 3,301 um² (``make layout``).
 The input pair and its mirror are common-centroid with dummies. gs_bias and
 gs_feedback are not drawn.
 

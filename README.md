@@ -176,15 +176,19 @@ layout/gs_core.py draws gs_core with gdstk from the device sizes in the three
 block netlists, and `make layout` writes build/gds/gs_core.gds. The pair is a
 common-centroid ABBA quad with a dummy at each end, and the mirror an ABBA row
 with dummies on the same axis. M5 sits between two pairs of M7 fingers on the
-pair's centre line, and M6's eight fingers form one row. A p-tap ring surrounds
-the NMOS and an n-tap ring with its n-well the PMOS. Rz is one res_high_po strip
-drawn 0.16 um shorter than its schematic length, and Cc one 25.3 um MIM plate
-beside M6 with its bottom plate on OUT. The cell is 74.2 × 38.1 um, 2,824 um²
-against the budget of 4,000 um², and the script exits non-zero over that
-budget. `signoff run signoff/gs_core.toml` gives zero errors in Magic's and
-KLayout's DRC and an LVS match. The extraction in `signoff run
-signoff/giant_swing.toml` of 2026-12-25 adds about 41 fF to N1 and 39 fF to
-OUT. `make layout-png` redraws the picture with matplotlib.
+pair's centre line, and M6's eight fingers form one row. M7's gates share one
+G7 bar above the row, and M5's gates have their own VBN bar below it. The
+replica's two M7 fingers follow M7 on the same line, then the park switches of
+G7 and NR. The four replica fingers of M6 stand in M6's row, beyond the pfet
+that joins NR to the end of the N1 line, with the replica's enable after them.
+A p-tap ring surrounds the NMOS and an n-tap ring with its n-well the PMOS. Rz
+is one res_high_po strip drawn 0.16 um shorter than its schematic length, and
+Cc one 25.3 um MIM plate beside M6 with its bottom plate on OUT. The cell is
+86.7 × 38.1 um, 3,301 um² against the budget of 4,000 um², and the script exits
+non-zero over that budget. `signoff run signoff/gs_core.toml` gives zero errors
+in Magic's and KLayout's DRC and an LVS match. Its extracted netlist has about
+47 fF of wiring on N1 and 44 fF on OUT. `make layout-png` redraws the picture
+with matplotlib.
 
 ## Sizing
 
