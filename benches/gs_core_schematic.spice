@@ -8,7 +8,7 @@ XINPUT INP INN N1 VBN PARK PARKB VDD VSS gs_input_stage
 XOUTPUT N1 OUT VBN PARK PARKB VDD VSS gs_output_stage
 XCOMP N1 OUT VSS gs_compensation
 
-* wire estimates, rounded up from the extraction of the drawn core (38 fF on each)
-CWN1 N1 VSS 40f
-CWOUT OUT VSS 40f
+* wire estimates, rounded up from the extraction of the drawn core (47 fF on N1, 44 fF on OUT)
+CWN1 N1 VSS 50f
+CWOUT OUT VSS 50f
 .ends gs_core_schematic
