@@ -15,9 +15,12 @@ the tap, as the two against four units do at gain −2, so the feedback factor
 is 1/3 in both settings and one compensation serves both. A MIM capacitor of
 about 100 fF across Rf returns the phase that the tap switch takes. The
 non-inverting input sits at VCM, so the input pair sees only the loop error.
-While PD is high the bias is cut off and a transmission gate parks VOUT at
-VCM. After PD falls a timer that runs on the bias current holds the park
-until the amplifier is up, and VOUT then moves straight from VCM to its value.
+When PD rises the loop first brings VOUT to VCM with the bias still on,
+then a transmission gate parks VOUT at VCM and the bias is cut off, with the
+sink slaved to the common source so that the two fall together. After PD
+falls the output stays parked, again with the sink slaved, until a timer that
+runs on the bias current releases it, and VOUT then moves straight from VCM
+to its value. None of these steps draws more than a few uA from the VCM pin.
 
 ::
 
@@ -33,7 +36,8 @@ until the amplifier is up, and VOUT then moves straight from VCM to its value.
             |                        [M6 PMOS CS, M7 NMOS sink]
             +--[input short, INN to VCM]                |
             +--[park gate, OUT to VCM]------------------+
-     IBIAS o---[gs_bias: diode, diode switch, VBN clamp, PARK gate, release timer]--- VBN, PARK, PARKB
+            +--3 shunt units, INN at the first third, OUT at the far end in the hold
+     IBIAS o---[gs_bias: diode, switch, clamp, PD gate, entry and release timers]--- VBN, PARK, HOLD, STOP
      PD o------'
 
 Pins
@@ -50,10 +54,10 @@ Pins
      - input
      - 0.7 to 1.1 V at gain −2, 0.5 to 1.3 V at gain −1
      - Signal, through the internal input resistor (20 kΩ at gain −2,
-       30 kΩ at gain −1). In power-down VIN still sees the string and the
-       input short to VCM, and carries up to 10.6 uA at gain −2 and
-       14.8 uA at gain −1 at the ends of its range (pd_vin_current rows,
-       extracted core, at ff_1v62_m40c)
+       30 kΩ at gain −1). In power-down the tap switches are open and VIN
+       sees the whole string (60 kΩ) to VOUT, parked at VCM, and carries up
+       to 4.0 uA at gain −2 and 7.9 uA at gain −1 at the ends of its range
+       (pd_vin_current rows, extracted core, at ff_1v62_m40c)
    * - VCM
      - input
      - 0.9 V
@@ -97,7 +101,8 @@ Operating conditions
    * - Temperature
      - −40 to 85 C
    * - VCM
-     - 0.9 V, from 50 Ω in the benches
+     - 0.9 V, from 50 Ω in the benches, and from 1 kΩ with 10 pF at the pin
+       in the vcm_source bench
    * - VIN source
      - 100 Ω, edges of 10 ns or slower
    * - IBIAS
@@ -165,7 +170,8 @@ the SAR's capacitor, so they include its sampling gate. The line under the
 table gives each run's verdict. The rows named with g1 run at gain −1 and the
 others at gain −2. Each run also applies its planted faults to a copy (a
 Miller capacitor on VSS, Rf drawn with three units, the shunt switch on the
-wrong tap, a pair finger on the wrong drain), and a row catches each of them.
+wrong tap, the entry timer without its capacitor, a pair finger on the wrong
+drain), and a row catches each of them.
 
 .. results table, written by make datasheet from the signoff runs; edits are lost
 
@@ -192,8 +198,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor (extracted core)
      - 1 us max
-     - 0.1377
-     - 0.1709
+     - 0.138
+     - 0.1722
      - ff_1v98_85c
      - us
      - gs_core extracted, others schematic
@@ -201,8 +207,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (extracted core)
      - 55 deg min
-     - 65.77
-     - 61.07
+     - 65.52
+     - 60.78
      - ff_1v62_m40c
      - deg
      - gs_core extracted, others schematic
@@ -210,8 +216,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at feedback factor 1/3 with the real load (schematic)
      - 55 deg min
-     - 66.12
-     - 61.4
+     - 65.82
+     - 61.05
      - ff_1v62_m40c
      - deg
      - schematic
@@ -219,8 +225,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output noise from .noise, integrated from 100 Hz to 1 MHz
      - 200 uV max
-     - 77.65
-     - 92.54
+     - 77.66
+     - 92.56
      - ss_1v62_85c
      - uV
      - gs_core extracted, others schematic
@@ -228,8 +234,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Wake-up from power-down release to within 1 mV of the settled output
      - 3 us max
-     - 1.204
-     - 1.447
+     - 1.19
+     - 1.441
      - ss_1v62_m40c
      - us
      - gs_core extracted, others schematic
@@ -237,8 +243,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Supply current with power-down high, bounded at 1.98 V, 85 C and the fast corner, held at every corner
      - 1 uA max
-     - 0.0003472
-     - 0.06588
+     - 0.000575
+     - 0.09932
      - ff_1v98_85c
      - uA
      - gs_core extracted, others schematic
@@ -246,7 +252,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Active supply current
      - 260 uA max
-     - 141.7
+     - 142.3
      - 
      - 
      - uA
@@ -255,7 +261,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked (typical)
      - -5 to 5 mV
-     - -0.671
+     - -0.5754
      - 
      - 
      - mV
@@ -264,8 +270,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Sampled output error against VCM - 2 (VIN - VCM), and against VCM while parked
      - -5 to 5 mV
-     - -0.671
-     - -0.8763
+     - -0.5754
+     - -0.9347
      - ss_1v62_85c
      - mV
      - gs_core extracted, others schematic
@@ -273,7 +279,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp
      - 3 dB max
-     - 0.4228
+     - 0.4265
      - 
      - 
      - dB
@@ -291,7 +297,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - met (stretch)
    * - Untrimmed input offset, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
-     - 1.304
+     - 1.067
      - 
      - 
      - mV
@@ -309,17 +315,143 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output beyond the span between VCM and its settled level, after each PD edge both ways
      - 50 mV max
-     - 14.87
-     - 30.37
-     - ff_1v98_85c
+     - 19.3
+     - 25.29
+     - ff_1v62_m40c
      - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Loop phase margin in the hold at the start of power-down, with the real load (extracted core)
+     - 55 deg min
+     - 71.34
+     - 68.06
+     - ff_1v98_85c hold=1
+     - deg
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Loop phase margin in the hold at the start of power-down, with the real load (schematic)
+     - 55 deg min
+     - 71.57
+     - 68.23
+     - ff_1v98_85c hold=1
+     - deg
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Hold setting that the loop_schematic deck ran for the hold rows, read back
+     - 1 to 1 
+     - 1
+     - 1
+     - tt hold=1
+     - 
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Hold setting that the loop deck ran for the hold rows, read back
+     - 1 to 1 
+     - 1
+     - 1
+     - tt hold=1
+     - 
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - VCM pin beyond the span between its levels at a PD edge and at the next edge, VCM from 1 kOhm and 10 pF
+     - 20 mV max
+     - 11.37
+     - 11.61
+     - ss_1v62_85c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output beyond the span between VCM and its settled level after each PD edge, VCM from 1 kOhm and 10 pF
+     - 50 mV max
+     - 17.69
+     - 26.27
+     - ff_1v62_m40c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Source resistance of VCM that the vcm_source deck ran, read back from its own parameter
+     - 1000 to 1000 Ohm
+     - 1000
+     - 1000
+     - tt
+     - Ohm
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output from VCM, parked at VIN's low end, through a 200 ns PD release and 10 us after it
+     - 20 mV max
+     - 1.371
+     - 2.598
+     - ss_1v62_m40c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output from VCM for 10 us after PD falls with the IBIAS reference at zero
+     - 5 mV max
+     - 0.2507
+     - 0.447
+     - ss_1v62_m40c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - IBIAS pin current in the run without a reference, read back
+     - 0.01 uA max
+     - 9.402e-05
+     - 0.0004961
+     - ss_1v62_m40c
+     - uA
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output from VCM from 1 us after PD rises, with the IBIAS reference lost 2 us before while active
+     - 5 mV max
+     - 0.2496
+     - 0.4481
+     - ss_1v62_m40c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Output from VCM just before the reference is lost, read back to show the run was active there
+     - 0.2 V min
+     - 0.3974
+     - 0.3969
+     - ff_1v62_m40c
+     - V
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - IBIAS pin current from 2 us after the reference is lost, read back
+     - 0.01 uA max
+     - 0.0032
+     - 0.003236
+     - ff_1v98_85c
+     - uA
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - PD level 9 us into the release without a reference, read back
+     - 0.1 V max
+     - 6.5e-07
+     - 2.87e-06
+     - ff_1v62_m40c
+     - V
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
      - pass
    * - Sampled output error against VCM - (VIN - VCM), and against VCM while parked, at gain -1
      - -5 to 5 mV
-     - -0.7367
-     - -0.9309
+     - -0.6681
+     - -0.9705
      - ss_1v62_85c gain=1
      - mV
      - gs_core extracted, others schematic
@@ -328,7 +460,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
    * - THD at 10 kHz, 0.8 Vpp output into the sampling load at gain -1 (extracted core)
      - -70 dBc max
      - -90.69
-     - -83.45
+     - -83.44
      - ff_1v98_85c gain=1
      - dBc
      - gs_core extracted, others schematic
@@ -336,17 +468,17 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Settling of a 0.5 V output step to within 1 mV on the 2 pF sample capacitor at gain -1 (extracted core)
      - 1 us max
-     - 0.1352
-     - 0.1626
-     - ff_1v98_85c gain=1
+     - 0.1356
+     - 0.1649
+     - ss_1v62_85c gain=1
      - us
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
      - pass
    * - Loop phase margin at gain -1, feedback factor 1/3 through the shunt, with the real load (extracted core)
      - 55 deg min
-     - 66.11
-     - 61.33
+     - 65.83
+     - 61.01
      - ff_1v62_m40c gain=1
      - deg
      - gs_core extracted, others schematic
@@ -354,8 +486,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Loop phase margin at gain -1, feedback factor 1/3 through the shunt, with the real load (schematic)
      - 55 deg min
-     - 66.41
-     - 61.61
+     - 66.08
+     - 61.23
      - ff_1v62_m40c gain=1
      - deg
      - schematic
@@ -364,7 +496,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
    * - Output noise from .noise, integrated from 100 Hz to 1 MHz, at gain -1
      - 200 uV max
      - 73.22
-     - 86.51
+     - 86.53
      - ss_1v62_85c gain=1
      - uV
      - gs_core extracted, others schematic
@@ -390,8 +522,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Settling to within 1 mV after each GAIN edge while active
      - 1 us max
-     - 0.1248
-     - 0.1479
+     - 0.125
+     - 0.151
      - ss_1v62_85c
      - us
      - gs_core extracted, others schematic
@@ -399,8 +531,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Output beyond the span between its levels before and after each GAIN edge, active and parked
      - 50 mV max
-     - 7.224
-     - 17.15
+     - 11.01
+     - 19.59
      - ff_1v98_85c
      - mV
      - gs_core extracted, others schematic
@@ -408,17 +540,71 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Model THD against the transistors' THD at 10 kHz, 0.8 Vpp, gain -1
      - 3 dB max
-     - 0.4803
+     - 0.4838
      - 
      - 
      - dB
      - model against gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
      - pass
+   * - Recovery to within 1 mV on the sample capacitor after VIN returns from past either supply rail
+     - 1 us max
+     - 0.2863
+     - 0.3496
+     - ff_1v98_85c
+     - us
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Recovery to within 1 mV on the sample capacitor after VIN returns from past either supply rail, at gain -1
+     - 1 us max
+     - 0.2802
+     - 0.3385
+     - ff_1v98_85c gain=1
+     - us
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Settled output after each overload against VCM - 2 (VIN - VCM)
+     - -5 to 5 mV
+     - -0.6457
+     - -0.8767
+     - ss_1v62_85c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - Settled output after each overload against VCM - (VIN - VCM), at gain -1
+     - -5 to 5 mV
+     - -0.715
+     - -0.9317
+     - ss_1v62_85c gain=1
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - VOUT above VDD or below VSS from each overload to the end of its recovery
+     - 300 mV max
+     - 1.648
+     - 4.105
+     - ss_1v62_m40c
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
+   * - VOUT above VDD or below VSS from each overload to the end of its recovery, at gain -1
+     - 300 mV max
+     - 0
+     - 0.729
+     - ss_1v62_m40c gain=1
+     - mV
+     - gs_core extracted, others schematic
+     - signoff run signoff/giant_swing.toml
+     - pass
    * - Output noise on the capacitor from .noise, 100 Hz to 100 MHz, all of which a sample folds into its band (reported)
      - reported
-     - 302.6
-     - 356.7
+     - 300.1
+     - 353.9
      - ff_1v98_85c
      - uV
      - gs_core extracted, others schematic
@@ -427,7 +613,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
    * - THD at 10 kHz, 0.8 Vpp output at gain -1 (stretch, extracted core)
      - -80 dBc max (stretch)
      - -90.69
-     - -83.45
+     - -83.44
      - ff_1v98_85c gain=1
      - dBc
      - gs_core extracted, others schematic
@@ -435,8 +621,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - met (stretch)
    * - Current into the VIN pin with power-down high, VIN at both ends of its range (reported)
      - reported
-     - 9.117
-     - 10.55
+     - 3.321
+     - 3.972
      - ff_1v62_m40c
      - uA
      - gs_core extracted, others schematic
@@ -444,8 +630,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - reported
    * - Current into the VIN pin with power-down high at gain -1, VIN at both ends of its range (reported)
      - reported
-     - 12.57
-     - 14.75
+     - 6.642
+     - 7.945
      - ff_1v62_m40c gain=1
      - uA
      - gs_core extracted, others schematic
@@ -453,8 +639,8 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - reported
    * - Loop phase margin at feedback factor 1/3 with the real load, extracted core
      - 55 deg min
-     - 65.77
-     - 61.98
+     - 65.52
+     - 61.77
      - ff_1v98_85c
      - deg
      - gs_core extracted, others schematic
@@ -462,7 +648,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - pass
    * - Untrimmed input offset of the extracted core, sigma of 30 fixed-seed mismatch samples (reported)
      - reported
-     - 1.304
+     - 1.067
      - 
      - 
      - mV
@@ -470,7 +656,7 @@ wrong tap, a pair finger on the wrong drain), and a row catches each of them.
      - signoff run signoff/gs_core.toml
      - reported
 
-Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 14:28 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 14:28 UTC (SIGNOFF PASS).
+Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 16:28 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 16:28 UTC (SIGNOFF PASS).
 
 .. end of results table
 
@@ -627,65 +813,125 @@ within 1.7 dB except at ff_1v98_85c (4.1 dB low at gain −2, 4.5 dB at gain
 Power-down and wake-up
 ----------------------
 
+PD enters one inverter in gs_bias, and every other gate of the sequence takes
+its output, so all of them see the same edge however slowly PD moves. Three
+signals steer the blocks: HOLD, the entry's hold loop; PARK, the parked
+state; and STOP (HOLD or PARK), which opens the tap and shunt switches.
+
 .. list-table::
    :header-rows: 1
 
-   * - Phase
-     - PARK
+   * - State
+     - Entered when
      - Bias
+     - Loop
      - Park gate, input short, first-stage short
+     - M7's gates
      - VOUT
-   * - PD high
-     - high
+   * - Active
+     - the release timer expires, 0.58 to 1.05 us after PD falls
+     - on
+     - INN at T2 or T3, per GAIN
+     - open
+     - VBN
+     - VCM − gain·(VIN − VCM)
+   * - Hold
+     - PD rises
+     - on
+     - taps open; the shunt's three units run from OUT to VCM with INN at
+       their first third
+     - open
+     - VBN
+     - driven to VCM by the loop
+   * - Parked
+     - the entry timer expires, 0.63 to 1.15 us after PD rises
      - off (IBIAS open, VBN clamped)
-     - on
+     - open (taps and shunt open)
+     - closed
+     - a diode fed by a replica of M6
      - VCM
-   * - PD falls
-     - high
-     - VBN within 90% in under 30 ns
-     - on
-     - VCM, the park gate takes the difference of M6 and M7
-   * - Timer expires, 0.61 to 1.00 us after PD falls (10 ns edge)
-     - low
-     - on
-     - off
-     - steps from VCM to its value
-   * - PD rises
-     - high at once
-     - off once PARK is high
-     - on
+   * - Waking
+     - PD falls
+     - on, VBN up in about 30 ns
+     - open
+     - closed
+     - the replica's diode
      - VCM
 
-The times in the table are read from the wakeup bench's record of PARK and
-VBN (``signoff sim signoff/giant_swing.toml wakeup --corner CORNER`` at the
-five corners, extracted core, in the signoff run of 2026-12-25 14:28 UTC), from
-PD crossing VDD/2. With the bench's 500 ns PD edge the timer expires 0.67 to
-1.08 us after that crossing. GAIN plays no
-part in the sequence, and the times are the same in both settings.
+The times are read from the wakeup bench's records of PD and PARK at the five
+corners in the signoff run of 2026-12-25 16:28 UTC (extracted core), from PD
+crossing VDD/2 to PARK crossing it, over edges of 10 to 500 ns; ``make
+curves`` prints them for tt and ss_1v62_m40c. GAIN plays no part in the
+sequence.
 
-While the amplifier wakes, the input short holds INN at VCM and the first-stage
-short ties N1 to the mirror's diode, so M6 follows the tail current as M7
-follows VBN and N1 starts at its balanced level when the loop closes. PD enters
-only the gate that makes PARK, and the bias is switched off by NOT(PD AND
-PARK), so a slow PD edge parks the output before the bias falls. The
-power-down current is at most 0.066 uA (ff_1v98_85c), and the output moves at
-most 30.4 mV beyond the span between VCM and its settled level on any PD edge
-in either setting (wake_excursion row).
+The hold loop has the feedback factor of both active settings, 1/3, and its
+own margin rows: 68.1 degrees at worst on the extracted core (ff_1v98_85c)
+and 68.2 on the schematic (pm_hold and pm_hold_schematic). It brings VOUT to
+VCM from the supplies, so the output's and the sampling capacitor's charge
+never crosses the VCM pin, and the park gate closes with VOUT already at VCM.
+The bias then falls with M7 slaved to M6: four fingers of M6, their gates
+switched onto N1 only while parked, feed a diode of two M7 fingers whose
+gates M7's gates follow, so M6 and M7 carry the same current however N1
+moves. On waking the same replica brings them up together, and the park gate
+carries only the replica's error. A release timer on the bias current ends
+the park, as before. The entry timer also runs on the bias; if IBIAS is gone
+when PD rises, a detector on VBN ends the hold at once and the output parks.
 
-The tap and shunt switches follow GAIN alone and stay closed in power-down, so
-the input short carries VIN's current through the input units into VCM
-(pd_vin_current rows, up to 10.6 uA at gain −2 and 14.8 uA at gain −1), and
-VCM must source it. Every current that the park gate and the input short
-carry ends in the VCM pin.
+Currents in the VCM pin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Current into or out of VCM
+   * - Active
+     - leakage of the input pair's gate and the open switches only
+   * - Hold
+     - (VOUT − VCM)/30 kΩ through the shunt's units, at most 13 uA at the
+       ends of VOUT's range, falling to zero as the loop settles in about
+       0.3 us
+   * - Parked
+     - VIN's current through the whole string, (VIN − VCM)/60 kΩ, up to
+       4.0 uA at gain −2 and 7.9 uA at gain −1 (pd_vin_current rows)
+   * - Waking
+     - the string's current and the replica's error, a few uA
+
+The results assume VCM from 50 Ω, as the fixture drives it. The vcm_source
+bench drives VCM from 1 kΩ with 10 pF at the pin, a divider or a reference
+shared with the SAR, through the wakeup bench's eight releases and seven
+entries at both gains: the pin leaves the span between its levels at a PD
+edge and at the next edge by at most 11.6 mV (vcm_kick row, 20 mV max,
+ss_1v62_85c) and the output leaves its span by at most 26.3 mV
+(wake_excursion_weak_vcm row, 50 mV max, ff_1v62_m40c). A VCM source of 1 kΩ
+or less with 10 pF or more at the pin is therefore enough. With VCM from
+50 Ω the output moves at most 25.3 mV beyond its span on any PD edge
+(wake_excursion row). The power-down current is at most 0.099 uA
+(ff_1v98_85c), part of it the replica's off leakage.
+
+Entering power-down with the output at a rail, that is with VIN beyond its
+range, passes (VOUT − VCM)/30 kΩ into VCM during the hold, up to about 30 uA,
+and kicked the 1 kΩ reference by 19 to 31 mV in the schematic runs of the
+design review (finding 77). Inside VIN's range the rows above hold.
+
+A PD release of 200 ns, shorter than the release timer, leaves the output
+within 2.6 mV of VCM (pd_pulse_parked row), and without IBIAS a release
+leaves it parked within 0.45 mV, as does an entry with IBIAS lost while
+active (unbiased_parked and lost_bias_parked rows).
 
 PD must be held high while VDD ramps. With PD low at power-up no release is
 timed, and VOUT can fall far under its range before the supply is in range.
 While VDD is below about 1 V the park gate does not hold VOUT either way.
 
+.. figure:: vcm_source.png
+
+   The vcm_source bench at tt and ff_1v62_m40c: the VCM pin, driven from
+   1 kΩ with 10 pF, and the output on the sampling capacitor through the
+   wakeup bench's edges (``make curves``).
+
 Offset and area
 ---------------
 
-The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 1.30
+The untrimmed input offset, (VOUT − VCM)/3 at VIN = VCM, has a sigma of 1.07
 mV over 30 fixed-seed mismatch samples at tt (offset_sigma row, extracted
 core, gain −2, reported and not gating). The drawn core alone, with the sink's
 replica, gives 1.15 mV (offset_core row of signoff/gs_core.toml).

@@ -397,8 +397,9 @@ and the SAR's charge kick, the model at twelve points that it was never
 fitted on, and a run of the README on a fresh clone. The plan's changes for
 the second gain setting, the quiet VCM and the drawn macro were then read with
 short schematic runs of the loop at the new taps. Findings 39, 40, 47 and 48
-(the power-down sequence and the VCM pin) and 49 (the whole macro drawn) are
-not built yet and stand in signoff/pending.
+(the power-down sequence and the VCM pin) were answered by the ordered
+power-down (see its own review below), and 49 (the whole macro drawn) is not
+built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -415,15 +416,20 @@ not built yet and stand in signoff/pending.
        17 uA until the release. With VCM from 1 kOhm the output leaves its
        span by 123 mV.
      - high
-     - Open: M6 and M7 brought up together, the park gate at most about
-       15 uA.
-     - signoff/pending (vcm_kick, wake_excursion_weak_vcm)
+     - While parked, M7's gates follow a diode fed by a replica of M6 whose
+       gates join N1, so M6 and M7 come up together; the park gate carries
+       the replica's error, a few uA (design notes, Quiet VCM).
+     - vcm_kick (11.6 mV at worst, 20 mV max) and wake_excursion_weak_vcm
+       (26.3 mV, 50 mV max) at every corner in the signoff run of
+       2026-12-25 16:28 UTC, extracted core, both gains; the crossings
    * - 40
      - Entry into power-down with the output at 1.3 or 0.5 V dumps about
        1.3 pC into VCM (700 uA peak, 210 mV with 1 kOhm).
      - medium
-     - Open: an ordered entry.
-     - signoff/pending (vcm_kick)
+     - An ordered entry: a hold loop on the bias brings VOUT to VCM from the
+       supplies, then the park closes and the bias falls with M7 slaved.
+     - vcm_kick at every corner; the planted fault
+       entry_timer_without_capacitor, caught by vcm_kick at every corner
    * - 41
      - fs_1v98_85c, PD high, VIN at 0.7 or 1.1 V: 9.3 uA flow from VIN
        through Rin and the input short into VCM, and pd_current held VIN at
@@ -484,15 +490,21 @@ not built yet and stand in signoff/pending.
      - With PARK = PD or T the bias dies within gate delays of PD rising, so
        the loop cannot bring VOUT to VCM first.
      - high
-     - Open: bias held on a second timer, M6 and M7 off together, then the
-       hard park.
-     - signoff/pending (ordered_power_down)
+     - The bias stays on through the hold, timed by an entry timer on bias
+       mirrors; the park then closes with VOUT at VCM and M6 and M7 fall
+       together through the replica. The hold loop has its own margin rows
+       (finding 64).
+     - vcm_kick, wake_excursion and wake_excursion_weak_vcm at every corner;
+       pm_hold and pm_hold_schematic (68.1 and 68.2 degrees at worst)
    * - 48
      - With VCM from 1 kOhm the input short carries the VIN current while
        parked, 25.7 and 29.4 mV of kick at the two gains against 20 mV.
      - medium
-     - Open: tap and shunt switches open while PARK is high.
-     - signoff/pending (switches_open_while_parked)
+     - The tap and shunt switches open on STOP, which is high through the
+       hold and the park, so VIN reaches VCM only through the whole string
+       (3.3 uA at gain −2 and 6.6 uA at gain −1 at tt).
+     - pd_vin_current rows (4.0 and 7.9 uA at worst); vcm_kick at both
+       gains
    * - 49
      - A flat extraction of the whole macro has no point between the core's
        output and VOUT for the loop bench.

@@ -7,10 +7,13 @@ with an nfet_01v8_lvt input pair closes the loop through a string of six equal
 res_high_po units. GAIN selects the tap that reaches the inverting input (two
 units from VIN for −2, three for −1), and at −1 a shunt of three more units to
 VCM keeps the feedback factor at 1/3, so one compensation serves both settings.
-The non-inverting input sits at VCM, so the pair sees only the loop error. While
-PD is high the bias is cut off and a transmission gate parks VOUT at VCM. After
+The non-inverting input sits at VCM, so the pair sees only the loop error. When
+PD rises the loop first brings VOUT to VCM on the bias, then a transmission gate
+parks it and the bias falls, with the sink slaved to the common source. After
 PD falls the output stays parked until a timer that runs on the bias current
-releases it, so VOUT moves straight from VCM to its value.
+releases it, so VOUT moves straight from VCM to its value. VCM may come from a
+shared 1 kΩ reference: no step of the sequence draws more than a few uA from
+it.
 
 ## Quick start
 
@@ -42,7 +45,8 @@ signoff/pending.
         |                        [M6 PMOS CS, M7 NMOS sink]
         +--[input short, INN to VCM]                |
         +--[park gate, OUT to VCM]------------------+
- IBIAS o---[gs_bias: diode, diode switch, VBN clamp, PARK gate, release timer]--- VBN, PARK, PARKB
+        +--3 shunt units, INN at the first third, OUT at the far end in the hold
+ IBIAS o---[gs_bias: diode, switch, clamp, PD gate, entry and release timers]--- VBN, PARK, HOLD, STOP
  PD o------'
 ```
 
@@ -52,7 +56,7 @@ The datasheet, doc/datasheet.rst, holds every figure with its limit, typical
 and worst-corner value and the netlist and run that gave it, with the main
 curves, the power-down behaviour and the sizer against the transistors. The
 figures below come from `signoff run signoff/giant_swing.toml` and `signoff
-run signoff/gs_core.toml` of 2026-12-25 14:28 UTC on the cells of the commit
+run signoff/gs_core.toml` of 2026-12-25 16:28 UTC on the cells of the commit
 that carries this table; the tt column is each row's worst at tt in those runs.
 gs_core is simulated from its extracted layout (Magic, capacitance only) and
 gs_bias and gs_feedback from their schematics, with junction areas and
@@ -64,30 +68,33 @@ low), the crossing with the thinnest margin (doc/crossings.rst).
 | Parameter | Limit | tt | Over the five corners | Worst at | Netlist |
 |---|---|---|---|---|---|
 | THD, 10 kHz, 0.8 Vpp at VOUT, gain −2 | −70 dBc max | −93.1 dBc | −93.1 to −83.4 dBc | ss_1v62_m40c | extracted core |
-| THD, gain −1 (own row) | −70 dBc max | −90.7 dBc | −90.7 to −83.5 dBc | ff_1v98_85c | extracted core |
+| THD, gain −1 (own row) | −70 dBc max | −90.7 dBc | −91.2 to −83.4 dBc | ff_1v98_85c | extracted core |
 | THD, stretch, both gains | −80 dBc max | −90.7 dBc | −83.4 dBc | ss_1v62_m40c | extracted core |
-| Settling, 0.5 V step to 1 mV, gain −2 / −1 | 1 us max | 0.138 / 0.135 us | 0.171 / 0.163 us | ff_1v98_85c | extracted core |
-| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V, gain −2 / −1 | 55 deg min | 65.8 / 66.1 deg | 61.1 / 61.3 deg | ff_1v62_m40c | extracted core |
-| Phase margin, schematic, gain −2 / −1 | 55 deg min | 66.1 / 66.4 deg | 61.4 / 61.6 deg | ff_1v62_m40c | schematic |
-| Phase margin, gs_core configuration | 55 deg min | 65.8 deg | 62.0 deg | ff_1v98_85c | extracted core (four corners) |
-| Output noise, 100 Hz to 1 MHz, gain −2 / −1 | 200 uVrms max | 77.7 / 73.2 uVrms | 92.5 / 86.5 uVrms | ss_1v62_85c | extracted core |
-| Output noise, 100 Hz to 100 MHz (reported) | | 302.6 uVrms | 356.7 uVrms | ff_1v98_85c | extracted core |
-| Wake-up to 1 mV, both gains | 3 us max | 1.20 us | 1.45 us | ss_1v62_m40c | extracted core |
-| Power-down current | 1 uA max | 0.0003 uA | 0.066 uA | ff_1v98_85c | extracted core |
-| VIN pin current in power-down, gain −2 / −1 (reported) | | 9.1 / 12.6 uA | 10.6 / 14.8 uA | ff_1v62_m40c | extracted core |
-| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 141.7 uA | | tt | extracted core |
-| Function error, active and parked, gain −2 | ±5 mV | −0.67 mV | −0.88 mV | ss_1v62_85c | extracted core |
-| Function error, gain −1 (own row) | ±5 mV | −0.74 mV | −0.93 mV | ss_1v62_85c | extracted core |
-| GAIN change, settling to 1 mV (own row) | 1 us max | 0.125 us | 0.148 us | ss_1v62_85c | extracted core |
-| GAIN change, excursion beyond the span (own row) | 50 mV max | 7.2 mV | 17.2 mV | ff_1v98_85c | extracted core |
-| Input offset, sigma of 30 mismatch samples | reported | 1.30 mV | | tt | extracted core |
+| Settling, 0.5 V step to 1 mV, gain −2 / −1 | 1 us max | 0.138 / 0.136 us | 0.172 / 0.165 us | ff_1v98_85c / ss_1v62_85c | extracted core |
+| Phase margin at β = 1/3, VOUT 0.5, 0.9, 1.3 V, gain −2 / −1 | 55 deg min | 65.5 / 65.8 deg | 60.8 / 61.0 deg | ff_1v62_m40c | extracted core |
+| Phase margin, schematic, gain −2 / −1 | 55 deg min | 65.8 / 66.1 deg | 61.1 / 61.2 deg | ff_1v62_m40c | schematic |
+| Phase margin of the entry's hold loop (own rows) | 55 deg min | 71.3 deg | 68.1 deg (schematic 68.2) | ff_1v98_85c | extracted core |
+| Phase margin, gs_core configuration | 55 deg min | 65.5 deg | 61.8 deg | ff_1v98_85c | extracted core (four corners) |
+| Output noise, 100 Hz to 1 MHz, gain −2 / −1 | 200 uVrms max | 77.7 / 73.2 uVrms | 92.6 / 86.5 uVrms | ss_1v62_85c | extracted core |
+| Output noise, 100 Hz to 100 MHz (reported) | | 300.1 uVrms | 353.9 uVrms | ff_1v98_85c | extracted core |
+| Wake-up to 1 mV, both gains | 3 us max | 1.19 us | 1.44 us | ss_1v62_m40c | extracted core |
+| Power-down current | 1 uA max | 0.0006 uA | 0.099 uA | ff_1v98_85c | extracted core |
+| VIN pin current in power-down, gain −2 / −1 (reported) | | 3.3 / 6.6 uA | 4.0 / 7.9 uA | ff_1v62_m40c | extracted core |
+| Active current, I(VDD) + I(IBIAS) | 260 uA max at tt | 142.3 uA | | tt | extracted core |
+| Function error, active and parked, gain −2 | ±5 mV | −0.58 mV | −0.93 mV | ss_1v62_85c | extracted core |
+| Function error, gain −1 (own row) | ±5 mV | −0.67 mV | −0.97 mV | ss_1v62_85c | extracted core |
+| GAIN change, settling to 1 mV (own row) | 1 us max | 0.125 us | 0.151 us | ss_1v62_85c | extracted core |
+| GAIN change, excursion beyond the span (own row) | 50 mV max | 11.0 mV | 19.6 mV | ff_1v98_85c | extracted core |
+| Input offset, sigma of 30 mismatch samples | reported | 1.07 mV | | tt | extracted core |
 | Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 uA | ss_1v62_m40c | extracted core |
-| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 14.9 mV | 30.4 mV | ff_1v98_85c | extracted core |
-| Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.42 / 0.48 dB | | tt | model against extracted core |
+| Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 19.3 mV | 25.3 mV | ff_1v62_m40c | extracted core |
+| VCM kick with VCM from 1 kΩ and 10 pF (own row) | 20 mV max | 11.4 mV | 11.6 mV | ss_1v62_85c | extracted core |
+| Wake-up excursion with VCM from 1 kΩ and 10 pF (own row) | 50 mV max | 17.7 mV | 26.3 mV | ff_1v62_m40c | extracted core |
+| Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.43 / 0.48 dB | | tt | model against extracted core |
 
 The wake-up figure holds eight releases, four at each gain, the last of each
-with a 500 ns PD edge, and includes the release timer. The excursion row also
-holds the seven entries into power-down. The GAIN change toggles GAIN with
+with a 500 ns PD edge, and includes the release timer. The excursion rows also
+hold the seven entries into power-down. The GAIN change toggles GAIN with
 10 ns edges at both ends of VIN's range while active, twice while parked and
 once while the amplifier wakes. Every row also holds at the twelve crossings of
 the specification's ranges on the same netlists, in both settings
@@ -97,7 +104,7 @@ the specification's ranges on the same netlists, in both settings
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| VIN | input | 0.7 to 1.1 V at gain −2, 0.5 to 1.3 V at gain −1 | Signal, through the internal input resistor (20 kΩ or 30 kΩ); in power-down it still reaches VCM through the input short |
+| VIN | input | 0.7 to 1.1 V at gain −2, 0.5 to 1.3 V at gain −1 | Signal, through the internal input resistor (20 kΩ or 30 kΩ); in power-down the taps are open and it reaches VCM through the whole string and the park gate |
 | VCM | input | 0.9 V | Common-mode reference, non-inverting input and park level |
 | PD | input | 0 or VDD | Power-down, active high; must be high while VDD ramps |
 | GAIN | input | 0 or VDD | Gain select, low for −2 and high for −1; static, may change at any time |
@@ -112,19 +119,26 @@ not hold VOUT either way.
 
 ## Power-down and wake-up
 
-| Phase | PARK | Bias | Park gate, input short, first-stage short | VOUT |
-|---|---|---|---|---|
-| PD high | high | off (IBIAS open, VBN clamped) | on | VCM |
-| PD falls | high | VBN within 90% in 23 to 29 ns | on | VCM, the park gate takes the difference of M6 and M7 |
-| Timer expires, 0.64 to 1.05 us after PD falls | low | on | off | steps from VCM to its value |
-| PD rises | high at once | off once PARK is high | on | VCM |
+| State | Entered when | Bias | Loop | Park gate, input short, first-stage short | M7's gates | VOUT |
+|---|---|---|---|---|---|---|
+| Active | the release timer expires, 0.58 to 1.05 us after PD falls | on | INN at T2 or T3 | open | VBN | its value |
+| Hold | PD rises | on | taps open, shunt units from OUT to VCM, INN at their first third | open | VBN | driven to VCM |
+| Parked | the entry timer expires, 0.63 to 1.15 us after PD rises | off | open | closed | replica of M6 | VCM |
+| Waking | PD falls | on | open | closed | replica of M6 | VCM |
 
-While the amplifier wakes, the input short holds INN at VCM and the first-stage
-short ties N1 to the mirror's diode, so M6 follows the tail current as M7
-follows VBN and N1 starts at its balanced level when the loop closes. The timer
-is a bias mirror that discharges about 1 pF of MIM from VDD to the trip point of
-the gate that makes PARK. PD enters only that gate, and the bias is switched off
-by NOT(PD AND PARK), so a slow PD edge parks the output before the bias falls.
+PD enters one inverter in gs_bias and every gate of the sequence takes its
+output. In the hold the amplifier brings VOUT to VCM at a feedback factor of
+1/3 (pm_hold rows, 68.1 degrees at worst), so the output's charge never crosses
+the VCM pin, and the park closes with VOUT already there. While parked, M7's
+gates follow a diode fed by four fingers of M6 whose gates join N1, so M6 and
+M7 fall and rise together and the park gate carries only a few uA. The tap and
+shunt switches are open while the hold or the park lasts. Both timers are bias
+mirrors discharging a MIM, and a detector on VBN parks the output at once if
+IBIAS is gone when PD rises. With VCM from 1 kΩ and 10 pF the pin stays within
+11.6 mV of the span between its levels at successive PD edges (vcm_kick row,
+20 mV max). The times come from the wakeup records of the signoff run of
+2026-12-25 16:28 UTC, from PD crossing VDD/2 to PARK crossing it, and the
+datasheet has the VCM pin's currents in each state.
 
 ## Overload
 
@@ -153,18 +167,18 @@ from their schematics.
 
 | Cell | Contents |
 |---|---|
-| gs_bias | nfet_01v8 diode for IBIAS, lvt diode switch that opens while PD is high, VBN clamp, PARK gate, bias-off gate, release timer |
+| gs_bias | nfet_01v8 diode for IBIAS, lvt diode switch that opens while parked, VBN clamp, PD inverter, PARK, HOLD and STOP gates, bias-off gate, entry and release timers, bias detector |
 | gs_input_stage | nfet_01v8_lvt pair, pfet_01v8_lvt mirror, nfet_01v8 tail, first-stage short (lvt transmission gate, N1 to N1M) |
-| gs_output_stage | pfet_01v8_lvt common source, nfet_01v8 sink |
+| gs_output_stage | pfet_01v8_lvt common source, nfet_01v8 sink, and the sink's replica (four M6 fingers into a two-finger M7 diode) with its switches |
 | gs_compensation | res_high_po Rz (1.41 um) in series with the cap_mim_m3_1 Miller capacitor, bottom plate on OUT |
-| gs_feedback | string of six equal 10 kΩ res_high_po units (1.41 um) with lvt tap switches to INN, a shunt of three more units with its own switch, the GAIN inverter, a MIM lead capacitor across Rf, park gate and input short of lvt devices |
+| gs_feedback | string of six equal 10 kΩ res_high_po units (1.41 um) with lvt tap switches to INN, a shunt of three more units with its own switch, the hold switches that run the shunt from OUT with INN at its first third, the GAIN inverter and tap selects, a MIM lead capacitor across Rf, park gate and input short of lvt devices |
 | gs_core | input stage, output stage and compensation, the drawn core |
 | giant_swing | the macro: gs_bias, gs_core and gs_feedback, INP tied to VCM |
 
 The benches load VOUT with sar_input (an lvt transmission gate and a 2 pF
 cap_mim_m3_1) and feed IBIAS from a pfet_01v8 mirror on VDD. Both are bench
 cells in benches/, not part of the macro. The core's estimated wire capacitors
-(40 fF on N1 and on OUT, from its extraction) live in
+(50 fF on N1 and on OUT, from its extraction) live in
 benches/gs_core_schematic.spice, which only the schematic loop bench reads,
 because LVS refuses ideal elements in the drawn cell.
 
@@ -279,8 +293,7 @@ it. The project needs these tools on PATH:
 signoff/pending lists what is not met or not built yet. One figure of the
 plan is missed after three recorded attempts: M6 stands 38.8 mV out of triode
 at fs, 1.62 V, 85 C against 50 mV (THD there reads −80.41 dBc at gain −2,
-inside the −80 dBc that the plan asks at every crossing). Not built yet: the quiet VCM power-down (an ordered entry, a
-balanced wake-up, tap switches open while parked, and the bench with VCM from
-1 kΩ with its rows), the power-down fault, and the drawn macro with its views. No signoff check judges these items, so both
+inside the −80 dBc that the plan asks at every crossing). Not built yet: the
+drawn macro (gs_bias, gs_feedback and the top) with its views. No signoff check judges these items, so both
 configurations end in SIGNOFF PASS while they stay listed, and `make test`
 prints the list after the runs.
