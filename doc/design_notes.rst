@@ -588,12 +588,14 @@ Margin posynomial four to five degrees high
    tests/test_sizing.py now holds each term against hand-worked values. At
    the result (``make size`` of 2026-12-25, model) the posynomial reads 65.41
    and 65.00 degrees and the full loop gain 65.47 and 65.06 at gain −2 and −1.
-   ``make sizer-table`` of 2026-12-25 read the loop bench at tt, VOUT 0.9 V,
-   at 66.2 and 66.7 degrees on the extracted core (0.8 and 1.7 degrees above
-   the posynomial) and 66.6 and 67.1 on the schematic with wire estimates
-   (1.1 and 2.1 degrees above). The smallest margin of the signoff run of
-   2026-12-25 14:28 UTC is 61.07 degrees at gain −2 and 61.33 at gain −1, both
-   at ff_1v62_m40c on the extracted core.
+   ``make sizer-table`` of 2026-12-25, run after the ordered power-down added
+   the hold switches' junctions at INN and the replica switch's at N1, read
+   the loop bench at tt, VOUT 0.9 V, at 66.0 and 66.5 degrees on the
+   extracted core (0.5 and 1.5 degrees above the posynomial) and 66.3 and
+   66.7 on the schematic with wire estimates (0.9 and 1.7 degrees above). The
+   smallest margin of the signoff run of 2026-12-25 16:28 UTC is 60.78
+   degrees at gain −2 and 61.01 at gain −1, both at ff_1v62_m40c on the
+   extracted core.
 
 Feedback factor's lead read high
    A run of gs_feedback alone in ngspice gave its feedback factor a lead of

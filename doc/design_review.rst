@@ -657,8 +657,9 @@ in the Covered by column name their run.
        posynomial_margin_gain1_deg beside predict()'s margins.
      - tests/test_sizing.py (each term by hand, the posynomial within 2
        degrees of predict()); the sizer table of 2026-12-25: the extracted
-       loop bench at tt 0.8 and 1.7 degrees above the posynomial at gain −2
-       and −1 (the schematic with wire estimates 1.1 and 2.1 above)
+       loop bench at tt 0.5 and 1.5 degrees above the posynomial at gain −2
+       and −1 (the schematic with wire estimates 0.9 and 1.7 above), in the
+       run after the ordered power-down
    * - 61
      - The loop bench subtracted the phase at 10 Hz, which hid a loop of the
        wrong sign, and neither the margin nor the noise integration had a
