@@ -111,13 +111,14 @@ Operating conditions
      - SAR sampling gate (lvt transmission gate, nfet 4/0.5 um and pfet
        16/0.35 um) and a 2 pF cap_mim_m3_1 capacitor
 
-The rows of the macro's configuration are simulated at the five corners
+The rows of the macro's configuration are simulated at the six corners
 below, except those that the specification holds at tt alone (active current,
 function_tt, model_thd, model_thd_g1 and the offset sigma). The rows named
 with g1 run at gain −1, the others at gain −2. The drawn core's own
 configuration runs the first four. Resistors and capacitors follow the
 process, high at the slow corners and low at the fast ones. The fifth corner is
-the crossing of the specification's ranges with the thinnest phase margin
+the crossing of the specification's ranges with the thinnest phase margin, and
+the sixth the crossing with the least margin on the VCM kick
 (doc/crossings.rst).
 
 .. list-table::
@@ -153,6 +154,11 @@ the crossing of the specification's ranges with the thinnest phase margin
      - 1.62 V
      - −40 C
      - low
+   * - fs_1v62_m40c
+     - fs (slow NMOS, fast pfet_01v8_lvt)
+     - 1.62 V
+     - −40 C
+     - typical
 
 Electrical characteristics
 --------------------------
@@ -675,21 +681,21 @@ Typical curves
 signoff/giant_swing.toml BENCH --corner CORNER`` (gs_core extracted, gs_bias
 and gs_feedback on the schematic) and draws these plots from their data files
 (reports/curves.py). The plots and the figures in their captions come from
-its run of 2026-12-25 14:33 UTC on the cells and benches of this datasheet. They are at gain −2, except the wake-up, which wakes in both
+its run of 2026-12-25 16:54 UTC on the cells and benches of this datasheet. They are at gain −2, except the wake-up, which wakes in both
 settings.
 
 .. figure:: loop_gain.png
 
    Loop gain and phase at VOUT = 0.9 V, from the loop bench's double injection
-   at VOUT, at tt and at ff_1v62_m40c. The crossover is 6.10 MHz at tt with
-   66.2 degrees of margin and 7.97 MHz at ff_1v62_m40c with 61.6 degrees. The
-   thinnest margin of that corner, 61.1 degrees, is at VOUT = 0.5 V.
+   at VOUT, at tt and at ff_1v62_m40c. The crossover is 6.09 MHz at tt with
+   66.0 degrees of margin and 7.95 MHz at ff_1v62_m40c with 61.4 degrees. The
+   thinnest margin of that corner, 60.8 degrees, is at VOUT = 0.5 V.
 
 .. figure:: step.png
 
    The settle bench's 0.5 V output steps on the sampling capacitor at tt and
    at ff_1v98_85c, the slowest corner, with the 1 mV band. They settle in 138
-   and 137 ns at tt and in 166 and 171 ns at ff_1v98_85c.
+   and 137 ns at tt and in 168 and 172 ns at ff_1v98_85c.
 
 .. figure:: noise_density.png
 
@@ -703,8 +709,8 @@ settings.
    at gain −2 (VIN 0.775, 1.025, 0.7 and 1.1 V, the last with a 500 ns PD
    edge) and the same four output levels at gain −1 from 41 us (VIN 0.65,
    1.15, 0.5 and 1.3 V), with seven entries into power-down. The output is
-   within 1 mV of its value 0.90 to 1.20 us after PD falls at tt and 1.11 to
-   1.45 us at ss_1v62_m40c.
+   within 1 mV of its value 0.89 to 1.19 us after PD falls at tt and 1.09 to
+   1.44 us at ss_1v62_m40c.
 
 Model and long records
 ----------------------
