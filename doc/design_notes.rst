@@ -145,6 +145,24 @@ Entry timer without IBIAS
    2). A detector, a fifth of the bias diode against a long pfet, now ends
    the hold at once when VBN is gone.
 
+Sink behind M6 at the park, slow NMOS
+   At fs, 1.62 V, −40 C the VCM kick read 18.3 mV (``make crossings``),
+   against 11.6 mV at the five corners. The bias is cut at the park, N1 rises
+   and M6 falls from 113 to 47 uA in 20 ns, while the slaved sink, through a
+   slow NMOS diode, is still at 71 uA, so VCM dips 17 mV for about 50 ns. A
+   dummy beside the park gate (0.8 mV less) and a clamp on VBN 24 times
+   longer (1.6 mV less) were tried on the schematic and not kept. The
+   crossing is now the sixth corner of signoff/giant_swing.toml, so the row
+   is held there in CI.
+
+Model sweep stopped on the whole macro
+   The model bench's closed-loop DC sweep runs at reltol = 1e-9. With the
+   gates and timers of the ordered power-down the macro's operating point no
+   longer converged at that tolerance (the model rows gave no value), and at
+   1e-8 one point in a few hundred still needed gmin stepping, whose
+   "failed" note stopped the run. The sweep runs at 1e-8 with 500 iterations
+   a point, and no point needs gmin stepping.
+
 Core and compensation
 ---------------------
 
