@@ -367,8 +367,8 @@ drain), and a row catches each of them.
    * - VCM pin beyond the span between its levels at a PD edge and at the next edge, VCM from 1 kOhm and 10 pF
      - 20 mV max
      - 11.37
-     - 11.61
-     - ss_1v62_85c
+     - 18.3
+     - fs_1v62_m40c
      - mV
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
@@ -448,8 +448,8 @@ drain), and a row catches each of them.
    * - PD level 9 us into the release without a reference, read back
      - 0.1 V max
      - 6.5e-07
-     - 2.87e-06
-     - ff_1v62_m40c
+     - 2.982e-06
+     - fs_1v62_m40c
      - V
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
@@ -556,8 +556,8 @@ drain), and a row catches each of them.
    * - Recovery to within 1 mV on the sample capacitor after VIN returns from past either supply rail
      - 1 us max
      - 0.2863
-     - 0.3496
-     - ff_1v98_85c
+     - 0.3903
+     - fs_1v62_m40c
      - us
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
@@ -565,8 +565,8 @@ drain), and a row catches each of them.
    * - Recovery to within 1 mV on the sample capacitor after VIN returns from past either supply rail, at gain -1
      - 1 us max
      - 0.2802
-     - 0.3385
-     - ff_1v98_85c gain=1
+     - 0.3764
+     - fs_1v62_m40c gain=1
      - us
      - gs_core extracted, others schematic
      - signoff run signoff/giant_swing.toml
@@ -662,7 +662,7 @@ drain), and a row catches each of them.
      - signoff run signoff/gs_core.toml
      - reported
 
-Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 16:28 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 16:28 UTC (SIGNOFF PASS).
+Written from ``signoff run signoff/giant_swing.toml`` of 2026-12-25 17:31 UTC (SIGNOFF PASS) and ``signoff run signoff/gs_core.toml`` of 2026-12-25 17:31 UTC (SIGNOFF PASS).
 
 .. end of results table
 
@@ -865,7 +865,7 @@ state; and STOP (HOLD or PARK), which opens the tap and shunt switches.
      - VCM
 
 The times are read from the wakeup bench's records of PD and PARK at the five
-corners in the signoff run of 2026-12-25 16:28 UTC (extracted core), from PD
+corners in the signoff run of 2026-12-25 17:31 UTC (extracted core), from PD
 crossing VDD/2 to PARK crossing it, over edges of 10 to 500 ns; ``make
 curves`` prints them for tt and ss_1v62_m40c. GAIN plays no part in the
 sequence.
@@ -906,8 +906,8 @@ The results assume VCM from 50 Ω, as the fixture drives it. The vcm_source
 bench drives VCM from 1 kΩ with 10 pF at the pin, a divider or a reference
 shared with the SAR, through the wakeup bench's eight releases and seven
 entries at both gains: the pin leaves the span between its levels at a PD
-edge and at the next edge by at most 11.6 mV (vcm_kick row, 20 mV max,
-ss_1v62_85c) and the output leaves its span by at most 26.3 mV
+edge and at the next edge by at most 18.3 mV (vcm_kick row, 20 mV max,
+fs_1v62_m40c; 11.6 mV at worst over the other five corners) and the output leaves its span by at most 26.3 mV
 (wake_excursion_weak_vcm row, 50 mV max, ff_1v62_m40c). A VCM source of 1 kΩ
 or less with 10 pF or more at the pin is therefore enough. With VCM from
 50 Ω the output moves at most 25.3 mV beyond its span on any PD edge
@@ -992,58 +992,58 @@ the schematic and on the extracted core.
      - −0.79 dB
    * - Unity-gain frequency (MHz)
      - 20.79
-     - 14.70
-     - 14.42
-     - −29.3%
-     - −30.6%
+     - 14.64
+     - 14.36
+     - −29.6%
+     - −30.9%
    * - Loop crossover, gain −2 (MHz)
      - 6.48
-     - 6.18
-     - 6.10
-     - −4.6%
-     - −5.8%
+     - 6.17
+     - 6.09
+     - −4.8%
+     - −6.0%
    * - Loop crossover, gain −1 (MHz)
      - 6.61
-     - 6.27
-     - 6.19
-     - −5.2%
-     - −6.3%
+     - 6.26
+     - 6.18
+     - −5.4%
+     - −6.5%
    * - Phase margin, gain −2 (deg)
      - 65.5
-     - 66.6
-     - 66.2
-     - +1.1 deg
-     - +0.7 deg
+     - 66.3
+     - 66.0
+     - +0.8 deg
+     - +0.5 deg
    * - Phase-margin posynomial, gain −2 (deg)
      - 65.4
-     - 66.6
-     - 66.2
-     - +1.1 deg
-     - +0.8 deg
+     - 66.3
+     - 66.0
+     - +0.9 deg
+     - +0.5 deg
    * - Phase margin, gain −1 (deg)
      - 65.1
-     - 67.1
      - 66.7
-     - +2.0 deg
+     - 66.5
      - +1.7 deg
+     - +1.4 deg
    * - Phase-margin posynomial, gain −1 (deg)
      - 65.0
-     - 67.1
      - 66.7
-     - +2.1 deg
+     - 66.5
      - +1.7 deg
+     - +1.5 deg
    * - Slew rate, rising (V/us)
      - 15.4
-     - 14.2
+     - 14.3
      - 14.1
-     - −7.6%
-     - −8.5%
+     - −7.4%
+     - −8.3%
    * - Slew rate, falling (V/us)
      - 15.4
      - 14.3
      - 14.1
      - −7.2%
-     - −8.5%
+     - −8.6%
    * - Input-referred white noise (nV/√Hz)
      - 20.00
      - 20.50
@@ -1052,16 +1052,16 @@ the schematic and on the extracted core.
      - +2.5%
    * - Flicker corner (kHz)
      - 4.93
-     - 5.63
+     - 5.62
      - 5.62
      - +14.1%
-     - +14.1%
+     - +14.0%
    * - Supply current (uA)
      - 130.0
-     - 141.7
-     - 141.7
-     - +9.0%
-     - +9.0%
+     - 142.3
+     - 142.3
+     - +9.4%
+     - +9.4%
 
 Every figure is taken at VIN = 0.9 V, which puts VOUT at VCM. A difference is the transistors' figure less the sizer's, in dB or degrees, or in percent of the sizer's figure.
 
@@ -1079,6 +1079,6 @@ The white noise and the flicker corner come from ``benches/amplifier_noise.sp``,
 
 The model bench's ``a0_db`` is the slope of a closed-loop DC sweep. INN stays at VCM in the closed loop, so OUT is loaded by Rf alone to a virtual ground, and the amplifier's output resistance takes more gain there than under the Rf + Rin that the loop bench and the sizer put on OUT. Its slew rates are measured on the transistors by the model bench's own large step.
 
-The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +11.7 uA on the schematic and +11.7 uA on the extracted core against the sizer's 130.0 uA.
+The sizer's supply current is the amplifier's branches alone (I5 + I7 + IBIAS). The supply bench's ``idd_ua`` is I(VDD) + I(IBIAS) of the whole macro, from the late part of a transient. The transistors draw +12.3 uA on the schematic and +12.3 uA on the extracted core against the sizer's 130.0 uA.
 
 .. end of sizer table

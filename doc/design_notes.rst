@@ -611,7 +611,7 @@ Margin posynomial four to five degrees high
    the loop bench at tt, VOUT 0.9 V, at 66.0 and 66.5 degrees on the
    extracted core (0.5 and 1.5 degrees above the posynomial) and 66.3 and
    66.7 on the schematic with wire estimates (0.9 and 1.7 degrees above). The
-   smallest margin of the signoff run of 2026-12-25 16:28 UTC is 60.78
+   smallest margin of the signoff run of 2026-12-25 17:31 UTC is 60.78
    degrees at gain −2 and 61.01 at gain −1, both at ff_1v62_m40c on the
    extracted core.
 

@@ -419,9 +419,10 @@ built yet and stands in signoff/pending.
      - While parked, M7's gates follow a diode fed by a replica of M6 whose
        gates join N1, so M6 and M7 come up together; the park gate carries
        the replica's error, a few uA (design notes, Quiet VCM).
-     - vcm_kick (11.6 mV at worst, 20 mV max) and wake_excursion_weak_vcm
-       (26.3 mV, 50 mV max) at every corner in the signoff run of
-       2026-12-25 16:28 UTC, extracted core, both gains; the crossings
+     - vcm_kick (18.3 mV at worst, at fs_1v62_m40c, 20 mV max) and
+       wake_excursion_weak_vcm (26.3 mV, 50 mV max) at every corner in the
+       signoff run of 2026-12-25 17:31 UTC, extracted core, both gains; the
+       crossings
    * - 40
      - Entry into power-down with the output at 1.3 or 0.5 V dumps about
        1.3 pC into VCM (700 uA peak, 210 mV with 1 kOhm).

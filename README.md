@@ -56,16 +56,17 @@ The datasheet, doc/datasheet.rst, holds every figure with its limit, typical
 and worst-corner value and the netlist and run that gave it, with the main
 curves, the power-down behaviour and the sizer against the transistors. The
 figures below come from `signoff run signoff/giant_swing.toml` and `signoff
-run signoff/gs_core.toml` of 2026-12-25 16:28 UTC on the cells of the commit
+run signoff/gs_core.toml` of 2026-12-25 17:31 UTC on the cells of the commit
 that carries this table; the tt column is each row's worst at tt in those runs.
 gs_core is simulated from its extracted layout (Magic, capacitance only) and
 gs_bias and gs_feedback from their schematics, with junction areas and
 estimated wire capacitors; pm_schematic uses the schematic of every block. The
 corners are tt (1.8 V, 27 C), ss_1v62_m40c and ss_1v62_85c (res and cap high),
-ff_1v98_85c (res and cap low), and the fifth corner ff_1v62_m40c (res and cap
-low), the crossing with the thinnest margin (doc/crossings.rst).
+ff_1v98_85c (res and cap low), the fifth corner ff_1v62_m40c (res and cap
+low), the crossing with the thinnest phase margin, and the sixth fs_1v62_m40c,
+the crossing with the least margin on the VCM kick (doc/crossings.rst).
 
-| Parameter | Limit | tt | Over the five corners | Worst at | Netlist |
+| Parameter | Limit | tt | Over the six corners | Worst at | Netlist |
 |---|---|---|---|---|---|
 | THD, 10 kHz, 0.8 Vpp at VOUT, gain −2 | −70 dBc max | −93.1 dBc | −93.1 to −83.4 dBc | ss_1v62_m40c | extracted core |
 | THD, gain −1 (own row) | −70 dBc max | −90.7 dBc | −91.2 to −83.4 dBc | ff_1v98_85c | extracted core |
@@ -88,7 +89,7 @@ low), the crossing with the thinnest margin (doc/crossings.rst).
 | Input offset, sigma of 30 mismatch samples | reported | 1.07 mV | | tt | extracted core |
 | Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 uA | ss_1v62_m40c | extracted core |
 | Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 19.3 mV | 25.3 mV | ff_1v62_m40c | extracted core |
-| VCM kick with VCM from 1 kΩ and 10 pF (own row) | 20 mV max | 11.4 mV | 11.6 mV | ss_1v62_85c | extracted core |
+| VCM kick with VCM from 1 kΩ and 10 pF (own row) | 20 mV max | 11.4 mV | 18.3 mV | fs_1v62_m40c | extracted core |
 | Wake-up excursion with VCM from 1 kΩ and 10 pF (own row) | 50 mV max | 17.7 mV | 26.3 mV | ff_1v62_m40c | extracted core |
 | Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.43 / 0.48 dB | | tt | model against extracted core |
 
@@ -135,9 +136,9 @@ M7 fall and rise together and the park gate carries only a few uA. The tap and
 shunt switches are open while the hold or the park lasts. Both timers are bias
 mirrors discharging a MIM, and a detector on VBN parks the output at once if
 IBIAS is gone when PD rises. With VCM from 1 kΩ and 10 pF the pin stays within
-11.6 mV of the span between its levels at successive PD edges (vcm_kick row,
+18.3 mV of the span between its levels at successive PD edges (vcm_kick row,
 20 mV max). The times come from the wakeup records of the signoff run of
-2026-12-25 16:28 UTC, from PD crossing VDD/2 to PARK crossing it, and the
+2026-12-25 17:31 UTC, from PD crossing VDD/2 to PARK crossing it, and the
 datasheet has the VCM pin's currents in each state.
 
 ## Overload
@@ -153,15 +154,14 @@ or came back offset fails there), and VOUT must stay within 0.3 V of VDD and
 VSS, short of a drain junction's forward drop. Each figure has a row at each
 gain.
 
-| Figure | Limit | Over the five corners, gain −2 / −1 | Worst at |
+| Figure | Limit | Over the six corners, gain −2 / −1 | Worst at |
 |---|---|---|---|
-| Recovery to 1 mV | 1 us max | 0.245 to 0.347 / 0.237 to 0.335 us | ff_1v98_85c |
+| Recovery to 1 mV | 1 us max | 0.197 to 0.390 / 0.191 to 0.376 us | fs_1v62_m40c |
 | Settled error against the ideal transfer | ±5 mV | −0.88 / −0.93 mV | ss_1v62_85c |
-| VOUT beyond VDD or VSS | 300 mV max | 4.2 / 0.9 mV | ss_1v62_m40c |
+| VOUT beyond VDD or VSS | 300 mV max | 4.1 / 0.7 mV | ss_1v62_m40c |
 
-These come from `signoff sim signoff/giant_swing.toml overload --corner
-CORNER` at each corner on the gs_core extraction, with gs_bias and gs_feedback
-from their schematics.
+These come from the signoff run of 2026-12-25 17:31 UTC, on the gs_core
+extraction, with gs_bias and gs_feedback from their schematics.
 
 ## Blocks
 
