@@ -161,8 +161,8 @@ def test_damaged_run_folder_fails(tmp_path, damage, message):
 
 def test_corners_come_from_both_files():
     assert CORNERS[0] == "tt"
-    assert set(CORNERS) == {"tt", "ss_1v62_m40c", "ss_1v62_85c", "ff_1v98_85c", "ff_1v62_m40c"}
-    assert CORNERS[-1] == "ff_1v62_m40c"
+    assert set(CORNERS) == {"tt", "ss_1v62_m40c", "ss_1v62_85c", "ff_1v98_85c", "ff_1v62_m40c", "fs_1v62_m40c"}
+    assert CORNERS[-2:] == ["ff_1v62_m40c", "fs_1v62_m40c"]
 
 
 # run step, on a stand-in for signoff
