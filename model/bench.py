@@ -114,16 +114,17 @@ VTRACKB trackb_src 0 0"""
 
 # closed-loop DC sweep over 1.04 V of output, the real load on VOUT
 # The macro's gates and timers leave nodes that carry only leakage. At reltol = 1e-9 the whole
-# macro's operating point no longer converges, and at 1e-8 a point now and then needs gmin
-# stepping within the default iteration limits, so the sweep runs at 1e-8 (about 10 nV at the
-# output against the model's 1 uV limit) with 500 iterations a point.
+# macro's operating point no longer converges, and at 1e-8 with a current tolerance of 1e-15 A
+# many points fall back on gmin stepping. The sweep runs at 1e-8 (about 10 nV at the output
+# against the model's 1 uV limit), 10 pV and 10 fA, with 1000 iterations a point; a point that
+# still needs a homotopy step is accepted once a step completes (decks.trouble).
 SWEEP = """
 VIN vin_src 0 {vcm}
 {sources}
 
 .control
 {options}
-option reltol=1e-8 vntol=1e-12 abstol=1e-15 itl1=500 itl2=500
+option reltol=1e-8 vntol=1e-11 abstol=1e-14 itl1=1000 itl2=1000
 save v(vin) v(xdut.inn) v(vcm) v(vout)
 dc VIN {low:.6g} {high:.6g} {step:.6g}
 wrdata sweep.txt v(vin) v(xdut.inn) v(vcm) v(vout)

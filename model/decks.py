@@ -13,6 +13,29 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 # an ngspice log holds these only when a run went wrong, although ngspice still exits 0
 TROUBLE = re.compile(r"^error|failed|no convergence|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
 
+# except a failed homotopy step at one point that a later one completes: ngspice then has the
+# point to its tolerances
+FALLBACK = re.compile(r"^warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
+RECOVERED = re.compile(r"^note: (dynamic gmin|true gmin|source) stepping completed$", re.IGNORECASE)
+
+
+def trouble(text):
+    """The first line of a log that shows a failed run, or None."""
+    lines = [line.strip() for line in text.splitlines()]
+    for number, line in enumerate(lines):
+        if not TROUBLE.search(line):
+            continue
+        if not FALLBACK.match(line):
+            return line
+        for later in lines[number + 1:]:
+            if RECOVERED.match(later):
+                break
+            if TROUBLE.search(later) and not FALLBACK.match(later):
+                return later
+        else:
+            return line
+    return None
+
 
 class SimulationError(Exception):
     pass
@@ -105,8 +128,7 @@ def run(folder, name, deck):
     text = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    trouble = TROUBLE.search(text)
-    if trouble:
-        line = text[trouble.start():].splitlines()[0]
-        raise SimulationError(f"{name}: {line.strip()} ({log})")
+    line = trouble(text)
+    if line:
+        raise SimulationError(f"{name}: {line} ({log})")
     return text

@@ -299,6 +299,31 @@ def test_assembled_deck_takes_blocks_from_the_netlist(tmp_path):
     assert ".subckt gs_core" not in deck and "cells/" not in deck
 
 
+RECOVERED_STEP = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+UNRECOVERED_STEP = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+"""
+
+
+def test_a_recovered_homotopy_step_is_no_trouble():
+    assert decks.trouble("Circuit: sweep\n" + RECOVERED_STEP + RECOVERED_STEP + "ngspice-45 done\n") is None
+    assert decks.trouble(UNRECOVERED_STEP) == "Error: Transient op failed, timestep too small"
+    assert decks.trouble(RECOVERED_STEP + "Warning: Dynamic gmin stepping failed\n") == "Warning: Dynamic gmin stepping failed"
+    assert decks.trouble(RECOVERED_STEP + "Error: no such vector v(vin)\n") == "Error: no such vector v(vin)"
+    assert decks.trouble("doAnalyses: DC:  Timestep too small;  vin = 0.64\n").startswith("doAnalyses")
+    assert decks.trouble("Warning: Dynamic gmin stepping failed\nsingular matrix: check node x\n") == "singular matrix: check node x"
+
+
 def test_failed_simulation_raises(tmp_path):
     with pytest.raises(decks.SimulationError):
         decks.run(tmp_path, "broken", "broken deck\nR1 a\n.end\n")
