@@ -725,7 +725,12 @@ on the capacitor. The model's THD is held against the thd bench's at tt by the
 model_thd and model_thd_g1 rows above. The figures below are model figures
 from ``make records`` (doc/records.rst, which names the commit and date of
 its run), except the transistor columns, which the model bench measures on
-the same netlists. The worst is over the five corners.
+the same netlists. The worst is over the five corners. These records predate
+the ordered power-down and were not run again on it: its macro stopped the
+model bench's closed-loop DC sweep at ff_1v98_85c (no converged, monotonic
+sweep) and at fs_1v62_m40c the bench's settling check read the model 13% off
+against its 10% limit (``signoff sim ... model`` runs of 2026-12-25). The
+model rows at tt, which gate, hold (0.43 and 0.48 dB).
 
 .. list-table::
    :header-rows: 1

@@ -161,7 +161,11 @@ Model sweep stopped on the whole macro
    longer converged at that tolerance (the model rows gave no value), and at
    1e-8 one point in a few hundred still needed gmin stepping, whose
    "failed" note stopped the run. The sweep runs at 1e-8 with 500 iterations
-   a point, and no point needs gmin stepping.
+   a point, and a point that a later homotopy step completes is accepted.
+   The model bench then passes at tt, ss_1v62_m40c, ss_1v62_85c and
+   ff_1v62_m40c, but not yet at ff_1v98_85c (the sweep stops, and at gain −1
+   its output is not monotonic) nor at fs_1v62_m40c at gain −2 (settling
+   13% off the transistors against 10%). ``make records`` was not run again.
 
 Core and compensation
 ---------------------

@@ -24,10 +24,10 @@ make test
 ```
 
 On this machine (8 cores, with the EDA tools, the kit and `signoff` in place),
-on a fresh clone on 2026-12-25: `make` took 83 s (the device tables, the
+on a fresh clone on 2026-12-25: `make` took 2 min 13 s (the device tables, the
 sizing, the layout and every bench at tt), and .ci/run, which installs the
 packages and runs `make test` (the unit tests, then `signoff run` on both
-configurations), took 3 min 11 s. `make test` ends with the list in
+configurations at six corners), took 7 min 52 s. `make test` ends with the list in
 signoff/pending.
 
 ## Circuit
