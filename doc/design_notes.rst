@@ -160,8 +160,9 @@ Model sweep stopped on the whole macro
    gates and timers of the ordered power-down the macro's operating point no
    longer converged at that tolerance (the model rows gave no value), and at
    1e-8 one point in a few hundred still needed gmin stepping, whose
-   "failed" note stopped the run. The sweep runs at 1e-8 with 500 iterations
-   a point, and a point that a later homotopy step completes is accepted.
+   "failed" note stopped the run. The sweep runs at 1e-8, 10 pV and 10 fA
+   with 1000 iterations a point, and a point that a later homotopy step
+   completes is accepted (model/decks.py, with its tests).
    The model bench then passes at tt, ss_1v62_m40c, ss_1v62_85c and
    ff_1v62_m40c, but not yet at ff_1v98_85c (the sweep stops, and at gain −1
    its output is not monotonic) nor at fs_1v62_m40c at gain −2 (settling
