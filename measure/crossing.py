@@ -25,3 +25,11 @@ def falling(frequency, magnitude, level):
     fraction = (high - math.log(level)) / (high - low)
     lower, upper = frequency[index], frequency[index + 1]
     return float(lower * (upper / lower) ** fraction), index, fraction
+
+
+def times(time, values, level, rising):
+    """Times at which the values cross level, rising or falling, by linear interpolation."""
+    above = np.asarray(values) > level
+    found = np.flatnonzero(above[1:] != above[:-1])
+    found = found[above[found + 1] == rising]
+    return [float(time[n] + (level - values[n]) * (time[n + 1] - time[n]) / (values[n + 1] - values[n])) for n in found]

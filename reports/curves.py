@@ -7,6 +7,7 @@ import numpy as np
 
 from measure import waveform
 from measure.common import MeasureError
+from measure import crossing
 from measure.crossing import falling
 from measure.settle import settling
 from model.plots import PlotError, save
@@ -144,22 +145,14 @@ def windows(record, column, starts, ends):
         raise CurveError(f"{record.path}: {error}") from None
 
 
-def crossings(time, values, level, rising):
-    """Times at which the values cross level, rising or falling, by linear interpolation."""
-    above = values > level
-    found = np.flatnonzero(above[1:] != above[:-1]) if len(values) > 1 else np.array([], dtype=int)
-    found = found[above[found + 1] == rising]
-    return [float(time[n] + (level - values[n]) * (time[n + 1] - time[n]) / (values[n + 1] - values[n])) for n in found]
-
-
 def phase_times(record):
     """For each PD rise, the time to PARK rising (the hold); for each PD fall, to PARK falling (the release)."""
     pd, park = record.column("v(pd)"), record.column("v(xdut.park)")
     level = float(np.max(pd)) / 2
     times = {}
     for name, rising in (("hold", True), ("release", False)):
-        edges = crossings(record.time, pd, level, rising)
-        follows = crossings(record.time, park, level, rising)
+        edges = crossing.times(record.time, pd, level, rising)
+        follows = crossing.times(record.time, park, level, rising)
         times[name] = []
         for edge in edges:
             later = [moment for moment in follows if moment > edge]

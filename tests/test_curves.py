@@ -3,7 +3,7 @@ import argparse
 import numpy as np
 import pytest
 
-from measure import waveform
+from measure import crossing, waveform
 from reports import curves, runner
 
 # two poles, 60 dB at low frequency
@@ -99,10 +99,10 @@ def test_every_failed_run_is_named(monkeypatch, capsys):
 def test_crossings_of_a_ramp_both_ways():
     time = np.arange(0, 10e-6, 10e-9)
     values = np.interp(time, [0, 2e-6, 4e-6, 6e-6, 8e-6], [0, 1.8, 1.8, 0, 0])
-    assert curves.crossings(time, values, 0.9, True) == pytest.approx([1e-6], abs=1e-12)
-    assert curves.crossings(time, values, 0.9, False) == pytest.approx([5e-6], abs=1e-12)
-    assert curves.crossings(time, values, 0.45, True) == pytest.approx([0.5e-6], abs=1e-12)
-    assert curves.crossings(time, values, 2.0, True) == []
+    assert crossing.times(time, values, 0.9, True) == pytest.approx([1e-6], abs=1e-12)
+    assert crossing.times(time, values, 0.9, False) == pytest.approx([5e-6], abs=1e-12)
+    assert crossing.times(time, values, 0.45, True) == pytest.approx([0.5e-6], abs=1e-12)
+    assert crossing.times(time, values, 2.0, True) == []
 
 
 def phase_record(path, hold, release, park_missing=False):
