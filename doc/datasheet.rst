@@ -20,7 +20,9 @@ then a transmission gate parks VOUT at VCM and the bias is cut off, with the
 sink slaved to the common source so that the two fall together. After PD
 falls the output stays parked, again with the sink slaved, until a timer that
 runs on the bias current releases it, and VOUT then moves straight from VCM
-to its value. None of these steps draws more than a few uA from the VCM pin.
+to its value. For an entry soon after a release, none of these steps draws
+more than a few uA from the VCM pin; an entry after a long active period is
+described under Power-down and wake-up.
 
 ::
 
@@ -118,7 +120,7 @@ with g1 run at gain −1, the others at gain −2. The drawn core's own
 configuration runs the first four. Resistors and capacitors follow the
 process, high at the slow corners and low at the fast ones. The fifth corner is
 the crossing of the specification's ranges with the thinnest phase margin, and
-the sixth the crossing with the least margin on the VCM kick
+the sixth the crossing with the least margin on the vcm_kick row
 (doc/crossings.rst).
 
 .. list-table::
@@ -907,22 +909,29 @@ Currents in the VCM pin:
    * - Waking
      - the string's current and the replica's error, a few uA
 
-The results assume VCM from 50 Ω, as the fixture drives it. The vcm_source
-bench drives VCM from 1 kΩ with 10 pF at the pin, a divider or a reference
-shared with the SAR, through the wakeup bench's eight releases and seven
-entries at both gains: the pin leaves the span between its levels at a PD
-edge and at the next edge by at most 18.3 mV (vcm_kick row, 20 mV max,
-fs_1v62_m40c; 11.6 mV at worst over the other five corners) and the output leaves its span by at most 26.3 mV
-(wake_excursion_weak_vcm row, 50 mV max, ff_1v62_m40c). A VCM source of 1 kΩ
-or less with 10 pF or more at the pin is therefore enough. With VCM from
-50 Ω the output moves at most 25.3 mV beyond its span on any PD edge
-(wake_excursion row). The power-down current is at most 0.099 uA
-(ff_1v98_85c), part of it the replica's off leakage.
+The vcm_source bench drives VCM from 1 kΩ with 10 pF at the pin, a divider or
+a reference shared with the SAR, through the wakeup bench's eight releases and
+seven entries at both gains: the pin leaves the span between its levels at a
+PD edge and at the next edge by at most 18.3 mV (vcm_kick row, 20 mV max,
+fs_1v62_m40c; 11.6 mV at worst over the other five corners) and the output
+leaves its span by at most 26.3 mV (wake_excursion_weak_vcm row, 50 mV max,
+ff_1v62_m40c). These figures hold for an entry a few microseconds after a
+release, 7 us in the bench. NR, the node on the gates of the replica of M6,
+floats while the amplifier is active, and leakage takes it towards VSS over a
+long active period; the park then joins it to N1, M6 turns hard on for a
+moment and its current leaves through the park gate into VCM. An entry after
+a long active period with VCM from 1 kΩ therefore fails both rows at 85 C; the
+vcm_source bench does not run such an entry. The results assume VCM from
+50 Ω, as the fixture drives it. With VCM from 50 Ω the output moves at most
+25.3 mV beyond its span on the wakeup bench's PD edges (wake_excursion row).
+The power-down current is at most 0.099 uA (ff_1v98_85c), part of it the
+replica's off leakage.
 
 Entering power-down with the output at a rail, that is with VIN beyond its
 range, passes (VOUT − VCM)/30 kΩ into VCM during the hold, up to about 30 uA,
 and kicked the 1 kΩ reference by 19 to 31 mV in the schematic runs of the
-design review (finding 77). Inside VIN's range the rows above hold.
+design review (finding 77). Inside VIN's range, and for an entry soon after a
+release, the rows above hold.
 
 A PD release of 200 ns, shorter than the release timer, leaves the output
 within 2.6 mV of VCM (pd_pulse_parked row), and without IBIAS a release

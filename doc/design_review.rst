@@ -774,6 +774,13 @@ except where the table says otherwise.
      - low
      - Ports, comment and net name corrected.
      - make sizer-table
+   * - 79
+     - After landing: NR, the replica's gate, floats while active; entries
+       after long activity fail vcm_kick and wake_excursion_weak_vcm from
+       1 kOhm at 85 C.
+     - medium
+     - Not fixed; claims limited to entries soon after a release.
+     - the datasheet's power-down section
    * - 64
      - A loop closed during the entry is an amplifier of its own; a follower
        at INN = OUT has 42.7 degrees at ff_1v62_m40c.

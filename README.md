@@ -11,9 +11,11 @@ The non-inverting input sits at VCM, so the pair sees only the loop error. When
 PD rises the loop first brings VOUT to VCM on the bias, then a transmission gate
 parks it and the bias falls, with the sink slaved to the common source. After
 PD falls the output stays parked until a timer that runs on the bias current
-releases it, so VOUT moves straight from VCM to its value. VCM may come from a
-shared 1 kΩ reference: no step of the sequence draws more than a few uA from
-it.
+releases it, so VOUT moves straight from VCM to its value. For an entry into
+power-down shortly after a release, VCM may come from a shared 1 kΩ reference:
+no step of the sequence then draws more than a few uA from it. After a long
+active period at 85 C, the park's kick into a 1 kΩ source fails the vcm_kick
+row.
 
 ## Quick start
 
@@ -64,7 +66,7 @@ estimated wire capacitors; pm_schematic uses the schematic of every block. The
 corners are tt (1.8 V, 27 C), ss_1v62_m40c and ss_1v62_85c (res and cap high),
 ff_1v98_85c (res and cap low), the fifth corner ff_1v62_m40c (res and cap
 low), the crossing with the thinnest phase margin, and the sixth fs_1v62_m40c,
-the crossing with the least margin on the VCM kick (doc/crossings.rst).
+the crossing with the least margin on the vcm_kick row (doc/crossings.rst).
 
 | Parameter | Limit | tt | Over the six corners | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -89,8 +91,8 @@ the crossing with the least margin on the VCM kick (doc/crossings.rst).
 | Input offset, sigma of 30 mismatch samples | reported | 1.07 mV | | tt | extracted core |
 | Current delivered into IBIAS (own row) | 9.8 to 10.2 uA | 9.98 uA | 9.96 uA | ss_1v62_m40c | extracted core |
 | Wake-up excursion beyond VCM and the final level (own row) | 50 mV max | 19.3 mV | 25.3 mV | ff_1v62_m40c | extracted core |
-| VCM kick with VCM from 1 kΩ and 10 pF (own row) | 20 mV max | 11.4 mV | 18.3 mV | fs_1v62_m40c | extracted core |
-| Wake-up excursion with VCM from 1 kΩ and 10 pF (own row) | 50 mV max | 17.7 mV | 26.3 mV | ff_1v62_m40c | extracted core |
+| VCM kick with VCM from 1 kΩ and 10 pF, entry 7 us after a release (own row) | 20 mV max | 11.4 mV | 18.3 mV | fs_1v62_m40c | extracted core |
+| Wake-up excursion with VCM from 1 kΩ and 10 pF, entry 7 us after a release (own row) | 50 mV max | 17.7 mV | 26.3 mV | ff_1v62_m40c | extracted core |
 | Model THD against the transistors, gain −2 / −1 | 3 dB max at tt | 0.43 / 0.48 dB | | tt | model against extracted core |
 
 The wake-up figure holds eight releases, four at each gain, the last of each
@@ -135,11 +137,14 @@ gates follow a diode fed by four fingers of M6 whose gates join N1, so M6 and
 M7 fall and rise together and the park gate carries only a few uA. The tap and
 shunt switches are open while the hold or the park lasts. Both timers are bias
 mirrors discharging a MIM, and a detector on VBN parks the output at once if
-IBIAS is gone when PD rises. With VCM from 1 kΩ and 10 pF the pin stays within
-18.3 mV of the span between its levels at successive PD edges (vcm_kick row,
-20 mV max). The times come from the wakeup records of the signoff run of
-2026-12-25 17:31 UTC, from PD crossing VDD/2 to PARK crossing it, and the
-datasheet has the VCM pin's currents in each state.
+IBIAS is gone when PD rises. With VCM from 1 kΩ and 10 pF, and each entry 7 us
+after a release, the pin stays within 18.3 mV of the span between its levels
+at successive PD edges (vcm_kick row, 20 mV max). NR, the replica's gate,
+floats while active, so an entry after a long active period fails both the
+vcm_kick and the wake_excursion_weak_vcm rows with VCM from 1 kΩ at 85 C. The
+times come from the wakeup records of the signoff run of 2026-12-25 17:31 UTC,
+from PD crossing VDD/2 to PARK crossing it, and the datasheet has the VCM
+pin's currents in each state.
 
 ## Overload
 
