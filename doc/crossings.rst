@@ -127,16 +127,16 @@ Each block was checked at the crossing where it is weakest:
   under 1.6 mV off it in schematic runs and were not kept.
 - The wake-up excursion is largest at fs, 1.98 V, 85 C (34.9 mV with VCM from
   50 Ω, 31.6 mV from 1 kΩ, with the same entries), and the GAIN change's at
-  fs, 1.98 V, 85 C (19.2 mV). The overload recovery is slowest at fs, 1.62 V, −40 C (0.390 us).
+  fs, 1.98 V, 85 C (19.2 mV). The overload recovery is slowest at fs, 1.62 V,
+  −40 C (0.390 us).
 
 Fifth and sixth corners
 -----------------------
 
 The phase margin at ff, 1.62 V, −40 C with passives low has 10.5% of its limit
 to spare at gain −2, the fifth corner of signoff/giant_swing.toml
-(ff_1v62_m40c). For entries a few microseconds after a release, the VCM kick
-at fs, 1.62 V, −40 C has 8.5% to spare, the least of any row, and that
-crossing is the sixth corner (fs_1v62_m40c), so every row holds at both in
-CI. The next thinnest are the other margin rows at ff, 1.62 V, −40 C (10.9 to
-11.3% of their limits) and THD at fs, 1.62 V, 85 C (14.7% at gain −1 and 14.9%
-at gain −2).
+(ff_1v62_m40c). The vcm_source bench's VCM kick at fs, 1.62 V, −40 C has 8.5%
+to spare, the least of any row, and that crossing is the sixth corner
+(fs_1v62_m40c), so every row holds at both in CI. The next thinnest are the
+other margin rows at ff, 1.62 V, −40 C (10.9 to 11.3% of their limits) and THD
+at fs, 1.62 V, 85 C (14.7% at gain −1 and 14.9% at gain −2).

@@ -774,13 +774,6 @@ except where the table says otherwise.
      - low
      - Ports, comment and net name corrected.
      - make sizer-table
-   * - 79
-     - After landing: NR, the replica's gate, floats while active; entries
-       after long activity fail vcm_kick and wake_excursion_weak_vcm from
-       1 kOhm at 85 C.
-     - medium
-     - Not fixed; claims limited to entries soon after a release.
-     - the datasheet's power-down section
    * - 64
      - A loop closed during the entry is an amplifier of its own; a follower
        at INN = OUT has 42.7 degrees at ff_1v62_m40c.
@@ -788,6 +781,13 @@ except where the table says otherwise.
      - The hold loop runs at the feedback factor of both active settings,
        1/3, through the shunt's units.
      - pm_hold and pm_hold_schematic at every corner
+   * - 79
+     - After landing: NR, the replica's gate, floats while active; entries
+       after long activity fail vcm_kick and wake_excursion_weak_vcm from
+       1 kOhm at 85 C.
+     - medium
+     - Not fixed; claims limited to entries soon after a release.
+     - the datasheet's power-down section
 
 Found sound in that review: the hold loop's margin (68.6 to 77.6 degrees on
 the schematic at the five corners); the replica's error while waking over 12
